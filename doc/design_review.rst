@@ -1,0 +1,132 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and reviewed again by reading the plan against the specification. This table holds every finding with its state. A finding is closed only by the test or run named in its row. Where that test belongs to a later build step, the row says so and the step stands on ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - O1
+     - Table 2 row R_S = 20 ohm, L_S = 0.0246 pH, C_T = 0.176 pF has zeta = 0.967. K interpolated at 60 geometric zeta nodes is 13% off at 50% there, and 257% off at zeta = 0.998, because K_c falls to zero like sqrt(1 - zeta^2).
+     - high
+     - Tabulate delay / b1, which is smooth through zeta = 1, and derive K only for printing.
+     - Continuity test across zeta 0.95 to 1.05 within 1%, at S/b1 = 0, 1, 3 and 10. Step 4, not built yet.
+   * - O2
+     - The paper cases run at 90% with a step, but only 50%, 20% and 80% tables were planned. Six Table 2 rows lie below zeta 0.3 and the scan has 22 rows, not 15. Rows with L_S = 0.0246 pH hardly move when L_S is dropped.
+     - high
+     - A 90% delay table, a zeta axis from 0.1 to 200, all 22 rows, and the L_S fault on a 24.6 pH row.
+     - The paper-case gate over every readable row and the L_S fault. Step 2, not built yet.
+   * - O3
+     - buf_8 into 500 um of met1 (446.5 ohm, 86 fF) and two inv_1, 100 ps input: the stage delay by total capacitance is 6.4% slow, the sink slew 6.9% fast.
+     - high
+     - A resistive class fixed by the ratio of line to driver resistance. The second review (case R2 below) overturns its 10% bound.
+     - The net gate on the frozen sample. Step 6, not built yet.
+   * - O4
+     - a22o_1 A1 falling is 175.1 ps with B1 = B2 = 0 and 205.1 ps with B1 = 1, B2 = 0. mux2_4 S to X spreads 28% between its states.
+     - high
+     - One timing group per side state with ``when`` and ``sdf_cond``, COND IOPATH in SDF, ``set_case_analysis`` in the path Tcl.
+     - The characteriser already makes one group per sensitising state (unit test of the mux2 S states). Signoff's arcs on every group and a net of a22o_1 in each state come with step 5.
+   * - O5
+     - Table 1 row 9 under LTRA with ``tran 1p 20n`` had not finished after 60 s, because LTRA steps at the line's flight time.
+     - medium
+     - Stop each LTRA run at 1.5 times the exact two-pole t90, in shards of their own.
+     - The paper-case run, timed in the CI log. Step 2, not built yet.
+   * - L1
+     - At zeta = 1 and 50%, the step form gives 0.839 b1 but a ramp with S/b1 = 1.2 gives 0.939 b1. The slew is 21% to 89% short for S/b1 from 1 to 10.
+     - high
+     - One table over zeta covers the double pole at every slew. The step equation stays only for the step column and the baseline.
+     - The continuity test of O1. Step 4, not built yet.
+   * - L2
+     - Interpolating K between zeta = 0.87 and 0.999 gives -48% at 0.99, and still -12.5% at 0.995 with nodes at 0.99 and 0.999.
+     - high
+     - As O1.
+     - As O1.
+   * - L3
+     - signoff runs each fault's command in a clean copy without its ``build``. A command that needs ``build/fault/kept`` can never run there.
+     - high
+     - One shared command, ``make fault-cases``, that configures, builds through ccache and runs the fault cases, and no ``build`` key.
+     - signoff's faults check in CI. Step 2 brings the first faults.
+   * - L4
+     - Seven paper rows lie outside zeta 0.3 to 20. A 50 um met1 edge into 2 fF has b1 = 0.28 ps, so S/b1 reaches 5,300 and a clamp gives a slew near 10 b1.
+     - medium
+     - Axes log zeta 0.1 to 200 and S / (S + b1) from 0 to 0.99, and a lookup outside is an error. The second review (R3) shows the ranges still fall short.
+     - A unit test that a lookup past each axis fails, and the paper-case and net gates. Step 4, not built yet.
+   * - L5
+     - On a 60 by 50 grid split by parity, every judged point has one odd index and so lies on a grid line, and the points at i = 59 are extrapolated.
+     - medium
+     - Table nodes midway between samples at twice their spacing. The second review (R5) shows the checkerboard half then leaves the fit singular.
+     - The delay-table gate and an interpolation test on a table whose corners all differ. Step 4, not built yet.
+   * - B1
+     - A 200-segment L ladder at 20,000 steps took 3.4 to 3.9 s a point. An a22o_1 point took 1.54 s at 20,000 steps and 0.07 s at 1,000 with the same delay within 0.01%.
+     - high
+     - Step and segment counts from a recorded convergence run, pi segments, budgets from measured costs.
+     - The convergence run of the cell deck in ``doc/method.rst`` (built). CI's time on 2 cores, printed per stage.
+   * - B2
+     - Each fault rebuilt the C++ from scratch, about 3 to 5 core-minutes a build.
+     - high
+     - ccache with ``CCACHE_BASEDIR`` at the copy's root, so that only the patched file recompiles.
+     - The faults check's time in CI. Step 2, not built yet.
+   * - B3
+     - With exact wire figures, buf_8 at 0.5, 1 and 2 mm of met1 is 6.4%, 14.3% and 23.0% slow in stage delay, and inv_1 at 1 mm 7.2%.
+     - high
+     - As O3, with the sample frozen and every net kept.
+     - As O3.
+   * - B4
+     - Table 2 delays are 1.22 to 9.47 ps, so "10% or 2 ps" is 2 ps on every row and Elmore passes 21 of 22. Dropping L_S moves no row by more than 1.13 ps.
+     - high
+     - Relative bounds with no floor for the ideal-source cases and the underdamped class. At least half of the net sample with wire delay of 40 ps or more.
+     - The paper-case gate and the L_S fault (step 2), the net sample's make-up (step 6).
+   * - B5
+     - At zeta 0.52 to 0.53 the exact two-pole delay is 2% above the document's SPICE value on the 0.176 pF rows and 16% above at R_S = 25 ohm, L_S = 2.46 pH, C_T = 0.0176 pF.
+     - high
+     - A third table axis, rho, and the truncation report. The second review (R1) shows rho does not carry the difference.
+     - The delay-table gate over rho and ``reports/truncation.md``. Step 4, not built yet.
+
+Second review
+-------------
+
+The five cases below were filed from a reading of the plan. Each was then run as the shortest simulation or computation that shows it, in ngspice 45 and numpy on this machine, and each held. None of the parts they concern is built yet, so every one stands on ``signoff/pending`` under ``kept:review`` and its rule is written into the method (``doc/method.rst``, Planned rules).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Case
+     - What the run showed
+     - Severity
+     - Rule for the build step
+     - State
+   * - R1
+     - Two circuits with zeta = 0.70711 and rho = 0.99957 on the Table 2 line: a matched line (R = 0.0318 ohm, R_S = 37.376 ohm, no L_S or C_T) gives t90/b1 = 1.008 on a 1,000-segment ladder and 0.9999 with LTRA, and a lumped two-pole circuit (R = 1.5 ohm, L_S = 246 pH, C_T = 1.76 pF, R_S = 15.96 ohm) gives 1.875. No single table value is nearer than 30.4% to both. At 50% the same pair differs by 0.7% only. On Table 2, rho is 0.986 on the 16% row and 0.994 to 0.997 on the 2% rows.
+     - high
+     - The 90% table needs an axis that separates distributed from lumped inductance (the share of L_S and C_T in b2), and the judged half must draw R_S, L_S and C_T independently.
+     - not built yet (step 4)
+   * - R2
+     - buf_8 into met1 (0.893 ohm/um, 0.172 fF/um) with two inv_1, 100 ps input: total-capacitance coupling is 6.3% and 6.5% slow at 0.5 mm, 14.1% and 15.1% at 1 mm, 22.7% and 19.1% at 2 mm. The cell part alone is 7.7% to 77% slow and the wire part partly cancels it. Under the plan these nets become pending rows that can never clear, so the first release could never be cut, and the 10% class bound is a widened tolerance.
+     - high
+     - Effective capacitance with a pi-model load moves into step 6, and resistive nets are held to the normal 5% or 2 ps.
+     - not built yet (step 6)
+   * - R3
+     - A wire stage with R_S = 0: 50 um of met1 into 2 fF has b1 = 0.281 ps, so a 50 ps transition gives S/(S + b1) = 0.9944. 50 um of met5 has zeta = 0.0082 with 0.246 pH/um. Over 50 um to 2 mm, 10 ps to 1.5 ns and one to four sinks, 24% to 28% of met1 stages, 52% of met3 and 86% of met5 lie outside the planned axes.
+     - high
+     - The slew axis closes at 1 with the slow-ramp limit (delay b1, transition S), and the zeta axis reaches the lowest zeta of the net sample before the fit.
+     - not built yet (step 4)
+   * - R4
+     - For a two-pole circuit driven by a ramp of 2 pi / wn (S = 3.77 / wn at 20% and 80%), the true output transition is 2.4286 / wn at zeta = 0.1 and 3.0529 / wn at 0.3 (ngspice RLC: 2.428555 and 3.052926). A table of sqrt(max(0, S_out^2 - S^2)) / b1 can give nothing below S, so it is 55.2% and 23.5% long there, 10.1% at 0.5.
+     - high
+     - Tabulate a quantity that allows sharpening, such as S_out / (S + b1).
+     - not built yet (step 4)
+   * - R5
+     - Nodes at twice the sample spacing with samples at 1/4 and 3/4 of each interval: on 6 by 5 by 4 intervals (210 nodes, 480 samples a half) each checkerboard half has rank 206. The deficiency is 4 at every grid size tried (2^3 to 10 by 8 by 6 intervals). With flat data a minimum-norm solve puts nodes between 0.703 and 1.099 while the worst judged sample is only 8.8% off. Random halves with fixed seeds have full rank.
+     - high
+     - Split the samples by a fixed-seed random draw that gives the fit full rank, and make ``kept fit`` fail on a rank-deficient matrix.
+     - not built yet (step 4)

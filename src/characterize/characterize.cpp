@@ -1,0 +1,434 @@
+// Cell characterisation in ngspice
+#include "characterize/characterize.hpp"
+
+#include "kit/corner.hpp"
+#include "kit/lef.hpp"
+#include "kit/netlist.hpp"
+#include "kit/paths.hpp"
+#include "kit/sensitize.hpp"
+#include "kit/verilog.hpp"
+#include "liberty/header.hpp"
+
+#include <algorithm>
+#include <chrono>
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <functional>
+#include <future>
+#include <optional>
+#include <limits>
+#include <sstream>
+#include <stdexcept>
+
+namespace kept::characterize {
+
+static constexpr double start_time = 20e-12;
+
+static std::string number(double value) {
+    char text[32];
+    std::snprintf(text, sizeof text, "%.9g", value);
+    return text;
+}
+
+static std::string lower(std::string text) {
+    for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    return text;
+}
+
+static std::string read_text(const std::string& path) {
+    std::ifstream in(path);
+    if (!in) throw std::runtime_error("cannot read " + path);
+    std::ostringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+std::vector<ArcState> arc_states(const kit::CellView& view) {
+    std::vector<ArcState> arcs;
+    for (const auto& arc : kit::sensitize(view)) {
+        auto function = kit::parse_expression(view.functions.at(arc.output));
+        for (const auto& state : arc.states) {
+            auto values = state.values;
+            values[arc.input] = false;
+            arcs.push_back({arc.input, arc.output, state, function.evaluate(values)});
+        }
+    }
+    return arcs;
+}
+
+static double percent(double value) { return value / 100.0; }
+
+// Full swing time of a Liberty transition, by the header's slew thresholds and derate
+double ramp_time(const liberty::Header& header, double transition, bool rising) {
+    double span = rising ? header.slew_upper_threshold_pct_rise - header.slew_lower_threshold_pct_rise
+                         : header.slew_upper_threshold_pct_fall - header.slew_lower_threshold_pct_fall;
+    return transition * header.slew_derate_from_library / percent(span);
+}
+
+static std::string edge_name(bool rises) { return rises ? "rise" : "fall"; }
+
+static std::string arc_name(const ArcState& arc) {
+    std::string when = kit::when_text(arc.side);
+    return arc.input + "-" + arc.output + (when.empty() ? "" : "[" + when + "]");
+}
+
+static spice::Point make_point(const Bench& bench, const Sample& sample, double stop) {
+    const auto& header = bench.header;
+    const ArcState& arc = bench.arcs.at(sample.arc);
+    bool output_rises = sample.input_rises != arc.inverting;
+    auto level = [&bench](double pct) { return bench.vdd * percent(pct); };
+    double vin = level(sample.input_rises ? header.input_threshold_pct_rise : header.input_threshold_pct_fall);
+    double vout = level(output_rises ? header.output_threshold_pct_rise : header.output_threshold_pct_fall);
+    double low = level(output_rises ? header.slew_lower_threshold_pct_rise : header.slew_lower_threshold_pct_fall);
+    double high = level(output_rises ? header.slew_upper_threshold_pct_rise : header.slew_upper_threshold_pct_fall);
+
+    spice::Point point;
+    point.key = arc_name(arc) + "/" + edge_name(sample.input_rises) + "/" + number(sample.transition) +
+                "s/" + number(sample.load) + "F";
+    point.values = {number(ramp_time(header, sample.transition, sample.input_rises)),
+                    number(sample.load),
+                    number(stop / bench.settings->steps),
+                    number(stop),
+                    lower(arc.input),
+                    number(vin),
+                    number(vout),
+                    number(output_rises ? low : high),
+                    number(output_rises ? high : low)};
+    for (const auto& pin : bench.inputs) {
+        double start = 0, end = 0;
+        if (pin == arc.input) {
+            start = sample.input_rises ? 0 : bench.vdd;
+            end = sample.input_rises ? bench.vdd : 0;
+        } else {
+            start = end = arc.side.values.at(pin) ? bench.vdd : 0;
+        }
+        point.values.push_back(number(start));
+        point.values.push_back(number(end));
+    }
+    return point;
+}
+
+Bench make_bench(const Settings& settings, const liberty::Header& header, const kit::Corner& corner,
+                 const std::string& cell, const kit::CellView& view, const std::vector<std::string>& ports,
+                 const std::string& models, const std::string& netlist, const std::string& deck_template) {
+    Bench bench{&settings, header, corner.voltage, cell, view.inputs, "", arc_states(view), deck_template, {}, {}};
+    if (view.outputs.size() != 1) throw std::runtime_error(cell + ": only single-output cells can be characterised");
+    bench.output = view.outputs.front();
+
+    std::string port_nodes, supplies, params, sources, alters;
+    for (const auto& port : ports) {
+        port_nodes += (port_nodes.empty() ? "" : " ") + lower(port);
+        bool is_signal = std::find(view.inputs.begin(), view.inputs.end(), port) != view.inputs.end() ||
+                         port == bench.output;
+        if (is_signal) continue;
+        double level = 0;
+        if (port == "VPWR" || port == "VPB")
+            level = corner.voltage;
+        else if (port != "VGND" && port != "VNB")
+            throw std::runtime_error(cell + ": port " + port + " is neither a signal nor a known supply");
+        supplies += "v" + lower(port) + " " + lower(port) + " 0 " + number(level) + "\n";
+    }
+    bench.columns = {"ramp", "load", "step", "stop", "pin", "vin", "vout", "vfirst", "vsecond"};
+    for (const auto& pin : view.inputs) {
+        std::string name = lower(pin);
+        params += ".param start_" + name + "=0 end_" + name + "=0\n";
+        sources += "v" + name + " " + name + " 0 pwl(0 {start_" + name + "} {t0} {start_" + name + "} {t0+ramp} {end_" +
+                   name + "})\n";
+        alters += "  alterparam start_" + name + " = $start_" + name + "[$i]\n";
+        alters += "  alterparam end_" + name + " = $end_" + name + "[$i]\n";
+        bench.columns.push_back("start_" + name);
+        bench.columns.push_back("end_" + name);
+    }
+    bench.fields = {{"cell", cell},
+                      {"corner", corner.name},
+                      {"models", models},
+                      {"process", corner.process},
+                      {"netlist", netlist},
+                      {"temperature", number(corner.temperature)},
+                      {"t0", number(start_time)},
+                      {"ports", port_nodes},
+                      {"supplies", supplies},
+                      {"input_params", params},
+                      {"input_sources", sources},
+                      {"input_alters", alters},
+                      {"output", lower(bench.output)}};
+    return bench;
+}
+
+// Run one stage of a cell and fill the samples that came back
+bool measure(const Bench& bench, const std::string& stage, std::vector<Sample>& samples,
+              const std::vector<double>& stops, CellReport& report) {
+    spice::Sweep sweep;
+    auto prefix = bench.cell.rfind("__");
+    std::string short_name = prefix == std::string::npos ? bench.cell : bench.cell.substr(prefix + 2);
+    sweep.name = short_name + "-" + bench.settings->corner + "-" + stage;
+    sweep.deck_template = bench.deck_template;
+    sweep.fields = bench.fields;
+    sweep.columns = bench.columns;
+    sweep.measures = {"delay", "transition", "charge"};
+    for (std::size_t index = 0; index < samples.size(); ++index)
+        sweep.points.push_back(make_point(bench, samples[index], stops[index]));
+
+    auto outcome = spice::run(sweep, bench.settings->run);
+    report.points += samples.size();
+    report.simulated += outcome.simulated;
+    bool all_ok = true;
+    for (std::size_t index = 0; index < samples.size(); ++index) {
+        const auto& result = outcome.results[index];
+        if (!result.ok) {
+            report.failures.push_back(stage + " " + result.key + ": " + result.reason);
+            all_ok = false;
+            continue;
+        }
+        samples[index].delay = result.values.at("delay");
+        samples[index].output_transition = result.values.at("transition") / bench.header.slew_derate_from_library;
+        samples[index].charge = result.values.at("charge");
+    }
+    return all_ok;
+}
+
+// Log-log interpolation in load, with the end segments extended
+static double interpolate_log(const std::vector<double>& loads, const std::vector<double>& values, double load) {
+    std::size_t segment = 0;
+    while (segment + 2 < loads.size() && load > loads[segment + 1]) ++segment;
+    double x0 = std::log(loads[segment]), x1 = std::log(loads[segment + 1]);
+    double y0 = std::log(std::max(values[segment], 1e-15)), y1 = std::log(std::max(values[segment + 1], 1e-15));
+    return std::exp(y0 + (y1 - y0) * (std::log(load) - x0) / (x1 - x0));
+}
+
+struct Curve {
+    std::vector<double> loads, delays, transitions;
+};
+
+std::vector<double> geometric(double first, double last, std::size_t count) {
+    if (count < 2 || !(first > 0) || !(last > first)) throw std::runtime_error("geometric index needs 0 < first < last and two points");
+    std::vector<double> values(count);
+    for (std::size_t index = 0; index < count; ++index)
+        values[index] = first * std::pow(last / first, static_cast<double>(index) / static_cast<double>(count - 1));
+    values.back() = last;
+    return values;
+}
+
+double crossing_load(const std::vector<double>& loads, const std::vector<double>& transitions, double limit) {
+    if (loads.size() != transitions.size() || loads.size() < 2) throw std::runtime_error("crossing_load needs matching curves");
+    for (std::size_t index = 0; index + 1 < loads.size(); ++index) {
+        double a = transitions[index], b = transitions[index + 1];
+        if (a >= limit) return index == 0 ? std::numeric_limits<double>::quiet_NaN() : loads[index];
+        if (b >= limit) return loads[index] + (loads[index + 1] - loads[index]) * (limit - a) / (b - a);
+    }
+    return std::numeric_limits<double>::quiet_NaN();
+}
+
+double pin_capacitance(const std::vector<double>& charges, double swing) {
+    if (charges.empty() || !(swing > 0)) throw std::runtime_error("pin capacitance needs charges and a swing");
+    double largest = 0;
+    for (double charge : charges) largest = std::max(largest, std::abs(charge));
+    return largest / swing;
+}
+
+struct CellResult {
+    CellReport report;
+    std::optional<liberty::Cell> cell;
+};
+
+static CellResult characterize_cell(const Settings& settings, const kit::Kit& kit, const kit::Corner& corner,
+                                    const liberty::Header& header, const std::string& deck_template,
+                                    const std::string& name) {
+    auto say = [&settings](const std::string& line) {
+        if (settings.run.progress) settings.run.progress(line);
+    };
+    std::string cell = kit::full_name(name);
+    CellReport cell_report;
+    cell_report.cell = cell;
+    auto view = kit::read_cell(kit.verilog(), kit.primitives(), cell);
+    Bench bench = make_bench(settings, header, corner, cell, view, kit::subckt_ports(kit.spice_netlist(), cell),
+                             kit.model_library(), kit.spice_netlist(), deck_template);
+    std::size_t arc_count = bench.arcs.size();
+    say(cell + ": " + std::to_string(arc_count) + " timing groups");
+
+    // Sweep the load at the slowest input transition
+    auto coarse_loads = geometric(settings.min_load, 10e-12, 14);
+    std::vector<Sample> coarse;
+    std::vector<double> stops;
+    for (std::size_t arc = 0; arc < arc_count; ++arc)
+        for (bool rises : {true, false})
+            for (double load : coarse_loads) {
+                Sample sample{arc, rises, settings.max_transition, load};
+                coarse.push_back(sample);
+                stops.push_back(start_time + ramp_time(header, sample.transition, rises) + 2e-9 + 4e4 * load);
+            }
+    if (!measure(bench, "load", coarse, stops, cell_report)) {
+        return {cell_report, std::nullopt};
+    }
+    std::map<std::pair<std::size_t, bool>, Curve> curves;
+    for (const auto& sample : coarse) {
+        auto& curve = curves[{sample.arc, sample.input_rises}];
+        curve.loads.push_back(sample.load);
+        curve.delays.push_back(sample.delay);
+        curve.transitions.push_back(sample.output_transition);
+    }
+    auto estimate_stop = [&](const Sample& sample) {
+        const auto& curve = curves.at({sample.arc, sample.input_rises});
+        double delay = std::abs(interpolate_log(curve.loads, curve.delays, sample.load));
+        double transition = interpolate_log(curve.loads, curve.transitions, sample.load);
+        return start_time + ramp_time(header, sample.transition, sample.input_rises) + 2 * (delay + transition) + 100e-12;
+    };
+
+    // Refine between the two coarse loads around the transition limit
+    double coarse_limit = std::numeric_limits<double>::infinity();
+    for (const auto& [id, curve] : curves) {
+        double load = crossing_load(curve.loads, curve.transitions, settings.transition_limit);
+        if (std::isfinite(load)) coarse_limit = std::min(coarse_limit, load);
+    }
+    if (!std::isfinite(coarse_limit)) {
+        cell_report.failures.push_back("load: no output transition reaches the limit between " +
+                                       number(coarse_loads.front()) + " and " + number(coarse_loads.back()) + " F");
+        return {cell_report, std::nullopt};
+    }
+    auto above = std::lower_bound(coarse_loads.begin(), coarse_loads.end(), coarse_limit);
+    double bracket_high = *above;
+    double bracket_low = *(above - 1);
+    std::vector<Sample> fine;
+    stops.clear();
+    for (std::size_t arc = 0; arc < arc_count; ++arc)
+        for (bool rises : {true, false})
+            for (int step = 0; step <= 5; ++step) {
+                Sample sample{arc, rises, settings.max_transition, bracket_low + (bracket_high - bracket_low) * step / 5.0};
+                fine.push_back(sample);
+                stops.push_back(estimate_stop(sample));
+            }
+    if (!measure(bench, "limit", fine, stops, cell_report)) {
+        return {cell_report, std::nullopt};
+    }
+    std::map<std::pair<std::size_t, bool>, Curve> fine_curves;
+    for (const auto& sample : fine) {
+        auto& curve = fine_curves[{sample.arc, sample.input_rises}];
+        curve.loads.push_back(sample.load);
+        curve.transitions.push_back(sample.output_transition);
+    }
+    double max_capacitance = std::numeric_limits<double>::infinity();
+    for (const auto& [id, curve] : fine_curves) {
+        double load = crossing_load(curve.loads, curve.transitions, settings.transition_limit);
+        if (std::isfinite(load)) max_capacitance = std::min(max_capacitance, load);
+    }
+    if (!std::isfinite(max_capacitance)) {
+        cell_report.failures.push_back("limit: the refined loads do not reach the transition limit");
+        return {cell_report, std::nullopt};
+    }
+    cell_report.max_capacitance = max_capacitance;
+    say(cell + ": max_capacitance " + number(max_capacitance * 1e15) + " fF");
+
+    // Grid and pin capacitance points
+    auto transitions = geometric(settings.min_transition, settings.max_transition, settings.transition_points);
+    auto loads = geometric(settings.min_load, max_capacitance, settings.load_points);
+    std::vector<Sample> grid;
+    stops.clear();
+    for (std::size_t arc = 0; arc < arc_count; ++arc)
+        for (bool rises : {true, false}) {
+            for (double transition : transitions)
+                for (double load : loads) grid.push_back({arc, rises, transition, load});
+            grid.push_back({arc, rises, settings.capacitance_transition, settings.min_load});
+        }
+    for (const auto& sample : grid) stops.push_back(estimate_stop(sample));
+    if (!measure(bench, "grid", grid, stops, cell_report)) {
+        return {cell_report, std::nullopt};
+    }
+
+    // Assemble the cell
+    liberty::Cell out;
+    out.name = cell;
+    out.area = kit::cell_area(kit.lef(), cell);
+    for (const auto& port : kit::subckt_ports(kit.spice_netlist(), cell)) {
+        if (port == "VGND") out.pg_pins.push_back({port, "primary_ground"});
+        if (port == "VNB") out.pg_pins.push_back({port, "pwell"});
+        if (port == "VPB") out.pg_pins.push_back({port, "nwell"});
+        if (port == "VPWR") out.pg_pins.push_back({port, "primary_power"});
+    }
+    std::size_t per_arc = 2 * (transitions.size() * loads.size() + 1);
+    for (const auto& input : view.inputs) {
+        liberty::Pin pin;
+        pin.name = input;
+        pin.direction = "input";
+        pin.max_transition = settings.max_transition;
+        std::vector<double> rising, falling;
+        for (std::size_t arc = 0; arc < arc_count; ++arc) {
+            if (bench.arcs[arc].input != input) continue;
+            for (int edge = 0; edge < 2; ++edge) {
+                const Sample& point = grid[arc * per_arc + edge * (per_arc / 2) + per_arc / 2 - 1];
+                (point.input_rises ? rising : falling).push_back(point.charge);
+            }
+        }
+        pin.rise_capacitance = pin_capacitance(rising, corner.voltage);
+        pin.fall_capacitance = pin_capacitance(falling, corner.voltage);
+        out.pins.push_back(pin);
+    }
+    liberty::Pin output;
+    output.name = bench.output;
+    output.direction = "output";
+    output.function = view.functions.at(bench.output);
+    output.max_capacitance = max_capacitance;
+    for (std::size_t arc = 0; arc < arc_count; ++arc) {
+        const ArcState& state = bench.arcs[arc];
+        liberty::TimingArc timing;
+        timing.related_pin = state.input;
+        timing.timing_sense = state.inverting ? "negative_unate" : "positive_unate";
+        timing.when = kit::when_text(state.side);
+        timing.sdf_cond = kit::sdf_cond_text(state.side);
+        for (int edge = 0; edge < 2; ++edge) {
+            bool input_rises = edge == 0;
+            bool output_rises = input_rises != state.inverting;
+            liberty::Table delay{transitions, loads, {}};
+            liberty::Table slew{transitions, loads, {}};
+            for (std::size_t index = 0; index < transitions.size() * loads.size(); ++index) {
+                const Sample& point = grid[arc * per_arc + edge * (per_arc / 2) + index];
+                delay.values.push_back(point.delay);
+                slew.values.push_back(point.output_transition);
+            }
+            (output_rises ? timing.cell_rise : timing.cell_fall) = delay;
+            (output_rises ? timing.rise_transition : timing.fall_transition) = slew;
+        }
+        output.timing.push_back(timing);
+    }
+    out.pins.push_back(output);
+    cell_report.ok = true;
+    return {cell_report, out};
+}
+
+Report run(const Settings& settings) {
+    auto started = std::chrono::steady_clock::now();
+    auto kit = kit::locate(settings.pdk_root.c_str());
+    auto corner = kit::parse_corner(settings.corner);
+    auto header = liberty::read_kit_header(kit.liberty(corner));
+    std::string deck_template = read_text(settings.deck_template);
+    Report report;
+    auto& library = report.library;
+    library.name = "kept_hd__" + corner.name;
+    library.comments = {"Generated by kept characterize from KEPT's own ngspice runs; do not edit."};
+    library.header = header;
+    library.operating_conditions = corner.name;
+    library.voltage = corner.voltage;
+    library.temperature = corner.temperature;
+    library.process = 1;
+    library.voltage_map = {{"VPWR", corner.voltage}, {"VGND", 0}, {"VPB", corner.voltage}, {"VNB", 0}};
+
+    // Characterise the cells side by side; the runner caps the ngspice processes at -j
+    std::vector<std::future<CellResult>> results;
+    for (const auto& name : settings.cells)
+        results.push_back(std::async(std::launch::async, characterize_cell, std::cref(settings), std::cref(kit),
+                                     std::cref(corner), std::cref(header), std::cref(deck_template), name));
+    for (auto& result : results) {
+        auto cell = result.get();
+        if (cell.cell) library.cells.push_back(*cell.cell);
+        report.cells.push_back(cell.report);
+    }
+
+    for (const auto& cell : report.cells) {
+        report.points += cell.points;
+        report.simulated += cell.simulated;
+    }
+    report.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+    return report;
+}
+
+}  // namespace kept::characterize

@@ -1,0 +1,96 @@
+// Cell characterisation in ngspice
+#pragma once
+
+#include "kit/corner.hpp"
+#include "kit/sensitize.hpp"
+#include "kit/verilog.hpp"
+#include "liberty/model.hpp"
+#include "spice/runner.hpp"
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace kept::characterize {
+
+struct Settings {
+    std::string pdk_root;
+    std::string corner = "tt_025C_1v80";
+    std::vector<std::string> cells;            // short or full names
+    std::string deck_template = "spice/cell_arc.sp.in";
+    std::size_t transition_points = 8;
+    std::size_t load_points = 8;
+    double min_transition = 10e-12;            // s
+    double max_transition = 1.5e-9;            // s
+    double min_load = 0.5e-15;                 // F
+    double transition_limit = 1.5e-9;          // output transition that sets max_capacitance
+    double capacitance_transition = 50e-12;    // input transition of the pin capacitance point
+    int steps = 1000;                          // transient steps a point
+    spice::Options run;
+};
+
+// One timing group: an input, the output, a side state and the sense in it
+struct ArcState {
+    std::string input;
+    std::string output;
+    kit::SideState side;
+    bool inverting = false;
+};
+
+// Input edge, transition and load of one point, and what it measured
+struct Sample {
+    std::size_t arc = 0;
+    bool input_rises = true;
+    double transition = 0;
+    double load = 0;
+    double delay = 0;
+    double output_transition = 0;
+    double charge = 0;
+};
+
+// A cell's deck: its fields, point columns and timing groups
+struct Bench {
+    const Settings* settings = nullptr;
+    liberty::Header header;
+    double vdd = 0;
+    std::string cell;
+    std::vector<std::string> inputs;
+    std::string output;
+    std::vector<ArcState> arcs;
+    std::string deck_template;
+    std::map<std::string, std::string> fields;
+    std::vector<std::string> columns;
+};
+
+struct CellReport {
+    std::string cell;
+    bool ok = false;
+    std::vector<std::string> failures;   // point keys with their reasons
+    std::size_t points = 0;
+    std::size_t simulated = 0;
+    double max_capacitance = 0;
+};
+
+struct Report {
+    liberty::Library library;            // only the cells that passed
+    std::vector<CellReport> cells;
+    std::size_t points = 0;
+    std::size_t simulated = 0;
+    double seconds = 0;
+};
+
+std::vector<ArcState> arc_states(const kit::CellView& view);
+Bench make_bench(const Settings& settings, const liberty::Header& header, const kit::Corner& corner,
+                 const std::string& cell, const kit::CellView& view, const std::vector<std::string>& ports,
+                 const std::string& models, const std::string& netlist, const std::string& deck_template);
+bool measure(const Bench& bench, const std::string& stage, std::vector<Sample>& samples,
+             const std::vector<double>& stops, CellReport& report);
+double ramp_time(const liberty::Header& header, double transition, bool rising);
+
+std::vector<double> geometric(double first, double last, std::size_t count);
+double crossing_load(const std::vector<double>& loads, const std::vector<double>& transitions, double limit);
+double pin_capacitance(const std::vector<double>& charges, double swing);
+
+Report run(const Settings& settings);
+
+}  // namespace kept::characterize

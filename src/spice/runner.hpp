@@ -1,0 +1,70 @@
+// ngspice sweep runner
+#pragma once
+
+#include <functional>
+#include <map>
+#include <string>
+#include <vector>
+
+namespace kept::spice {
+
+// One simulation point. Its values line up with Sweep::columns and are
+// written as ngspice reads them.
+struct Point {
+    std::string key;
+    std::vector<std::string> values;
+};
+
+// A deck template and its points. The template holds {{NAME}} fields, a
+// {{lists}} field that becomes one `set` line per column, and {{indices}},
+// the words of the `foreach` loop. The loop must echo one line per point:
+// `KEPT_POINT $i name=value ...`.
+struct Sweep {
+    std::string name;
+    std::string deck_template;
+    std::map<std::string, std::string> fields;
+    std::vector<std::string> columns;
+    std::vector<Point> points;
+    std::vector<std::string> measures;
+    std::size_t shard_points = 100;
+};
+
+struct Result {
+    std::string key;
+    bool ok = false;
+    std::map<std::string, double> values;
+    std::string reason;
+};
+
+struct Options {
+    std::string build_dir = "build";
+    int jobs = 0;  // 0: the number of cores
+    std::string ngspice = "ngspice";
+    bool use_cache = true;
+    std::function<void(const std::string&)> progress;
+};
+
+struct Outcome {
+    std::vector<Result> results;  // in the order of Sweep::points
+    std::size_t failed = 0;
+    std::size_t simulated = 0;     // points run now, not taken from the cache
+    std::size_t shards = 0;
+    std::size_t cached_shards = 0;
+    double seconds = 0;
+};
+
+// Lines of the .spiceinit that every run folder gets
+extern const char* const spiceinit_text;
+
+std::string fill(const std::string& text, const std::map<std::string, std::string>& fields);
+std::vector<std::vector<std::size_t>> shard_plan(std::size_t points, std::size_t shard_points);
+std::string shard_deck(const Sweep& sweep, const std::vector<std::size_t>& members);
+std::vector<Result> parse_output(const std::string& output, const Sweep& sweep,
+                                 const std::vector<std::size_t>& members);
+std::string ngspice_version(const std::string& ngspice);
+std::vector<std::string> included_files(const std::string& deck_text);
+std::string cache_key(const std::string& deck_text, const std::string& version);
+
+Outcome run(const Sweep& sweep, const Options& options);
+
+}  // namespace kept::spice

@@ -1,0 +1,3 @@
+* KEPT test model library with an empty corner
+.lib tt
+.endl tt

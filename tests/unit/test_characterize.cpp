@@ -1,0 +1,134 @@
+// Characterisation tests
+#include "characterize/characterize.hpp"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <limits>
+#include <sstream>
+#include <unistd.h>
+
+namespace fs = std::filesystem;
+using namespace kept::characterize;
+
+namespace {
+
+std::string source(const std::string& path) { return (fs::path(KEPT_SOURCE_DIR) / path).string(); }
+
+std::string read_text(const std::string& path) {
+    std::ifstream in(path);
+    std::ostringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+kept::liberty::Header header(double lower, double upper, double derate) {
+    kept::liberty::Header value;
+    value.input_threshold_pct_rise = value.input_threshold_pct_fall = 50;
+    value.output_threshold_pct_rise = value.output_threshold_pct_fall = 50;
+    value.slew_lower_threshold_pct_rise = value.slew_lower_threshold_pct_fall = lower;
+    value.slew_upper_threshold_pct_rise = value.slew_upper_threshold_pct_fall = upper;
+    value.slew_derate_from_library = derate;
+    return value;
+}
+
+}  // namespace
+
+TEST(Characterize, GeometricIndexEndsExactlyOnItsLimits) {
+    auto values = geometric(10e-12, 1.5e-9, 8);
+    ASSERT_EQ(values.size(), 8u);
+    EXPECT_DOUBLE_EQ(values.front(), 10e-12);
+    EXPECT_DOUBLE_EQ(values.back(), 1.5e-9);
+    EXPECT_NEAR(values[1] / values[0], std::pow(150.0, 1.0 / 7.0), 1e-12);
+    EXPECT_THROW(geometric(1e-12, 1e-12, 8), std::runtime_error);
+    EXPECT_THROW(geometric(1e-12, 2e-12, 1), std::runtime_error);
+}
+
+TEST(Characterize, RampTimeFollowsThresholdsAndDerate) {
+    // 100 ps between 20% and 80% is a 166.7 ps swing
+    EXPECT_NEAR(ramp_time(header(20, 80, 1.0), 100e-12, true), 166.6667e-12, 1e-16);
+    // 100 ps at a derate of 0.5 is 50 ps between 10% and 90%, so 62.5 ps in all
+    EXPECT_NEAR(ramp_time(header(10, 90, 0.5), 100e-12, false), 62.5e-12, 1e-16);
+}
+
+TEST(Characterize, CrossingLoadInterpolatesTheFirstCrossing) {
+    std::vector<double> loads{1e-15, 2e-15, 4e-15, 8e-15};
+    EXPECT_NEAR(crossing_load(loads, {0.2e-9, 0.9e-9, 1.9e-9, 3.0e-9}, 1.5e-9), 2e-15 + 2e-15 * 0.6, 1e-21);
+    // Just past the last point the limit is never reached
+    EXPECT_TRUE(std::isnan(crossing_load(loads, {0.2e-9, 0.5e-9, 1.0e-9, 1.4999e-9}, 1.5e-9)));
+    // Already past it at the first load, so no crossing lies inside
+    EXPECT_TRUE(std::isnan(crossing_load(loads, {1.6e-9, 2e-9, 3e-9, 4e-9}, 1.5e-9)));
+    EXPECT_THROW(crossing_load(loads, {1e-9}, 1.5e-9), std::runtime_error);
+}
+
+TEST(Characterize, PinCapacitanceTakesTheLargestChargeInEitherOrder) {
+    EXPECT_DOUBLE_EQ(pin_capacitance({-3.6e-15, -4.5e-15}, 1.8), 2.5e-15);
+    EXPECT_DOUBLE_EQ(pin_capacitance({-4.5e-15, -3.6e-15}, 1.8), 2.5e-15);
+    EXPECT_DOUBLE_EQ(pin_capacitance({3.6e-15}, 1.8), 2e-15);
+    EXPECT_THROW(pin_capacitance({}, 1.8), std::runtime_error);
+    EXPECT_THROW(pin_capacitance({1e-15}, 0), std::runtime_error);
+}
+
+TEST(Characterize, ArcStatesOfAnInverterAndAMux) {
+    kept::kit::CellView inverter;
+    inverter.name = "inv";
+    inverter.inputs = {"A"};
+    inverter.outputs = {"Y"};
+    inverter.functions = {{"Y", "!A"}};
+    auto arcs = arc_states(inverter);
+    ASSERT_EQ(arcs.size(), 1u);
+    EXPECT_TRUE(arcs[0].inverting);
+    EXPECT_TRUE(arcs[0].side.values.empty());
+
+    kept::kit::CellView mux;
+    mux.name = "mux";
+    mux.inputs = {"A0", "A1", "S"};
+    mux.outputs = {"X"};
+    mux.functions = {{"X", "(A0&!S)|(A1&S)"}};
+    int select = 0, inverting = 0;
+    for (const auto& arc : arc_states(mux)) {
+        if (arc.input != "S") continue;
+        ++select;
+        inverting += arc.inverting;
+        EXPECT_NE(arc.side.values.at("A0"), arc.side.values.at("A1"));
+    }
+    EXPECT_EQ(select, 2);
+    EXPECT_EQ(inverting, 1);
+}
+
+// The deck on a plain capacitor and an ideal inverter: the charge must give
+// 2 fF, the output transition must equal the input's and the delay must be 0
+TEST(Characterize, DeckMeasuresAKnownCapacitorAndAnIdealInverter) {
+    for (auto thresholds : {header(20, 80, 1.0), header(10, 90, 0.5)}) {
+        Settings settings;
+        settings.steps = 1000;
+        settings.run.build_dir = (fs::temp_directory_path() / ("kept-test-capcell-" + std::to_string(::getpid()))).string();
+        settings.run.jobs = 1;
+        settings.run.use_cache = false;
+        settings.run.progress = [](const std::string& line) { std::cout << "  " << line << std::endl; };
+        settings.corner = "tt_025C_1v80";
+
+        kept::kit::CellView view;
+        view.name = "capcell";
+        view.inputs = {"A"};
+        view.outputs = {"Y"};
+        view.functions = {{"Y", "!A"}};
+        kept::kit::Corner corner{"tt_025C_1v80", "tt", 25, 1.8};
+        Bench bench = make_bench(settings, thresholds, corner, "capcell", view,
+                                 {"A", "VGND", "VNB", "VPB", "VPWR", "Y"}, source("tests/cases/spice/models.lib"),
+                                 source("tests/cases/spice/capcell.spice"), read_text(source("spice/cell_arc.sp.in")));
+        std::vector<Sample> samples{{0, true, 100e-12, 1e-15}, {0, false, 300e-12, 1e-15}};
+        std::vector<double> stops;
+        for (const auto& sample : samples) stops.push_back(20e-12 + ramp_time(thresholds, sample.transition, true) + 200e-12);
+        CellReport report;
+        ASSERT_TRUE(measure(bench, "capcell", samples, stops, report));
+        for (const auto& sample : samples) {
+            EXPECT_NEAR(std::abs(sample.charge) / 1.8, 2e-15, 0.005e-15);
+            EXPECT_NEAR(sample.output_transition, sample.transition, 0.002 * sample.transition);
+            EXPECT_NEAR(sample.delay, 0, 0.1e-12);
+        }
+    }
+}

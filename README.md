@@ -1,0 +1,67 @@
+# KEPT
+
+KEPT is a net delay calculator for people who write timing engines. It gives the delay and slew of RLC lines and trees from the first two moments of their transfer function, with the two-pole model of "An Analytical Delay Model for RLC Interconnects" (Kahng and Muddu), and drives the nets from sky130_fd_sc_hd cells that it characterises itself in ngspice. Every number that KEPT writes comes from its own ngspice runs, and every figure is held against ngspice and OpenSTA.
+
+This release characterises inv_1 and buf_8 at tt_025C_1v80 and writes them as Liberty. The line and tree calculator, the other four cells and the SDF, SPEF and Verilog views are still open, and `signoff/pending` lists each of them.
+
+## What you need
+
+| Tool | Use |
+| --- | --- |
+| ngspice 45 | every reference number |
+| `sky130A` under `$PDK_ROOT` | cell netlists, device models, the kit's Liberty header, LEF and Verilog |
+| OpenSTA (`sta`) and Yosys | read the Liberty that KEPT writes |
+| `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
+| CMake, g++, ccache, Boost, Eigen, GoogleTest | the build; `make` installs the Debian packages that are missing |
+
+`signoff` is a tool that the project needs and does not contain. It simulates the written Liberty again and compares it with the kit and with ngspice. Its last line is the verdict. `SIGNOFF OPEN` means that everything that failed stands on the pending list, which is not a sign-off.
+
+## Two commands
+
+```
+make run     # install what is missing, build, characterise, write build/lib/kept_hd__tt_025C_1v80.lib
+make test    # make run, then the unit tests, the pending list and signoff run signoff/kept_hd.toml
+```
+
+`make test` is what CI runs (`.ci/run`). It fails when a unit test fails, when a row of `signoff/pending` names an accuracy gate, or when the last line of `signoff` is `SIGNOFF FAIL` or `SIGNOFF ERROR`. `JOBS=N` sets the number of ngspice workers (default: one a core).
+
+## Characterisation
+
+`kept characterize` runs three sweeps a cell in ngspice with the kit's SPICE netlist and `libs.tech/combined/sky130.lib.spice`. The first sweeps the load at the slowest input transition, the second refines the load between the two points around an output transition of 1.5 ns, which gives `max_capacitance`, and the third fills the tables.
+
+| Table item | Value |
+| --- | --- |
+| Input transition index | 8 points, geometric, 10 ps to 1.5 ns |
+| Load index | 8 points, geometric, 0.5 fF to `max_capacitance` |
+| Tables | `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` per timing group |
+| Timing groups | one per sensitising side state, with `when` and `sdf_cond` where the cell has side inputs |
+| Pin capacitance | charge drawn through the input source over the swing, per edge, at a 50 ps transition into 0.5 fF, the largest over the side states |
+| Thresholds | the kit's own header for the corner, written unchanged |
+
+The input is a straight ramp whose transition is the Liberty value, so its full swing lasts the transition times `slew_derate_from_library` divided by the span of the slew thresholds. This is the waveform that `signoff` drives, because the library names no driver waveform. `doc/method.rst` gives the deck, the measurements and the convergence run that sets the step count.
+
+A sweep is cut into shards of at least 100 points, and each shard is one ngspice process with one thread in its own folder under `build/runs/`. Results are cached under `build/cache/`. A point whose measurement fails is reported by name, the cell is left out of the library, and the command exits 1.
+
+```
+build/cmake/kept characterize --corner tt_025C_1v80 --cells inv_1,buf_8 -j 8
+```
+
+## Outputs
+
+| File | Contents |
+| --- | --- |
+| `build/lib/kept_hd__tt_025C_1v80.lib` | the library just built |
+| `lib/kept_hd__tt_025C_1v80.lib` | the committed sample, which `signoff` holds equal to the rebuilt one |
+| `build/results/*.csv` | every point of every sweep with its measured values |
+| `build/signoff/kept_hd/` | signoff's report, decks and logs |
+
+## Accuracy
+
+| Figure | Value | Bound | Run |
+| --- | --- | --- | --- |
+| Kit median (signoff `reference`) | see below | 25% | |
+| Arcs (signoff `arcs`) | see below | 5% or 2 ps | |
+
+## Open items
+
+`signoff/pending` holds every part of the first release that is not built yet, a row each, and CI prints it. A row may never name an accuracy gate (kit median, unseen points, timed paths), and `kept check pending` fails CI if one does. A cell whose arcs or kit median miss is left out of the library and listed by name with its measured error.
