@@ -1,6 +1,9 @@
 // kept command line
 #include "characterize/characterize.hpp"
+#include "check/compare.hpp"
 #include "check/pending.hpp"
+#include "liberty/parser.hpp"
+#include "liberty/reader.hpp"
 #include "liberty/writer.hpp"
 
 #include <boost/program_options.hpp>
@@ -27,6 +30,7 @@ const char* const usage =
     "commands:\n"
     "  characterize   simulate cells in ngspice and write KEPT's Liberty\n"
     "  check pending  read signoff/pending and fail on a row that names an accuracy gate\n"
+    "  compare        largest relative table difference between two KEPT libraries\n"
     "\n"
     "kept COMMAND --help lists the options of a command.\n";
 
@@ -95,11 +99,12 @@ int characterize(const std::vector<std::string>& arguments) {
 
     auto report = kept::characterize::run(settings);
     std::cout << "\ncharacterisation at " << settings.corner << "\n";
-    std::printf("%-26s %-6s %8s %10s %18s\n", "cell", "state", "points", "simulated", "max_capacitance");
+    std::printf("%-26s %-6s %8s %10s %18s %22s\n", "cell", "state", "points", "simulated", "max_capacitance",
+                "transition there");
     bool all_ok = true;
     for (const auto& cell : report.cells) {
-        std::printf("%-26s %-6s %8zu %10zu %15.2f fF\n", cell.cell.c_str(), cell.ok ? "ok" : "FAILED", cell.points,
-                    cell.simulated, cell.max_capacitance * 1e15);
+        std::printf("%-26s %-6s %8zu %10zu %15.1f fF %19.1f ps\n", cell.cell.c_str(), cell.ok ? "ok" : "FAILED",
+                    cell.points, cell.simulated, cell.max_capacitance * 1e15, cell.corner_transition * 1e12);
         for (const auto& failure : cell.failures) std::printf("    failed point: %s\n", failure.c_str());
         all_ok = all_ok && cell.ok;
     }
@@ -122,6 +127,40 @@ int check_pending(const std::vector<std::string>& arguments) {
     return messages.empty() ? 0 : 1;
 }
 
+int compare(const std::vector<std::string>& arguments) {
+    std::vector<std::string> files;
+    double bound = -1;
+    po::options_description options("kept compare REFERENCE.lib OTHER.lib");
+    options.add_options()
+        ("help", "list the options")
+        ("bound", po::value(&bound), "fail when a difference exceeds this percentage")
+        ("files", po::value(&files), "the two libraries");
+    po::positional_options_description positional;
+    positional.add("files", 2);
+    po::variables_map values;
+    po::store(po::command_line_parser(arguments).options(options).positional(positional).run(), values);
+    po::notify(values);
+    if (values.count("help")) {
+        std::cout << options;
+        return 0;
+    }
+    if (files.size() != 2) throw std::runtime_error("compare needs two Liberty files");
+    auto reference = kept::liberty::read_library_file(files[0]);
+    auto other = kept::liberty::read_library_file(files[1]);
+    auto result = kept::check::compare(reference, other);
+    auto line = [](const char* kind, const kept::check::Difference& worst) {
+        std::printf("largest %s difference: %.4f%% at %s (%.6g ns against %.6g ns)\n", kind, 100 * worst.relative,
+                    worst.where.c_str(), worst.value * 1e9, worst.reference * 1e9);
+    };
+    std::printf("%zu entries compared, %s against %s\n", result.entries, files[1].c_str(), files[0].c_str());
+    line("delay", result.delay);
+    line("transition", result.transition);
+    if (bound < 0) return 0;
+    bool within = 100 * result.delay.relative < bound && 100 * result.transition.relative < bound;
+    std::printf("%s: every entry moved by less than %g%%\n", within ? "PASS" : "FAIL", bound);
+    return within ? 0 : 1;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -134,6 +173,7 @@ int main(int argc, char** argv) {
         std::string command = arguments[0];
         arguments.erase(arguments.begin());
         if (command == "characterize") return characterize(arguments);
+        if (command == "compare") return compare(arguments);
         if (command == "check" && !arguments.empty() && arguments[0] == "pending")
             return check_pending({arguments.begin() + 1, arguments.end()});
         std::cerr << "kept: unknown command '" << command << "'\n" << usage;

@@ -25,7 +25,7 @@ struct Settings {
     double min_load = 0.5e-15;                 // F
     double transition_limit = 1.5e-9;          // output transition that sets max_capacitance
     double capacitance_transition = 50e-12;    // input transition of the pin capacitance point
-    int steps = 1000;                          // transient steps a point
+    int steps = 2000;                          // transient steps a point, from the convergence run
     spice::Options run;
 };
 
@@ -69,6 +69,7 @@ struct CellReport {
     std::size_t points = 0;
     std::size_t simulated = 0;
     double max_capacitance = 0;
+    double corner_transition = 0;        // slowest transition at max_capacitance, from the grid
 };
 
 struct Report {
@@ -89,6 +90,11 @@ double ramp_time(const liberty::Header& header, double transition, bool rising);
 
 std::vector<double> geometric(double first, double last, std::size_t count);
 double crossing_load(const std::vector<double>& loads, const std::vector<double>& transitions, double limit);
+// Rounding max_capacitance down to three digits costs under 1% of the limit
+constexpr double max_capacitance_low = 0.98;
+constexpr double max_capacitance_high = 1.001;
+double round_down(double value, int digits);
+std::string check_max_capacitance(const std::vector<double>& corner_transitions, double limit);
 double pin_capacitance(const std::vector<double>& charges, double swing);
 
 Report run(const Settings& settings);

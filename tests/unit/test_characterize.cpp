@@ -64,6 +64,31 @@ TEST(Characterize, CrossingLoadInterpolatesTheFirstCrossing) {
     EXPECT_THROW(crossing_load(loads, {1e-9}, 1.5e-9), std::runtime_error);
 }
 
+TEST(Characterize, RoundDownKeepsThreeDigits) {
+    EXPECT_NEAR(round_down(141.108917e-15, 3), 141e-15, 1e-24);
+    EXPECT_NEAR(round_down(1137.81295e-15, 3), 1130e-15, 1e-24);
+    EXPECT_NEAR(round_down(141e-15, 3), 141e-15, 1e-24);
+    EXPECT_NEAR(round_down(9.999e-15, 3), 9.99e-15, 1e-24);
+    EXPECT_THROW(round_down(0, 3), std::runtime_error);
+}
+
+TEST(Characterize, MaxCapacitanceCheckAtTheGridCorner) {
+    const double limit = 1.5e-9;
+    EXPECT_EQ(check_max_capacitance({1.49e-9, 1.2e-9}, limit), "");
+    EXPECT_EQ(check_max_capacitance({1.2e-9, 1.49e-9}, limit), "");
+    // Just inside and just past each end of the window
+    EXPECT_EQ(check_max_capacitance({limit * 0.9801}, limit), "");
+    EXPECT_NE(check_max_capacitance({limit * 0.9799}, limit), "");
+    EXPECT_EQ(check_max_capacitance({limit * 1.0009}, limit), "");
+    EXPECT_NE(check_max_capacitance({limit * 1.0011}, limit), "");
+    // The slowest decides, in either order
+    EXPECT_NE(check_max_capacitance({1.49e-9, 1.6e-9}, limit), "");
+    EXPECT_NE(check_max_capacitance({1.6e-9, 1.49e-9}, limit), "");
+    EXPECT_NE(check_max_capacitance({}, limit), "");
+    // A load off by a factor of 2 shows as a transition near half the limit
+    EXPECT_NE(check_max_capacitance({0.76e-9}, limit), "");
+}
+
 TEST(Characterize, PinCapacitanceTakesTheLargestChargeInEitherOrder) {
     EXPECT_DOUBLE_EQ(pin_capacitance({-3.6e-15, -4.5e-15}, 1.8), 2.5e-15);
     EXPECT_DOUBLE_EQ(pin_capacitance({-4.5e-15, -3.6e-15}, 1.8), 2.5e-15);
