@@ -188,8 +188,8 @@ bool measure(const Bench& bench, const std::string& stage, std::vector<Sample>& 
     return all_ok;
 }
 
-// Log-log interpolation in load, with the end segments extended
-static double interpolate_log(const std::vector<double>& loads, const std::vector<double>& values, double load) {
+double interpolate_log(const std::vector<double>& loads, const std::vector<double>& values, double load) {
+    if (loads.size() < 2 || loads.size() != values.size()) throw std::runtime_error("interpolate_log needs matching curves");
     std::size_t segment = 0;
     while (segment + 2 < loads.size() && load > loads[segment + 1]) ++segment;
     double x0 = std::log(loads[segment]), x1 = std::log(loads[segment + 1]);
@@ -197,9 +197,14 @@ static double interpolate_log(const std::vector<double>& loads, const std::vecto
     return std::exp(y0 + (y1 - y0) * (std::log(load) - x0) / (x1 - x0));
 }
 
-struct Curve {
-    std::vector<double> loads, delays, transitions;
-};
+double least_crossing(const std::vector<Curve>& curves, double limit) {
+    double least = std::numeric_limits<double>::quiet_NaN();
+    for (const auto& curve : curves) {
+        double load = crossing_load(curve.loads, curve.transitions, limit);
+        if (std::isfinite(load) && !(load >= least)) least = load;
+    }
+    return least;
+}
 
 std::vector<double> geometric(double first, double last, std::size_t count) {
     if (count < 2 || !(first > 0) || !(last > first)) throw std::runtime_error("geometric index needs 0 < first < last and two points");
@@ -296,11 +301,9 @@ static CellResult characterize_cell(const Settings& settings, const kit::Kit& ki
     };
 
     // Refine between the two coarse loads around the transition limit
-    double coarse_limit = std::numeric_limits<double>::infinity();
-    for (const auto& [id, curve] : curves) {
-        double load = crossing_load(curve.loads, curve.transitions, settings.transition_limit);
-        if (std::isfinite(load)) coarse_limit = std::min(coarse_limit, load);
-    }
+    std::vector<Curve> all_curves;
+    for (const auto& entry : curves) all_curves.push_back(entry.second);
+    double coarse_limit = least_crossing(all_curves, settings.transition_limit);
     if (!std::isfinite(coarse_limit)) {
         cell_report.failures.push_back("load: no output transition reaches the limit between " +
                                        number(coarse_loads.front()) + " and " + number(coarse_loads.back()) + " F");
@@ -327,11 +330,9 @@ static CellResult characterize_cell(const Settings& settings, const kit::Kit& ki
         curve.loads.push_back(sample.load);
         curve.transitions.push_back(sample.output_transition);
     }
-    double max_capacitance = std::numeric_limits<double>::infinity();
-    for (const auto& [id, curve] : fine_curves) {
-        double load = crossing_load(curve.loads, curve.transitions, settings.transition_limit);
-        if (std::isfinite(load)) max_capacitance = std::min(max_capacitance, load);
-    }
+    all_curves.clear();
+    for (const auto& entry : fine_curves) all_curves.push_back(entry.second);
+    double max_capacitance = least_crossing(all_curves, settings.transition_limit);
     if (!std::isfinite(max_capacitance)) {
         cell_report.failures.push_back("limit: the refined loads do not reach the transition limit");
         return {cell_report, std::nullopt};

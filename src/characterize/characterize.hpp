@@ -29,6 +29,11 @@ struct Settings {
     spice::Options run;
 };
 
+// Delay and transition against load, for one timing group and edge
+struct Curve {
+    std::vector<double> loads, delays, transitions;
+};
+
 // One timing group: an input, the output, a side state and the sense in it
 struct ArcState {
     std::string input;
@@ -89,6 +94,10 @@ bool measure(const Bench& bench, const std::string& stage, std::vector<Sample>& 
 double ramp_time(const liberty::Header& header, double transition, bool rising);
 
 std::vector<double> geometric(double first, double last, std::size_t count);
+// Log-log interpolation in load, with the end segments extended
+double interpolate_log(const std::vector<double>& loads, const std::vector<double>& values, double load);
+// Smallest load at which any curve's transition reaches the limit; NaN when none does
+double least_crossing(const std::vector<Curve>& curves, double limit);
 double crossing_load(const std::vector<double>& loads, const std::vector<double>& transitions, double limit);
 // Rounding max_capacitance down to three digits costs under 1% of the limit
 constexpr double max_capacitance_low = 0.98;

@@ -62,6 +62,31 @@ TEST(Characterize, CrossingLoadInterpolatesTheFirstCrossing) {
     // Already past it at the first load, so no crossing lies inside
     EXPECT_TRUE(std::isnan(crossing_load(loads, {1.6e-9, 2e-9, 3e-9, 4e-9}, 1.5e-9)));
     EXPECT_THROW(crossing_load(loads, {1e-9}, 1.5e-9), std::runtime_error);
+    // A crossing in the last interval
+    EXPECT_NEAR(crossing_load(loads, {0.2e-9, 0.5e-9, 1.0e-9, 2.0e-9}, 1.5e-9), 4e-15 + 4e-15 * 0.5, 1e-21);
+}
+
+TEST(Characterize, LeastCrossingTakesTheSmallestLoadInEitherOrder) {
+    Curve early{{1e-15, 2e-15, 4e-15}, {}, {1e-9, 2e-9, 3e-9}};
+    Curve late{{1e-15, 2e-15, 4e-15}, {}, {0.5e-9, 1e-9, 2e-9}};
+    Curve never{{1e-15, 2e-15, 4e-15}, {}, {0.1e-9, 0.2e-9, 0.3e-9}};
+    EXPECT_NEAR(least_crossing({early, late}, 1.5e-9), 1.5e-15, 1e-24);
+    EXPECT_NEAR(least_crossing({late, early}, 1.5e-9), 1.5e-15, 1e-24);
+    EXPECT_NEAR(least_crossing({never, late}, 1.5e-9), 3e-15, 1e-24);
+    EXPECT_TRUE(std::isnan(least_crossing({never}, 1.5e-9)));
+    EXPECT_TRUE(std::isnan(least_crossing({}, 1.5e-9)));
+}
+
+TEST(Characterize, LogInterpolationOffTheGridAndInTheLastInterval) {
+    // Power laws with unequal exponents per interval, so a wrong segment shows
+    std::vector<double> loads{1e-15, 4e-15, 16e-15};
+    std::vector<double> values{1e-12, 4e-12, 64e-12};
+    EXPECT_NEAR(interpolate_log(loads, values, 2e-15), 2e-12, 1e-20);
+    EXPECT_NEAR(interpolate_log(loads, values, 8e-15), 16e-12, 1e-19);
+    // Past either end the end segment is extended
+    EXPECT_NEAR(interpolate_log(loads, values, 32e-15), 256e-12, 1e-18);
+    EXPECT_NEAR(interpolate_log(loads, values, 0.5e-15), 0.5e-12, 1e-20);
+    EXPECT_THROW(interpolate_log({1e-15}, {1e-12}, 1e-15), std::runtime_error);
 }
 
 TEST(Characterize, RoundDownKeepsThreeDigits) {

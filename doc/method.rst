@@ -1,0 +1,109 @@
+Method
+======
+
+KEPT characterises each cell from the kit's SPICE netlist (``libs.ref/sky130_fd_sc_hd/spice``) with the device models of ``libs.tech/combined/sky130.lib.spice``, which are the netlist and models that ``signoff`` simulates. The ngspice options, the supply connections and the ``.spiceinit`` lines were taken from the decks that ``signoff run`` leaves under ``build/signoff/kept_hd/models/``, so that both simulate the same circuit in the same way.
+
+Cell deck
+---------
+
+``spice/cell_arc.sp.in`` places the cell with its supplies tied to the corner's rails (VPWR and VPB to vdd, VGND and VNB to 0) and drives every input pin from its own piecewise-linear source. A side input holds its level and the switching input ramps from one rail to the other. The output carries one capacitor. The ``.control`` block loads the models once and loops over the points with ``foreach``. Each pass sets the ramp and the input levels with ``alterparam``, applies them with ``reset``, sets the load with ``alter`` (after the reset, which would undo it), runs ``tran``, measures, and echoes one ``KEPT_POINT`` line.
+
+The options are ``noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.8e-09``, and every run folder gets a ``.spiceinit`` with ``num_threads=1``, ``ng_nomodcheck``, ``norefvalue``, ``numdgt=10`` and ``ngbehavior=hsa``.
+
+Input waveform
+--------------
+
+The input is a straight ramp, which is the waveform that ``signoff`` drives when the library names no driver waveform. A Liberty transition S is the time between the slew thresholds divided by ``slew_derate_from_library``, so the ramp's full swing lasts
+
+   T = S x derate / (upper - lower)
+
+with the thresholds of the input's own edge. With the kit's 20% and 80% and a derate of 1, a 100 ps transition is a 166.7 ps ramp. The ramp starts at 20 ps, after the circuit has rested at its DC operating point.
+
+Measurements
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ngspice measure
+     - Liberty value
+   * - Delay
+     - input crossing its delay threshold to the output crossing its own, both the first crossing after the ramp starts
+     - as measured
+   * - Transition
+     - first crossing of the output's first slew threshold to the first crossing of its second (20% then 80% on a rising output, 80% then 20% on a falling one)
+     - measured time divided by the derate
+   * - Pin capacitance
+     - ``integ`` of the input source's current from the ramp start to the end of the run
+     - the absolute charge divided by vdd
+
+The delay is counted from the start of the ramp and not from the input's own crossing. With a slow ramp into a small load the output of inv_1 crosses its 50% point before the input does, and the table keeps that negative delay (-62.9 ps at a 1.5 ns transition into 0.5 fF) as ngspice measured it. A measure that finds no crossing leaves its value empty, the point is recorded as failed with its key, and the cell is left out of the library.
+
+Pin capacitance is measured per edge at a 50 ps transition into 0.5 fF, in every sensitising side state of the pin, and the largest charge is written. ``signoff`` compares pin capacitance only within a factor of 1.35, so the measurement has a test of its own: the same deck on a 2 fF capacitor with an ideal inverting output must give 2 fF within 0.25%, a delay within 0.1 ps of zero, and an output transition equal to the input's within 0.2%, both for the kit's thresholds and for 10% and 90% with a derate of 0.5 (``Characterize.DeckMeasuresAKnownCapacitorAndAnIdealInverter``).
+
+Sweeps
+------
+
+Each cell runs three sweeps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sweep
+     - Points
+     - Gives
+   * - load
+     - each timing group and input edge at a 1.5 ns transition, 14 loads from 0.5 fF to 10 pF, geometric
+     - the two loads around an output transition of 1.5 ns, and the window of every later point
+   * - limit
+     - six loads evenly across that interval
+     - ``max_capacitance``
+   * - grid
+     - 8 transitions from 10 ps to 1.5 ns by 8 loads from 0.5 fF to ``max_capacitance``, both geometric, and the pin capacitance point
+     - the tables
+
+``max_capacitance`` is the smallest load at which the slowest output transition over every timing group and edge reaches 1.5 ns, found by linear interpolation between the six loads of the limit sweep and rounded down to three significant figures. The grid's last corner (1.5 ns into ``max_capacitance``) simulates that load again in a run of its own, and the slowest transition there must lie between 98% and 100.1% of 1.5 ns, or the cell fails. Rounding down costs under 1% of the limit.
+
+A run stops at the ramp's end plus twice the delay and transition that the load sweep gives at that load, plus 100 ps. The load sweep itself stops 2 ns plus 40 ns/pF after the ramp. The transient step is that window divided by the step count, so the step follows the point's own time scale.
+
+One timing group is written for each sensitising side state of an arc, with ``when`` and ``sdf_cond``, and its sense is the sense in that state. inv_1 and buf_8 have no side inputs, so each has a single group without a condition.
+
+Convergence
+-----------
+
+Doubling the step count must move every table entry by less than 0.2%. ``make convergence`` characterises again with twice the steps into ``build/convergence`` and compares the two libraries with ``kept compare --bound 0.2``. These runs set the count of 2,000 steps a point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Steps against doubled
+     - Largest delay change
+     - Largest transition change
+     - Result
+   * - 1,000 against 2,000
+     - 0.059% (inv_1 cell_fall, 1.5 ns into 2.5 fF)
+     - 0.220% (inv_1 fall_transition, 10 ps into 0.5 fF, a 4.5 ps entry)
+     - fails
+   * - 2,000 against 4,000
+     - 0.185% (inv_1 cell_fall, a -4.2 ps entry at 733 ps into 0.5 fF)
+     - 0.068% (buf_8 fall_transition, 175 ps into 0.5 fF)
+     - passes
+
+Both comparisons cover the 512 entries of inv_1 and buf_8 at tt_025C_1v80. The second row is ``make convergence`` at commit ce7b42c, and the first is ``kept characterize --steps 1000`` and ``--steps 2000`` run with the same characteriser. The 2,000-step run costs about as much as the 1,000-step one, because the step is bounded by ngspice's own error control more often than by the cap. The largest change at 2,000 steps sits on an entry near zero, where 0.185% is 0.008 ps.
+
+Runner
+------
+
+A sweep is cut into shards of at least 100 points by count alone, so that the shards, and with them the cache keys, do not depend on ``-j``. Each shard is one ngspice process with ``set num_threads=1`` in its own folder under ``build/runs/``, and no more than ``-j`` processes run at once across all cells. A shard's result is cached in ``build/cache/`` under a SHA-1 of the deck text, the ngspice version line, the ``.spiceinit`` text, and the path, size and modification time of every file that the deck includes, followed through ``.include`` and ``.lib`` lines. The run folder's path is never in the deck. Only a shard that ran to its end with every point measured is cached, through a temporary file and a rename, and the sweep's result table in ``build/results/`` is written the same way.
+
+Planned rules
+-------------
+
+The second review of the plan (``doc/design_review.rst``, R1 to R5) changes the rules of steps that are not built yet. They are stated here so that those steps are built to them.
+
+Delay tables (step 4)
+   The slew table holds a quantity that allows an output faster than its input, such as S_out / (S + b1), never sqrt(max(0, S_out^2 - S^2)) / b1. The slew axis closes at 1 with the slow-ramp limit (a delay of b1 and an output transition of S), and the zeta axis reaches the lowest zeta of the net sample. The 90% table gets an axis that separates inductance in the line from inductance and load at its ends, and the judged samples draw R_S, L_S and C_T independently of each other. The training half is a fixed-seed random half of the samples, and ``kept fit`` fails when its least-squares matrix is rank-deficient.
+
+Driver coupling (step 6)
+   Effective capacitance with a pi-model load is built in step 6, and resistive nets are held to the normal net bound of 5% or 2 ps. There is no resistive class with a bound of its own.

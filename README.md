@@ -57,10 +57,16 @@ build/cmake/kept characterize --corner tt_025C_1v80 --cells inv_1,buf_8 -j 8
 
 ## Accuracy
 
-| Figure | Value | Bound | Run |
-| --- | --- | --- | --- |
-| Kit median (signoff `reference`) | see below | 25% | |
-| Arcs (signoff `arcs`) | see below | 5% or 2 ps | |
+These figures are `signoff run signoff/kept_hd.toml` on the library that commit ce7b42c built and committed as `lib/kept_hd__tt_025C_1v80.lib` (inv_1 and buf_8 at tt_025C_1v80, 340 ngspice points).
+
+| Figure | Value | Bound |
+| --- | --- | --- |
+| Kit median (signoff `reference`, plain netlists, 512 entries) | 16.0% | 25% |
+| Arcs (signoff `arcs`, 16 delay and slew items on and between grid points) | 16 of 16 within bound, largest error 1.5% (buf_8 rise delay between points, 216.1 ps against 219.3 ps) | 5% or 2 ps |
+| Pin capacitance (signoff `arcs`, within a factor of 1.35) | inv_1 A 2.057 fF, buf_8 A 6.17 fF; ngspice 2.054 to 2.057 fF and 6.166 to 6.168 fF | factor 1.35 |
+| Rebuilt library against the committed one | 0 entries differ | 1% or 0.5 ps |
+
+The kit median is the distance to the kit's own tables of the same corner, which KEPT never reads for its values. Its bound is 25% because KEPT simulates the plain netlists without wiring parasitics. The convergence of the step count is in `doc/method.rst`.
 
 ## Open items
 
