@@ -9,16 +9,22 @@ LIBERTY := $(BUILD)/lib/kept_hd__$(CORNER).lib
 STAGE := tools/stage.sh
 STEPS ?= 2000
 
+PYTHON := /usr/bin/python3
+FAULT_CASES := table2-19,table1-2,table2-5
+
+# Paths under the tree are hashed relative to it, so that a copy of the tree hits the same entries
 export CCACHE_DIR ?= $(CURDIR)/$(BUILD)/ccache
 export CCACHE_BASEDIR := $(CURDIR)
+export CCACHE_NOHASHDIR := 1
 
-.PHONY: run test deps build characterize unit pending signoff convergence
+.PHONY: run test deps build characterize paper generated unit pending fault-cases signoff convergence
 
-run: characterize
+run: characterize paper
 	@echo "== summary"
 	@grep -c '^ *cell (' $(LIBERTY) | xargs echo "cells in $(LIBERTY):"
+	@tail -n 1 $(BUILD)/paper.out
 
-test: run unit pending signoff
+test: run generated unit pending fault-cases signoff
 
 deps:
 	@$(STAGE) deps tools/install_deps.sh
@@ -29,13 +35,26 @@ build: deps
 characterize: build
 	@$(STAGE) characterize $(KEPT) characterize --corner $(CORNER) --cells $(CELLS) -j $(JOBS) --steps $(STEPS) --build $(BUILD)
 
+paper: build
+	@$(STAGE) paper bash -o pipefail -c '$(KEPT) paper -j $(JOBS) --build $(BUILD) --report $(BUILD)/reports/paper_cases.md | tee $(BUILD)/paper.out'
+
+generated: deps
+	@$(STAGE) generated sh -c '$(PYTHON) tools/derive_line_coefficients.py --check && $(PYTHON) tools/read_paper_tables.py --check'
+
 unit: build
 	@$(STAGE) unit sh -c 'cd $(BUILD)/cmake && ctest --output-on-failure -j $(JOBS)'
 
 pending: build
 	@$(STAGE) pending sh -c 'cat signoff/pending && $(KEPT) check pending signoff/pending'
 
-signoff: characterize
+# The command of every [[fault]]: a build folder of its own in this tree, compiled through ccache
+fault-cases:
+	@$(STAGE) fault-cases sh -c 'rm -rf $(BUILD)/fault && \
+	    cmake -S . -B $(BUILD)/fault -DCMAKE_BUILD_TYPE=RelWithDebInfo >/dev/null && \
+	    cmake --build $(BUILD)/fault --target kept -j $(JOBS) >/dev/null && \
+	    $(BUILD)/fault/kept paper --no-ltra --build $(BUILD) -j $(JOBS) --only $(FAULT_CASES)'
+
+signoff: characterize paper
 	@$(STAGE) signoff sh -c 'signoff run signoff/kept_hd.toml | tee $(BUILD)/signoff.out; \
 	    last=$$(tail -n 1 $(BUILD)/signoff.out); \
 	    case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit 0;; *) echo "signoff did not pass: $$last" >&2; exit 1;; esac'

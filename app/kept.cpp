@@ -5,6 +5,10 @@
 #include "liberty/parser.hpp"
 #include "liberty/reader.hpp"
 #include "liberty/writer.hpp"
+#include "moments/line.hpp"
+#include "net/units.hpp"
+#include "paper/paper.hpp"
+#include "poles/poles.hpp"
 
 #include <boost/program_options.hpp>
 
@@ -14,6 +18,11 @@
 #include <fstream>
 #include <iostream>
 #include <mutex>
+#include <set>
+#include <algorithm>
+#include <cctype>
+#include <map>
+#include <cmath>
 #include <sstream>
 #include <string>
 #include <thread>
@@ -31,6 +40,8 @@ const char* const usage =
     "  characterize   simulate cells in ngspice and write KEPT's Liberty\n"
     "  check pending  read signoff/pending and fail on a row that names an accuracy gate\n"
     "  compare        largest relative table difference between two KEPT libraries\n"
+    "  line           b1, b2, pole class and delays of one line\n"
+    "  paper          run the reference document's line cases against ngspice\n"
     "\n"
     "kept COMMAND --help lists the options of a command.\n";
 
@@ -161,6 +172,182 @@ int compare(const std::vector<std::string>& arguments) {
     return within ? 0 : 1;
 }
 
+int line(const std::vector<std::string>& arguments) {
+    std::map<std::string, std::string> text;
+    double level = kept::paper::threshold;
+    std::string transition_text = "0";
+    po::options_description options("kept line (every value takes SI prefixes and an optional unit word)");
+    options.add_options()
+        ("help", "list the options")
+        ("length", po::value(&text["length"]), "line length, e.g. 400um")
+        ("r", po::value(&text["r"]), "resistance per length, e.g. 0.075ohm/um")
+        ("l", po::value(&text["l"]), "inductance per length, e.g. 0.123pH/um")
+        ("c", po::value(&text["c"]), "capacitance per length, e.g. 8.8fF/um")
+        ("rs", po::value(&text["rs"]), "source resistance, e.g. 10ohm")
+        ("ls", po::value(&text["ls"]), "source inductance, e.g. 0pH")
+        ("ct", po::value(&text["ct"]), "load capacitance, e.g. 2pF")
+        ("threshold", po::value(&level)->default_value(level), "output threshold as a fraction of the swing")
+        ("ramp", po::value(&transition_text)->default_value(transition_text), "full ramp time of the input (0: a step)");
+    po::variables_map values;
+    po::store(po::command_line_parser(arguments).options(options).run(), values);
+    po::notify(values);
+    if (values.count("help")) {
+        std::cout << options;
+        return 0;
+    }
+    for (const char* field : {"length", "r", "l", "c", "rs", "ls", "ct"})
+        if (!values.count(field)) throw std::runtime_error("field " + std::string(field) + ": no value given");
+    if (!(level > 0 && level < 1)) throw std::runtime_error("field threshold: must lie between 0 and 1");
+
+    using kept::units::parse;
+    double length = parse(text["length"], "m", "length").si;
+    if (!(length > 0)) throw std::runtime_error("field length: must be positive");
+    kept::moments::Line input;
+    input.r = parse(text["r"], "ohm", "r", true).si * length;
+    input.l = parse(text["l"], "H", "l", true).si * length;
+    input.c = parse(text["c"], "F", "c", true).si * length;
+    input.rs = parse(text["rs"], "ohm", "rs").si;
+    input.ls = parse(text["ls"], "H", "ls").si;
+    input.ct = parse(text["ct"], "F", "ct").si;
+    double ramp = parse(transition_text, "s", "ramp").si;
+    for (auto [name, value] : {std::pair{"r", input.r}, {"l", input.l}, {"c", input.c}, {"rs", input.rs},
+                               {"ls", input.ls}, {"ct", input.ct}, {"ramp", ramp}})
+        if (value < 0) throw std::runtime_error("field " + std::string(name) + ": must not be negative");
+
+    auto k = kept::moments::line_coefficients(input);
+    auto pole_class = kept::poles::classify(k.b1, k.b2);
+    using kept::units::format;
+    std::printf("R = %s, L = %s, C = %s, R_S = %s, L_S = %s, C_T = %s\n", format(input.r, "ohm").c_str(),
+                format(input.l, "H").c_str(), format(input.c, "F").c_str(), format(input.rs, "ohm").c_str(),
+                format(input.ls, "H").c_str(), format(input.ct, "F").c_str());
+    std::printf("b1 = %s\nb2 = %.6g s^2\nM1 = %s\nM2 = %.6g s^2\n", format(k.b1, "s").c_str(), k.b2,
+                format(k.m1(), "s").c_str(), k.m2());
+    std::printf("zeta = %.6g, %s poles\n", kept::poles::damping(k.b1, k.b2),
+                kept::poles::class_name(pole_class).c_str());
+    std::printf("input: %s, output threshold %.3g\n", ramp > 0 ? ("ramp of " + format(ramp, "s")).c_str() : "step",
+                level);
+    std::printf("exact two-pole delay  %s\n", format(kept::poles::exact_delay(k.b1, k.b2, ramp, 0.5, level), "s").c_str());
+    if (ramp == 0) {
+        try {
+            std::printf("document's form       %s\n", format(kept::poles::document_delay(k.b1, k.b2, level), "s").c_str());
+        } catch (const std::invalid_argument& error) {
+            std::printf("document's form       n/a (%s)\n", error.what());
+        }
+        std::printf("Elmore                %s\n", format(kept::poles::elmore_delay(k.b1, level), "s").c_str());
+        if (level == 0.9)
+            std::printf("Sakurai               %s\n",
+                        format(kept::poles::sakurai_delay_90(input.r, input.c, input.rs, input.ct), "s").c_str());
+        else
+            std::printf("Sakurai               n/a (the document gives it at 90%% only)\n");
+    } else {
+        std::printf("document's form, Elmore and Sakurai are step forms and are not given for a ramp\n");
+    }
+    return 0;
+}
+
+std::string git_commit() {
+    FILE* pipe = ::popen("git rev-parse --short HEAD 2>/dev/null && git status --porcelain 2>/dev/null | head -n 1", "r");
+    if (!pipe) return "unknown";
+    char buffer[256];
+    std::string commit, dirty;
+    if (std::fgets(buffer, sizeof buffer, pipe)) commit = buffer;
+    if (std::fgets(buffer, sizeof buffer, pipe)) dirty = buffer;
+    ::pclose(pipe);
+    while (!commit.empty() && std::isspace(static_cast<unsigned char>(commit.back()))) commit.pop_back();
+    if (commit.empty()) return "unknown";
+    return commit + (dirty.empty() ? "" : " with uncommitted changes");
+}
+
+int paper(const std::vector<std::string>& arguments) {
+    kept::paper::Settings settings;
+    std::string only, report_path, pending_path = "signoff/pending";
+    po::options_description options("kept paper");
+    options.add_options()
+        ("help", "list the options")
+        ("jobs,j", po::value(&settings.run.jobs)->default_value(0), "ngspice workers (0: one a core)")
+        ("build", po::value(&settings.run.build_dir)->default_value("build"), "build folder")
+        ("segments", po::value(&settings.segments)->default_value(settings.segments), "pi segments of the ladder")
+        ("steps", po::value(&settings.steps)->default_value(settings.steps), "transient steps a point")
+        ("only", po::value(&only), "judge only these cases, comma separated")
+        ("no-ltra", "leave out the LTRA runs")
+        ("report", po::value(&report_path), "write the Markdown report here")
+        ("pending", po::value(&pending_path)->default_value(pending_path), "the pending list that names the misses");
+    po::variables_map values;
+    po::store(po::command_line_parser(arguments).options(options).run(), values);
+    po::notify(values);
+    if (values.count("help")) {
+        std::cout << options;
+        return 0;
+    }
+    settings.ltra = !values.count("no-ltra");
+    settings.only = split_list(only);
+    static std::mutex progress_lock;
+    settings.run.progress = [](const std::string& text) {
+        std::lock_guard<std::mutex> guard(progress_lock);
+        std::cout << text << std::endl;
+    };
+
+    auto rows = kept::paper::run(settings);
+    if (!settings.only.empty()) {
+        std::vector<kept::paper::Row> chosen;
+        for (const auto& id : settings.only) {
+            auto found = std::find_if(rows.begin(), rows.end(), [&](const auto& row) { return row.input.id == id; });
+            if (found == rows.end()) throw std::runtime_error("no paper case named " + id);
+            chosen.push_back(*found);
+        }
+        rows = chosen;
+    }
+
+    // Print every row, and every miss in the form that the fault entries look for
+    std::size_t misses = 0;
+    for (const auto& row : rows) {
+        std::printf("%-12s %-7s zeta %8.4f  ladder %10s ps  KEPT %10s ps  %+7.2f%%  bound %2.0f%%  %s\n",
+                    row.input.id.c_str(), kept::poles::class_name(row.pole_class).c_str(), row.zeta,
+                    std::isfinite(row.ladder) ? std::to_string(row.ladder * 1e12).c_str() : "n/a",
+                    std::isfinite(row.exact) ? std::to_string(row.exact * 1e12).c_str() : "n/a", 100 * row.error,
+                    100 * row.bound, row.pass ? "pass" : "MISS");
+        if (!row.pass) {
+            ++misses;
+            std::printf("%s outside tolerance: %s\n", row.input.id.c_str(),
+                        row.failure.empty() ? "KEPT's delay misses its bound against the ladder" : row.failure.c_str());
+        }
+    }
+    if (!report_path.empty()) {
+        std::string made_by = "Made by `kept paper --report " + report_path + "` at commit " + git_commit() +
+                              ", with " + std::to_string(settings.segments) + " pi segments and " +
+                              std::to_string(settings.steps) + " steps a run.";
+        write_atomically(report_path, kept::paper::report(rows, made_by));
+        std::cout << "wrote " << report_path << std::endl;
+    }
+
+    // Every miss must stand on the pending list by name, and every listed case must still miss
+    if (!settings.only.empty()) return misses == 0 ? 0 : 1;
+    if (!fs::exists(pending_path)) throw std::runtime_error(pending_path + " is missing");
+    auto pending = kept::check::read_pending(read_text(pending_path), pending_path);
+    std::set<std::string> listed;
+    for (const auto& row : pending)
+        if (row.key.rfind("kept:paper:", 0) == 0) listed.insert(row.key.substr(11));
+    int status = 0;
+    for (const auto& row : rows) {
+        bool on_list = listed.erase(row.input.id) > 0;
+        if (!row.pass && !on_list) {
+            std::printf("%s misses and is not listed as kept:paper:%s in %s\n", row.input.id.c_str(),
+                        row.input.id.c_str(), pending_path.c_str());
+            status = 1;
+        }
+        if (row.pass && on_list) {
+            std::printf("%s passes but stands on %s: remove the row\n", row.input.id.c_str(), pending_path.c_str());
+            status = 1;
+        }
+    }
+    for (const auto& id : listed) {
+        std::printf("%s names kept:paper:%s, which is no case\n", pending_path.c_str(), id.c_str());
+        status = 1;
+    }
+    std::printf("paper cases: %zu rows, %zu misses, all listed: %s\n", rows.size(), misses, status == 0 ? "yes" : "no");
+    return status;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -174,6 +361,8 @@ int main(int argc, char** argv) {
         arguments.erase(arguments.begin());
         if (command == "characterize") return characterize(arguments);
         if (command == "compare") return compare(arguments);
+        if (command == "line") return line(arguments);
+        if (command == "paper") return paper(arguments);
         if (command == "check" && !arguments.empty() && arguments[0] == "pending")
             return check_pending({arguments.begin() + 1, arguments.end()});
         std::cerr << "kept: unknown command '" << command << "'\n" << usage;

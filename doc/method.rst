@@ -97,6 +97,49 @@ Runner
 
 A sweep is cut into shards of at least 100 points by count alone, so that the shards, and with them the cache keys, do not depend on ``-j``. Each shard is one ngspice process with ``set num_threads=1`` in its own folder under ``build/runs/``, and no more than ``-j`` processes run at once across all cells. A shard's result is cached in ``build/cache/`` under a SHA-1 of the deck text, the ngspice version line, the ``.spiceinit`` text, and the path, size and modification time of every file that the deck includes, followed through ``.include`` and ``.lib`` lines. The run folder's path is never in the deck. Only a shard that ran to its end with every point measured is cached, through a temporary file and a rename, and the sweep's result table in ``build/results/`` is written the same way.
 
+Line coefficients
+-----------------
+
+A uniform line of total resistance R, inductance L and capacitance C is driven through the source impedance Z_S = R_S + sL_S into the load Z_T = 1/(sC_T). Its ABCD matrix gives the transfer function
+
+.. code-block:: text
+
+   H(s) = 1 / [ (1 + Z_S/Z_T) cosh(θh) + (Z_S/Z_0 + Z_0/Z_T) sinh(θh) ]
+
+   θh = sqrt((R + sL) sC),   Z_0 = sqrt((R + sL) / (sC))
+
+``tools/derive_line_coefficients.py`` expands cosh and sinh as series in sympy and collects the denominator up to s^2. Because sinh(θh)/Z_0 = sC sinh(θh)/θh and Z_0 sinh(θh) = (R + sL) sinh(θh)/θh, only even powers of θh remain once the terms are multiplied out, so the result is a polynomial in s with no square roots. The script stops with an error unless the constant term is 1 and b1 and b2 equal the forms in the table below. It then writes them to ``src/moments/line_coefficients.inc``. With ``--check`` it compares the committed file with a fresh derivation, which ``make test`` and the unit test ``MomentsGenerated.IncludeFileMatchesItsGenerator`` both do.
+
+The moments follow from the series H(s) = 1 - b1 s + (b1^2 - b2) s^2 - ..., so M1 = b1 (the Elmore delay) and M2 = b1^2 - b2. For the Figure 1 line of section 1 of the document (400 um, R_S = 10 ohm, C_T = 2 pF), b1 is 168 ps, and the Elmore 90% delay 2.3 b1 is 386 ps, as printed there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Derived by KEPT
+     - Equation (4) as the scan reads
+   * - b1
+     - R_S C + R_S C_T + RC/2 + RC_T
+     - R_S C + R_I C_T + RC/2 + RC_T
+   * - b2
+     - R_S R C^2/6 + R_S R C C_T/2 + (RC)^2/24 + R^2 C C_T/6 + L_S C + L_S C_T + LC/2 + LC_T
+     - the same eight terms with the same coefficients
+   * - M2
+     - b1^2 - b2
+     - b2 - b1^2
+
+The equation is that of "An Analytical Delay Model for RLC Interconnects" (Kahng and Muddu), section 3, equation (4). The scan differs from the derivation in two places.
+
+The scan's b1 contains R_I C_T, and the document defines no R_I. The derivation gives R_S C_T, the charge of the load through the source resistance. The document's own Elmore form in equation (3), 2.3 (R_S (C + C_T) + RC_T) + 1.15 RC, contains the same term. KEPT uses R_S C_T.
+
+The scan prints the moment relation as "M_2 = b_2 , b_1^2", where the comma stands for a minus sign, as it does throughout the scan. Read that way it says M2 = b2 - b1^2, which cannot hold. Section 3 states the pole condition as 4 M2 - 3 M1^2 = b1^2 - 4 b2, and only M2 = b1^2 - b2 satisfies it:
+
+.. code-block:: text
+
+   4 M2 - 3 M1^2 = 4 (b1^2 - b2) - 3 b1^2 = b1^2 - 4 b2
+
+The scan's order would give 4 b2 - 7 b1^2 instead. The same page prints the pole condition b1^2 - 4 b2 as "b 2 , 4b 1 2", so the swapped order most likely comes from the way the scan places superscripts. Every term of the scan's b2 agrees with the derivation, with the fractions 1/6, 1/2, 1/24, 1/6 and 1/2 that the scan splits across lines. The test ``MomentsLine.GeneratedCoefficientsMatchEquation4`` compares the generated b1 and b2 with the corrected equation (4) at three points whose six values all differ, to 1e-12 relative.
+
 Planned rules
 -------------
 

@@ -1,0 +1,277 @@
+// The reference document's line cases
+#include "paper/paper.hpp"
+
+#include "net/units.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <functional>
+#include <limits>
+#include <sstream>
+#include <stdexcept>
+
+namespace kept::paper {
+
+namespace {
+
+constexpr double nan = std::numeric_limits<double>::quiet_NaN();
+constexpr double start_time = 1e-15;
+
+const char* const columns[] = {"case", "length_um", "r_ohm_per_um", "l_ph_per_um", "c_ff_per_um", "rs_ohm",
+                               "ls_ph", "ct_pf", "spice_ps", "elmore_ps", "model_ps", "note"};
+
+std::string read_text(const std::string& path) {
+    std::ifstream in(path);
+    if (!in) throw std::runtime_error("cannot read " + path);
+    std::ostringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+std::vector<std::string> split(const std::string& line) {
+    std::vector<std::string> cells;
+    std::string cell;
+    std::istringstream in(line);
+    while (std::getline(in, cell, ',')) cells.push_back(cell);
+    if (!line.empty() && line.back() == ',') cells.emplace_back();
+    return cells;
+}
+
+std::string number(double value) {
+    char text[40];
+    std::snprintf(text, sizeof text, "%.9g", value);
+    return text;
+}
+
+double document_time(const std::string& text, const std::string& field) {
+    if (text.empty()) return nan;
+    return units::parse(text + "ps", "s", field).si;
+}
+
+std::string picoseconds(double seconds) {
+    if (!std::isfinite(seconds)) return "n/a";
+    char text[32];
+    std::snprintf(text, sizeof text, "%.2f", seconds * 1e12);
+    return text;
+}
+
+std::string percent(double value, double reference) {
+    if (!std::isfinite(value) || !std::isfinite(reference)) return "n/a";
+    char text[32];
+    std::snprintf(text, sizeof text, "%+.1f%%", 100 * (value - reference) / reference);
+    return text;
+}
+
+}  // namespace
+
+std::vector<Case> read_cases(const std::string& path) {
+    std::vector<Case> cases;
+    std::istringstream in(read_text(path));
+    std::string line;
+    bool header = false;
+    int number_of_line = 0;
+    while (std::getline(in, line)) {
+        ++number_of_line;
+        if (line.empty() || line[0] == '#') continue;
+        auto cells = split(line);
+        std::string where = path + ":" + std::to_string(number_of_line);
+        if (cells.size() != std::size(columns)) throw std::runtime_error(where + ": expected " + std::to_string(std::size(columns)) + " columns");
+        if (!header) {
+            for (std::size_t index = 0; index < cells.size(); ++index)
+                if (cells[index] != columns[index]) throw std::runtime_error(where + ": unexpected column " + cells[index]);
+            header = true;
+            continue;
+        }
+
+        Case item;
+        item.id = cells[0];
+        item.note = cells[11];
+        auto field = [&](std::size_t index) { return where + " " + item.id + " " + columns[index]; };
+        auto length = units::parse(cells[1] + "um", "m", field(1));
+        auto r = units::parse(cells[2] + "ohm/um", "ohm", field(2), true);
+        auto l = units::parse(cells[3] + "pH/um", "H", field(3), true);
+        auto c = units::parse(cells[4] + "fF/um", "F", field(4), true);
+        auto ls = units::parse(cells[6] + "pH", "H", field(6));
+        auto ct = units::parse(cells[7] + "pF", "F", field(7));
+        if (!(length.si > 0)) throw std::runtime_error(field(1) + " must be positive");
+
+        // Per-um values and a length in um keep the deck's products in the net file's terms
+        item.spice = {{"rpu", r.spice}, {"lpu", l.spice}, {"cpu", c.spice}, {"length", cells[1]},
+                      {"ls", ls.spice}, {"ct", ct.spice}};
+        item.line = {r.si * length.si, l.si * length.si, c.si * length.si, 0, ls.si, ct.si};
+        if (cells[5] == "solve") {
+            item.line.rs = solve_double_pole_rs(item.line);
+            item.spice["rs"] = number(item.line.rs);
+        } else {
+            auto rs = units::parse(cells[5] + "ohm", "ohm", field(5));
+            item.line.rs = rs.si;
+            item.spice["rs"] = rs.spice;
+        }
+        item.document_spice = document_time(cells[8], field(8));
+        item.document_elmore = document_time(cells[9], field(9));
+        item.document_model = document_time(cells[10], field(10));
+        cases.push_back(item);
+    }
+    if (!header) throw std::runtime_error(path + " holds no header");
+    return cases;
+}
+
+double solve_double_pole_rs(const moments::Line& line) {
+    // b1 and b2 are linear in R_S, so b1^2 = 4 b2 is a quadratic in it
+    auto at = [&line](double rs) {
+        auto copy = line;
+        copy.rs = rs;
+        return moments::line_coefficients(copy);
+    };
+    auto zero = at(0), one = at(1);
+    double a1 = one.b1 - zero.b1, a0 = zero.b1;
+    double c1 = one.b2 - zero.b2, c0 = zero.b2;
+    double qa = a1 * a1, qb = 2 * a1 * a0 - 4 * c1, qc = a0 * a0 - 4 * c0;
+    double discriminant = qb * qb - 4 * qa * qc;
+    if (!(discriminant >= 0)) throw std::runtime_error("no source resistance gives this line a double pole");
+    double root = (-qb + std::sqrt(discriminant)) / (2 * qa);
+    if (!(root > 0)) throw std::runtime_error("the double-pole source resistance is not positive");
+    return root;
+}
+
+double bound_for(poles::PoleClass pole_class) {
+    return pole_class == poles::PoleClass::complex ? underdamped_bound : overdamped_bound;
+}
+
+std::vector<Row> run(const Settings& settings) {
+    auto cases = read_cases(settings.fixture);
+    if (!settings.own_cases.empty())
+        for (auto& item : read_cases(settings.own_cases)) cases.push_back(item);
+
+    // Model figures first, since the runs' windows follow from the exact t90
+    std::vector<Row> rows;
+    for (const auto& item : cases) {
+        Row row;
+        row.input = item;
+        row.coefficients = moments::line_coefficients(item.line);
+        double b1 = row.coefficients.b1, b2 = row.coefficients.b2;
+        row.zeta = poles::damping(b1, b2);
+        row.pole_class = poles::classify(b1, b2);
+        row.bound = bound_for(row.pole_class);
+        row.elmore = poles::elmore_delay(b1, threshold);
+        row.sakurai = poles::sakurai_delay_90(item.line.r, item.line.c, item.line.rs, item.line.ct);
+        try {
+            row.document = poles::document_delay(b1, b2, threshold);
+            row.exact = poles::exact_delay(b1, b2, 0, 0.5, threshold);
+        } catch (const std::exception& error) {
+            row.exact = nan;
+            row.failure = std::string("KEPT gives no delay: ") + error.what();
+        }
+        rows.push_back(row);
+    }
+
+    // Reference runs: the ladder in small shards, LTRA in a shard a case
+    auto sweep_for = [&](const std::string& name, const std::string& template_path,
+                         const std::function<double(const Row&)>& window, std::size_t shard_points) {
+        spice::Sweep sweep;
+        sweep.name = name;
+        std::ifstream in(template_path);
+        if (!in) throw std::runtime_error("cannot read " + template_path);
+        std::ostringstream text;
+        text << in.rdbuf();
+        sweep.deck_template = text.str();
+        std::ostringstream ladder;
+        for (int segment = 0; segment < settings.segments; ++segment)
+            ladder << "x" << segment + 1 << " n" << segment << " n" << segment + 1 << " segment r={rpu*length/"
+                   << settings.segments << "} l={lpu*length/" << settings.segments << "} c={cpu*length/"
+                   << settings.segments << "}\n";
+        sweep.fields = {{"segments", std::to_string(settings.segments)}, {"ladder", ladder.str()},
+                        {"far", "n" + std::to_string(settings.segments)}, {"t0", number(start_time)}};
+        sweep.columns = {"rpu", "lpu", "cpu", "length", "rs", "ls", "ct", "ramp", "step", "stop"};
+        sweep.measures = {"d20", "d50", "d80", "d90"};
+        sweep.shard_points = shard_points;
+        for (const auto& row : rows) {
+            double b1 = row.coefficients.b1;
+            double stop = start_time + window(row);
+            const auto& text_of = row.input.spice;
+            sweep.points.push_back({row.input.id,
+                                    {text_of.at("rpu"), text_of.at("lpu"), text_of.at("cpu"), text_of.at("length"),
+                                     text_of.at("rs"), text_of.at("ls"), text_of.at("ct"), number(1e-4 * b1),
+                                     number(stop / settings.steps), number(stop)}});
+        }
+        return sweep;
+    };
+
+    // The ladder's window follows b1 alone, so that a fault in b2 or the classes leaves the reference unchanged
+    auto ladder_window = [](const Row& row) { return 4 * poles::elmore_delay(row.coefficients.b1, threshold); };
+    auto ltra_window = [](const Row& row) {
+        return 1.5 * (std::isfinite(row.exact) ? row.exact : poles::elmore_delay(row.coefficients.b1, threshold));
+    };
+    auto ladder = spice::run(sweep_for("paper-ladder-" + std::to_string(settings.segments), settings.ladder_template,
+                                       ladder_window, 10),
+                             settings.run);
+    spice::Outcome ltra;
+    if (settings.ltra) ltra = spice::run(sweep_for("paper-ltra", settings.ltra_template, ltra_window, 1), settings.run);
+
+    for (std::size_t index = 0; index < rows.size(); ++index) {
+        Row& row = rows[index];
+        const auto& reference = ladder.results[index];
+        row.ladder = reference.ok ? reference.values.at("d90") : nan;
+        row.ltra = settings.ltra && ltra.results[index].ok ? ltra.results[index].values.at("d90") : nan;
+        if (!reference.ok && row.failure.empty()) row.failure = "the ladder run failed: " + reference.reason;
+        row.error = (row.exact - row.ladder) / row.ladder;
+        row.pass = row.failure.empty() && std::isfinite(row.error) && std::abs(row.error) <= row.bound;
+    }
+    return rows;
+}
+
+std::string report(const std::vector<Row>& rows, const std::string& made_by) {
+    std::ostringstream out;
+    out << "# Paper cases\n\n";
+    out << "The line cases of \"An Analytical Delay Model for RLC Interconnects\" (sections 1 and 3), run as the "
+           "document gives them: an ideal step through R_S and L_S into the line, loaded by C_T, timed from the "
+           "input's 50% point to the far end's first 90% crossing. The reference is ngspice on a ladder of pi "
+           "segments. LTRA is a second reference. In this step KEPT's model is the exact two-pole delay. Its error "
+           "against the ladder is bounded by 5% on overdamped and double-pole rows and 10% on underdamped rows, "
+           "relative and with no picosecond floor.\n\n";
+    out << made_by << "\n\n";
+
+    std::size_t passed = 0;
+    for (const auto& row : rows) passed += row.pass;
+    out << passed << " of " << rows.size() << " rows pass.\n\n";
+
+    const char* groups[][2] = {{"figure1", "Figure 1"}, {"table1", "Table 1"}, {"table2", "Table 2"},
+                               {"double", "Double pole"}};
+    for (const auto& group : groups) {
+        out << "## " << group[1] << "\n\n";
+        out << "| Case | R_S (ohm) | L_S (pH) | C_T (pF) | Class | zeta | Document SPICE (ps) | Ladder (ps) | LTRA (ps) "
+               "| Elmore (ps) | Document's form (ps) | KEPT (ps) | Document SPICE | LTRA | Elmore | Document's form "
+               "| KEPT | Bound | Verdict |\n";
+        out << "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
+        for (const auto& row : rows) {
+            if (row.input.id.rfind(group[0], 0) != 0) continue;
+            char zeta[32];
+            std::snprintf(zeta, sizeof zeta, "%.3f", row.zeta);
+            out << "| " << row.input.id << " | " << number(row.input.line.rs) << " | "
+                << number(row.input.line.ls * 1e12) << " | " << number(row.input.line.ct * 1e12) << " | "
+                << poles::class_name(row.pole_class) << " | " << zeta << " | " << picoseconds(row.input.document_spice)
+                << " | " << picoseconds(row.ladder) << " | " << picoseconds(row.ltra) << " | "
+                << picoseconds(row.elmore) << " | " << picoseconds(row.document) << " | " << picoseconds(row.exact)
+                << " | " << percent(row.input.document_spice, row.ladder) << " | " << percent(row.ltra, row.ladder)
+                << " | " << percent(row.elmore, row.ladder) << " | " << percent(row.document, row.ladder) << " | "
+                << percent(row.exact, row.ladder) << " | " << static_cast<int>(row.bound * 100) << "% | "
+                << (row.pass ? "pass" : "MISS") << " |\n";
+        }
+        out << "\n";
+    }
+
+    out << "## Notes\n\n";
+    bool any = false;
+    for (const auto& row : rows) {
+        std::string text = row.input.note;
+        if (!row.failure.empty()) text += (text.empty() ? "" : "; ") + row.failure;
+        if (text.empty()) continue;
+        out << "- " << row.input.id << ": " << text << "\n";
+        any = true;
+    }
+    if (!any) out << "None.\n";
+    return out.str();
+}
+
+}  // namespace kept::paper

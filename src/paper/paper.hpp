@@ -1,0 +1,64 @@
+// The reference document's line cases
+#pragma once
+
+#include "moments/line.hpp"
+#include "poles/poles.hpp"
+#include "spice/runner.hpp"
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace kept::paper {
+
+// One line case: its values as text for ngspice, in SI for KEPT, and the document's figures
+struct Case {
+    std::string id;
+    std::string note;
+    std::map<std::string, std::string> spice;   // rpu lpu cpu length rs ls ct
+    moments::Line line;
+    double document_spice = 0;                   // s, NaN where the document gives none
+    double document_elmore = 0;
+    double document_model = 0;
+};
+
+struct Row {
+    Case input;
+    moments::Coefficients coefficients;
+    poles::PoleClass pole_class = poles::PoleClass::real;
+    double zeta = 0;
+    double exact = 0;         // exact two-pole t90, which is KEPT's model in this step
+    double document = 0;      // the document's closed form
+    double elmore = 0;
+    double sakurai = 0;
+    double ladder = 0;        // ngspice references, NaN when the run failed
+    double ltra = 0;
+    std::string failure;      // why KEPT or the ladder gave no delay
+    double error = 0;         // KEPT against the ladder
+    double bound = 0;
+    bool pass = false;
+};
+
+struct Settings {
+    std::string fixture = "tests/fixtures/paper_tables.csv";
+    std::string own_cases = "tests/cases/paper/double_pole.csv";
+    std::string ladder_template = "spice/ideal_ladder.sp.in";
+    std::string ltra_template = "spice/ideal_ltra.sp.in";
+    int segments = 200;       // pi segments of the ladder, from the convergence run
+    int steps = 4000;         // transient steps a point, from the convergence run
+    bool ltra = true;
+    std::vector<std::string> only;   // case ids to judge; empty for all
+    spice::Options run;
+};
+
+constexpr double threshold = 0.9;
+constexpr double overdamped_bound = 0.05;
+constexpr double underdamped_bound = 0.10;
+
+std::vector<Case> read_cases(const std::string& path);
+double solve_double_pole_rs(const moments::Line& line);
+double bound_for(poles::PoleClass pole_class);
+std::vector<Row> run(const Settings& settings);
+std::string report(const std::vector<Row>& rows, const std::string& made_by);
+
+}  // namespace kept::paper
