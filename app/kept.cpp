@@ -324,26 +324,11 @@ int paper(const std::vector<std::string>& arguments) {
     if (!settings.only.empty()) return misses == 0 ? 0 : 1;
     if (!fs::exists(pending_path)) throw std::runtime_error(pending_path + " is missing");
     auto pending = kept::check::read_pending(read_text(pending_path), pending_path);
-    std::set<std::string> listed;
-    for (const auto& row : pending)
-        if (row.key.rfind("kept:paper:", 0) == 0) listed.insert(row.key.substr(11));
-    int status = 0;
-    for (const auto& row : rows) {
-        bool on_list = listed.erase(row.input.id) > 0;
-        if (!row.pass && !on_list) {
-            std::printf("%s misses and is not listed as kept:paper:%s in %s\n", row.input.id.c_str(),
-                        row.input.id.c_str(), pending_path.c_str());
-            status = 1;
-        }
-        if (row.pass && on_list) {
-            std::printf("%s passes but stands on %s: remove the row\n", row.input.id.c_str(), pending_path.c_str());
-            status = 1;
-        }
-    }
-    for (const auto& id : listed) {
-        std::printf("%s names kept:paper:%s, which is no case\n", pending_path.c_str(), id.c_str());
-        status = 1;
-    }
+    std::vector<kept::check::Verdict> verdicts;
+    for (const auto& row : rows) verdicts.push_back({row.input.id, row.pass});
+    auto messages = kept::check::unlisted_misses(verdicts, pending, "kept:paper:", pending_path);
+    for (const auto& message : messages) std::printf("%s\n", message.c_str());
+    int status = messages.empty() ? 0 : 1;
     std::printf("paper cases: %zu rows, %zu misses, all listed: %s\n", rows.size(), misses, status == 0 ? "yes" : "no");
     return status;
 }

@@ -24,7 +24,7 @@ First review
      - The paper cases run at 90% with a step, but only 50%, 20% and 80% tables were planned. Six Table 2 rows lie below zeta 0.3 and the scan has 22 rows, not 15. Rows with L_S = 0.0246 pH hardly move when L_S is dropped.
      - high
      - A 90% delay table, a zeta axis from 0.1 to 200, all 22 rows, and the L_S fault on a 24.6 pH row.
-     - The paper-case gate over every readable row and the L_S fault. Step 2, not built yet.
+     - The paper-case gate over all 22 Table 2 rows (``kept paper``, ``reports/paper_cases.md``) and the L_S fault on Table 2 row 19 (R_S = 10 ohm, L_S = 24.6 pH, C_T = 0.176 pF), which moves its delay by -18.4%. Built.
    * - O3
      - buf_8 into 500 um of met1 (446.5 ohm, 86 fF) and two inv_1, 100 ps input: the stage delay by total capacitance is 6.4% slow, the sink slew 6.9% fast.
      - high
@@ -39,7 +39,7 @@ First review
      - Table 1 row 9 under LTRA with ``tran 1p 20n`` had not finished after 60 s, because LTRA steps at the line's flight time.
      - medium
      - Stop each LTRA run at 1.5 times the exact two-pole t90, in shards of their own.
-     - The paper-case run, timed in the CI log. Step 2, not built yet.
+     - Each LTRA run stops at 1.5 times the exact two-pole t90 in a shard of its own, and the CI log shows each shard's time. Built.
    * - L1
      - At zeta = 1 and 50%, the step form gives 0.839 b1 but a ramp with S/b1 = 1.2 gives 0.939 b1. The slew is 21% to 89% short for S/b1 from 1 to 10.
      - high
@@ -54,7 +54,7 @@ First review
      - signoff runs each fault's command in a clean copy without its ``build``. A command that needs ``build/fault/kept`` can never run there.
      - high
      - One shared command, ``make fault-cases``, that configures, builds through ccache and runs the fault cases, and no ``build`` key.
-     - signoff's faults check in CI. Step 2 brings the first faults.
+     - signoff's faults check in CI, with ``make fault-cases`` as the command of every fault and no ``build`` key. Built.
    * - L4
      - Seven paper rows lie outside zeta 0.3 to 20. A 50 um met1 edge into 2 fF has b1 = 0.28 ps, so S/b1 reaches 5,300 and a clamp gives a slew near 10 b1.
      - medium
@@ -74,7 +74,7 @@ First review
      - Each fault rebuilt the C++ from scratch, about 3 to 5 core-minutes a build.
      - high
      - ccache with ``CCACHE_BASEDIR`` at the copy's root, so that only the patched file recompiles.
-     - The faults check's time in CI. Step 2, not built yet.
+     - ``make fault-cases`` builds in ``build/fault`` through ccache with ``CCACHE_BASEDIR`` at the tree's root and ``CCACHE_NOHASHDIR`` set, so that a copy of the tree hits the entries of the main build. The faults check's time shows in the CI log. Built.
    * - B3
      - With exact wire figures, buf_8 at 0.5, 1 and 2 mm of met1 is 6.4%, 14.3% and 23.0% slow in stage delay, and inv_1 at 1 mm 7.2%.
      - high
@@ -84,7 +84,7 @@ First review
      - Table 2 delays are 1.22 to 9.47 ps, so "10% or 2 ps" is 2 ps on every row and Elmore passes 21 of 22. Dropping L_S moves no row by more than 1.13 ps.
      - high
      - Relative bounds with no floor for the ideal-source cases and the underdamped class. At least half of the net sample with wire delay of 40 ps or more.
-     - The paper-case gate and the L_S fault (step 2), the net sample's make-up (step 6).
+     - The paper-case gate, relative with no floor, and the L_S fault (built). The net sample's make-up comes with step 6.
    * - B5
      - At zeta 0.52 to 0.53 the exact two-pole delay is 2% above the document's SPICE value on the 0.176 pF rows and 16% above at R_S = 25 ohm, L_S = 2.46 pH, C_T = 0.0176 pF.
      - high
@@ -130,3 +130,45 @@ The five cases below were filed from a reading of the plan. Each was then run as
      - high
      - Split the samples by a fixed-seed random draw that gives the fit full rank, and make ``kept fit`` fail on a rank-deficient matrix.
      - not built yet (step 4)
+
+Review of the amended plan
+--------------------------
+
+The rules that the second review added for steps 4 and 6 (``doc/method.rst``, Planned rules) and the departures of the first build step were reviewed once more, by a reviewer who had no part in them and got only the requirements and the plan. Each fault below was shown with a probe on this machine. None of the parts concerned is built yet, so each stands on ``signoff/pending`` under ``kept:review`` and its rule is written into the method.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Fault
+     - What the probe showed
+     - Severity
+     - Rule for the build step
+     - State
+   * - F1
+     - At low zeta the ramp response's structure falls into S/(S + b1) above 0.9, because the ringing period scales with sqrt(b2) and not b1. The exact two-pole t50/b1 at zeta 0.1 is 0.98, -2.05, 2.72 and -0.56 at S/(S + b1) = 0.95, 0.97, 0.98 and 0.985. A least-squares fit along that axis alone is 680% off at zeta 0.1 and 21% at 0.3 with six intervals. A delay that passes through zero has no bounded relative error.
+     - high
+     - Below zeta = 1, scale the slew axis by sqrt(b2) (for example S / (S + 2 pi sqrt(b2))), tabulate the crossing time from the start of the ramp, which is always positive, and derive the delay from it.
+     - not built yet (step 4)
+   * - F2
+     - Two ladders with zeta 0.707, rho 0.986 and the same line share of b2 (0.49), differing only in how L_S and C_T split, give t90/b1 of 2.240 (R_S = 47.5 ohm, L_S = 8.95 pH, C_T = 1.76 fF) and 1.386 (R_S = 40 ohm, L_S = 3.78 pH, C_T = 5.28 fF) in ngspice. One added axis on the 90% table leaves 23% between them, and the 50% and slew tables had no added axis at all.
+     - high
+     - Every table gets two added axes, the share of C_T and the share of L_S, or each source type gets tables of its own. For a tree path the shares are taken at the sink, with off-path loads counted into C_T.
+     - not built yet (step 4)
+   * - F3
+     - buf_8 into 0.5, 1 and 2 mm of met1 with two inv_1: a pi-model effective capacitance followed by the ramp-driven wire stage with R_S = 0 gives stage delays 1.2% to 20.2% short and sink transitions 19% to 43% short. A driver with resistance carried into the wire gets stage delays within 0.9% to 10.5% and transitions within 4.6% to 33%.
+     - high
+     - The cell-driven stage carries a driver resistance into the wire moments as R_S, with effective capacitance for the cell delay, and step 6 shows that it meets 5% or 2 ps on the nets of case R2 before the net sample is frozen.
+     - not built yet (step 6)
+   * - F4
+     - On 6 by 6 by 5 node intervals (1,440 samples), 12 of 200 random halves are rank-deficient, and of the full-rank ones 39 give a worst judged error above 5% and 8 above 10% on a function that the full sample fits to 0.48%. The verdict would depend on the seed.
+     - medium
+     - The training half is stratified (four of the eight samples in every cell, by a fixed rule), and ``kept fit`` fails on a rank-deficient or badly conditioned matrix, with the condition bound stated in the method.
+     - not built yet (step 4)
+   * - F5
+     - Along zeta alone, six intervals over 0.0082 to 200 fit t50 to 16% and the slew to 14%, and twelve intervals to 1% and 3%. With four axes, about 1,500 samples leave three intervals an axis. A grid of 24 by 12 by 6 by 6 samples takes about 35 minutes on 2 cores. The lowest zeta of the net sample is only known once step 6 freezes it.
+     - high
+     - The zeta floor is set from physical bounds of the layers and lengths before the fit, and the sweep is budgeted again from measured costs, with per-class tables where that cuts the axes.
+     - not built yet (step 4)
+
+The reviewer worked the step-one departures (shards cut by count, negative delays kept, ``max_capacitance`` rounded down, pin capacitance at steady state, the step count from the convergence run) through concrete cases and found them sound. Two low findings were taken up: the method now says that the grid's corner point is the second simulation of ``max_capacitance``, and that pin capacitance taken to steady state gives equal rise and fall values by construction.

@@ -40,7 +40,7 @@ Measurements
 
 The delay is counted from the start of the ramp and not from the input's own crossing. With a slow ramp into a small load the output of inv_1 crosses its 50% point before the input does, and the table keeps that negative delay (-62.9 ps at a 1.5 ns transition into 0.5 fF) as ngspice measured it. A measure that finds no crossing leaves its value empty, the point is recorded as failed with its key, and the cell is left out of the library.
 
-Pin capacitance is measured per edge at a 50 ps transition into 0.5 fF, in every sensitising side state of the pin, and the largest charge is written. ``signoff`` compares pin capacitance only within a factor of 1.35, so the measurement has a test of its own: the same deck on a 2 fF capacitor with an ideal inverting output must give 2 fF within 0.25%, a delay within 0.1 ps of zero, and an output transition equal to the input's within 0.2%, both for the kit's thresholds and for 10% and 90% with a derate of 0.5 (``Characterize.DeckMeasuresAKnownCapacitorAndAnIdealInverter``).
+Pin capacitance is measured per edge at a 50 ps transition into 0.5 fF, in every sensitising side state of the pin, and the largest charge is written. Because the charge is taken until the circuit settles, it is a difference of two steady states, so the rise and fall values come out equal by construction (inv_1: 2.0565 and 2.0562 fF), and the transition and load of the point hardly matter. ``signoff`` compares pin capacitance only within a factor of 1.35, so the measurement has a test of its own: the same deck on a 2 fF capacitor with an ideal inverting output must give 2 fF within 0.25%, a delay within 0.1 ps of zero, and an output transition equal to the input's within 0.2%, both for the kit's thresholds and for 10% and 90% with a derate of 0.5 (``Characterize.DeckMeasuresAKnownCapacitorAndAnIdealInverter``).
 
 Sweeps
 ------
@@ -63,7 +63,7 @@ Each cell runs three sweeps.
      - 8 transitions from 10 ps to 1.5 ns by 8 loads from 0.5 fF to ``max_capacitance``, both geometric, and the pin capacitance point
      - the tables
 
-``max_capacitance`` is the smallest load at which the slowest output transition over every timing group and edge reaches 1.5 ns, found by linear interpolation between the six loads of the limit sweep and rounded down to three significant figures. The grid's last corner (1.5 ns into ``max_capacitance``) simulates that load again in a run of its own, and the slowest transition there must lie between 98% and 100.1% of 1.5 ns, or the cell fails. Rounding down costs under 1% of the limit.
+``max_capacitance`` is the smallest load at which the slowest output transition over every timing group and edge reaches 1.5 ns, found by linear interpolation between the six loads of the limit sweep and rounded down to three significant figures. The grid's last corner point (1.5 ns into ``max_capacitance``) simulates that load a second time, in the grid sweep and apart from the limit sweep that found it, and the slowest transition there must lie between 98% and 100.1% of 1.5 ns, or the cell fails. Rounding down costs under 1% of the limit.
 
 A run stops at the ramp's end plus twice the delay and transition that the load sweep gives at that load, plus 100 ps. The load sweep itself stops 2 ns plus 40 ns/pF after the ramp. The transient step is that window divided by the step count, so the step follows the point's own time scale.
 
@@ -140,13 +140,55 @@ The scan prints the moment relation as "M_2 = b_2 , b_1^2", where the comma stan
 
 The scan's order would give 4 b2 - 7 b1^2 instead. The same page prints the pole condition b1^2 - 4 b2 as "b 2 , 4b 1 2", so the swapped order most likely comes from the way the scan places superscripts. Every term of the scan's b2 agrees with the derivation, with the fractions 1/6, 1/2, 1/24, 1/6 and 1/2 that the scan splits across lines. The test ``MomentsLine.GeneratedCoefficientsMatchEquation4`` compares the generated b1 and b2 with the corrected equation (4) at three points whose six values all differ, to 1e-12 relative.
 
+Pole classes and delay
+----------------------
+
+The class follows zeta = b1 / (2 sqrt(b2)): real above 1 + 1e-3, complex below 1 - 1e-3, and double in between. The exact two-pole delay solves the response of 1 / (1 + b1 s + b2 s^2) to a step or a ramp in closed form on the class's branch and finds the first crossing of each level: it steps forward by a sixty-fourth of the shorter of b1 and the ringing period until the response reaches the level, then solves in that bracket with Boost.Math's TOMS 748 to 1e-13 relative. An underdamped response that overshoots and comes back through the level is never timed at its later crossing. The double class uses the double pole at -2/b1. Across the class boundaries the exact delay moves by at most 0.13% between neighbouring points, and between zeta 0.95 and 1.05 in steps of 1e-3 by at most 0.17% (``PolesExact`` tests, step and ramps of 1, 3 and 10 b1, 50% and 90%). A lumped series RLC in ngspice that realises the same two-pole function agrees with the solver to 1.2e-6 at zeta 0.1 with a step and at zeta 0.3 with a ramp of 3 b1.
+
+The document's closed forms are printed for comparison only. Its K_r = 2.36 and K_c = 1.66 hold for a step at 90%, and for any other level KEPT gives no value rather than guess one. K_d solves K = ln((1 + K) / (1 - v)), which gives 3.8897 at 90% (so 1.945 b1, printed as 1.95 b1 in the document) and 1.678 at 50%. Elmore is ln(1 / (1 - v)) b1, and Sakurai's form is the document's 90% one, 1.02 RC + 2.3 (R_S (C + C_T) + R C_T).
+
+Paper cases
+-----------
+
+``kept paper`` runs the document's line cases as the document gives them: an ideal step of 1e-4 b1 through R_S and L_S into the line, loaded by C_T, timed from the input's 50% point to the far end's first 90% crossing. The cases are read from ``tests/fixtures/paper_tables.csv``, which ``tools/read_paper_tables.py`` writes from the copied text of the document. The script reads Figure 1 from its caption and section 1, and Tables 1 and 2 row by row, and it stops on a row that it cannot read. Table 2 row 8 has lost its model error percentage in the scan, and the fixture notes say so. The double-pole case (``tests/cases/paper/double_pole.csv``) is the Table 2 line with L_S = 24.6 pH and C_T = 0.176 pF, and KEPT solves R_S = 30.211 ohm so that b1^2 = 4 b2.
+
+The reference deck ``spice/ideal_ladder.sp.in`` cuts the line into pi segments, whose b1 is exact. ``spice/ideal_ltra.sp.in`` runs the same case on ngspice's LTRA model as a second reference. Every value reaches ngspice as text with ngspice's own scale suffix (``0.246p``, ``0.176f``) and per-um values times a length in um, so a unit mistake in KEPT cannot cancel itself. A ladder run stops at four times the Elmore 90% delay, which depends on b1 alone. An LTRA run stops at 1.5 times the exact two-pole t90, because LTRA keeps its own step near the line's flight time, and each LTRA case runs in a shard of its own.
+
+Doubling the segment count or the step count must move every measured crossing (20%, 50%, 80% and 90%) of every case by less than 0.2%. These runs set 200 segments and 4,000 steps a run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ladder against doubled
+     - Largest change of any crossing
+     - Largest change at 90%
+   * - 100 against 200 segments, 2,000 steps
+     - 0.22% (Table 2 row 4, 20%)
+     - 0.026%
+   * - 200 against 400 segments, 2,000 steps
+     - 0.12% (Table 2 row 3, 20%)
+     - 0.020%
+   * - 2,000 against 4,000 steps, 200 segments
+     - 0.25% (Table 1 row 1, 20%)
+     - 0.082%
+   * - 4,000 against 8,000 steps, 200 segments
+     - 0.10% (Table 1 row 3, 20%)
+     - n/a
+   * - 200 against 400 segments, 4,000 steps
+     - 0.069% (Table 2 row 3, 20%)
+     - n/a
+
+The runs were ``kept paper --no-ltra --segments N --steps M`` with the code of commit 6499a55. The ladder and LTRA agree within 0.3% on every case, and the ladder lies within 2.6% of the document's SPICE value on every row but two: Figure 1 with inductance (the document's 288 ps against 358.7 ps, although with the printed L = 0.123 pH/um the inductance changes b2 by about 6% and the delay by under 1%) and Table 2 row 18 (2.19 ps against 2.33 ps).
+
+KEPT's model is the exact two-pole delay in this step. It is held to the ladder by 5% on overdamped and double-pole rows and 10% on underdamped rows, relative and with no picosecond floor, because the Table 2 delays are 1.2 to 9.5 ps. Eleven Table 2 rows, all with C_T = 0.0176 pF, miss by 10.8% to 13.9%. That is the truncation of the two-pole model on lines whose own inductance dominates b2, and each such row stands on ``signoff/pending`` by name with its measured error. ``kept paper`` fails when a miss is not listed or a listed row passes.
+
 Planned rules
 -------------
 
 The second review of the plan (``doc/design_review.rst``, R1 to R5) changes the rules of steps that are not built yet. They are stated here so that those steps are built to them.
 
 Delay tables (step 4)
-   The slew table holds a quantity that allows an output faster than its input, such as S_out / (S + b1), never sqrt(max(0, S_out^2 - S^2)) / b1. The slew axis closes at 1 with the slow-ramp limit (a delay of b1 and an output transition of S), and the zeta axis reaches the lowest zeta of the net sample. The 90% table gets an axis that separates inductance in the line from inductance and load at its ends, and the judged samples draw R_S, L_S and C_T independently of each other. The training half is a fixed-seed random half of the samples, and ``kept fit`` fails when its least-squares matrix is rank-deficient.
+   The slew table holds a quantity that allows an output faster than its input, such as S_out / (S + b1), never sqrt(max(0, S_out^2 - S^2)) / b1. The slew axis closes at 1 with the slow-ramp limit (a delay of b1 and an output transition of S), and below zeta = 1 it is scaled by sqrt(b2) rather than b1 (for example S / (S + 2 pi sqrt(b2))), because the ringing period follows sqrt(b2). The tables hold the crossing time from the start of the ramp, which is always positive, and the delay is derived from it. Every table gets two added axes, the share of C_T and the share of L_S, or each source type gets tables of its own, and the judged samples draw R_S, L_S and C_T independently of each other. The zeta floor is set from physical bounds of the layers and lengths before the fit, and the sweep is budgeted again from measured costs. The training half is stratified (four of the eight samples in every cell, by a fixed rule), and ``kept fit`` fails when its least-squares matrix is rank-deficient or badly conditioned.
 
 Driver coupling (step 6)
-   Effective capacitance with a pi-model load is built in step 6, and resistive nets are held to the normal net bound of 5% or 2 ps. There is no resistive class with a bound of its own.
+   Effective capacitance with a pi-model load gives the cell delay, and the wire stage carries a driver resistance into its moments as R_S. Resistive nets are held to the normal net bound of 5% or 2 ps, and there is no resistive class with a bound of its own. Step 6 shows that the method meets that bound on the nets of case R2 before the net sample is frozen.

@@ -3,6 +3,7 @@
 
 #include <algorithm>
 #include <cctype>
+#include <map>
 #include <sstream>
 #include <stdexcept>
 
@@ -74,6 +75,27 @@ std::vector<std::string> gate_rows(const std::vector<PendingRow>& rows, const st
             messages.push_back(source + ":" + std::to_string(row.line) + ": " + row.key + " names an accuracy gate (" +
                                named + "); a gate is never pending");
     }
+    return messages;
+}
+
+std::vector<std::string> unlisted_misses(const std::vector<Verdict>& verdicts, const std::vector<PendingRow>& rows,
+                                         const std::string& prefix, const std::string& source) {
+    std::map<std::string, int> listed;
+    for (const auto& row : rows)
+        if (row.key.rfind(prefix, 0) == 0) listed[row.key.substr(prefix.size())] = row.line;
+
+    std::vector<std::string> messages;
+    for (const auto& verdict : verdicts) {
+        auto found = listed.find(verdict.id);
+        bool on_list = found != listed.end();
+        if (on_list) listed.erase(found);
+        if (!verdict.pass && !on_list)
+            messages.push_back(verdict.id + " misses and is not listed as " + prefix + verdict.id + " in " + source);
+        if (verdict.pass && on_list)
+            messages.push_back(verdict.id + " passes but stands on " + source + ": remove the row");
+    }
+    for (const auto& [id, line] : listed)
+        messages.push_back(source + ":" + std::to_string(line) + ": " + prefix + id + " names no judged case");
     return messages;
 }
 

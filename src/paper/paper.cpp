@@ -262,10 +262,22 @@ std::string report(const std::vector<Row>& rows, const std::string& made_by) {
     }
 
     out << "## Notes\n\n";
+    out << "A note marks every row whose document SPICE value lies more than 5% from the ladder, and every row whose "
+           "printed model value lies more than 1% from the document's own form as KEPT evaluates it.\n\n";
     bool any = false;
     for (const auto& row : rows) {
         std::string text = row.input.note;
-        if (!row.failure.empty()) text += (text.empty() ? "" : "; ") + row.failure;
+        auto add = [&text](const std::string& more) { text += (text.empty() ? "" : "; ") + more; };
+        if (std::isfinite(row.input.document_spice) && std::isfinite(row.ladder) &&
+            std::abs(row.input.document_spice - row.ladder) > 0.05 * row.ladder)
+            add("the document's SPICE value " + picoseconds(row.input.document_spice) + " ps is " +
+                percent(row.input.document_spice, row.ladder) + " from the ladder's " + picoseconds(row.ladder) +
+                " ps, and LTRA gives " + picoseconds(row.ltra) + " ps");
+        if (std::isfinite(row.input.document_model) && std::isfinite(row.document) &&
+            std::abs(row.input.document_model - row.document) > 0.01 * row.document)
+            add("the document prints " + picoseconds(row.input.document_model) + " ps for its model, and its form gives " +
+                picoseconds(row.document) + " ps");
+        if (!row.failure.empty()) add(row.failure);
         if (text.empty()) continue;
         out << "- " << row.input.id << ": " << text << "\n";
         any = true;

@@ -47,3 +47,21 @@ TEST(Pending, OneGateRowAmongOthersIsFoundInEitherOrder) {
     EXPECT_NE(first[0].find("pending:2"), std::string::npos);
     EXPECT_NE(second[0].find("pending:1"), std::string::npos);
 }
+
+TEST(Pending, EveryMissMustBeListedAndEveryListedRowMustMiss) {
+    auto rows = read_pending("kept:paper:b  misses by 12% on the ladder\nkept:cell:x  not built yet here\n", "pending");
+    EXPECT_TRUE(unlisted_misses({{"a", true}, {"b", false}}, rows, "kept:paper:", "pending").empty());
+    EXPECT_TRUE(unlisted_misses({{"b", false}, {"a", true}}, rows, "kept:paper:", "pending").empty());
+
+    auto unlisted = unlisted_misses({{"a", false}, {"b", false}}, rows, "kept:paper:", "pending");
+    ASSERT_EQ(unlisted.size(), 1u);
+    EXPECT_NE(unlisted[0].find("a misses"), std::string::npos);
+
+    auto stale = unlisted_misses({{"a", true}, {"b", true}}, rows, "kept:paper:", "pending");
+    ASSERT_EQ(stale.size(), 1u);
+    EXPECT_NE(stale[0].find("remove the row"), std::string::npos);
+
+    auto unknown = unlisted_misses({{"a", true}}, rows, "kept:paper:", "pending");
+    ASSERT_EQ(unknown.size(), 1u);
+    EXPECT_NE(unknown[0].find("names no judged case"), std::string::npos);
+}

@@ -1,0 +1,63 @@
+// kept command line tests
+#include <gtest/gtest.h>
+
+#include <cstdio>
+#include <string>
+#include <sys/wait.h>
+
+namespace {
+
+struct Run {
+    int status = -1;
+    std::string output;
+};
+
+Run kept(const std::string& arguments) {
+    std::string command = std::string(KEPT_PROGRAM) + " " + arguments + " 2>&1";
+    std::cout << "  running kept " << arguments << std::endl;
+    Run run;
+    FILE* pipe = ::popen(command.c_str(), "r");
+    if (!pipe) return run;
+    char buffer[512];
+    while (std::fgets(buffer, sizeof buffer, pipe)) run.output += buffer;
+    int status = ::pclose(pipe);
+    run.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+    return run;
+}
+
+const std::string figure1 = "--length 400um --r 0.075ohm/um --l 0.123pH/um --c 8.8fF/um --rs 10ohm --ls 0 --ct 2pF";
+
+}  // namespace
+
+TEST(Program, LinePrintsTheFigure1Coefficients) {
+    auto run = kept("line " + figure1);
+    EXPECT_EQ(run.status, 0) << run.output;
+    EXPECT_NE(run.output.find("b1 = 168 ps"), std::string::npos) << run.output;
+    EXPECT_NE(run.output.find("real poles"), std::string::npos) << run.output;
+    EXPECT_NE(run.output.find("Elmore                386.8 ps"), std::string::npos) << run.output;
+}
+
+TEST(Program, LineRejectsANegativeLength) {
+    auto run = kept("line --length -400um --r 0.075ohm/um --l 0.123pH/um --c 8.8fF/um --rs 10 --ls 0 --ct 2pF");
+    EXPECT_EQ(run.status, 1) << run.output;
+    EXPECT_NE(run.output.find("field length"), std::string::npos) << run.output;
+}
+
+TEST(Program, LineRejectsAMissingValue) {
+    auto run = kept("line --length 400um --r 0.075ohm/um --l 0.123pH/um --c 8.8fF/um --rs 10 --ls 0");
+    EXPECT_EQ(run.status, 1) << run.output;
+    EXPECT_NE(run.output.find("field ct"), std::string::npos) << run.output;
+}
+
+TEST(Program, LineRejectsAWrongUnit) {
+    auto run = kept("line --length 400um --r 0.075ohm/um --l 0.123pH/um --c 8.8pH/um --rs 10 --ls 0 --ct 2pF");
+    EXPECT_EQ(run.status, 1) << run.output;
+    EXPECT_NE(run.output.find("field c"), std::string::npos) << run.output;
+    auto source = kept("line --length 400um --r 0.075ohm/um --l 0.123pH/um --c 8.8fF/um --rs 10pF --ls 0 --ct 2pF");
+    EXPECT_EQ(source.status, 1) << source.output;
+    EXPECT_NE(source.output.find("field rs"), std::string::npos) << source.output;
+}
+
+TEST(Program, UnknownCommandFails) {
+    EXPECT_EQ(kept("nocommand").status, 2);
+}
