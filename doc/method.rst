@@ -162,23 +162,20 @@ Doubling the segment count or the step count must move every measured crossing (
    * - Ladder against doubled
      - Largest change of any crossing
      - Largest change at 90%
-   * - 100 against 200 segments, 2,000 steps
-     - 0.22% (Table 2 row 4, 20%)
-     - 0.026%
-   * - 200 against 400 segments, 2,000 steps
-     - 0.12% (Table 2 row 3, 20%)
-     - 0.020%
+   * - 100 against 200 segments, 4,000 steps
+     - 0.16% (Table 2 row 2, 20%)
+     - 0.027%
+   * - 200 against 400 segments, 4,000 steps
+     - 0.069% (Table 2 row 3, 20%)
+     - 0.011%
    * - 2,000 against 4,000 steps, 200 segments
      - 0.25% (Table 1 row 1, 20%)
      - 0.082%
    * - 4,000 against 8,000 steps, 200 segments
      - 0.10% (Table 1 row 3, 20%)
-     - n/a
-   * - 200 against 400 segments, 4,000 steps
-     - 0.069% (Table 2 row 3, 20%)
-     - n/a
+     - 0.019%
 
-The runs were ``kept paper --no-ltra --segments N --steps M`` with the code of commit 6499a55. The ladder and LTRA agree within 0.3% on every case, and the ladder lies within 2.6% of the document's SPICE value on every row but two: Figure 1 with inductance (the document's 288 ps against 358.7 ps, although with the printed L = 0.123 pH/um the inductance changes b2 by about 6% and the delay by under 1%) and Table 2 row 18 (2.19 ps against 2.33 ps).
+The runs were ``kept paper --no-ltra --segments N --steps M`` at commit b9c515b. The ladder and LTRA agree within 0.3% on every case, and the ladder lies within 2.6% of the document's SPICE value on every row but two: Figure 1 with inductance (the document's 288 ps against 358.7 ps, although with the printed L = 0.123 pH/um the inductance changes b2 by about 6% and the delay by under 1%) and Table 2 row 18 (2.19 ps against 2.33 ps).
 
 KEPT's model is the exact two-pole delay in this step. It is held to the ladder by 5% on overdamped and double-pole rows and 10% on underdamped rows, relative and with no picosecond floor, because the Table 2 delays are 1.2 to 9.5 ps. Eleven Table 2 rows, all with C_T = 0.0176 pF, miss by 10.8% to 13.9%. That is the truncation of the two-pole model on lines whose own inductance dominates b2, and each such row stands on ``signoff/pending`` by name with its measured error. ``kept paper`` fails when a miss is not listed or a listed row passes.
 

@@ -2,7 +2,7 @@
 
 KEPT is a net delay calculator for people who write timing engines. It gives the delay and slew of RLC lines and trees from the first two moments of their transfer function, with the two-pole model of "An Analytical Delay Model for RLC Interconnects" (Kahng and Muddu), and drives the nets from sky130_fd_sc_hd cells that it characterises itself in ngspice. Every number that KEPT writes comes from its own ngspice runs, and every figure is held against ngspice and OpenSTA.
 
-This release characterises inv_1 and buf_8 at tt_025C_1v80 and writes them as Liberty. The line and tree calculator, the other four cells and the SDF, SPEF and Verilog views are still open, and `signoff/pending` lists each of them.
+This release characterises inv_1 and buf_8 at tt_025C_1v80 and writes them as Liberty, and it gives b1, b2, the pole class and the delays of one RLC line, held against ngspice on the document's line cases. Trees, the fitted delay tables, the other four cells and the SDF, SPEF and Verilog views are still open, and `signoff/pending` lists each of them.
 
 ## What you need
 
@@ -23,7 +23,48 @@ make run     # install what is missing, build, characterise, write build/lib/kep
 make test    # make run, then the unit tests, the pending list and signoff run signoff/kept_hd.toml
 ```
 
-`make test` is what CI runs (`.ci/run`). It fails when a unit test fails, when a row of `signoff/pending` names an accuracy gate, or when the last line of `signoff` is `SIGNOFF FAIL` or `SIGNOFF ERROR`. `JOBS=N` sets the number of ngspice workers (default: one a core).
+`make test` is what CI runs (`.ci/run`). It fails when a unit test fails, when a generated file differs from what its generator writes, when a paper case misses its bound without standing on the pending list, when a row of `signoff/pending` names an accuracy gate, or when the last line of `signoff` is `SIGNOFF FAIL` or `SIGNOFF ERROR`. `JOBS=N` sets the number of ngspice workers (default: one a core).
+
+## One line
+
+`kept line` gives the coefficients, the pole class and every delay of one uniform line with source R_S + sL_S and load C_T. Every value takes an SI prefix and an optional unit word, and per-length values take a length word (per um when none is given). A prefix letter wins as it does in SPICE, so `2f` is 2 fF even for a capacitance.
+
+```
+$ build/cmake/kept line --length 400um --r 0.075ohm/um --l 0.123pH/um --c 8.8fF/um --rs 10ohm --ls 0 --ct 2pF
+R = 30 ohm, L = 49.2 pH, C = 3.52 pF, R_S = 10 ohm, L_S = 0 H, C_T = 2 pF
+b1 = 168 ps
+b2 = 3.38115e-21 s^2
+M1 = 168 ps
+M2 = 2.48428e-20 s^2
+zeta = 1.4446, real poles
+input: step, output threshold 0.9
+exact two-pole delay  358.5 ps
+document's form       341.3 ps
+Elmore                386.8 ps
+Sakurai               372.7 ps
+```
+
+| Option | Meaning |
+| --- | --- |
+| `--length`, `--r`, `--l`, `--c` | the line: length and resistance, inductance and capacitance per length |
+| `--rs`, `--ls`, `--ct` | source resistance and inductance, load capacitance |
+| `--threshold` | output threshold as a fraction of the swing (default 0.9) |
+| `--ramp` | full ramp time of the input (default 0, a step) |
+
+A missing value, a negative one or a unit that does not fit its field is an error that names the field, and the command exits 1. The exact two-pole delay is KEPT's model until the fitted delay tables arrive. The document's own closed forms use its K_r = 2.36 and K_c = 1.66, which hold for a step at 90% only, so at any other threshold KEPT prints no value for them.
+
+## Paper cases
+
+`kept paper` runs the line cases of the reference document (Figure 1 with and without inductance, the nine rows of Table 1, the 22 rows of Table 2, and a double-pole line) against ngspice, on a ladder of 200 pi segments and on LTRA, and writes `build/reports/paper_cases.md`. The committed `reports/paper_cases.md` names the commit that made it. KEPT's delay must lie within 5% of the ladder on overdamped rows and within 10% on underdamped rows, and a row that misses must stand on `signoff/pending` with its error.
+
+## Faults
+
+`signoff` plants each fault of `signoff/kept_hd.toml` in a copy of the tree and runs `make fault-cases`, which builds `build/fault` through ccache and judges the fault cases against the cached ladder runs. The command must pass on a clean copy and fail on a patched one.
+
+| Fault | Patch | Caught on |
+| --- | --- | --- |
+| L_S dropped from b2 | `tests/faults/ls_dropped.patch` | Table 2 row 19 (R_S = 10 ohm, L_S = 24.6 pH, C_T = 0.176 pF), -18.4% |
+| Real and complex branches exchanged | `tests/faults/classes_swapped.patch` | Table 1 row 2 (real) and Table 2 row 5 (complex), no finite delay |
 
 ## Characterisation
 
