@@ -1,5 +1,6 @@
 // kept command line
 #include "characterize/characterize.hpp"
+#include "common/files.hpp"
 #include "check/compare.hpp"
 #include "check/pending.hpp"
 #include "liberty/parser.hpp"
@@ -45,24 +46,16 @@ const char* const usage =
     "\n"
     "kept COMMAND --help lists the options of a command.\n";
 
-std::string read_text(const std::string& path) {
-    std::ifstream in(path);
-    if (!in) throw std::runtime_error("cannot read " + path);
-    std::ostringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
-
-void write_atomically(const fs::path& path, const std::string& text) {
-    if (path.has_parent_path()) fs::create_directories(path.parent_path());
-    fs::path temporary = path;
-    temporary += ".tmp";
-    {
-        std::ofstream out(temporary);
-        out << text;
-        if (!out.flush()) throw std::runtime_error("cannot write " + temporary.string());
-    }
-    fs::rename(temporary, path);
+// Parse a command's options; true when the user asked for --help, which is then printed
+bool parse_options(const std::vector<std::string>& arguments, const po::options_description& options,
+                   po::variables_map& values, const po::positional_options_description* positional = nullptr) {
+    auto parser = po::command_line_parser(arguments).options(options);
+    if (positional) parser.positional(*positional);
+    po::store(parser.run(), values);
+    po::notify(values);
+    if (!values.count("help")) return false;
+    std::cout << options;
+    return true;
 }
 
 std::vector<std::string> split_list(const std::string& text) {
@@ -91,12 +84,7 @@ int characterize(const std::vector<std::string>& arguments) {
         ("out", po::value(&output), "Liberty file (default build/lib/kept_hd__CORNER.lib)")
         ("no-cache", "simulate every shard again");
     po::variables_map values;
-    po::store(po::command_line_parser(arguments).options(options).run(), values);
-    po::notify(values);
-    if (values.count("help")) {
-        std::cout << options;
-        return 0;
-    }
+    if (parse_options(arguments, options, values)) return 0;
     if (!pdk_root) throw std::runtime_error("PDK_ROOT is not set");
     settings.pdk_root = pdk_root;
     settings.cells = split_list(cells);
@@ -123,7 +111,7 @@ int characterize(const std::vector<std::string>& arguments) {
                 report.simulated, report.points - report.simulated, report.seconds);
 
     // Leave failed cells out of the library, and fail the command
-    write_atomically(output, kept::liberty::write(report.library));
+    kept::files::write_atomically(output, kept::liberty::write(report.library));
     std::cout << "wrote " << output << " with " << report.library.cells.size() << " cells" << std::endl;
     return all_ok ? 0 : 1;
 }
@@ -131,7 +119,7 @@ int characterize(const std::vector<std::string>& arguments) {
 int check_pending(const std::vector<std::string>& arguments) {
     std::string path = arguments.empty() ? "signoff/pending" : arguments.front();
     if (!fs::exists(path)) throw std::runtime_error(path + " is missing");
-    auto rows = kept::check::read_pending(read_text(path), path);
+    auto rows = kept::check::read_pending(kept::files::read_text(path), path);
     auto messages = kept::check::gate_rows(rows, path);
     for (const auto& message : messages) std::cerr << message << "\n";
     std::cout << path << ": " << rows.size() << " rows, " << messages.size() << " name an accuracy gate" << std::endl;
@@ -149,12 +137,7 @@ int compare(const std::vector<std::string>& arguments) {
     po::positional_options_description positional;
     positional.add("files", 2);
     po::variables_map values;
-    po::store(po::command_line_parser(arguments).options(options).positional(positional).run(), values);
-    po::notify(values);
-    if (values.count("help")) {
-        std::cout << options;
-        return 0;
-    }
+    if (parse_options(arguments, options, values, &positional)) return 0;
     if (files.size() != 2) throw std::runtime_error("compare needs two Liberty files");
     auto reference = kept::liberty::read_library_file(files[0]);
     auto other = kept::liberty::read_library_file(files[1]);
@@ -189,12 +172,7 @@ int line(const std::vector<std::string>& arguments) {
         ("threshold", po::value(&level)->default_value(level), "output threshold as a fraction of the swing")
         ("ramp", po::value(&transition_text)->default_value(transition_text), "full ramp time of the input (0: a step)");
     po::variables_map values;
-    po::store(po::command_line_parser(arguments).options(options).run(), values);
-    po::notify(values);
-    if (values.count("help")) {
-        std::cout << options;
-        return 0;
-    }
+    if (parse_options(arguments, options, values)) return 0;
     for (const char* field : {"length", "r", "l", "c", "rs", "ls", "ct"})
         if (!values.count(field)) throw std::runtime_error("field " + std::string(field) + ": no value given");
     if (!(level > 0 && level < 1)) throw std::runtime_error("field threshold: must lie between 0 and 1");
@@ -273,12 +251,7 @@ int paper(const std::vector<std::string>& arguments) {
         ("report", po::value(&report_path), "write the Markdown report here")
         ("pending", po::value(&pending_path)->default_value(pending_path), "the pending list that names the misses");
     po::variables_map values;
-    po::store(po::command_line_parser(arguments).options(options).run(), values);
-    po::notify(values);
-    if (values.count("help")) {
-        std::cout << options;
-        return 0;
-    }
+    if (parse_options(arguments, options, values)) return 0;
     settings.ltra = !values.count("no-ltra");
     settings.only = split_list(only);
     static std::mutex progress_lock;
@@ -316,14 +289,14 @@ int paper(const std::vector<std::string>& arguments) {
         std::string made_by = "Made by `kept paper --report " + report_path + "` at commit " + git_commit() +
                               ", with " + std::to_string(settings.segments) + " pi segments and " +
                               std::to_string(settings.steps) + " steps a run.";
-        write_atomically(report_path, kept::paper::report(rows, made_by));
+        kept::files::write_atomically(report_path, kept::paper::report(rows, made_by));
         std::cout << "wrote " << report_path << std::endl;
     }
 
     // Every miss must stand on the pending list by name, and every listed case must still miss
     if (!settings.only.empty()) return misses == 0 ? 0 : 1;
     if (!fs::exists(pending_path)) throw std::runtime_error(pending_path + " is missing");
-    auto pending = kept::check::read_pending(read_text(pending_path), pending_path);
+    auto pending = kept::check::read_pending(kept::files::read_text(pending_path), pending_path);
     std::vector<kept::check::Verdict> verdicts;
     for (const auto& row : rows) verdicts.push_back({row.input.id, row.pass});
     auto messages = kept::check::unlisted_misses(verdicts, pending, "kept:paper:", pending_path);

@@ -1,6 +1,8 @@
 // Cell characterisation in ngspice
 #include "characterize/characterize.hpp"
 
+#include "common/files.hpp"
+
 #include "kit/corner.hpp"
 #include "kit/lef.hpp"
 #include "kit/netlist.hpp"
@@ -34,14 +36,6 @@ static std::string number(double value) {
 static std::string lower(std::string text) {
     for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
     return text;
-}
-
-static std::string read_text(const std::string& path) {
-    std::ifstream in(path);
-    if (!in) throw std::runtime_error("cannot read " + path);
-    std::ostringstream text;
-    text << in.rdbuf();
-    return text.str();
 }
 
 std::vector<ArcState> arc_states(const kit::CellView& view) {
@@ -434,7 +428,7 @@ Report run(const Settings& settings) {
     auto kit = kit::locate(settings.pdk_root.c_str());
     auto corner = kit::parse_corner(settings.corner);
     auto header = liberty::read_kit_header(kit.liberty(corner));
-    std::string deck_template = read_text(settings.deck_template);
+    std::string deck_template = files::read_text(settings.deck_template);
     Report report;
     auto& library = report.library;
     library.name = "kept_hd__" + corner.name;

@@ -1,6 +1,8 @@
 // Text helpers for the kit readers
 #include "kit/text.hpp"
 
+#include "common/files.hpp"
+
 #include <algorithm>
 #include <cctype>
 #include <fstream>
@@ -11,14 +13,7 @@ namespace kept::kit {
 
 std::string read_text(const std::string& path)
 {
-    std::ifstream file(path, std::ios::binary);
-    if (!file)
-        throw std::runtime_error("cannot open '" + path + "'");
-    std::ostringstream buffer;
-    buffer << file.rdbuf();
-    if (file.bad())
-        throw std::runtime_error("cannot read '" + path + "'");
-    return buffer.str();
+    return files::read_text(path);
 }
 
 std::vector<std::string> split_words(const std::string& line)

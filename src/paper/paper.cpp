@@ -1,6 +1,7 @@
 // The reference document's line cases
 #include "paper/paper.hpp"
 
+#include "common/files.hpp"
 #include "net/units.hpp"
 
 #include <cmath>
@@ -20,14 +21,6 @@ constexpr double start_time = 1e-15;
 
 const char* const columns[] = {"case", "length_um", "r_ohm_per_um", "l_ph_per_um", "c_ff_per_um", "rs_ohm",
                                "ls_ph", "ct_pf", "spice_ps", "elmore_ps", "model_ps", "note"};
-
-std::string read_text(const std::string& path) {
-    std::ifstream in(path);
-    if (!in) throw std::runtime_error("cannot read " + path);
-    std::ostringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
 
 std::vector<std::string> split(const std::string& line) {
     std::vector<std::string> cells;
@@ -67,7 +60,7 @@ std::string percent(double value, double reference) {
 
 std::vector<Case> read_cases(const std::string& path) {
     std::vector<Case> cases;
-    std::istringstream in(read_text(path));
+    std::istringstream in(files::read_text(path));
     std::string line;
     bool header = false;
     int number_of_line = 0;
@@ -171,11 +164,7 @@ std::vector<Row> run(const Settings& settings) {
                          const std::function<double(const Row&)>& window, std::size_t shard_points) {
         spice::Sweep sweep;
         sweep.name = name;
-        std::ifstream in(template_path);
-        if (!in) throw std::runtime_error("cannot read " + template_path);
-        std::ostringstream text;
-        text << in.rdbuf();
-        sweep.deck_template = text.str();
+        sweep.deck_template = files::read_text(template_path);
         std::ostringstream ladder;
         for (int segment = 0; segment < settings.segments; ++segment)
             ladder << "x" << segment + 1 << " n" << segment << " n" << segment + 1 << " segment r={rpu*length/"

@@ -1,6 +1,8 @@
 // ngspice sweep runner
 #include "spice/runner.hpp"
 
+#include "common/files.hpp"
+
 #include <boost/uuid/detail/sha1.hpp>
 
 #include <algorithm>
@@ -36,26 +38,6 @@ const char* const spiceinit_text =
     "set ngbehavior=hsa\n";
 
 namespace {
-
-std::string read_text(const fs::path& path) {
-    std::ifstream in(path, std::ios::binary);
-    if (!in) throw std::runtime_error("cannot read " + path.string());
-    std::ostringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
-
-void write_atomically(const fs::path& path, const std::string& text) {
-    fs::create_directories(path.parent_path());
-    fs::path temporary = path;
-    temporary += ".tmp." + std::to_string(::getpid());
-    {
-        std::ofstream out(temporary, std::ios::binary);
-        out << text;
-        if (!out.flush()) throw std::runtime_error("cannot write " + temporary.string());
-    }
-    fs::rename(temporary, path);
-}
 
 std::string lower(std::string text) {
     for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
@@ -99,7 +81,7 @@ void collect_includes(const std::string& text, const fs::path& base, std::set<st
         std::string name = path.lexically_normal().string();
         if (!seen.insert(name).second) continue;
         if (!fs::exists(path)) throw std::runtime_error("deck includes a missing file: " + name);
-        collect_includes(read_text(path), path.parent_path(), seen);
+        collect_includes(files::read_text(path.string()), path.parent_path(), seen);
     }
 }
 
@@ -389,7 +371,7 @@ Outcome run(const Sweep& sweep, const Options& options) {
     for (std::size_t index = 0; index < shards.size(); ++index) {
         if (shards[index].cached) {
             ++outcome.cached_shards;
-            record(shards[index], parse_output(read_text(shards[index].cache_file), sweep, shards[index].members),
+            record(shards[index], parse_output(files::read_text(shards[index].cache_file.string()), sweep, shards[index].members),
                    "from the cache", 0);
         } else {
             pending.push_back(index);
@@ -422,7 +404,7 @@ Outcome run(const Sweep& sweep, const Options& options) {
                 }
                 slots.release();
                 double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - begun).count();
-                std::string log = read_text(folder / "ngspice.log");
+                std::string log = files::read_text((folder / "ngspice.log").string());
                 auto results = parse_output(log, sweep, shard.members);
                 bool all_ok = status == 0;
                 for (auto& result : results) {
@@ -438,7 +420,7 @@ Outcome run(const Sweep& sweep, const Options& options) {
                     std::string line;
                     while (std::getline(in, line))
                         if (line.rfind("KEPT_POINT ", 0) == 0) kept_lines += line + "\n";
-                    write_atomically(shard.cache_file, kept_lines);
+                    files::write_atomically(shard.cache_file.string(), kept_lines);
                 }
                 {
                     std::lock_guard<std::mutex> guard(lock);
@@ -477,7 +459,7 @@ Outcome run(const Sweep& sweep, const Options& options) {
         }
         table << ',' << result.reason << '\n';
     }
-    write_atomically(build / "results" / (sweep.name + ".csv"), table.str());
+    files::write_atomically((build / "results" / (sweep.name + ".csv")).string(), table.str());
     return outcome;
 }
 
