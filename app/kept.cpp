@@ -7,6 +7,9 @@
 #include "liberty/reader.hpp"
 #include "liberty/writer.hpp"
 #include "moments/line.hpp"
+#include "moments/tree.hpp"
+#include "net/netfile.hpp"
+#include "net/sinks.hpp"
 #include "net/units.hpp"
 #include "paper/paper.hpp"
 #include "poles/poles.hpp"
@@ -19,6 +22,7 @@
 #include <fstream>
 #include <iostream>
 #include <mutex>
+#include <optional>
 #include <set>
 #include <algorithm>
 #include <cctype>
@@ -42,7 +46,8 @@ const char* const usage =
     "  check pending  read signoff/pending and fail on a row that names an accuracy gate\n"
     "  compare        largest relative table difference between two KEPT libraries\n"
     "  line           b1, b2, pole class and delays of one line\n"
-    "  paper          run the reference document's line cases against ngspice\n"
+    "  net FILE       b1, b2, pole class and delays of every sink of a net file, and its worst sink\n"
+    "  paper          run the reference document's line and tree cases against ngspice\n"
     "\n"
     "kept COMMAND --help lists the options of a command.\n";
 
@@ -157,7 +162,7 @@ int compare(const std::vector<std::string>& arguments) {
 
 int line(const std::vector<std::string>& arguments) {
     std::map<std::string, std::string> text;
-    double level = kept::paper::threshold;
+    double level = 0.5;
     std::string transition_text = "0";
     po::options_description options("kept line (every value takes SI prefixes and an optional unit word)");
     options.add_options()
@@ -236,6 +241,88 @@ std::string git_commit() {
     return commit + (dirty.empty() ? "" : " with uncommitted changes");
 }
 
+int net_command(const std::vector<std::string>& arguments) {
+    std::string file, model_name = "pi", liberty_path = "build/lib/kept_hd__tt_025C_1v80.lib";
+    int segments = 2;
+    double level = 0.5;
+    int whole_limit = 2000;
+    po::options_description options("kept net FILE");
+    options.add_options()
+        ("help", "list the options")
+        ("segments", po::value(&segments)->default_value(segments), "segments an edge on the main path")
+        ("model", po::value(&model_name)->default_value(model_name), "segment model: L, T or pi")
+        ("threshold", po::value(&level)->default_value(level), "output threshold as a fraction of the swing")
+        ("liberty", po::value(&liberty_path)->default_value(liberty_path), "KEPT's Liberty, for cell pin loads")
+        ("whole-limit", po::value(&whole_limit)->default_value(whole_limit),
+         "compare with the whole network when it has at most this many segments")
+        ("file", po::value(&file), "the net file");
+    po::positional_options_description positional;
+    positional.add("file", 1);
+    po::variables_map values;
+    if (parse_options(arguments, options, values, &positional)) return 0;
+    if (file.empty()) throw std::runtime_error("net needs a net file");
+    if (!(level > 0 && level < 1)) throw std::runtime_error("field threshold: must lie between 0 and 1");
+    auto model = kept::moments::parse_segment(model_name);
+
+    // Pin loads come from KEPT's own Liberty, read only when a sink names a pin
+    std::optional<kept::liberty::Library> library;
+    auto pin_capacitance = [&](const std::string& cell, const std::string& pin) {
+        if (!library) library = kept::liberty::read_library_file(liberty_path);
+        for (const auto& item : library->cells) {
+            if (item.name != cell && item.name != "sky130_fd_sc_hd__" + cell) continue;
+            for (const auto& candidate : item.pins)
+                if (candidate.name == pin && candidate.direction == "input")
+                    return std::max(candidate.rise_capacitance, candidate.fall_capacitance);
+            throw std::runtime_error("cell " + cell + " has no input pin " + pin + " in " + liberty_path);
+        }
+        throw std::runtime_error("cell " + cell + " is not in " + liberty_path);
+    };
+    auto net = kept::net::read_net(file, pin_capacitance);
+
+    int total_segments = static_cast<int>(net.edges.size()) * segments;
+    bool compare_whole = total_segments <= whole_limit;
+    double ramp = net.source.ramp;
+    std::printf("net %s from %s: %zu edges, %zu sinks, %s segments (%d an edge), %s input, threshold %.3g\n",
+                net.name.c_str(), file.c_str(), net.edges.size(), net.sinks.size(), model_name.c_str(), segments,
+                ramp > 0 ? ("a ramp of " + kept::units::format(ramp, "s")).c_str() : "a step", level);
+    std::printf("%-8s %12s %14s %8s %-8s %12s %12s %12s", "sink", "b1", "b2 (s^2)", "zeta", "class", "KEPT",
+                "document", "Elmore");
+    if (compare_whole) std::printf(" %12s %9s", "whole net", "lumping");
+    std::printf("\n");
+
+    std::vector<double> delays;
+    using kept::units::format;
+    for (const auto& sink : net.sinks) {
+        auto k = kept::moments::main_path(net, sink.node, model, segments);
+        auto pole_class = kept::poles::classify(k.b1, k.b2);
+        double delay = kept::poles::exact_delay(k.b1, k.b2, ramp, 0.5, level);
+        std::string document = "n/a";
+        if (ramp == 0) {
+            try {
+                document = format(kept::poles::document_delay(k.b1, k.b2, level), "s");
+            } catch (const std::invalid_argument&) {
+            }
+        }
+        std::string elmore = ramp == 0 ? format(kept::poles::elmore_delay(k.b1, level), "s") : "n/a";
+        std::printf("%-8s %12s %14.6g %8.4f %-8s %12s %12s %12s", sink.node.c_str(), format(k.b1, "s").c_str(), k.b2,
+                    kept::poles::damping(k.b1, k.b2), kept::poles::class_name(pole_class).c_str(),
+                    format(delay, "s").c_str(), document.c_str(), elmore.c_str());
+        if (compare_whole) {
+            auto whole = kept::moments::state_space(net, sink.node, model, segments);
+            double whole_delay = kept::poles::exact_delay(whole.b1, whole.b2, ramp, 0.5, level);
+            std::printf(" %12s %+8.2f%%", format(whole_delay, "s").c_str(), 100 * (delay - whole_delay) / whole_delay);
+        }
+        std::printf("\n");
+        delays.push_back(delay);
+    }
+    auto worst = kept::net::worst_sink(delays);
+    std::printf("worst sink: %s, %s\n", net.sinks[worst].node.c_str(), format(delays[worst], "s").c_str());
+    if (compare_whole)
+        std::printf("lumping is KEPT's main-path delay against the whole network's b1 and b2, off-path resistance and "
+                    "inductance kept\n");
+    return 0;
+}
+
 int paper(const std::vector<std::string>& arguments) {
     kept::paper::Settings settings;
     std::string only, report_path, pending_path = "signoff/pending";
@@ -244,7 +331,9 @@ int paper(const std::vector<std::string>& arguments) {
         ("help", "list the options")
         ("jobs,j", po::value(&settings.run.jobs)->default_value(0), "ngspice workers (0: one a core)")
         ("build", po::value(&settings.run.build_dir)->default_value("build"), "build folder")
-        ("segments", po::value(&settings.segments)->default_value(settings.segments), "pi segments of the ladder")
+        ("segments", po::value(&settings.segments)->default_value(settings.segments), "pi segments of the line ladder")
+        ("tree-segments", po::value(&settings.tree_segments)->default_value(settings.tree_segments),
+         "pi segments an edge of the tree ladder")
         ("steps", po::value(&settings.steps)->default_value(settings.steps), "transient steps a point")
         ("only", po::value(&only), "judge only these cases, comma separated")
         ("no-ltra", "leave out the LTRA runs")
@@ -261,35 +350,53 @@ int paper(const std::vector<std::string>& arguments) {
     };
 
     auto rows = kept::paper::run(settings);
+    auto trees = kept::paper::run_trees(settings);
+
+    // One verdict a case, lines and trees alike
+    struct Judged {
+        std::string id;
+        kept::poles::PoleClass pole_class;
+        double zeta, ladder, model, error, bound;
+        bool pass;
+        std::string failure;
+    };
+    std::vector<Judged> judged;
+    for (const auto& row : rows)
+        judged.push_back({row.input.id, row.pole_class, row.zeta, row.ladder, row.exact, row.error, row.bound, row.pass,
+                          row.failure});
+    for (const auto& row : trees)
+        judged.push_back({row.id, row.pole_class, row.zeta, row.ladder, row.exact, row.error, row.bound, row.pass,
+                          row.failure});
     if (!settings.only.empty()) {
-        std::vector<kept::paper::Row> chosen;
+        std::vector<Judged> chosen;
         for (const auto& id : settings.only) {
-            auto found = std::find_if(rows.begin(), rows.end(), [&](const auto& row) { return row.input.id == id; });
-            if (found == rows.end()) throw std::runtime_error("no paper case named " + id);
+            auto found = std::find_if(judged.begin(), judged.end(), [&](const auto& item) { return item.id == id; });
+            if (found == judged.end()) throw std::runtime_error("no paper case named " + id);
             chosen.push_back(*found);
         }
-        rows = chosen;
+        judged = chosen;
     }
 
-    // Print every row, and every miss in the form that the fault entries look for
+    // Print every case, and every miss in the form that the fault entries look for
     std::size_t misses = 0;
-    for (const auto& row : rows) {
+    for (const auto& item : judged) {
         std::printf("%-12s %-7s zeta %8.4f  ladder %10s ps  KEPT %10s ps  %+7.2f%%  bound %2.0f%%  %s\n",
-                    row.input.id.c_str(), kept::poles::class_name(row.pole_class).c_str(), row.zeta,
-                    std::isfinite(row.ladder) ? std::to_string(row.ladder * 1e12).c_str() : "n/a",
-                    std::isfinite(row.exact) ? std::to_string(row.exact * 1e12).c_str() : "n/a", 100 * row.error,
-                    100 * row.bound, row.pass ? "pass" : "MISS");
-        if (!row.pass) {
+                    item.id.c_str(), kept::poles::class_name(item.pole_class).c_str(), item.zeta,
+                    std::isfinite(item.ladder) ? std::to_string(item.ladder * 1e12).c_str() : "n/a",
+                    std::isfinite(item.model) ? std::to_string(item.model * 1e12).c_str() : "n/a", 100 * item.error,
+                    100 * item.bound, item.pass ? "pass" : "MISS");
+        if (!item.pass) {
             ++misses;
-            std::printf("%s outside tolerance: %s\n", row.input.id.c_str(),
-                        row.failure.empty() ? "KEPT's delay misses its bound against the ladder" : row.failure.c_str());
+            std::printf("%s outside tolerance: %s\n", item.id.c_str(),
+                        item.failure.empty() ? "KEPT's delay misses its bound against the ladder" : item.failure.c_str());
         }
     }
     if (!report_path.empty()) {
         std::string made_by = "Made by `kept paper --report " + report_path + "` at commit " + git_commit() +
-                              ", with " + std::to_string(settings.segments) + " pi segments and " +
+                              ", with " + std::to_string(settings.segments) + " pi segments a line, " +
+                              std::to_string(settings.tree_segments) + " an edge of the tree, and " +
                               std::to_string(settings.steps) + " steps a run.";
-        kept::files::write_atomically(report_path, kept::paper::report(rows, made_by));
+        kept::files::write_atomically(report_path, kept::paper::report(rows, trees, made_by));
         std::cout << "wrote " << report_path << std::endl;
     }
 
@@ -298,11 +405,11 @@ int paper(const std::vector<std::string>& arguments) {
     if (!fs::exists(pending_path)) throw std::runtime_error(pending_path + " is missing");
     auto pending = kept::check::read_pending(kept::files::read_text(pending_path), pending_path);
     std::vector<kept::check::Verdict> verdicts;
-    for (const auto& row : rows) verdicts.push_back({row.input.id, row.pass});
+    for (const auto& item : judged) verdicts.push_back({item.id, item.pass});
     auto messages = kept::check::unlisted_misses(verdicts, pending, "kept:paper:", pending_path);
     for (const auto& message : messages) std::printf("%s\n", message.c_str());
     int status = messages.empty() ? 0 : 1;
-    std::printf("paper cases: %zu rows, %zu misses, all listed: %s\n", rows.size(), misses, status == 0 ? "yes" : "no");
+    std::printf("paper cases: %zu rows, %zu misses, all listed: %s\n", judged.size(), misses, status == 0 ? "yes" : "no");
     return status;
 }
 
@@ -321,6 +428,7 @@ int main(int argc, char** argv) {
         if (command == "compare") return compare(arguments);
         if (command == "line") return line(arguments);
         if (command == "paper") return paper(arguments);
+        if (command == "net") return net_command(arguments);
         if (command == "check" && !arguments.empty() && arguments[0] == "pending")
             return check_pending({arguments.begin() + 1, arguments.end()});
         std::cerr << "kept: unknown command '" << command << "'\n" << usage;

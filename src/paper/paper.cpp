@@ -2,6 +2,7 @@
 #include "paper/paper.hpp"
 
 #include "common/files.hpp"
+#include "net/netfile.hpp"
 #include "net/units.hpp"
 
 #include <cmath>
@@ -210,7 +211,158 @@ std::vector<Row> run(const Settings& settings) {
     return rows;
 }
 
-std::string report(const std::vector<Row>& rows, const std::string& made_by) {
+namespace {
+
+const char* const tree_columns[] = {"case", "r_ohm_per_um", "l_ph_per_um", "c_ff_per_um", "rs_ohm", "ct_pf",
+                                    "spice_ps", "elmore_ps", "model_ps", "note"};
+
+// Netlist lines of a tree whose edges all take the deck's per-um parameters
+std::string tree_circuit(const net::Net& net, int segments, bool ltra) {
+    std::ostringstream out;
+    for (const auto& edge : net.edges) {
+        const std::string& length = edge.length_um_text;
+        if (ltra) {
+            out << "o" << edge.name << " " << edge.from << " 0 " << edge.to << " 0 line_" << edge.name << "\n";
+            out << ".model line_" << edge.name << " ltra r={rpu} l={lpu} c={cpu} len=" << length << "\n";
+            continue;
+        }
+        for (int segment = 0; segment < segments; ++segment) {
+            std::string a = segment == 0 ? edge.from : edge.name + "_" + std::to_string(segment);
+            std::string b = segment + 1 == segments ? edge.to : edge.name + "_" + std::to_string(segment + 1);
+            out << "x" << edge.name << "_" << segment << " " << a << " " << b << " segment r={rpu*" << length << "/"
+                << segments << "} l={lpu*" << length << "/" << segments << "} c={cpu*" << length << "/" << segments
+                << "}\n";
+        }
+    }
+    for (const auto& sink : net.sinks) out << "c_" << sink.node << " " << sink.node << " 0 {ct}\n";
+    return out.str();
+}
+
+// The tree with one Table 4 row's line on every edge, its driver and its load at every sink
+net::Net with_row(const net::Net& base, const std::vector<std::string>& cells, const std::string& where) {
+    net::Net net = base;
+    auto r = units::parse(cells[1] + "ohm/um", "ohm", where + " r_ohm_per_um", true);
+    auto l = units::parse(cells[2] + "pH/um", "H", where + " l_ph_per_um", true);
+    auto c = units::parse(cells[3] + "fF/um", "F", where + " c_ff_per_um", true);
+    auto rs = units::parse(cells[4] + "ohm", "ohm", where + " rs_ohm");
+    auto ct = units::parse(cells[5] + "pF", "F", where + " ct_pf");
+    for (auto& edge : net.edges) {
+        edge.r = r.si * edge.length;
+        edge.l = l.si * edge.length;
+        edge.c = c.si * edge.length;
+        edge.r_per_um_text = r.spice;
+        edge.l_per_um_text = l.spice;
+        edge.c_per_um_text = c.spice;
+    }
+    net.source.rs = rs.si;
+    net.source.rs_text = rs.spice;
+    for (auto& sink : net.sinks) {
+        sink.load = ct.si;
+        sink.load_text = ct.spice;
+    }
+    return net;
+}
+
+}  // namespace
+
+std::vector<TreeRow> run_trees(const Settings& settings) {
+    auto base = net::read_net(settings.tree);
+    std::vector<TreeRow> rows;
+    std::vector<std::vector<std::string>> texts;
+    std::istringstream in(files::read_text(settings.tree_cases));
+    std::string line;
+    bool header = false;
+    int line_number = 0;
+    while (std::getline(in, line)) {
+        ++line_number;
+        if (line.empty() || line[0] == '#') continue;
+        auto cells = split(line);
+        std::string where = settings.tree_cases + ":" + std::to_string(line_number);
+        if (cells.size() != std::size(tree_columns)) throw std::runtime_error(where + ": expected " + std::to_string(std::size(tree_columns)) + " columns");
+        if (!header) {
+            for (std::size_t index = 0; index < cells.size(); ++index)
+                if (cells[index] != tree_columns[index]) throw std::runtime_error(where + ": unexpected column " + cells[index]);
+            header = true;
+            continue;
+        }
+
+        TreeRow row;
+        row.id = cells[0];
+        row.net = with_row(base, cells, where + " " + row.id);
+        row.document_spice = document_time(cells[6], where + " spice_ps");
+        row.document_elmore = document_time(cells[7], where + " elmore_ps");
+        row.document_model = document_time(cells[8], where + " model_ps");
+
+        // KEPT's main path, the document's two-L path and the whole network
+        row.coefficients = moments::main_path(row.net, settings.tree_sink, settings.model, settings.model_segments);
+        row.document_path = moments::main_path(row.net, settings.tree_sink, moments::Segment::l, 2);
+        row.full = moments::state_space(row.net, settings.tree_sink, settings.model, settings.model_segments);
+        double b1 = row.coefficients.b1, b2 = row.coefficients.b2;
+        row.zeta = poles::damping(b1, b2);
+        row.pole_class = poles::classify(b1, b2);
+        row.bound = bound_for(row.pole_class);
+        row.elmore = poles::elmore_delay(row.document_path.b1, threshold);
+        try {
+            row.document = poles::document_delay(row.document_path.b1, row.document_path.b2, threshold);
+            row.exact = poles::exact_delay(b1, b2, 0, 0.5, threshold);
+            row.full_exact = poles::exact_delay(row.full.b1, row.full.b2, 0, 0.5, threshold);
+        } catch (const std::exception& error) {
+            row.exact = nan;
+            row.failure = std::string("KEPT gives no delay: ") + error.what();
+        }
+        rows.push_back(row);
+        texts.push_back(cells);
+    }
+    if (rows.empty()) throw std::runtime_error(settings.tree_cases + " holds no rows");
+
+    // Reference runs timed to the sink, the ladder in one shard and LTRA in a shard a row
+    auto sweep_for = [&](const std::string& name, const std::string& template_path, bool ltra,
+                         const std::function<double(const TreeRow&)>& window, std::size_t shard_points) {
+        spice::Sweep sweep;
+        sweep.name = name;
+        sweep.deck_template = files::read_text(template_path);
+        sweep.fields = {{"segments", std::to_string(settings.tree_segments)},
+                        {"circuit", tree_circuit(base, settings.tree_segments, ltra)},
+                        {"root", base.source.node},
+                        {"target", settings.tree_sink},
+                        {"t0", number(start_time)}};
+        sweep.columns = {"rpu", "lpu", "cpu", "rs", "ls", "ct", "ramp", "step", "stop"};
+        sweep.measures = {"d20", "d50", "d80", "d90"};
+        sweep.shard_points = shard_points;
+        for (const auto& row : rows) {
+            const auto& edge = row.net.edges.front();
+            double stop = start_time + window(row);
+            sweep.points.push_back({row.id,
+                                    {edge.r_per_um_text, edge.l_per_um_text, edge.c_per_um_text, row.net.source.rs_text,
+                                     base.source.ls_text, row.net.sinks.front().load_text,
+                                     number(1e-4 * row.coefficients.b1), number(stop / settings.steps), number(stop)}});
+        }
+        return sweep;
+    };
+    auto ladder_window = [](const TreeRow& row) { return 4 * poles::elmore_delay(row.coefficients.b1, threshold); };
+    auto ltra_window = [](const TreeRow& row) {
+        return 1.5 * (std::isfinite(row.exact) ? row.exact : poles::elmore_delay(row.coefficients.b1, threshold));
+    };
+    auto ladder = spice::run(sweep_for("tree-ladder-" + std::to_string(settings.tree_segments),
+                                       settings.tree_ladder_template, false, ladder_window, 10),
+                             settings.run);
+    spice::Outcome ltra;
+    if (settings.ltra)
+        ltra = spice::run(sweep_for("tree-ltra", settings.tree_ltra_template, true, ltra_window, 1), settings.run);
+
+    for (std::size_t index = 0; index < rows.size(); ++index) {
+        TreeRow& row = rows[index];
+        const auto& reference = ladder.results[index];
+        row.ladder = reference.ok ? reference.values.at("d90") : nan;
+        row.ltra = settings.ltra && ltra.results[index].ok ? ltra.results[index].values.at("d90") : nan;
+        if (!reference.ok && row.failure.empty()) row.failure = "the ladder run failed: " + reference.reason;
+        row.error = (row.exact - row.ladder) / row.ladder;
+        row.pass = row.failure.empty() && std::isfinite(row.error) && std::abs(row.error) <= row.bound;
+    }
+    return rows;
+}
+
+std::string report(const std::vector<Row>& rows, const std::vector<TreeRow>& trees, const std::string& made_by) {
     std::ostringstream out;
     out << "# Paper cases\n\n";
     out << "The line cases of \"An Analytical Delay Model for RLC Interconnects\" (sections 1 and 3), run as the "
@@ -223,7 +375,8 @@ std::string report(const std::vector<Row>& rows, const std::string& made_by) {
 
     std::size_t passed = 0;
     for (const auto& row : rows) passed += row.pass;
-    out << passed << " of " << rows.size() << " rows pass.\n\n";
+    for (const auto& row : trees) passed += row.pass;
+    out << passed << " of " << rows.size() + trees.size() << " rows pass.\n\n";
 
     const char* groups[][2] = {{"figure1", "Figure 1"}, {"table1", "Table 1"}, {"table2", "Table 2"},
                                {"double", "Double pole"}};
@@ -248,6 +401,50 @@ std::string report(const std::vector<Row>& rows, const std::string& made_by) {
                 << (row.pass ? "pass" : "MISS") << " |\n";
         }
         out << "\n";
+    }
+
+    if (!trees.empty()) {
+        out << "## Table 4\n\n";
+        out << "The Figure 5 tree as read in `" << trees.front().net.file << "`, timed to N4 with the row's line on every "
+               "edge and its load at all five sinks. KEPT's model is the exact two-pole delay of the main path with "
+               "each edge cut into two pi segments and each off-path subtree lumped. The document's form and Elmore "
+               "use its own two L segments an edge. The whole network's column keeps the off-path resistance and "
+               "inductance, and shows what lumping costs.\n\n";
+        out << "| Case | R (ohm/um) | L (pH/um) | R_S (ohm) | C_T (pF) | Class | zeta | Document SPICE (ps) | Ladder (ps) | "
+               "LTRA (ps) | Elmore (ps) | Document's form (ps) | KEPT (ps) | Whole network (ps) | Document SPICE | "
+               "LTRA | Elmore | Document's form | KEPT | Whole network | Bound | Verdict |\n";
+        out << "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
+        for (const auto& row : trees) {
+            char zeta[32];
+            std::snprintf(zeta, sizeof zeta, "%.3f", row.zeta);
+            const auto& edge = row.net.edges.front();
+            out << "| " << row.id << " | " << number(edge.r / (edge.length * 1e6)) << " | "
+                << number(edge.l / (edge.length * 1e6) * 1e12) << " | " << number(row.net.source.rs) << " | "
+                << number(row.net.sinks.front().load * 1e12) << " | " << poles::class_name(row.pole_class) << " | "
+                << zeta << " | " << picoseconds(row.document_spice) << " | " << picoseconds(row.ladder) << " | "
+                << picoseconds(row.ltra) << " | " << picoseconds(row.elmore) << " | " << picoseconds(row.document)
+                << " | " << picoseconds(row.exact) << " | " << picoseconds(row.full_exact) << " | "
+                << percent(row.document_spice, row.ladder) << " | " << percent(row.ltra, row.ladder) << " | "
+                << percent(row.elmore, row.ladder) << " | " << percent(row.document, row.ladder) << " | "
+                << percent(row.exact, row.ladder) << " | " << percent(row.full_exact, row.ladder) << " | "
+                << static_cast<int>(row.bound * 100) << "% | " << (row.pass ? "pass" : "MISS") << " |\n";
+        }
+        out << "\n";
+        double worst_elmore = 0, worst_spice = 0;
+        std::string elmore_case, spice_case;
+        for (const auto& row : trees) {
+            double elmore_gap = std::abs(row.elmore - row.document_elmore) / row.document_elmore;
+            double spice_gap = std::abs(row.document_spice - row.ladder) / row.ladder;
+            if (elmore_gap > worst_elmore) worst_elmore = elmore_gap, elmore_case = row.id;
+            if (spice_gap > worst_spice) worst_spice = spice_gap, spice_case = row.id;
+        }
+        char text[400];
+        std::snprintf(text, sizeof text,
+                      "With this reading of Figure 5, the Elmore delay on the document's two-L path lies at most "
+                      "%.1f%% from the document's Elmore column (%s), and the ladder at most %.1f%% from its SPICE "
+                      "column (%s).\n\n",
+                      100 * worst_elmore, elmore_case.c_str(), 100 * worst_spice, spice_case.c_str());
+        out << text;
     }
 
     out << "## Notes\n\n";

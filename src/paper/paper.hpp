@@ -2,6 +2,8 @@
 #pragma once
 
 #include "moments/line.hpp"
+#include "moments/tree.hpp"
+#include "net/net.hpp"
 #include "poles/poles.hpp"
 #include "spice/runner.hpp"
 
@@ -39,6 +41,28 @@ struct Row {
     bool pass = false;
 };
 
+// A Table 4 row: the Figure 5 tree with the row's line, driver and load, timed to N4
+struct TreeRow {
+    std::string id;
+    net::Net net;
+    moments::Coefficients coefficients;        // KEPT: main path, pi segments
+    moments::Coefficients document_path;       // the document's two L segments an edge
+    moments::Coefficients full;                // whole network from the state-space matrices
+    poles::PoleClass pole_class = poles::PoleClass::real;
+    double zeta = 0;
+    double exact = 0;          // KEPT's model
+    double document = 0;       // the document's closed form on its two-L main path
+    double elmore = 0;         // 2.3 b1 on the same path
+    double full_exact = 0;     // exact two-pole delay of the whole network's b1 and b2
+    double ladder = 0;
+    double ltra = 0;
+    double document_spice = 0, document_elmore = 0, document_model = 0;
+    std::string failure;
+    double error = 0;
+    double bound = 0;
+    bool pass = false;
+};
+
 struct Settings {
     std::string fixture = "tests/fixtures/paper_tables.csv";
     std::string own_cases = "tests/cases/paper/double_pole.csv";
@@ -47,6 +71,14 @@ struct Settings {
     int segments = 200;       // pi segments of the ladder, from the convergence run
     int steps = 4000;         // transient steps a point, from the convergence run
     bool ltra = true;
+    std::string tree = "tests/cases/figure5_tree.json";
+    std::string tree_cases = "tests/fixtures/paper_table4.csv";
+    std::string tree_ladder_template = "spice/tree_ladder.sp.in";
+    std::string tree_ltra_template = "spice/tree_ltra.sp.in";
+    std::string tree_sink = "N4";
+    int tree_segments = 50;          // pi segments an edge in the tree ladder, from the convergence run
+    moments::Segment model = moments::Segment::pi;
+    int model_segments = 2;          // segments an edge on KEPT's main path
     std::vector<std::string> only;   // case ids to judge; empty for all
     spice::Options run;
 };
@@ -59,6 +91,7 @@ std::vector<Case> read_cases(const std::string& path);
 double solve_double_pole_rs(const moments::Line& line);
 double bound_for(poles::PoleClass pole_class);
 std::vector<Row> run(const Settings& settings);
-std::string report(const std::vector<Row>& rows, const std::string& made_by);
+std::vector<TreeRow> run_trees(const Settings& settings);
+std::string report(const std::vector<Row>& rows, const std::vector<TreeRow>& trees, const std::string& made_by);
 
 }  // namespace kept::paper

@@ -25,7 +25,8 @@ Run kept(const std::string& arguments) {
     return run;
 }
 
-const std::string figure1 = "--length 400um --r 0.075ohm/um --l 0.123pH/um --c 8.8fF/um --rs 10ohm --ls 0 --ct 2pF";
+const std::string figure1 =
+    "--length 400um --r 0.075ohm/um --l 0.123pH/um --c 8.8fF/um --rs 10ohm --ls 0 --ct 2pF --threshold 0.9";
 
 }  // namespace
 

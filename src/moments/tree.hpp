@@ -1,0 +1,28 @@
+// Denominator coefficients of a sink in an RLC tree
+#pragma once
+
+#include "moments/line.hpp"
+#include "net/net.hpp"
+
+#include <string>
+
+namespace kept::moments {
+
+// Lumped model of one of the n pieces of an edge
+//   l:  series R/n + L/n, then C/n at the far node
+//   t:  R/2n + L/2n, C/n at the middle, R/2n + L/2n
+//   pi: C/2n, series R/n + L/n, C/2n
+enum class Segment { l, t, pi };
+
+// "L", "T" or "pi" in any case
+Segment parse_segment(const std::string& name);
+
+// Ladder along the path from the source to sink_node, each off-path subtree
+// lumped as its total capacitance at the node where it leaves the path
+Coefficients main_path(const net::Net& net, const std::string& sink_node, Segment model, int segments);
+
+// Whole network, every edge as a ladder, off-path R and L kept; moments from
+// the dense MNA matrices, so meant for small trees
+Coefficients state_space(const net::Net& net, const std::string& sink_node, Segment model, int segments);
+
+}  // namespace kept::moments

@@ -1,0 +1,330 @@
+// Tree moment tests
+#include "moments/line.hpp"
+#include "moments/tree.hpp"
+#include "net/net.hpp"
+
+#include <gtest/gtest.h>
+
+#include <algorithm>
+#include <cmath>
+#include <iostream>
+#include <limits>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+using namespace kept;
+using kept::moments::Coefficients;
+using kept::moments::Segment;
+
+namespace {
+
+constexpr double femto = 1e-15;
+constexpr double pico = 1e-12;
+constexpr double nano = 1e-9;
+
+net::Net make_net(const std::string& name, double rs, double ls) {
+    net::Net net;
+    net.name = name;
+    net.source.node = "S";
+    net.source.rs = rs;
+    net.source.ls = ls;
+    net.nodes.push_back("S");
+    return net;
+}
+
+void add_node(net::Net& net, const std::string& node) {
+    if (std::find(net.nodes.begin(), net.nodes.end(), node) == net.nodes.end()) net.nodes.push_back(node);
+}
+
+void add_edge(net::Net& net, const std::string& name, const std::string& from, const std::string& to, double r,
+              double l, double c) {
+    net::Edge edge;
+    edge.name = name;
+    edge.from = from;
+    edge.to = to;
+    edge.r = r;
+    edge.l = l;
+    edge.c = c;
+    net.edges.push_back(edge);
+    add_node(net, from);
+    add_node(net, to);
+}
+
+void add_sink(net::Net& net, const std::string& node, double load) {
+    net::Sink sink;
+    sink.node = node;
+    sink.load = load;
+    net.sinks.push_back(sink);
+}
+
+const char* model_name(Segment model) {
+    switch (model) {
+    case Segment::l: return "L";
+    case Segment::t: return "T";
+    case Segment::pi: return "pi";
+    }
+    return "?";
+}
+
+double relative(double actual, double expected) { return std::abs(actual - expected) / std::abs(expected); }
+
+// Single line of unequal R, L, C, R_S, L_S and C_T
+const moments::Line single_line{37, 0.45 * nano, 0.3 * pico, 12, 0.7 * nano, 0.05 * pico};
+
+net::Net line_net(const moments::Line& line) {
+    net::Net net = make_net("line", line.rs, line.ls);
+    add_edge(net, "I1", "S", "N1", line.r, line.l, line.c);
+    add_sink(net, "N1", line.ct);
+    return net;
+}
+
+// Seven edges with branches off the path to N4 at N1, N2 and N4 itself
+//
+//   S --E1-- N1 --E2-- N2 --E3-- N4 --E7-- N7
+//            |         |
+//            E4        E5
+//            |         |
+//            N3        N5 --E6-- N6
+//
+// The resistances and capacitances are in ohm and fF. Off-path edges keep
+// their resistance unless off_path_r is false.
+net::Net hand_tree(bool off_path_r) {
+    const double off = off_path_r ? 1.0 : 0.0;
+    net::Net net = make_net("hand", 10, 0.2 * nano);
+    add_edge(net, "E1", "S", "N1", 20, 0.05 * nano, 10 * femto);
+    add_edge(net, "E2", "N1", "N2", 30, 0, 20 * femto);
+    add_edge(net, "E3", "N2", "N4", 40, 0.12 * nano, 30 * femto);
+    add_edge(net, "E4", "N1", "N3", 50 * off, 0.09 * nano, 40 * femto);
+    add_edge(net, "E5", "N5", "N2", 60 * off, 0, 50 * femto);
+    add_edge(net, "E6", "N5", "N6", 70 * off, 0.15 * nano, 60 * femto);
+    add_edge(net, "E7", "N4", "N7", 80 * off, 0.03 * nano, 15 * femto);
+    add_sink(net, "N4", 5 * femto);
+    add_sink(net, "N3", 7 * femto);
+    add_sink(net, "N6", 9 * femto);
+    add_sink(net, "N2", 3 * femto);
+    add_sink(net, "N7", 4 * femto);
+    return net;
+}
+
+// Second-order admittance term of a distributed RC edge of downstream load c_load
+double shielding(double r, double c, double c_load) { return r * (c_load * c_load + c_load * c + c * c / 3); }
+
+template <typename Call>
+void expect_invalid(const std::string& what, Call call) {
+    std::cout << "[ tree     ] expecting a failure for " << what << std::endl;
+    try {
+        call();
+        ADD_FAILURE() << "no exception for " << what;
+    } catch (const std::invalid_argument& error) {
+        std::cout << "[ tree     ]   " << error.what() << std::endl;
+    }
+}
+
+}  // namespace
+
+TEST(TreeLadder, PiAndTMatchLineClosedForm) {
+    const net::Net net = line_net(single_line);
+    const Coefficients exact = moments::line_coefficients(single_line);
+    std::cout << "[ tree     ] closed form: b1 = " << exact.b1 << " s, b2 = " << exact.b2 << " s^2" << std::endl;
+
+    for (Segment model : {Segment::pi, Segment::t}) {
+        std::vector<double> errors;
+        for (int n : {8, 16, 32}) {
+            const Coefficients ladder = moments::main_path(net, "N1", model, n);
+            const double error = relative(ladder.b2, exact.b2);
+            errors.push_back(error);
+            std::cout << "[ tree     ] " << model_name(model) << " n = " << n << ": b1 error "
+                      << relative(ladder.b1, exact.b1) << ", b2 error " << error << ", b2 error n^2 "
+                      << error * n * n << std::endl;
+            EXPECT_NEAR(ladder.b1, exact.b1, 1e-12 * exact.b1) << model_name(model) << " n = " << n;
+            EXPECT_LE(error, 1.0 / (n * n)) << model_name(model) << " n = " << n;
+            EXPECT_GT(error, 0) << "a discretised b2 should differ from the line's";
+        }
+        for (std::size_t step = 1; step < errors.size(); ++step) {
+            const double ratio = errors[step - 1] / errors[step];
+            std::cout << "[ tree     ] " << model_name(model) << " b2 error ratio per doubling " << ratio << std::endl;
+            EXPECT_NEAR(ratio, 4.0, 0.4) << model_name(model);
+        }
+    }
+}
+
+TEST(TreeLadder, LLadderB1ConvergesAsOneOverN) {
+    const net::Net net = line_net(single_line);
+    const Coefficients exact = moments::line_coefficients(single_line);
+
+    std::vector<double> errors;
+    for (int n : {8, 16, 32}) {
+        const Coefficients ladder = moments::main_path(net, "N1", Segment::l, n);
+        const double error = relative(ladder.b1, exact.b1);
+        errors.push_back(error);
+        std::cout << "[ tree     ] L n = " << n << ": b1 error " << error << ", b1 error n " << error * n
+                  << ", b2 error " << relative(ladder.b2, exact.b2) << std::endl;
+        EXPECT_LE(error, 1.0 / n);
+    }
+    for (std::size_t step = 1; step < errors.size(); ++step) {
+        const double ratio = errors[step - 1] / errors[step];
+        std::cout << "[ tree     ] L b1 error ratio per doubling " << ratio << std::endl;
+        EXPECT_NEAR(ratio, 2.0, 0.2);
+    }
+}
+
+TEST(TreeHand, ElmoreAtN4) {
+    const net::Net net = hand_tree(true);
+
+    // Lumped circuit of L segments at n = 1, each edge's C at its far node. The path to N4 is
+    // R_S, E1, E2 and E3, so the shared resistance is 30 ohm at N1, 60 at N2 and 100 at N4.
+    //   E1 at N1                        10 fF x  30 =   300
+    //   E2 at N2                        20 fF x  60 =  1200
+    //   E3 at N4                        30 fF x 100 =  3000
+    //   N4 load                          5 fF x 100 =   500
+    //   E4 and N3 load, off at N1  (40 + 7) fF x  30 =  1410
+    //   N2 load                          3 fF x  60 =   180
+    //   E5, E6 and N6 load, off at N2 (50 + 60 + 9) fF x 60 = 7140
+    //   E7 and N7 load, off at N4  (15 + 4) fF x 100 =  1900
+    //   b1 = 15630 ohm fF = 15.63 ps
+    const double lumped = 15630 * femto;
+    const Coefficients l_ladder = moments::main_path(net, "N4", Segment::l, 1);
+    std::cout << "[ tree     ] N4 with one L segment per edge: b1 = " << l_ladder.b1 / pico << " ps, by hand "
+              << lumped / pico << " ps" << std::endl;
+    EXPECT_NEAR(l_ladder.b1, lumped, 1e-12 * lumped);
+
+    // The distributed tree puts a path edge's own capacitance at its middle on average, so E1, E2
+    // and E3 contribute 10 x 20, 20 x 45 and 30 x 80, which is 1000 less than the lumped sum
+    const double distributed = 14630 * femto;
+    for (Segment model : {Segment::pi, Segment::t}) {
+        const Coefficients ladder = moments::main_path(net, "N4", model, 1);
+        std::cout << "[ tree     ] N4 with one " << model_name(model) << " segment per edge: b1 = "
+                  << ladder.b1 / pico << " ps, distributed by hand " << distributed / pico << " ps" << std::endl;
+        EXPECT_NEAR(ladder.b1, distributed, 1e-12 * distributed) << model_name(model);
+    }
+}
+
+TEST(TreeStateSpace, MatchesMainPathWithoutOffPathResistance) {
+    // A subtree with no resistance has the input admittance s C_total + O(s^3), because its inductance
+    // first shows at s^3 (as in sC / (1 + s^2 LC)). b1 and b2 see only the s and s^2 terms of each
+    // shunt admittance, so lumping such a subtree as its total capacitance changes neither.
+    const net::Net net = hand_tree(false);
+
+    for (Segment model : {Segment::l, Segment::t, Segment::pi}) {
+        for (int n : {1, 2, 4}) {
+            const Coefficients path = moments::main_path(net, "N4", model, n);
+            const Coefficients full = moments::state_space(net, "N4", model, n);
+            std::cout << "[ tree     ] " << model_name(model) << " n = " << n << ": main path b1 = " << path.b1
+                      << " s, b2 = " << path.b2 << " s^2; state space differs by " << relative(full.b1, path.b1)
+                      << " and " << relative(full.b2, path.b2) << std::endl;
+            EXPECT_NEAR(full.b1, path.b1, 1e-9 * path.b1) << model_name(model) << " n = " << n;
+            EXPECT_NEAR(full.b2, path.b2, 1e-9 * path.b2) << model_name(model) << " n = " << n;
+        }
+    }
+}
+
+TEST(TreeStateSpace, ShortedSourceAndZeroInductance) {
+    // Drive the line with R_S = 0 and L_S = 0, and give it no inductance
+    moments::Line line = single_line;
+    line.rs = 0;
+    line.ls = 0;
+    line.l = 0;
+    const net::Net net = line_net(line);
+    const Coefficients exact = moments::line_coefficients(line);
+
+    // Start at n = 2 to avoid comparing near zero, because one pi section on an ideal source is a
+    // single RC and its b2 of 0 comes back from m1^2 - m2 as rounding
+    for (int n : {2, 4}) {
+        const Coefficients full = moments::state_space(net, "N1", Segment::pi, n);
+        const Coefficients path = moments::main_path(net, "N1", Segment::pi, n);
+        std::cout << "[ tree     ] RC line from an ideal source, pi n = " << n << ": b1 = " << full.b1
+                  << " s, b2 = " << full.b2 << " s^2" << std::endl;
+        EXPECT_NEAR(full.b1, exact.b1, 1e-12 * exact.b1);
+        EXPECT_NEAR(full.b2, path.b2, 1e-9 * path.b2);
+    }
+}
+
+TEST(TreeStateSpace, ResistiveOffPathShieldsCapacitance) {
+    const net::Net net = hand_tree(true);
+
+    // Compare b1 with the Elmore sum of the distributed tree, 14630 ohm fF (see TreeHand.ElmoreAtN4).
+    // A pi ladder keeps each capacitance's shared resistance on the path exactly, and every off-path
+    // capacitance shares only the path up to its branch node, so b1 carries no discretisation error.
+    const double distributed = 14630 * femto;
+    for (int n : {1, 2, 4}) {
+        const Coefficients full = moments::state_space(net, "N4", Segment::pi, n);
+        const Coefficients path = moments::main_path(net, "N4", Segment::pi, n);
+        std::cout << "[ tree     ] pi n = " << n << ": state space b1 = " << full.b1 / pico << " ps, main path "
+                  << path.b1 / pico << " ps, b2 " << full.b2 << " s^2 against " << path.b2 << " s^2" << std::endl;
+        EXPECT_NEAR(full.b1, distributed, 1.0 / (n * n) * distributed);
+        EXPECT_NEAR(full.b1, distributed, 1e-12 * distributed);
+        EXPECT_NEAR(path.b1, full.b1, 1e-12 * full.b1);
+        EXPECT_LT(full.b2, path.b2 * (1 - 1e-3)) << "off-path resistance should lower b2 at n = " << n;
+    }
+
+    // Lumping drops the s^2 term of each subtree's admittance, -sum of R (C below)^2 over its edges,
+    // which the path resistance to the branch node (30, 60 and 100 ohm) carries into b2
+    const double at_n1 = 30 * shielding(50, 40, 7);
+    const double at_n2 = 60 * (shielding(60, 50, 69) + shielding(70, 60, 9));
+    const double at_n4 = 100 * shielding(80, 15, 4);
+    const double expected = -(at_n1 + at_n2 + at_n4) * femto * femto;
+    std::vector<double> errors;
+    for (int n : {8, 16, 32}) {
+        const double lost = moments::state_space(net, "N4", Segment::pi, n).b2 -
+                            moments::main_path(net, "N4", Segment::pi, n).b2;
+        const double error = relative(lost, expected);
+        errors.push_back(error);
+        std::cout << "[ tree     ] pi n = " << n << ": b2 lost to lumping " << lost << " s^2, distributed "
+                  << expected << " s^2, error " << error << std::endl;
+        EXPECT_LE(error, 1.0 / (n * n));
+    }
+    for (std::size_t step = 1; step < errors.size(); ++step) {
+        const double ratio = errors[step - 1] / errors[step];
+        std::cout << "[ tree     ] shielding error ratio per doubling " << ratio << std::endl;
+        EXPECT_NEAR(ratio, 4.0, 0.4);
+    }
+}
+
+TEST(TreeInput, ParseSegment) {
+    EXPECT_EQ(moments::parse_segment("L"), Segment::l);
+    EXPECT_EQ(moments::parse_segment("l"), Segment::l);
+    EXPECT_EQ(moments::parse_segment("T"), Segment::t);
+    EXPECT_EQ(moments::parse_segment("t"), Segment::t);
+    EXPECT_EQ(moments::parse_segment("pi"), Segment::pi);
+    EXPECT_EQ(moments::parse_segment("PI"), Segment::pi);
+    EXPECT_EQ(moments::parse_segment("Pi"), Segment::pi);
+}
+
+TEST(TreeInput, BadInputsThrow) {
+    const net::Net good = hand_tree(true);
+
+    // Bad names and counts
+    expect_invalid("segment name X", [] { moments::parse_segment("X"); });
+    expect_invalid("segment name pie", [] { moments::parse_segment("pie"); });
+    expect_invalid("an empty segment name", [] { moments::parse_segment(""); });
+    for (auto method : {moments::main_path, moments::state_space}) {
+        expect_invalid("unknown sink node N9", [&] { method(good, "N9", Segment::pi, 2); });
+        expect_invalid("n = 0", [&] { method(good, "N4", Segment::pi, 0); });
+        expect_invalid("n = -1", [&] { method(good, "N4", Segment::l, -1); });
+    }
+
+    // Broken nets
+    net::Net island = good;
+    add_node(island, "N8");
+    add_sink(island, "N8", 2 * femto);
+    net::Net loop = good;
+    add_edge(loop, "E8", "N3", "N6", 10, 0, 5 * femto);
+    net::Net negative = good;
+    negative.edges[2].r = -40;
+    net::Net no_load = good;
+    no_load.sinks[1].load = std::numeric_limits<double>::quiet_NaN();
+    net::Net no_source = good;
+    no_source.source.node = "X";
+    net::Net empty = make_net("empty", 10, 0);
+    add_edge(empty, "E1", "S", "N1", 20, 0, 0);
+    for (auto method : {moments::main_path, moments::state_space}) {
+        expect_invalid("an unreachable sink", [&] { method(island, "N8", Segment::pi, 2); });
+        expect_invalid("a node off the source's tree", [&] { method(island, "N4", Segment::pi, 2); });
+        expect_invalid("a loop", [&] { method(loop, "N4", Segment::t, 2); });
+        expect_invalid("a negative resistance", [&] { method(negative, "N4", Segment::pi, 2); });
+        expect_invalid("a NaN load", [&] { method(no_load, "N4", Segment::pi, 2); });
+        expect_invalid("a source node off the net", [&] { method(no_source, "N4", Segment::pi, 2); });
+        expect_invalid("a net with no capacitance", [&] { method(empty, "N1", Segment::pi, 2); });
+    }
+}

@@ -30,7 +30,7 @@ make test    # make run, then the unit tests, the pending list and signoff run s
 `kept line` gives the coefficients, the pole class and every delay of one uniform line with source R_S + sL_S and load C_T. Every value takes an SI prefix and an optional unit word, and per-length values take a length word (per um when none is given). A prefix letter wins as it does in SPICE, so `2f` is 2 fF even for a capacitance.
 
 ```
-$ build/cmake/kept line --length 400um --r 0.075ohm/um --l 0.123pH/um --c 8.8fF/um --rs 10ohm --ls 0 --ct 2pF
+$ build/cmake/kept line --length 400um --r 0.075ohm/um --l 0.123pH/um --c 8.8fF/um --rs 10ohm --ls 0 --ct 2pF --threshold 0.9
 R = 30 ohm, L = 49.2 pH, C = 3.52 pF, R_S = 10 ohm, L_S = 0 H, C_T = 2 pF
 b1 = 168 ps
 b2 = 3.38115e-21 s^2
@@ -48,7 +48,7 @@ Sakurai               372.7 ps
 | --- | --- |
 | `--length`, `--r`, `--l`, `--c` | the line: length and resistance, inductance and capacitance per length |
 | `--rs`, `--ls`, `--ct` | source resistance and inductance, load capacitance |
-| `--threshold` | output threshold as a fraction of the swing (default 0.9) |
+| `--threshold` | output threshold as a fraction of the swing (default 0.5, the library's delay threshold) |
 | `--ramp` | full ramp time of the input (default 0, a step) |
 
 A missing value, a negative one or a unit that does not fit its field is an error that names the field, and the command exits 1. The exact two-pole delay is KEPT's model until the fitted delay tables arrive. The document's own closed forms use its K_r = 2.36 and K_c = 1.66, which hold for a step at 90% only, so at any other threshold KEPT prints no value for them.
