@@ -10,7 +10,7 @@ STAGE := tools/stage.sh
 STEPS ?= 2000
 
 PYTHON := /usr/bin/python3
-FAULT_CASES := table2-19,table1-2,table2-5
+FAULT_CASES := table2-19,table1-2,table2-5,table4-5
 
 # Paths under the tree are hashed relative to it, so that a copy of the tree hits the same entries
 export CCACHE_DIR ?= $(CURDIR)/$(BUILD)/ccache

@@ -179,6 +179,74 @@ The runs were ``kept paper --no-ltra --segments N --steps M`` at commit b9c515b.
 
 KEPT's model is the exact two-pole delay in this step. It is held to the ladder by 5% on overdamped and double-pole rows and 10% on underdamped rows, relative and with no picosecond floor, because the Table 2 delays are 1.2 to 9.5 ps. Eleven Table 2 rows, all with C_T = 0.0176 pF, miss by 10.8% to 13.9%. That is the truncation of the two-pole model on lines whose own inductance dominates b2, and each such row stands on ``signoff/pending`` by name with its measured error. ``kept paper`` fails when a miss is not listed or a listed row passes.
 
+Trees
+-----
+
+For each sink, the path from the source to the sink node is turned into a ladder. Every edge on the path is cut into n segments of the chosen model (pi by default, n = 2 by default to match the document's tree study). Each off-path subtree is replaced by its total capacitance, which is its edges' capacitance plus every sink load in it, placed at the node where it leaves the path. A sink load on a path node stays at its node, and the source R_S + sL_S is the first series element.
+
+.. list-table:: Segment models for an edge of totals R, L and C
+   :header-rows: 1
+
+   * - Model
+     - One of n pieces
+   * - L
+     - R/n + sL/n in series, then C/n at the far node
+   * - T
+     - R/2n + sL/2n, C/n at the middle, R/2n + sL/2n
+   * - pi
+     - C/2n, R/n + sL/n in series, C/2n
+
+The ladder is numbered from the sink, as in Figure 6 of the document. Node 1 is the sink, the series element R_k + sL_k joins node k + 1 to node k, and C'_k is the total shunt capacitance at node k. Let D_j(s) = V_j / V_1 = 1 + b^j_1 s + b^j_2 s^2 + ... be the inverse transfer function from node j to the sink, with D_1 = 1. The current in element N charges every capacitance below it, so
+
+.. code-block:: text
+
+   D_{N+1} = D_N + (R_N + s L_N) s sum_{j=1..N} C'_j D_j
+
+Equating the coefficients of s^k gives equation (9) of the document, b^{N+1}_k = R_N sum_j C'_j b^j_{k-1} + L_N sum_j C'_j b^j_{k-2} + b^N_k, with b^j_0 = 1, b^j_{-1} = 0 and b^1_k = 0 for k >= 1. Unrolled for k = 1 and 2 this is equation (10):
+
+.. code-block:: text
+
+   b1 = sum_i R_i sum_{j<=i} C'_j
+   b2 = sum_i ( R_i sum_{j<=i} C'_j b^j_1 + L_i sum_{j<=i} C'_j )
+
+So b1 is the sum over series elements of R times the capacitance downstream of it, and the resistive part of b2 is the same sum with every downstream capacitance C'_j weighted by b^j_1, the b1 from node j to the sink (not from the source to node j). KEPT evaluates this in one sweep from the sink to the source, in time linear in the number of pieces, with two running sums: the downstream capacitance S_0 and S_1 = sum of C'_j b^j_1. A shunt C' adds C' to S_0 and C' b_1 to S_1, using the b_1 reached so far. A series element R + sL adds R S_1 + L S_0 to b_2 and then R S_0 to b_1.
+
+The scan of the document is damaged in section 4. The right-hand sides of equation (10) after the first equals sign are scrambled, the summation limits (j = 2 to N, l = j to N, i = 1 to j - 1, d = i to j - 1) are separated from their sums, and the expanded form of b1 is lost. The forms above are rebuilt from equation (9) and agree with every fragment that can be read. The sentence after equation (9) reads "between node k and node 1" where node N is meant.
+
+A pi or T ladder gives the closed-form b1 of a line exactly, and its b2 error falls by 4 with each doubling of n (pi: 2.310e-4, 5.774e-5 and 1.444e-5 of b2 at n = 8, 16 and 32 on a line of R = 37 ohm, L = 0.45 nH, C = 0.3 pF, R_S = 12 ohm, L_S = 0.7 nH, C_T = 0.05 pF). An L ladder's b1 is off by RC/2n, so its error halves with each doubling (0.0598, 0.0299, 0.0150 of b1 on the same line). These are the ``TreeLadder`` tests.
+
+Whole-network moments
+---------------------
+
+As a second computation, KEPT takes the same sink from the whole RLC network, every edge cut into n segments of the model and the off-path resistance and inductance kept. The unknowns are the node voltages and the current of every series element, the source branch included, and the network satisfies (G + sC) x = b. A branch with R = 0 and L = 0 acts as a zero-volt source, so G stays regular. Expanding the solution in s gives m_k = e^T (-G^-1 C)^k G^-1 b, where e selects the sink, and b1 = -m1 and b2 = m1^2 - m2, with m0 = 1 checked to 1e-9. G is factored once with Eigen's dense LU, so this computation is meant for small trees, and ``kept net`` runs it when the net has at most 2,000 segments.
+
+Lumping an off-path subtree never changes b1, and it changes neither coefficient when the off-path edges have no resistance, because an off-path inductance first appears in the admittance at s^3. Otherwise b2 is overstated by the sum, over the branch nodes k, of the resistance from the source to k times the subtree's sum of R_e (C_e^down)^2. On a tree whose off-path edges have no resistance the two computations agree within 8e-14 (``TreeStateSpace`` tests). ``kept net`` prints, for every sink, the delay from the whole network's b1 and b2 beside KEPT's, and the difference is what lumping costs.
+
+Figure 5 and Table 4
+--------------------
+
+The scan does not show the topology of Figure 5. ``tests/cases/figure5_tree.json`` states the reading used: its labels pair each edge Ik with node N(k+1), N2 branches to N3 and N6, N3 fans out to N4, N5 and N7, N6 to N8 and N9, and the five leaves are the sinks, each with the row's load. Five loads follow from Table 4 itself, because with 100 ohm and 2 pF its Elmore delay of 2361 ps is 2.3 times 100 ohm times about 10.3 pF. Edge lengths are those of Table 3. With this reading, the Elmore delay on the document's two-L path lies within 7.3% of the document's Elmore column (within 0.9% on rows 1, 4, 5 and 7), and the ladder lies within 12.6% of the document's SPICE column. Other readings were not searched further, because the Elmore column alone fits several of them about as well.
+
+``spice/tree_ladder.sp.in`` cuts every edge into pi segments and ``spice/tree_ltra.sp.in`` makes every edge an LTRA line. Each row is timed from the input's 50% point to the first 90% crossing at N4. The ladder's window is four times the Elmore 90% delay of the whole network, so a fault in the main-path computation cannot move the reference. Doubling the segments or the steps must move every crossing of every row by less than 0.2%, and these runs set 50 pi segments an edge and 4,000 steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tree ladder against doubled
+     - Largest change of any crossing
+     - Largest change at 90%
+   * - 25 against 50 segments, 4,000 steps
+     - 0.15% (row 1, 50%)
+     - 0.035%
+   * - 50 against 100 segments, 4,000 steps
+     - 0.074% (row 1, 80%)
+     - 0.025%
+   * - 4,000 against 8,000 steps, 50 segments
+     - 0.10% (row 1, 20%)
+     - 0.037%
+
+The runs were ``kept paper --no-ltra --tree-segments N --steps M`` at commit baeb8b6 with ngspice's default tolerances. At 200 segments an edge, row 5's 20% crossing moved by 0.40% from 100 segments, and it came back to within 0.1% of the 50-segment value with ``reltol=1e-4``, which also made that run four times slower. That is the simulator's tolerance on a circuit of 1,600 segments, not the ladder's convergence. The LTRA runs agree with the ladder within 0.1% on every row.
+
 Planned rules
 -------------
 

@@ -335,11 +335,12 @@ std::vector<TreeRow> run_trees(const Settings& settings) {
             sweep.points.push_back({row.id,
                                     {edge.r_per_um_text, edge.l_per_um_text, edge.c_per_um_text, row.net.source.rs_text,
                                      base.source.ls_text, row.net.sinks.front().load_text,
-                                     number(1e-4 * row.coefficients.b1), number(stop / settings.steps), number(stop)}});
+                                     number(1e-4 * row.full.b1), number(stop / settings.steps), number(stop)}});
         }
         return sweep;
     };
-    auto ladder_window = [](const TreeRow& row) { return 4 * poles::elmore_delay(row.coefficients.b1, threshold); };
+    // The ladder's window follows the whole network's b1, which no main-path fault can move
+    auto ladder_window = [](const TreeRow& row) { return 4 * poles::elmore_delay(row.full.b1, threshold); };
     auto ltra_window = [](const TreeRow& row) {
         return 1.5 * (std::isfinite(row.exact) ? row.exact : poles::elmore_delay(row.coefficients.b1, threshold));
     };

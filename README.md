@@ -2,7 +2,7 @@
 
 KEPT is a net delay calculator for people who write timing engines. It gives the delay and slew of RLC lines and trees from the first two moments of their transfer function, with the two-pole model of "An Analytical Delay Model for RLC Interconnects" (Kahng and Muddu), and drives the nets from sky130_fd_sc_hd cells that it characterises itself in ngspice. Every number that KEPT writes comes from its own ngspice runs, and every figure is held against ngspice and OpenSTA.
 
-This release characterises inv_1 and buf_8 at tt_025C_1v80 and writes them as Liberty, and it gives b1, b2, the pole class and the delays of one RLC line, held against ngspice on the document's line cases. Trees, the fitted delay tables, the other four cells and the SDF, SPEF and Verilog views are still open, and `signoff/pending` lists each of them.
+This release characterises inv_1 and buf_8 at tt_025C_1v80 and writes them as Liberty, and it gives b1, b2, the pole class and the delays of RLC lines and trees, held against ngspice on the document's line and tree cases. The fitted delay tables, the other four cells and the SDF, SPEF and Verilog views are still open, and `signoff/pending` lists each of them.
 
 ## What you need
 
@@ -53,9 +53,89 @@ Sakurai               372.7 ps
 
 A missing value, a negative one or a unit that does not fit its field is an error that names the field, and the command exits 1. The exact two-pole delay is KEPT's model until the fitted delay tables arrive. The document's own closed forms use its K_r = 2.36 and K_c = 1.66, which hold for a step at 90% only, so at any other threshold KEPT prints no value for them.
 
+## Nets
+
+`kept net FILE` gives every sink of a net file its b1, b2, zeta, pole class and delays, and names the worst sink, which is the one with the largest delay (the first in file order among equal ones). Each edge on a sink's path from the source is cut into `--segments` pieces (default 2) of the `--model` (`pi` by default, `T` or `L`), and each subtree off the path is lumped at the node where it leaves it. For nets of up to 2,000 segments it also gives the delay from the whole network's b1 and b2, with the off-path resistance and inductance kept, and prints what the lumping costs.
+
+```
+$ build/cmake/kept net tests/cases/figure5_tree.json
+net figure5 from tests/cases/figure5_tree.json: 8 edges, 5 sinks, pi segments (2 an edge), a step input, threshold 0.5
+sink               b1       b2 (s^2)     zeta class            KEPT     document       Elmore    whole net   lumping
+N4           2.881 ps    6.61317e-24   0.5601 complex      3.425 ps          n/a     1.997 ps      3.37 ps    +1.63%
+N5           2.975 ps     8.3853e-24   0.5137 complex      3.772 ps          n/a     2.062 ps     3.731 ps    +1.10%
+N7           2.881 ps    6.61317e-24   0.5601 complex      3.425 ps          n/a     1.997 ps      3.37 ps    +1.63%
+N8           2.875 ps    6.58102e-24   0.5604 complex      3.417 ps          n/a     1.993 ps      3.35 ps    +2.00%
+N9           2.945 ps     7.8814e-24   0.5245 complex      3.675 ps          n/a     2.041 ps      3.62 ps    +1.52%
+worst sink: N5, 3.772 ps
+lumping is KEPT's main-path delay against the whole network's b1 and b2, off-path resistance and inductance kept
+```
+
+`--threshold` sets the output threshold (default 0.5). A sink whose load is a cell pin takes the pin's capacitance from KEPT's Liberty (`--liberty`, default `build/lib/kept_hd__tt_025C_1v80.lib`).
+
+### Net files
+
+A net file describes one net as a JSON object. It holds an ideal source at one node, a tree of uniform distributed lines (edges) between named nodes, and the sinks with their loads. The key of every value names its unit, so you write `"length_um": 50` for a 50 um line. You can also give a value as a string of the number followed by exactly that unit (`"50um"` or `"50 um"`), and KEPT then checks the unit against the key.
+
+```json
+{
+  "net": "two_sinks",
+  "note": "Free text for your own use",
+  "source": {"node": "N1", "r_ohm": 10, "l_ph": 0, "ramp_ps": 0},
+  "edges": [
+    {"name": "I1", "from": "N1", "to": "N2", "length_um": 50, "r_ohm_per_um": 0.015, "l_ph_per_um": 0.246, "c_ff_per_um": 0.176},
+    {"name": "I2", "from": "N3", "to": "N2", "length_um": "100um", "r_ohm_per_um": "0.015ohm/um", "l_ph_per_um": "0.246 pH/um", "c_ff_per_um": "0.176fF/um"}
+  ],
+  "sinks": [
+    {"node": "N2", "c_ff": 20},
+    {"node": "N3", "pin": "sky130_fd_sc_hd__inv_1/A"}
+  ]
+}
+```
+
+| Key | Unit | Required | Meaning |
+| --- | --- | --- | --- |
+| `net` | | yes | name of the net, used in every message |
+| `note` | | no | free text |
+| `source.node` | | yes | node that the source drives |
+| `source.r_ohm` | ohm | yes | source resistance R_S (write 0 for none) |
+| `source.l_ph` | pH | yes | source inductance L_S (write 0 for none) |
+| `source.ramp_ps` | ps | no | full ramp time of the input (0 or absent for a step) |
+| `edges[].name` | | no | name of the edge (by default FROM-TO, after the edge is turned away from the source) |
+| `edges[].from`, `edges[].to` | | yes | the two end nodes |
+| `edges[].length_um` | um | yes | length of the line, above zero |
+| `edges[].r_ohm_per_um` | ohm/um | yes | resistance per length |
+| `edges[].l_ph_per_um` | pH/um | yes | inductance per length |
+| `edges[].c_ff_per_um` | fF/um | yes | capacitance per length |
+| `sinks[].node` | | yes | node of the sink |
+| `sinks[].c_ff` | fF | one of these two | load capacitance |
+| `sinks[].pin` | | one of these two | cell input pin as CELL/PIN, whose capacitance comes from KEPT's Liberty |
+
+The edges must form a tree that has the source node as its only root, and you can write an edge in either direction. A sink can sit on a leaf or on an inner node, with at most one sink on a node. Every value except the length can be zero, and none can be negative. In a unit string the case of the unit word does not matter, and any other unit is refused and never converted, including a different prefix (`"2pF"` for `c_ff`) and a bare SPICE scale letter (`"20f"`). Reference decks get every per-length value and every length in um as ngspice text, with ngspice's own scale suffix (`0.246p` for 0.246 pH/um), so ngspice multiplies them itself and its parser checks the units independently of KEPT's.
+
+KEPT refuses a faulty file as a whole and writes nothing. The message begins with the file, the net and the field, as in `nets/a.json: net a: edges[2].length_um: must be positive, not 0`, and the command exits 1.
+
+| Fault | Field named |
+| --- | --- |
+| The file is missing or cannot be read | none |
+| The file is not valid JSON | line and column |
+| A key is missing, unknown (for example misspelt) or given twice | that key |
+| A value has the wrong type, is not finite, or is negative | that key |
+| A length is zero or negative | that key |
+| A string has a unit other than its key's | that key |
+| There are no edges or no sinks | `edges` or `sinks` |
+| An edge runs from a node to itself | `edges[i].to` |
+| An edge closes a cycle or a second path between two nodes | `edges[i]`, the edge that closes it |
+| There is a second source (`source` given as an array or twice, or an edge that gives the source node a second path) | `source` or `edges[i]` |
+| An edge cannot be reached from the source | `edges[i]` |
+| The source node is on no edge | `source.node` |
+| A sink is on a node that no edge touches, or two sinks share a node | `sinks[i].node` |
+| A sink has both `c_ff` and `pin`, or neither | `sinks[i]` or `sinks[i].c_ff` |
+| A pin is not written as CELL/PIN, or the library has no positive capacitance for it | `sinks[i].pin` |
+| Two edges have the same name | `edges[i].name` |
+
 ## Paper cases
 
-`kept paper` runs the line cases of the reference document (Figure 1 with and without inductance, the nine rows of Table 1, the 22 rows of Table 2, and a double-pole line) against ngspice, on a ladder of 200 pi segments and on LTRA, and writes `build/reports/paper_cases.md`. The committed `reports/paper_cases.md` names the commit that made it. KEPT's delay must lie within 5% of the ladder on overdamped rows and within 10% on underdamped rows, and a row that misses must stand on `signoff/pending` with its error.
+`kept paper` runs the cases of the reference document against ngspice, on ladders of pi segments and on LTRA, and writes `build/reports/paper_cases.md`. The line cases are Figure 1 with and without inductance, the nine rows of Table 1, the 22 rows of Table 2 and a double-pole line, and the tree cases are the seven rows of Table 4 on the Figure 5 tree, timed to N4. The committed `reports/paper_cases.md` names the commit that made it. KEPT's delay must lie within 5% of the ladder on overdamped rows and within 10% on underdamped rows, and a row that misses must stand on `signoff/pending` with its error.
 
 ## Faults
 
@@ -65,6 +145,7 @@ A missing value, a negative one or a unit that does not fit its field is an erro
 | --- | --- | --- |
 | L_S dropped from b2 | `tests/faults/ls_dropped.patch` | Table 2 row 19 (R_S = 10 ohm, L_S = 24.6 pH, C_T = 0.176 pF), -18.4% |
 | Real and complex branches exchanged | `tests/faults/classes_swapped.patch` | Table 1 row 2 (real) and Table 2 row 5 (complex), no finite delay |
+| Off-path subtree capacitance omitted at one node | `tests/faults/offpath_cap_dropped.patch` | Table 4 row 5 at N4 of the Figure 5 tree |
 
 ## Characterisation
 
