@@ -2,9 +2,9 @@
 
 The line cases of "An Analytical Delay Model for RLC Interconnects" (sections 1 and 3), run as the document gives them: an ideal step through R_S and L_S into the line, loaded by C_T, timed from the input's 50% point to the far end's first 90% crossing. The reference is ngspice on a ladder of pi segments. LTRA is a second reference. In this step KEPT's model is the exact two-pole delay. Its error against the ladder is bounded by 5% on overdamped and double-pole rows and 10% on underdamped rows, relative and with no picosecond floor.
 
-Made by `kept paper --report reports/paper_cases.md` at commit 9adb4fa, with 200 pi segments and 4000 steps a run.
+Made by `kept paper --report reports/paper_cases.md` at commit 2e7b4f2, with 200 pi segments a line, 50 an edge of the tree, and 4000 steps a run.
 
-23 of 34 rows pass.
+28 of 41 rows pass.
 
 ## Figure 1
 
@@ -59,6 +59,22 @@ Made by `kept paper --report reports/paper_cases.md` at commit 9adb4fa, with 200
 | Case | R_S (ohm) | L_S (pH) | C_T (pF) | Class | zeta | Document SPICE (ps) | Ladder (ps) | LTRA (ps) | Elmore (ps) | Document's form (ps) | KEPT (ps) | Document SPICE | LTRA | Elmore | Document's form | KEPT | Bound | Verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | double-pole | 30.2113987 | 24.6 | 0.176 | double | 1.000 | n/a | 11.86 | 11.86 | 14.11 | 11.91 | 11.91 | n/a | -0.0% | +18.9% | +0.4% | +0.4% | 5% | pass |
+
+## Table 4
+
+The Figure 5 tree as read in `tests/cases/figure5_tree.json`, timed to N4 with the row's line on every edge and its load at all five sinks. KEPT's model is the exact two-pole delay of the main path with each edge cut into two pi segments and each off-path subtree lumped. The document's form and Elmore use its own two L segments an edge. The whole network's column keeps the off-path resistance and inductance, and shows what lumping costs.
+
+| Case | R (ohm/um) | L (pH/um) | R_S (ohm) | C_T (pF) | Class | zeta | Document SPICE (ps) | Ladder (ps) | LTRA (ps) | Elmore (ps) | Document's form (ps) | KEPT (ps) | Whole network (ps) | Document SPICE | LTRA | Elmore | Document's form | KEPT | Whole network | Bound | Verdict |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| table4-1 | 0.015 | 0.246 | 10 | 0.02 | complex | 0.560 | 5.70 | 6.53 | 6.53 | 6.66 | 5.20 | 5.80 | 5.74 | -12.6% | +0.0% | +2.0% | -20.4% | -11.1% | -12.0% | 10% | MISS |
+| table4-2 | 0.0015 | 2.46 | 10 | 0.2 | complex | 0.322 | 37.00 | 34.57 | 34.57 | 26.93 | 31.89 | 33.12 | 33.09 | +7.0% | -0.0% | -22.1% | -7.7% | -4.2% | -4.3% | 10% | pass |
+| table4-3 | 0.015 | 2.46 | 10 | 0.2 | complex | 0.368 | 39.00 | 36.04 | 36.03 | 31.11 | 32.78 | 34.69 | 34.41 | +8.2% | -0.0% | -13.7% | -9.0% | -3.7% | -4.5% | 10% | pass |
+| table4-4 | 0.0015 | 2.46 | 10 | 2 | complex | 0.938 | 179.00 | 187.92 | 187.90 | 237.90 | 262.65 | 197.36 | 197.86 | -4.7% | -0.0% | +26.6% | +39.8% | +5.0% | +5.3% | 10% | pass |
+| table4-5 | 0.0015 | 0.246 | 10 | 2 | real | 2.767 | 231.00 | 224.94 | 224.87 | 237.90 | 235.59 | 233.41 | 234.18 | +2.7% | -0.0% | +5.8% | +4.7% | +3.8% | +4.1% | 5% | pass |
+| table4-6 | 0.015 | 2.46 | 10 | 2 | real | 1.008 | 199.00 | 214.71 | 214.65 | 275.64 | 158.75 | 233.35 | 240.61 | -7.3% | -0.0% | +28.4% | -26.1% | +8.7% | +12.1% | 5% | MISS |
+| table4-7 | 0.015 | 2.46 | 100 | 2 | real | 5.784 | 2419.00 | 2376.31 | 2374.93 | 2378.97 | 2419.93 | 2368.85 | 2376.32 | +1.8% | -0.1% | +0.1% | +1.8% | -0.3% | +0.0% | 5% | pass |
+
+With this reading of Figure 5, the Elmore delay on the document's two-L path lies at most 7.3% from the document's Elmore column (table4-3), and the ladder at most 12.6% from its SPICE column (table4-1).
 
 ## Notes
 
