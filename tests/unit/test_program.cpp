@@ -62,3 +62,21 @@ TEST(Program, LineRejectsAWrongUnit) {
 TEST(Program, UnknownCommandFails) {
     EXPECT_EQ(kept("nocommand").status, 2);
 }
+
+TEST(Program, NetNamesTheWorstSinkOfFigure5) {
+    auto run = kept("net " + std::string(KEPT_SOURCE_DIR) + "/tests/cases/figure5_tree.json");
+    EXPECT_EQ(run.status, 0) << run.output;
+    EXPECT_NE(run.output.find("worst sink: N5"), std::string::npos) << run.output;
+}
+
+TEST(Program, NetRejectsBadFilesWithTheFieldNamed) {
+    const std::pair<const char*, const char*> cases[] = {
+        {"zero_length.json", "length_um"}, {"missing_field.json", "net"}, {"wrong_unit_c.json", "c_ff"},
+        {"cycle.json", "edges["},         {"second_source_key.json", "source"}, {"sink_off_tree.json", "sinks[1].node"}};
+    for (const auto& [file, field] : cases) {
+        auto run = kept("net " + std::string(KEPT_SOURCE_DIR) + "/tests/cases/nets/bad/" + file);
+        EXPECT_EQ(run.status, 1) << file << ": " << run.output;
+        EXPECT_NE(run.output.find(field), std::string::npos) << file << ": " << run.output;
+        EXPECT_NE(run.output.find(file), std::string::npos) << file << ": " << run.output;
+    }
+}
