@@ -1,0 +1,133 @@
+// Multilinear tables and their least-squares fit
+#include "fit/table.hpp"
+
+#include <Eigen/OrderingMethods>
+#include <Eigen/SparseCore>
+#include <Eigen/SparseQR>
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <stdexcept>
+
+namespace kept::fit {
+
+Table::Table(std::vector<std::string> names, std::vector<std::vector<double>> axes, std::vector<double> values)
+    : names_(std::move(names)), axes_(std::move(axes)), values_(std::move(values)) {
+    if (axes_.empty() || names_.size() != axes_.size()) throw std::invalid_argument("a table needs a name for every axis");
+    for (std::size_t axis = 0; axis < axes_.size(); ++axis) {
+        const auto& nodes = axes_[axis];
+        if (nodes.size() < 2) throw std::invalid_argument("axis " + names_[axis] + " needs two nodes or more");
+        for (std::size_t index = 1; index < nodes.size(); ++index)
+            if (!(nodes[index] > nodes[index - 1])) throw std::invalid_argument("axis " + names_[axis] + " is not increasing");
+    }
+    if (values_.size() != size())
+        throw std::invalid_argument("the table holds " + std::to_string(values_.size()) + " values for " +
+                                    std::to_string(size()) + " nodes");
+}
+
+std::size_t Table::size() const {
+    std::size_t count = 1;
+    for (const auto& nodes : axes_) count *= nodes.size();
+    return axes_.empty() ? 0 : count;
+}
+
+void Table::weights(const std::vector<double>& point, std::vector<std::size_t>& nodes, std::vector<double>& weights) const {
+    const std::size_t dimensions = axes_.size();
+    if (point.size() != dimensions) throw std::invalid_argument("a point needs one coordinate an axis");
+
+    // Find the interval and the fraction on every axis
+    std::vector<std::size_t> lower(dimensions);
+    std::vector<double> fraction(dimensions);
+    for (std::size_t axis = 0; axis < dimensions; ++axis) {
+        const auto& grid = axes_[axis];
+        double x = point[axis];
+        if (!(x >= grid.front() && x <= grid.back())) {
+            char text[200];
+            std::snprintf(text, sizeof text, "%s = %.6g lies outside the table's %.6g to %.6g", names_[axis].c_str(), x,
+                          grid.front(), grid.back());
+            throw std::out_of_range(text);
+        }
+        std::size_t index = std::upper_bound(grid.begin(), grid.end(), x) - grid.begin();
+        index = std::min(std::max<std::size_t>(index, 1), grid.size() - 1) - 1;
+        lower[axis] = index;
+        fraction[axis] = (x - grid[index]) / (grid[index + 1] - grid[index]);
+    }
+
+    // Spread the weight over the corners of the cell
+    nodes.clear();
+    weights.clear();
+    for (std::size_t corner = 0; corner < (std::size_t{1} << dimensions); ++corner) {
+        std::size_t node = 0;
+        double weight = 1;
+        for (std::size_t axis = 0; axis < dimensions; ++axis) {
+            bool upper = (corner >> (dimensions - 1 - axis)) & 1;
+            node = node * axes_[axis].size() + lower[axis] + (upper ? 1 : 0);
+            weight *= upper ? fraction[axis] : 1 - fraction[axis];
+        }
+        nodes.push_back(node);
+        weights.push_back(weight);
+    }
+}
+
+double Table::lookup(const std::vector<double>& point) const {
+    std::vector<std::size_t> nodes;
+    std::vector<double> weights;
+    this->weights(point, nodes, weights);
+    double value = 0;
+    for (std::size_t index = 0; index < nodes.size(); ++index) value += weights[index] * values_[nodes[index]];
+    return value;
+}
+
+FitResult fit_table(const std::vector<std::string>& names, const std::vector<std::vector<double>>& axes,
+                    const std::vector<std::vector<double>>& points, const std::vector<double>& values,
+                    double max_condition) {
+    if (points.size() != values.size() || points.empty()) throw std::invalid_argument("the fit needs a value for every point");
+    std::size_t count = 1;
+    for (const auto& nodes : axes) count *= nodes.size();
+    Table shape(names, axes, std::vector<double>(count, 0.0));
+
+    // Assemble the interpolation matrix row by row
+    std::vector<Eigen::Triplet<double>> entries;
+    std::vector<std::size_t> nodes;
+    std::vector<double> weights;
+    Eigen::VectorXd right(static_cast<Eigen::Index>(points.size()));
+    for (std::size_t row = 0; row < points.size(); ++row) {
+        if (!std::isfinite(values[row])) throw std::invalid_argument("training value " + std::to_string(row) + " is not finite");
+        shape.weights(points[row], nodes, weights);
+        for (std::size_t index = 0; index < nodes.size(); ++index)
+            if (weights[index] != 0)
+                entries.emplace_back(static_cast<int>(row), static_cast<int>(nodes[index]), weights[index]);
+        right[static_cast<Eigen::Index>(row)] = values[row];
+    }
+    Eigen::SparseMatrix<double> matrix(static_cast<Eigen::Index>(points.size()), static_cast<Eigen::Index>(count));
+    matrix.setFromTriplets(entries.begin(), entries.end());
+    matrix.makeCompressed();
+
+    // Solve by QR, and refuse a matrix that does not fix every node
+    Eigen::SparseQR<Eigen::SparseMatrix<double>, Eigen::COLAMDOrdering<int>> solver;
+    solver.setPivotThreshold(1e-12);
+    solver.compute(matrix);
+    if (solver.info() != Eigen::Success) throw std::runtime_error("the least-squares factorisation failed");
+    FitResult result;
+    result.rank = static_cast<std::size_t>(solver.rank());
+    if (result.rank < count)
+        throw std::runtime_error("the training points leave " + std::to_string(count - result.rank) + " of " +
+                                 std::to_string(count) + " node combinations undetermined");
+    Eigen::VectorXd diagonal = Eigen::VectorXd(solver.matrixR().diagonal()).head(static_cast<Eigen::Index>(count)).cwiseAbs();
+    result.condition = diagonal.maxCoeff() / diagonal.minCoeff();
+    if (!(result.condition <= max_condition)) {
+        char text[160];
+        std::snprintf(text, sizeof text, "the fit's condition estimate %.3g exceeds %.3g", result.condition, max_condition);
+        throw std::runtime_error(text);
+    }
+    Eigen::VectorXd solution = solver.solve(right);
+    if (!solution.allFinite()) throw std::runtime_error("the fit gave a value that is not finite");
+    std::vector<double> node_values(solution.data(), solution.data() + solution.size());
+    result.table = Table(names, axes, node_values);
+    Eigen::VectorXd residual = matrix * solution - right;
+    result.worst_residual = residual.cwiseAbs().maxCoeff();
+    return result;
+}
+
+}  // namespace kept::fit
