@@ -8,6 +8,8 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
+#include <sstream>
 #include <stdexcept>
 
 namespace kept::fit {
@@ -77,6 +79,81 @@ double Table::lookup(const std::vector<double>& point) const {
     double value = 0;
     for (std::size_t index = 0; index < nodes.size(); ++index) value += weights[index] * values_[nodes[index]];
     return value;
+}
+
+std::string write_table(const std::string& name, const Table& table, const std::vector<std::string>& comments) {
+    std::string out;
+    char number[32];
+    for (const auto& comment : comments) out += "# " + comment + "\n";
+    out += "table " + name + "\n";
+    for (std::size_t axis = 0; axis < table.axes().size(); ++axis) {
+        out += "axis " + table.names()[axis] + " " + std::to_string(table.axes()[axis].size());
+        for (double node : table.axes()[axis]) {
+            std::snprintf(number, sizeof number, " %.12g", node);
+            out += number;
+        }
+        out += "\n";
+    }
+    out += "values " + std::to_string(table.values().size()) + "\n";
+    std::size_t last = table.axes().back().size();
+    for (std::size_t index = 0; index < table.values().size(); ++index) {
+        std::snprintf(number, sizeof number, "%.10g", table.values()[index]);
+        out += number;
+        out += (index + 1) % last == 0 ? "\n" : " ";
+    }
+    return out;
+}
+
+Table read_table(const std::string& text, const std::string& source, std::string& name) {
+    std::istringstream in(text);
+    std::string line;
+    int line_number = 0;
+    std::vector<std::string> names;
+    std::vector<std::vector<double>> axes;
+    std::vector<double> values;
+    std::size_t expected = 0;
+    bool in_values = false;
+    auto fail = [&](const std::string& why) -> void {
+        throw std::runtime_error(source + ":" + std::to_string(line_number) + ": " + why);
+    };
+    auto number = [&](const std::string& word) {
+        char* end = nullptr;
+        double value = std::strtod(word.c_str(), &end);
+        if (word.empty() || *end != '\0' || !std::isfinite(value)) fail("'" + word + "' is not a number");
+        return value;
+    };
+    while (std::getline(in, line)) {
+        ++line_number;
+        if (line.empty() || line[0] == '#') continue;
+        std::istringstream words(line);
+        std::string word;
+        if (in_values) {
+            while (words >> word) values.push_back(number(word));
+            continue;
+        }
+        words >> word;
+        if (word == "table") {
+            if (!(words >> name)) fail("the table has no name");
+        } else if (word == "axis") {
+            std::string axis_name;
+            std::size_t count = 0;
+            if (!(words >> axis_name >> count)) fail("an axis line needs a name and a count");
+            std::vector<double> nodes;
+            while (words >> word) nodes.push_back(number(word));
+            if (nodes.size() != count) fail("axis " + axis_name + " lists " + std::to_string(nodes.size()) + " nodes, not " + std::to_string(count));
+            names.push_back(axis_name);
+            axes.push_back(nodes);
+        } else if (word == "values") {
+            if (!(words >> expected)) fail("the values line needs a count");
+            in_values = true;
+        } else {
+            fail("unexpected '" + word + "'");
+        }
+    }
+    if (name.empty() || axes.empty() || !in_values) throw std::runtime_error(source + ": not a complete table");
+    if (values.size() != expected)
+        throw std::runtime_error(source + ": " + std::to_string(values.size()) + " values for a count of " + std::to_string(expected));
+    return Table(names, axes, values);
 }
 
 FitResult fit_table(const std::vector<std::string>& names, const std::vector<std::vector<double>>& axes,

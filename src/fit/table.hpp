@@ -30,6 +30,11 @@ private:
     std::vector<double> values_;
 };
 
+// Text form of a table: a header of comment lines, then "table NAME", one
+// "axis NAME COUNT v1 v2 ..." line an axis, and "values COUNT" followed by the values
+std::string write_table(const std::string& name, const Table& table, const std::vector<std::string>& comments);
+Table read_table(const std::string& text, const std::string& source, std::string& name);
+
 struct FitResult {
     Table table;
     std::size_t rank = 0;
