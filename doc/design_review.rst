@@ -172,3 +172,32 @@ The rules that the second review added for steps 4 and 6 (``doc/method.rst``, Pl
      - not built yet (step 4)
 
 The reviewer worked the step-one departures (shards cut by count, negative delays kept, ``max_capacitance`` rounded down, pin capacitance at steady state, the step count from the convergence run) through concrete cases and found them sound. Two low findings were taken up: the method now says that the grid's corner point is the second simulation of ``max_capacitance``, and that pin capacitance taken to steady state gives equal rise and fall values by construction.
+
+Delay-table study
+-----------------
+
+Before step 4 was built, the table axes were studied on random line circuits, with R, L, R_S, L_S and C_T each drawn on its own (log-uniform over six decades, some exactly zero) and zeta from 0.008 to 200, against an exact pi-ladder solver that agrees with ngspice 45 to 8e-5 on six circuits. Two sets of 6,000 circuits at eight input slews each were drawn with different seeds, and the errors below are those of the second set on circuits not used for training, inside the domain where the full ramp lasts at least 4 flight times on overdamped and 30 on underdamped circuits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model
+     - Overdamped worst error (delay 50%, delay 90%, transition)
+     - Underdamped worst error
+   * - Planned axes (log zeta, S / (S + b1), rho)
+     - 12.3%, 3.8%, 11.2%
+     - 68%, 73%, 95%
+   * - Exact two-pole solution alone
+     - 9.0%, 2.0%, 11.7%
+     - 8.6%, 18.7%, 45.8%
+   * - Per-class tables with a third-coefficient axis on the two-pole core
+     - 5.0%, 1.5%, 3.6%
+     - 8.8%, 13.8%, 11.6%
+   * - Shares of C_T and L_S as added axes
+     - 8.0%, 1.6%, 7.6%
+     - 41%, 15%, 19%
+   * - Exact four-pole truncation alone
+     - 3.2%, 4.6%, 4.2%
+     - 3.4%, 3.3%, 4.0%
+
+No model on b1 and b2 alone met the underdamped bound of 10%, so the rule for step 4 changed to a four-pole core with small per-class correction tables (``doc/method.rst``, Planned rules). The study also found the limits of that core. Outside the domain, underdamped 90% delays reach 30.7% between 10 and 30 flight times, and overdamped errors 9.4% between 2 and 4. On 1,000 random tree paths the quartic was unstable on 17, exactly where b4 / b2^2 exceeds lambda3 (1 - lambda3), and overdamped paths reached 9.5% on the 90% delay. The overdamped 90% delay of lines has 0.4% of margin. These stand on ``signoff/pending`` under ``kept:review`` until step 4 shows them met or lists their members by name.

@@ -253,7 +253,11 @@ Planned rules
 The second review of the plan (``doc/design_review.rst``, R1 to R5) changes the rules of steps that are not built yet. They are stated here so that those steps are built to them.
 
 Delay tables (step 4)
-   The slew table holds a quantity that allows an output faster than its input, such as S_out / (S + b1), never sqrt(max(0, S_out^2 - S^2)) / b1. The slew axis closes at 1 with the slow-ramp limit (a delay of b1 and an output transition of S), and below zeta = 1 it is scaled by sqrt(b2) rather than b1 (for example S / (S + 2 pi sqrt(b2))), because the ringing period follows sqrt(b2). The tables hold the crossing time from the start of the ramp, which is always positive, and the delay is derived from it. Every table gets two added axes, the share of C_T and the share of L_S, or each source type gets tables of its own, and the judged samples draw R_S, L_S and C_T independently of each other. The zeta floor is set from physical bounds of the layers and lengths before the fit, and the sweep is budgeted again from measured costs. The training half is stratified (four of the eight samples in every cell, by a fixed rule), and ``kept fit`` fails when its least-squares matrix is rank-deficient or badly conditioned.
+   A study of the table axes (``doc/design_review.rst``, Delay-table study) found that no table on b1 and b2 alone meets the underdamped bound, whatever its axes: the planned axes reach 68% to 95% on underdamped samples, and tables per class with a third-coefficient axis still reach 13.8%. KEPT's model for step 4 is therefore built on four coefficients. Its core is the exact response of the four-pole truncation 1 / (1 + b1 s + b2 s^2 + b3 s^3 + b4 s^4) to a step or a ramp, first crossings found as for the two-pole solver. b3 and b4 come from the same ABCD expansion for a line and from the same recursion for a tree path, and a lumped two-pole circuit has b3 = b4 = 0, so the core then is the exact two-pole solution. The core is stable exactly when lambda3 (1 - lambda3) > mu4, with lambda3 = b3 / (b1 b2) and mu4 = b4 / b2^2, and an unstable core is an error, never a fallback. Coinciding poles take a confluent branch.
+
+   Small correction tables, one per pole class and per output (the delay at the delay threshold, the delay at 90% for the document's cases, and the transition), hold q = t / t_core - 1 over log zeta (0.008 to 1 and 1 to 200) and a slew axis that follows the class's own time scale, S / (S + 2 pi sqrt(b2)) below zeta = 1 and S / (S + b1) above. Underdamped delays at the delay threshold are tabulated as the crossing time from the start of the ramp, which is always positive, and the delay is derived from it. The tables are fitted by least squares on a stratified half of the sweep (four of the eight samples in every cell, by a fixed rule) and judged on the other half and on circuits drawn independently, with R_S, L_S, C_T, R and L each drawn on its own. ``kept fit`` fails on a rank-deficient or badly conditioned matrix.
+
+   The model holds in a domain set by the flight time T_f of the path (the sum of sqrt(L_e C_e) over its edges): a full ramp time of at least 4 T_f on overdamped and 30 T_f on underdamped paths. Outside it the ladder itself does not converge on the slew of a low-loss line, and a result outside the domain is reported as such beside its value. The exact two-pole solution and the document's closed forms stay in every report for comparison.
 
 Driver coupling (step 6)
    Effective capacitance with a pi-model load gives the cell delay, and the wire stage carries a driver resistance into its moments as R_S. Resistive nets are held to the normal net bound of 5% or 2 ps, and there is no resistive class with a bound of its own. Step 6 shows that the method meets that bound on the nets of case R2 before the net sample is frozen.
