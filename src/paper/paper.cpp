@@ -57,27 +57,42 @@ std::string percent(double value, double reference) {
     return text;
 }
 
+// Rows of a fixture table whose header must read exactly as expected
+struct CsvRow {
+    std::string where;
+    std::vector<std::string> cells;
+};
+
+template <std::size_t Count>
+std::vector<CsvRow> read_csv(const std::string& path, const char* const (&expected)[Count]) {
+    std::vector<CsvRow> rows;
+    std::istringstream in(files::read_text(path));
+    std::string line;
+    bool header = false;
+    int line_number = 0;
+    while (std::getline(in, line)) {
+        ++line_number;
+        if (line.empty() || line[0] == '#') continue;
+        auto cells = split(line);
+        std::string where = path + ":" + std::to_string(line_number);
+        if (cells.size() != Count) throw std::runtime_error(where + ": expected " + std::to_string(Count) + " columns");
+        if (!header) {
+            for (std::size_t index = 0; index < Count; ++index)
+                if (cells[index] != expected[index]) throw std::runtime_error(where + ": unexpected column " + cells[index]);
+            header = true;
+            continue;
+        }
+        rows.push_back({where, cells});
+    }
+    if (!header) throw std::runtime_error(path + " holds no header");
+    return rows;
+}
+
 }  // namespace
 
 std::vector<Case> read_cases(const std::string& path) {
     std::vector<Case> cases;
-    std::istringstream in(files::read_text(path));
-    std::string line;
-    bool header = false;
-    int number_of_line = 0;
-    while (std::getline(in, line)) {
-        ++number_of_line;
-        if (line.empty() || line[0] == '#') continue;
-        auto cells = split(line);
-        std::string where = path + ":" + std::to_string(number_of_line);
-        if (cells.size() != std::size(columns)) throw std::runtime_error(where + ": expected " + std::to_string(std::size(columns)) + " columns");
-        if (!header) {
-            for (std::size_t index = 0; index < cells.size(); ++index)
-                if (cells[index] != columns[index]) throw std::runtime_error(where + ": unexpected column " + cells[index]);
-            header = true;
-            continue;
-        }
-
+    for (const auto& [where, cells] : read_csv(path, columns)) {
         Case item;
         item.id = cells[0];
         item.note = cells[11];
@@ -107,7 +122,6 @@ std::vector<Case> read_cases(const std::string& path) {
         item.document_model = document_time(cells[10], field(10));
         cases.push_back(item);
     }
-    if (!header) throw std::runtime_error(path + " holds no header");
     return cases;
 }
 
@@ -268,24 +282,7 @@ net::Net with_row(const net::Net& base, const std::vector<std::string>& cells, c
 std::vector<TreeRow> run_trees(const Settings& settings) {
     auto base = net::read_net(settings.tree);
     std::vector<TreeRow> rows;
-    std::vector<std::vector<std::string>> texts;
-    std::istringstream in(files::read_text(settings.tree_cases));
-    std::string line;
-    bool header = false;
-    int line_number = 0;
-    while (std::getline(in, line)) {
-        ++line_number;
-        if (line.empty() || line[0] == '#') continue;
-        auto cells = split(line);
-        std::string where = settings.tree_cases + ":" + std::to_string(line_number);
-        if (cells.size() != std::size(tree_columns)) throw std::runtime_error(where + ": expected " + std::to_string(std::size(tree_columns)) + " columns");
-        if (!header) {
-            for (std::size_t index = 0; index < cells.size(); ++index)
-                if (cells[index] != tree_columns[index]) throw std::runtime_error(where + ": unexpected column " + cells[index]);
-            header = true;
-            continue;
-        }
-
+    for (const auto& [where, cells] : read_csv(settings.tree_cases, tree_columns)) {
         TreeRow row;
         row.id = cells[0];
         row.net = with_row(base, cells, where + " " + row.id);
@@ -311,7 +308,6 @@ std::vector<TreeRow> run_trees(const Settings& settings) {
             row.failure = std::string("KEPT gives no delay: ") + error.what();
         }
         rows.push_back(row);
-        texts.push_back(cells);
     }
     if (rows.empty()) throw std::runtime_error(settings.tree_cases + " holds no rows");
 
