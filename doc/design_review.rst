@@ -200,4 +200,46 @@ Before step 4 was built, the table axes were studied on random line circuits, wi
      - 3.2%, 4.6%, 4.2%
      - 3.4%, 3.3%, 4.0%
 
-No model on b1 and b2 alone met the underdamped bound of 10%, so the rule for step 4 changed to a four-pole core with small per-class correction tables (``doc/method.rst``, Planned rules). The study also found the limits of that core. Outside the domain, underdamped 90% delays reach 30.7% between 10 and 30 flight times, and overdamped errors 9.4% between 2 and 4. On 1,000 random tree paths the quartic was unstable on 17, exactly where b4 / b2^2 exceeds lambda3 (1 - lambda3), and overdamped paths reached 9.5% on the 90% delay. The overdamped 90% delay of lines has 0.4% of margin. These stand on ``signoff/pending`` under ``kept:review`` until step 4 shows them met or lists their members by name.
+No model on b1 and b2 alone met the underdamped bound of 10% in that domain, so the rule for step 4 was first changed to a four-pole core with small per-class correction tables. The review below overturned that change. The study also found the limits of that core. Outside the domain, underdamped 90% delays reach 30.7% between 10 and 30 flight times, and overdamped errors 9.4% between 2 and 4. On 1,000 random tree paths the quartic was unstable on 17, exactly where b4 / b2^2 exceeds lambda3 (1 - lambda3), and overdamped paths reached 9.5% on the 90% delay. The overdamped 90% delay of lines has 0.4% of margin.
+
+Review of the step-4 design
+---------------------------
+
+The four-pole rule was reviewed by a reviewer who had no part in it, with the requirements, the plan and the study's data. Each fault was shown with a probe.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Fault
+     - What the probe showed
+     - Severity
+     - Change to the rule
+     - State
+   * - S1
+     - The study judged the underdamped 50% delay by the crossing time from the ramp's start, not by the delay's own relative error as the gate states. Judged as the gate states, the four-pole core is more than 10% off on 464 of 8,936 underdamped samples inside its domain, and a met5 line of 100 um into 2 fF with a 20 ps transition is 31% off in ngspice.
+     - high
+     - Every delay is judged by its plain relative error. An underdamped path is in the domain only when half the ramp time is at least 8 times 2 b2 / b1, so that its ringing has died out by the ramp's midpoint.
+     - rule changed, not built yet (step 4)
+   * - S2
+     - Lumping off-path subtrees corrupts b3 and b4, which the study's lumped tree reference could not see. On Table 4 at N4 the four-pole core is 24.0%, 9.0%, 10.3% and 31.2% off on rows 1 to 4, where the two-pole core is 11.2%, 4.2%, 3.7% and 5.0% off.
+     - high
+     - The model stays on b1 and b2, which lumping leaves exact for b1 and close for b2.
+     - rule changed
+   * - S3
+     - A step has no ramp time, so every paper case with inductance lies outside a domain in flight times, and excluding them would leave the paper-case gate with one member.
+     - high
+     - Every paper case is judged, inside the domain or not, and a miss is listed by name. Outside the domain KEPT prints its figure with the worst error measured there.
+     - rule changed, not built yet (step 4)
+   * - S4
+     - The specification gives delay and slew from the first two moments with the two-pole model, and the four-pole core departs from it. A design on b1 and b2 alone does the job inside a narrower domain (inductance at most 5% of b2, or S at least b1 and T at least 4 flight times, on overdamped paths): per-class tables give 1.4%, 1.5% and 1.5% overdamped and 3.8%, 0.0% and 0.2% underdamped on the study's second set, and the core alone 3.4%, 2.0%, 3.2% and 3.9%, 0.0%, 0.1%.
+     - high
+     - KEPT's model is the exact two-pole core with per-class tables over log zeta and the slew axis, in that domain. A third axis gave no gain there, and dropping it leaves no infeasible corner of the grid.
+     - rule changed, not built yet (step 4)
+   * - S5
+     - The domain's multiples were chosen on the same set that was then quoted as held out, overdamped margins were thin, one of three small training draws failed, and 1,500 samples at 4,000 steps take about 6 minutes on 2 cores. Node values of q near zero make a 0.1% relative refit comparison fail on rounding.
+     - medium
+     - The gate judges only samples of the project's own sweep, drawn after the domain was fixed. The sweep is budgeted from measured costs, and the refit is compared in absolute terms.
+     - rule changed, not built yet (step 4)
+
+The domain rule still leaves 34% of met5 stages with a driver resistance outside, against 0.5% on met1 and 14% on met3, so KEPT's figures there carry the out-of-domain error beside them. These items stand on ``signoff/pending`` under ``kept:review`` until step 4 is built.

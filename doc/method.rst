@@ -253,11 +253,11 @@ Planned rules
 The second review of the plan (``doc/design_review.rst``, R1 to R5) changes the rules of steps that are not built yet. They are stated here so that those steps are built to them.
 
 Delay tables (step 4)
-   A study of the table axes (``doc/design_review.rst``, Delay-table study) found that no table on b1 and b2 alone meets the underdamped bound, whatever its axes: the planned axes reach 68% to 95% on underdamped samples, and tables per class with a third-coefficient axis still reach 13.8%. KEPT's model for step 4 is therefore built on four coefficients. Its core is the exact response of the four-pole truncation 1 / (1 + b1 s + b2 s^2 + b3 s^3 + b4 s^4) to a step or a ramp, first crossings found as for the two-pole solver. b3 and b4 come from the same ABCD expansion for a line and from the same recursion for a tree path, and a lumped two-pole circuit has b3 = b4 = 0, so the core then is the exact two-pole solution. The core is stable exactly when lambda3 (1 - lambda3) > mu4, with lambda3 = b3 / (b1 b2) and mu4 = b4 / b2^2, and an unstable core is an error, never a fallback. Coinciding poles take a confluent branch.
+   KEPT's model stays on b1 and b2. Its core is the exact two-pole response to the ramp, and small correction tables, one per pole class and per output (the delay at the library's delay threshold, the delay at 90% for the document's cases, and the transition between the slew thresholds), hold q = t / t_core - 1 over two axes: log zeta (0.008 to 1 below the double-pole band, 1 to 200 above it) and a slew axis on the class's own time scale, S / (S + 2 pi sqrt(b2)) below zeta = 1 and S / (S + b1) above. q is a smooth, bounded quantity, and it allows an output faster than its input.
 
-   Small correction tables, one per pole class and per output (the delay at the delay threshold, the delay at 90% for the document's cases, and the transition), hold q = t / t_core - 1 over log zeta (0.008 to 1 and 1 to 200) and a slew axis that follows the class's own time scale, S / (S + 2 pi sqrt(b2)) below zeta = 1 and S / (S + b1) above. Underdamped delays at the delay threshold are tabulated as the crossing time from the start of the ramp, which is always positive, and the delay is derived from it. The tables are fitted by least squares on a stratified half of the sweep (four of the eight samples in every cell, by a fixed rule) and judged on the other half and on circuits drawn independently, with R_S, L_S, C_T, R and L each drawn on its own. ``kept fit`` fails on a rank-deficient or badly conditioned matrix.
+   The model holds in a domain that the study and its review fixed from measurements: on an underdamped path the full ramp time T must be at least 30 flight times of the path (the sum of sqrt(L_e C_e) over its edges) and T / 2 at least 8 times 2 b2 / b1, so that the ringing has died out by the ramp's midpoint, and on an overdamped path inductance must hold no more than 5% of b2, or else S must be at least b1 and T at least 4 flight times. Inside the domain the exact two-pole core alone lies within 3.4%, 2.0% and 3.2% (overdamped delay, 90% delay, transition) and 3.9%, 0.0% and 0.1% (underdamped) of an exact ladder on the study's second set. Outside it KEPT still gives its figure and marks it as outside the domain, with the worst error measured on the sweep's out-of-domain samples printed beside it, and every paper case is judged whether inside or not.
 
-   The model holds in a domain set by the flight time T_f of the path (the sum of sqrt(L_e C_e) over its edges): a full ramp time of at least 4 T_f on overdamped and 30 T_f on underdamped paths. Outside it the ladder itself does not converge on the slew of a low-loss line, and a result outside the domain is reported as such beside its value. The exact two-pole solution and the document's closed forms stay in every report for comparison.
+   The sweep is a regular grid of samples, two to every node interval on each axis, each sample a circuit whose R, L, C, R_S, L_S and C_T are drawn on their own with a fixed seed and then scaled to the sample's zeta and slew, and redrawn, a bounded number of times, until it lies inside the domain. The training half is stratified: two of the four samples in every cell, on the diagonal that alternates from cell to cell. It is judged on the other half and on as many circuits again drawn without a grid, every delay by its plain relative error as the gate states. ``kept fit`` fails on a rank-deficient or badly conditioned matrix. Because the node values of q lie near zero, the refit in CI is compared with the committed tables in absolute terms, 0.001 in q being 0.1% of the core's figure.
 
 Driver coupling (step 6)
    Effective capacitance with a pi-model load gives the cell delay, and the wire stage carries a driver resistance into its moments as R_S. Resistive nets are held to the normal net bound of 5% or 2 ps, and there is no resistive class with a bound of its own. Step 6 shows that the method meets that bound on the nets of case R2 before the net sample is frozen.
