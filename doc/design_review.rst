@@ -243,3 +243,28 @@ The four-pole rule was reviewed by a reviewer who had no part in it, with the re
      - rule changed, not built yet (step 4)
 
 The domain rule still leaves 34% of met5 stages with a driver resistance outside, against 0.5% on met1 and 14% on met3, so KEPT's figures there carry the out-of-domain error beside them. These items stand on ``signoff/pending`` under ``kept:review`` until step 4 is built.
+
+A first build of the sweep to these rules found three more limits, each measured on the sweep's own circuits with ngspice 45.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 50 8 36
+
+   * - Finding
+     - What the run showed
+     - Severity
+     - What step 4 must do
+   * - S6
+     - At its default tolerances ngspice cannot resolve a delay of b1 read off two crossings of a ramp that is many thousands of b1 long, which the underdamped domain demands at low zeta: a sample with b1 = 10 ps and a 27 us ramp gave 15.28 ps, and 10.00 ps with ``reltol=1e-6``. The exact two-pole solver also gave up on that ramp.
+     - high
+     - Bound the domain by the slowest ramp that the reference resolves (400 b1 was tried) and run the sweep at tight tolerances, with their convergence recorded.
+   * - S7
+     - With ``reltol=1e-6`` the sweep of 672 samples took 830 core-seconds, against a budget of 600, and one sample of a nearly lossless line had not finished after seven minutes.
+     - high
+     - Budget the sweep again at the tight tolerances and keep nearly lossless lines out of it, or bound each run by a step count.
+   * - S8
+     - On a two-axis grid, training on two of the four samples of every cell, on diagonals that alternate from cell to cell, left every node determined but gave a condition estimate of 4.4e11.
+     - medium
+     - Bound the conditioning, for example with a weak ridge toward q = 0 after the rank check, and show the split's rank and condition in ``reports/fit.md``.
+
+Step 4 stays unbuilt until these are met.
