@@ -5,6 +5,7 @@
 #include "check/pending.hpp"
 #include "liberty/parser.hpp"
 #include "liberty/reader.hpp"
+#include "kit/paths.hpp"
 #include "liberty/writer.hpp"
 #include "moments/line.hpp"
 #include "moments/tree.hpp"
@@ -269,7 +270,7 @@ int net_command(const std::vector<std::string>& arguments) {
     auto pin_capacitance = [&](const std::string& cell, const std::string& pin) {
         if (!library) library = kept::liberty::read_library_file(liberty_path);
         for (const auto& item : library->cells) {
-            if (item.name != cell && item.name != "sky130_fd_sc_hd__" + cell) continue;
+            if (item.name != kept::kit::full_name(cell)) continue;
             for (const auto& candidate : item.pins)
                 if (candidate.name == pin && candidate.direction == "input")
                     return std::max(candidate.rise_capacitance, candidate.fall_capacitance);

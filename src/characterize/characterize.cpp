@@ -1,6 +1,8 @@
 // Cell characterisation in ngspice
 #include "characterize/characterize.hpp"
 
+#include "common/strings.hpp"
+
 #include "common/files.hpp"
 
 #include "kit/corner.hpp"
@@ -30,11 +32,6 @@ static constexpr double start_time = 20e-12;
 static std::string number(double value) {
     char text[32];
     std::snprintf(text, sizeof text, "%.9g", value);
-    return text;
-}
-
-static std::string lower(std::string text) {
-    for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
     return text;
 }
 
@@ -84,7 +81,7 @@ static spice::Point make_point(const Bench& bench, const Sample& sample, double 
                     number(sample.load),
                     number(stop / bench.settings->steps),
                     number(stop),
-                    lower(arc.input),
+                    strings::lower(arc.input),
                     number(vin),
                     number(vout),
                     number(output_rises ? low : high),
@@ -112,7 +109,7 @@ Bench make_bench(const Settings& settings, const liberty::Header& header, const 
 
     std::string port_nodes, supplies, params, sources, alters;
     for (const auto& port : ports) {
-        port_nodes += (port_nodes.empty() ? "" : " ") + lower(port);
+        port_nodes += (port_nodes.empty() ? "" : " ") + strings::lower(port);
         bool is_signal = std::find(view.inputs.begin(), view.inputs.end(), port) != view.inputs.end() ||
                          port == bench.output;
         if (is_signal) continue;
@@ -121,11 +118,11 @@ Bench make_bench(const Settings& settings, const liberty::Header& header, const 
             level = corner.voltage;
         else if (port != "VGND" && port != "VNB")
             throw std::runtime_error(cell + ": port " + port + " is neither a signal nor a known supply");
-        supplies += "v" + lower(port) + " " + lower(port) + " 0 " + number(level) + "\n";
+        supplies += "v" + strings::lower(port) + " " + strings::lower(port) + " 0 " + number(level) + "\n";
     }
     bench.columns = {"ramp", "load", "step", "stop", "pin", "vin", "vout", "vfirst", "vsecond"};
     for (const auto& pin : view.inputs) {
-        std::string name = lower(pin);
+        std::string name = strings::lower(pin);
         params += ".param start_" + name + "=0 end_" + name + "=0\n";
         sources += "v" + name + " " + name + " 0 pwl(0 {start_" + name + "} {t0} {start_" + name + "} {t0+ramp} {end_" +
                    name + "})\n";
@@ -146,7 +143,7 @@ Bench make_bench(const Settings& settings, const liberty::Header& header, const 
                       {"input_params", params},
                       {"input_sources", sources},
                       {"input_alters", alters},
-                      {"output", lower(bench.output)}};
+                      {"output", strings::lower(bench.output)}};
     return bench;
 }
 

@@ -1,6 +1,8 @@
 // Pending list rules
 #include "check/pending.hpp"
 
+#include "common/strings.hpp"
+
 #include <algorithm>
 #include <cctype>
 #include <map>
@@ -10,11 +12,6 @@
 namespace kept::check {
 
 namespace {
-
-std::string lower(std::string text) {
-    for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    return text;
-}
 
 // Checks of signoff that judge an accuracy gate of kind models
 const char* const gate_checks[] = {"reference", "arcs"};
@@ -62,13 +59,13 @@ std::vector<PendingRow> read_pending(const std::string& text, const std::string&
 std::vector<std::string> gate_rows(const std::vector<PendingRow>& rows, const std::string& source) {
     std::vector<std::string> messages;
     for (const auto& row : rows) {
-        std::string key = lower(row.key);
+        std::string key = strings::lower(row.key);
         std::string check = key.substr(key.find(':') + 1);
         check = check.substr(0, check.find(':'));
         std::string named;
         for (const char* gate : gate_checks)
             if (check == gate) named = std::string("the check ") + gate;
-        std::string text = key + " " + lower(row.reason);
+        std::string text = key + " " + strings::lower(row.reason);
         for (const char* gate : gate_names)
             if (named.empty() && text.find(gate) != std::string::npos) named = std::string("'") + gate + "'";
         if (!named.empty())

@@ -5,7 +5,8 @@
 #include <stdexcept>
 #include <vector>
 
-#include "kit/text.hpp"
+#include "common/files.hpp"
+#include "common/strings.hpp"
 
 namespace kept::kit {
 
@@ -20,7 +21,7 @@ std::vector<std::string> lef_tokens(const std::string& text)
         auto hash = line.find('#');
         if (hash != std::string::npos)
             line.erase(hash);
-        for (auto& word : split_words(line)) {
+        for (auto& word : strings::split_words(line)) {
             // Split a trailing semicolon off its word
             if (word.size() > 1 && word.back() == ';') {
                 tokens.push_back(word.substr(0, word.size() - 1));
@@ -51,7 +52,7 @@ double positive_number(const std::string& word, const std::string& cell, const s
 
 double cell_area(const std::string& lef_path, const std::string& cell)
 {
-    auto tokens = lef_tokens(read_text(lef_path));
+    auto tokens = lef_tokens(files::read_text(lef_path));
 
     // Find the MACRO statement
     std::size_t at = 0;

@@ -4,7 +4,8 @@
 #include <sstream>
 #include <stdexcept>
 
-#include "kit/text.hpp"
+#include "common/files.hpp"
+#include "common/strings.hpp"
 
 namespace kept::kit {
 
@@ -53,9 +54,9 @@ std::vector<std::string> subckt_ports(const std::string& spice_path, const std::
 {
     std::vector<std::string> ports;
     bool found = false;
-    for (const auto& line : logical_lines(read_text(spice_path))) {
-        auto words = split_words(line);
-        if (words.size() < 2 || lower(words[0]) != ".subckt" || lower(words[1]) != lower(cell))
+    for (const auto& line : logical_lines(files::read_text(spice_path))) {
+        auto words = strings::split_words(line);
+        if (words.size() < 2 || strings::lower(words[0]) != ".subckt" || strings::lower(words[1]) != strings::lower(cell))
             continue;
         if (found)
             throw std::runtime_error("cell " + cell + " has more than one .subckt in '" + spice_path + "'");
@@ -63,7 +64,7 @@ std::vector<std::string> subckt_ports(const std::string& spice_path, const std::
 
         // Collect ports up to the first parameter
         for (std::size_t i = 2; i < words.size(); ++i) {
-            if (words[i].find('=') != std::string::npos || lower(words[i]) == "params:")
+            if (words[i].find('=') != std::string::npos || strings::lower(words[i]) == "params:")
                 break;
             ports.push_back(words[i]);
         }

@@ -9,7 +9,8 @@
 #include <utility>
 
 #include "kit/expression.hpp"
-#include "kit/text.hpp"
+#include "common/files.hpp"
+#include "common/strings.hpp"
 
 namespace kept::kit {
 
@@ -98,7 +99,7 @@ std::string preprocess(const std::string& text, std::set<std::string> defines, c
     int number = 0;
     while (std::getline(lines, line)) {
         ++number;
-        auto words = split_words(line);
+        auto words = strings::split_words(line);
         if (words.empty() || words[0][0] != '`') {
             result += active ? line : std::string();
             result += '\n';
@@ -199,7 +200,7 @@ Source load(const std::string& path, const std::set<std::string>& defines)
 {
     Source source;
     source.path = path;
-    source.text = preprocess(strip_comments(read_text(path), path), defines, path);
+    source.text = preprocess(strip_comments(files::read_text(path), path), defines, path);
     source.tokens = tokenize(source.text);
     return source;
 }
@@ -379,8 +380,8 @@ Udp read_udp(const Source& source, const Declaration& declaration)
                     fail_at(path, token.line, "UDP " + udp.name + " table row '" + row + "' has no ':'");
                 if (row.find(':', colon + 1) != std::string::npos)
                     fail_at(path, token.line, "UDP " + udp.name + " is sequential, which is not supported");
-                std::string inputs = lower(row.substr(0, colon));
-                std::string output = lower(row.substr(colon + 1));
+                std::string inputs = strings::lower(row.substr(0, colon));
+                std::string output = strings::lower(row.substr(colon + 1));
                 if (inputs.find_first_not_of("01x?b") != std::string::npos)
                     fail_at(path, token.line, "UDP " + udp.name + " row '" + row +
                                                   "' has edge or unknown symbols, which is not supported");
@@ -437,7 +438,7 @@ bool is_constant(const std::string& net)
 
 std::string constant_net(const std::string& word)
 {
-    std::string text = lower(word);
+    std::string text = strings::lower(word);
     if (text == "0" || text == "1'b0" || text == "1'h0" || text == "1'd0")
         return "1'b0";
     if (text == "1" || text == "1'b1" || text == "1'h1" || text == "1'd1")

@@ -1,6 +1,8 @@
 // Liberty header reader
 #include "liberty/header.hpp"
 
+#include "common/strings.hpp"
+
 #include <cctype>
 #include <fstream>
 #include <stdexcept>
@@ -19,13 +21,6 @@ std::string where(const std::string& source, int line)
 std::string library_name(const Group& library)
 {
     return library.names.empty() ? std::string("library") : "library " + library.names.front().text;
-}
-
-std::string lower(std::string text)
-{
-    for (char& c : text)
-        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    return text;
 }
 
 const Attribute& require(const Group& library, const std::string& source, const std::string& name)
@@ -61,7 +56,7 @@ double time_unit_seconds(const std::string& text)
     if (!to_number(std::string_view(text).substr(0, split), count) || count <= 0)
         throw std::runtime_error("time_unit '" + text + "' has no positive number");
 
-    std::string unit = lower(text.substr(split));
+    std::string unit = strings::lower(text.substr(split));
     if (unit == "s")
         return count;
     if (unit == "ms")
@@ -81,7 +76,7 @@ double capacitance_unit_farads(double value, const std::string& unit)
 {
     if (!(value > 0))
         throw std::runtime_error("capacitive_load_unit value must be positive");
-    std::string word = lower(unit);
+    std::string word = strings::lower(unit);
     if (word == "ff")
         return value * 1e-15;
     if (word == "pf")

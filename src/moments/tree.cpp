@@ -1,6 +1,8 @@
 // Denominator coefficients of a sink in an RLC tree
 #include "moments/tree.hpp"
 
+#include "common/strings.hpp"
+
 #include <Eigen/Dense>
 
 #include <algorithm>
@@ -178,9 +180,7 @@ Coefficients finish(const net::Net& net, const std::string& sink_node, double b1
 }  // namespace
 
 Segment parse_segment(const std::string& name) {
-    std::string lower = name;
-    std::transform(lower.begin(), lower.end(), lower.begin(),
-                   [](unsigned char letter) { return static_cast<char>(std::tolower(letter)); });
+    std::string lower = strings::lower(name);
     if (lower == "l") return Segment::l;
     if (lower == "t") return Segment::t;
     if (lower == "pi") return Segment::pi;

@@ -1,6 +1,8 @@
 // Net files
 #include "net/netfile.hpp"
 
+#include "common/strings.hpp"
+
 #include "net/units.hpp"
 
 #include <boost/json.hpp>
@@ -70,10 +72,7 @@ std::string kind_of(const json::value& value) {
 }
 
 bool same_word(const std::string& left, const std::string& right) {
-    return left.size() == right.size() &&
-           std::equal(left.begin(), left.end(), right.begin(), [](char a, char b) {
-               return std::tolower(static_cast<unsigned char>(a)) == std::tolower(static_cast<unsigned char>(b));
-           });
+    return strings::lower(left) == strings::lower(right);
 }
 
 // Shortest decimal text that reads back as the same double. Start at 15 digits,

@@ -1,6 +1,8 @@
 // Values with SI prefixes and unit words
 #include "net/units.hpp"
 
+#include "common/strings.hpp"
+
 #include <cctype>
 #include <cmath>
 #include <cstdio>
@@ -10,11 +12,6 @@
 namespace kept::units {
 
 namespace {
-
-std::string lower(std::string text) {
-    for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    return text;
-}
 
 struct Prefix {
     const char* text;
@@ -40,7 +37,7 @@ bool take_prefix(const std::string& word, double& scale, std::string& prefix, st
 }
 
 bool is_unit(const std::string& word, const std::string& unit) {
-    std::string expected = lower(unit);
+    std::string expected = strings::lower(unit);
     return word == expected || (expected == "ohm" && word == "ohms");
 }
 
@@ -60,7 +57,7 @@ Value parse(const std::string& text, const std::string& unit, const std::string&
     // Refuse what strtod takes and ngspice does not (hex, leading blanks), since the text goes into the deck
     if (number_text.find_first_not_of("0123456789+-.eE") != std::string::npos)
         fail(field, text, "is not a plain decimal number");
-    std::string word = lower(std::string(end));
+    std::string word = strings::lower(std::string(end));
 
     // Split off the per-length part
     std::string length_word;

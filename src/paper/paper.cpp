@@ -88,6 +88,20 @@ std::vector<CsvRow> read_csv(const std::string& path, const char* const (&expect
     return rows;
 }
 
+// Take the 90% delays of the references and judge KEPT's delay against the ladder
+template <class Rows>
+void judge_against(Rows& rows, const spice::Outcome& ladder, const spice::Outcome* ltra) {
+    for (std::size_t index = 0; index < rows.size(); ++index) {
+        auto& row = rows[index];
+        const auto& reference = ladder.results[index];
+        row.ladder = reference.ok ? reference.values.at("d90") : nan;
+        row.ltra = ltra && ltra->results[index].ok ? ltra->results[index].values.at("d90") : nan;
+        if (!reference.ok && row.failure.empty()) row.failure = "the ladder run failed: " + reference.reason;
+        row.error = (row.exact - row.ladder) / row.ladder;
+        row.pass = row.failure.empty() && std::isfinite(row.error) && std::abs(row.error) <= row.bound;
+    }
+}
+
 }  // namespace
 
 std::vector<Case> read_cases(const std::string& path) {
@@ -213,15 +227,7 @@ std::vector<Row> run(const Settings& settings) {
     spice::Outcome ltra;
     if (settings.ltra) ltra = spice::run(sweep_for("paper-ltra", settings.ltra_template, ltra_window, 1), settings.run);
 
-    for (std::size_t index = 0; index < rows.size(); ++index) {
-        Row& row = rows[index];
-        const auto& reference = ladder.results[index];
-        row.ladder = reference.ok ? reference.values.at("d90") : nan;
-        row.ltra = settings.ltra && ltra.results[index].ok ? ltra.results[index].values.at("d90") : nan;
-        if (!reference.ok && row.failure.empty()) row.failure = "the ladder run failed: " + reference.reason;
-        row.error = (row.exact - row.ladder) / row.ladder;
-        row.pass = row.failure.empty() && std::isfinite(row.error) && std::abs(row.error) <= row.bound;
-    }
+    judge_against(rows, ladder, settings.ltra ? &ltra : nullptr);
     return rows;
 }
 
@@ -347,15 +353,7 @@ std::vector<TreeRow> run_trees(const Settings& settings) {
     if (settings.ltra)
         ltra = spice::run(sweep_for("tree-ltra", settings.tree_ltra_template, true, ltra_window, 1), settings.run);
 
-    for (std::size_t index = 0; index < rows.size(); ++index) {
-        TreeRow& row = rows[index];
-        const auto& reference = ladder.results[index];
-        row.ladder = reference.ok ? reference.values.at("d90") : nan;
-        row.ltra = settings.ltra && ltra.results[index].ok ? ltra.results[index].values.at("d90") : nan;
-        if (!reference.ok && row.failure.empty()) row.failure = "the ladder run failed: " + reference.reason;
-        row.error = (row.exact - row.ladder) / row.ladder;
-        row.pass = row.failure.empty() && std::isfinite(row.error) && std::abs(row.error) <= row.bound;
-    }
+    judge_against(rows, ladder, settings.ltra ? &ltra : nullptr);
     return rows;
 }
 

@@ -1,6 +1,8 @@
 // ngspice sweep runner
 #include "spice/runner.hpp"
 
+#include "common/strings.hpp"
+
 #include "common/files.hpp"
 
 #include <boost/uuid/detail/sha1.hpp>
@@ -39,19 +41,6 @@ const char* const spiceinit_text =
 
 namespace {
 
-std::string lower(std::string text) {
-    for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    return text;
-}
-
-std::vector<std::string> words(const std::string& line) {
-    std::istringstream in(line);
-    std::vector<std::string> result;
-    std::string word;
-    while (in >> word) result.push_back(word);
-    return result;
-}
-
 std::string unquote(std::string word) {
     if (word.size() >= 2 && (word.front() == '"' || word.front() == '\'') && word.back() == word.front())
         return word.substr(1, word.size() - 2);
@@ -70,9 +59,9 @@ void collect_includes(const std::string& text, const fs::path& base, std::set<st
     std::istringstream in(text);
     std::string line;
     while (std::getline(in, line)) {
-        auto tokens = words(line);
+        auto tokens = strings::split_words(line);
         if (tokens.size() < 2) continue;
-        std::string card = lower(tokens[0]);
+        std::string card = strings::lower(tokens[0]);
         if (card != ".include" && card != ".inc" && card != ".lib") continue;
         // A .lib line with one word opens a section of a library file
         if (card == ".lib" && tokens.size() < 3) continue;
@@ -230,7 +219,7 @@ std::vector<Result> parse_output(const std::string& output, const Sweep& sweep,
     std::istringstream in(output);
     std::string line;
     while (std::getline(in, line)) {
-        auto tokens = words(line);
+        auto tokens = strings::split_words(line);
         if (tokens.empty() || tokens[0] != "KEPT_POINT") continue;
         if (tokens.size() < 2) throw std::runtime_error("garbled result line: " + line);
         char* end = nullptr;

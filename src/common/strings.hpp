@@ -1,0 +1,14 @@
+// String helpers
+#pragma once
+
+#include <string>
+#include <vector>
+
+namespace kept::strings {
+
+std::string lower(std::string text);
+
+// Words of a line, split at white space
+std::vector<std::string> split_words(const std::string& line);
+
+}  // namespace kept::strings
