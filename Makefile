@@ -17,12 +17,13 @@ export CCACHE_DIR ?= $(CURDIR)/$(BUILD)/ccache
 export CCACHE_BASEDIR := $(CURDIR)
 export CCACHE_NOHASHDIR := 1
 
-.PHONY: run test deps build characterize paper generated unit pending fault-cases signoff convergence
+.PHONY: run test deps build characterize paper fit generated unit pending fault-cases signoff convergence
 
-run: characterize paper
+run: characterize paper fit
 	@echo "== summary"
 	@grep -c '^ *cell (' $(LIBERTY) | xargs echo "cells in $(LIBERTY):"
 	@tail -n 1 $(BUILD)/paper.out
+	@tail -n 1 $(BUILD)/fit.out
 
 test: run generated unit pending fault-cases signoff
 
@@ -38,8 +39,12 @@ characterize: build
 paper: build
 	@$(STAGE) paper bash -o pipefail -c '$(KEPT) paper -j $(JOBS) --build $(BUILD) --report $(BUILD)/reports/paper_cases.md | tee $(BUILD)/paper.out'
 
+# Refit the delay tables, hold the committed ones to the refit, and judge them
+fit: build
+	@$(STAGE) fit bash -o pipefail -c '$(KEPT) check fit -j $(JOBS) --build $(BUILD) | grep -v ": shard " | tee $(BUILD)/fit.out'
+
 generated: deps
-	@$(STAGE) generated sh -c '$(PYTHON) tools/derive_line_coefficients.py --check && $(PYTHON) tools/read_paper_tables.py --check'
+	@$(STAGE) generated sh -c '$(PYTHON) tools/derive_line_coefficients.py --check && $(PYTHON) tools/read_paper_tables.py --check && $(PYTHON) tools/draw_nets.py --check'
 
 unit: build
 	@$(STAGE) unit sh -c 'cd $(BUILD)/cmake && ctest --output-on-failure -j $(JOBS)'

@@ -1,6 +1,13 @@
 // kept command line
 #include "characterize/characterize.hpp"
 #include "common/files.hpp"
+#include "fit/fitting.hpp"
+#include "fit/fitting.hpp"
+#include "fit/grid.hpp"
+#include "fit/report.hpp"
+#include "kit/corner.hpp"
+#include "kit/paths.hpp"
+#include "liberty/header.hpp"
 #include "check/compare.hpp"
 #include "check/pending.hpp"
 #include "liberty/parser.hpp"
@@ -23,6 +30,7 @@
 #include <fstream>
 #include <iostream>
 #include <mutex>
+#include <chrono>
 #include <optional>
 #include <set>
 #include <algorithm>
@@ -37,7 +45,13 @@
 namespace fs = std::filesystem;
 namespace po = boost::program_options;
 
+namespace kept::app {
+extern const char* const default_models;
+}
+
 namespace {
+
+using kept::app::default_models;
 
 const char* const usage =
     "usage: kept COMMAND [options]\n"
@@ -46,6 +60,8 @@ const char* const usage =
     "  characterize   simulate cells in ngspice and write KEPT's Liberty\n"
     "  check pending  read signoff/pending and fail on a row that names an accuracy gate\n"
     "  compare        largest relative table difference between two KEPT libraries\n"
+    "  check fit      run the grid and the draw, refit, and judge the committed delay tables\n"
+    "  fit            run the grid and the draw and fit the delay tables (--write to replace them)\n"
     "  line           b1, b2, pole class and delays of one line\n"
     "  net FILE       b1, b2, pole class and delays of every sink of a net file, and its worst sink\n"
     "  paper          run the reference document's line and tree cases against ngspice\n"
@@ -161,10 +177,35 @@ int compare(const std::vector<std::string>& arguments) {
     return within ? 0 : 1;
 }
 
+// The library's thresholds for the corner, read from the kit's Liberty header
+kept::poles::Levels kit_levels(const std::string& corner_name) {
+    const char* pdk_root = std::getenv("PDK_ROOT");
+    if (!pdk_root) throw std::runtime_error("PDK_ROOT is not set");
+    auto kit = kept::kit::locate(pdk_root);
+    auto corner = kept::kit::parse_corner(corner_name);
+    return kept::poles::levels_from(kept::liberty::read_kit_header(kit.liberty(corner)));
+}
+
+// KEPT's figure with its place against the domain, as one line of text
+std::string figure_text(const kept::poles::Figure& figure, const std::string& unit) {
+    std::string text = kept::units::format(figure.value, unit);
+    if (figure.domain.inside) return text + ", inside the domain";
+    char worst[80];
+    std::snprintf(worst, sizeof worst, "; worst error measured outside it %.1f%%", 100 * figure.outside_error);
+    return text + ", the core's figure outside the domain (" + figure.domain.reason + ")" + worst;
+}
+
+// The output whose table serves a threshold, if any
+std::optional<kept::poles::Output> output_at(double level, const kept::poles::Levels& levels) {
+    if (level == levels.delay) return kept::poles::Output::delay;
+    if (level == 0.9) return kept::poles::Output::delay90;
+    return std::nullopt;
+}
+
 int line(const std::vector<std::string>& arguments) {
     std::map<std::string, std::string> text;
     double level = 0.5;
-    std::string transition_text = "0";
+    std::string transition_text = "0", models = default_models, corner = "tt_025C_1v80";
     po::options_description options("kept line (every value takes SI prefixes and an optional unit word)");
     options.add_options()
         ("help", "list the options")
@@ -176,7 +217,9 @@ int line(const std::vector<std::string>& arguments) {
         ("ls", po::value(&text["ls"]), "source inductance, e.g. 0pH")
         ("ct", po::value(&text["ct"]), "load capacitance, e.g. 2pF")
         ("threshold", po::value(&level)->default_value(level), "output threshold as a fraction of the swing")
-        ("ramp", po::value(&transition_text)->default_value(transition_text), "full ramp time of the input (0: a step)");
+        ("ramp", po::value(&transition_text)->default_value(transition_text), "full ramp time of the input (0: a step)")
+        ("models", po::value(&models)->default_value(models), "folder of the fitted tables")
+        ("corner", po::value(&corner)->default_value(corner), "kit corner whose thresholds the tables use");
     po::variables_map values;
     if (parse_options(arguments, options, values)) return 0;
     for (const char* field : {"length", "r", "l", "c", "rs", "ls", "ct"})
@@ -210,7 +253,27 @@ int line(const std::vector<std::string>& arguments) {
                 kept::poles::class_name(pole_class).c_str());
     std::printf("input: %s, output threshold %.3g\n", ramp > 0 ? ("ramp of " + format(ramp, "s")).c_str() : "step",
                 level);
-    std::printf("exact two-pole delay  %s\n", format(kept::poles::exact_delay(k.b1, k.b2, ramp, 0.5, level), "s").c_str());
+    auto levels = kit_levels(corner);
+    auto model = kept::poles::DelayModel::load(models);
+    auto path = kept::poles::line_path(input);
+    double transition = ramp * (levels.high - levels.low) / levels.derate;
+    double core = kept::poles::exact_delay(k.b1, k.b2, ramp, levels.input, level);
+    std::printf("exact two-pole delay  %s\n", format(core, "s").c_str());
+    auto output = output_at(level, levels);
+    if (output) {
+        auto figure = model.figure(*output, path, transition, levels);
+        std::printf("KEPT delay            %s\n", figure_text(figure, "s").c_str());
+        double constant = figure.value / kept::poles::time_scale(k.b1, k.b2);
+        if (ramp == 0 && level == 0.9)
+            std::printf("K                     %.4g, the document's %.3g for %s poles\n", constant,
+                        kept::poles::document_constant(pole_class), kept::poles::class_name(pole_class).c_str());
+        else
+            std::printf("K                     %.4g (the document gives K for a step at 90%% only)\n", constant);
+    } else {
+        std::printf("KEPT delay            n/a, KEPT has tables at the library's delay threshold and at 90%% only\n");
+    }
+    auto slew = model.figure(kept::poles::Output::transition, path, transition, levels);
+    std::printf("KEPT transition       %s\n", figure_text(slew, "s").c_str());
     if (ramp == 0) {
         try {
             std::printf("document's form       %s\n", format(kept::poles::document_delay(k.b1, k.b2, level), "s").c_str());
@@ -244,6 +307,7 @@ std::string git_commit() {
 
 int net_command(const std::vector<std::string>& arguments) {
     std::string file, model_name = "pi", liberty_path = "build/lib/kept_hd__tt_025C_1v80.lib";
+    std::string models = default_models, corner = "tt_025C_1v80";
     int segments = 2;
     double level = 0.5;
     int whole_limit = 2000;
@@ -256,6 +320,8 @@ int net_command(const std::vector<std::string>& arguments) {
         ("liberty", po::value(&liberty_path)->default_value(liberty_path), "KEPT's Liberty, for cell pin loads")
         ("whole-limit", po::value(&whole_limit)->default_value(whole_limit),
          "compare with the whole network when it has at most this many segments")
+        ("models", po::value(&models)->default_value(models), "folder of the fitted tables")
+        ("corner", po::value(&corner)->default_value(corner), "kit corner whose thresholds the tables use")
         ("file", po::value(&file), "the net file");
     po::positional_options_description positional;
     positional.add("file", 1);
@@ -286,47 +352,225 @@ int net_command(const std::vector<std::string>& arguments) {
     std::printf("net %s from %s: %zu edges, %zu sinks, %s segments (%d an edge), %s input, threshold %.3g\n",
                 net.name.c_str(), file.c_str(), net.edges.size(), net.sinks.size(), model_name.c_str(), segments,
                 ramp > 0 ? ("a ramp of " + kept::units::format(ramp, "s")).c_str() : "a step", level);
-    std::printf("%-8s %12s %14s %8s %-8s %12s %12s %12s", "sink", "b1", "b2 (s^2)", "zeta", "class", "KEPT",
-                "document", "Elmore");
-    if (compare_whole) std::printf(" %12s %9s", "whole net", "lumping");
-    std::printf("\n");
+    auto levels = kit_levels(corner);
+    auto delay_model = kept::poles::DelayModel::load(models);
+    auto output = output_at(level, levels);
+    double transition = ramp * (levels.high - levels.low) / levels.derate;
 
-    std::vector<double> delays;
+    // Every sink's row first, so that an error leaves no partial table
     using kept::units::format;
+    std::vector<double> delays;
+    std::vector<std::string> rows, notes;
+    char text[400];
     for (const auto& sink : net.sinks) {
-        auto k = kept::moments::main_path(net, sink.node, model, segments);
-        auto pole_class = kept::poles::classify(k.b1, k.b2);
-        double delay = kept::poles::exact_delay(k.b1, k.b2, ramp, 0.5, level);
+        auto path = kept::poles::tree_path(net, sink.node, model, segments);
+        double b1 = path.b1, b2 = path.b2;
+        auto pole_class = kept::poles::classify(b1, b2);
+        double core = kept::poles::exact_delay(b1, b2, ramp, levels.input, level);
+        double delay = core;
+        std::string domain = "n/a";
+        if (output) {
+            auto figure = delay_model.figure(*output, path, transition, levels);
+            delay = figure.value;
+            domain = figure.domain.inside ? "inside" : "outside";
+            if (!figure.domain.inside) {
+                std::snprintf(text, sizeof text, "%s: delay outside the domain, %s; the core's figure, worst error "
+                              "measured outside %.1f%%", sink.node.c_str(), figure.domain.reason.c_str(),
+                              100 * figure.outside_error);
+                notes.push_back(text);
+            }
+        }
+        auto slew = delay_model.figure(kept::poles::Output::transition, path, transition, levels);
+        if (!slew.domain.inside) {
+            std::snprintf(text, sizeof text, "%s: transition outside the domain, %s; worst error measured outside %.1f%%",
+                          sink.node.c_str(), slew.domain.reason.c_str(), 100 * slew.outside_error);
+            notes.push_back(text);
+        }
         std::string document = "n/a";
         if (ramp == 0) {
             try {
-                document = format(kept::poles::document_delay(k.b1, k.b2, level), "s");
+                document = format(kept::poles::document_delay(b1, b2, level), "s");
             } catch (const std::invalid_argument&) {
             }
         }
-        std::string elmore = ramp == 0 ? format(kept::poles::elmore_delay(k.b1, level), "s") : "n/a";
-        std::printf("%-8s %12s %14.6g %8.4f %-8s %12s %12s %12s", sink.node.c_str(), format(k.b1, "s").c_str(), k.b2,
-                    kept::poles::damping(k.b1, k.b2), kept::poles::class_name(pole_class).c_str(),
-                    format(delay, "s").c_str(), document.c_str(), elmore.c_str());
+        std::string elmore = ramp == 0 ? format(kept::poles::elmore_delay(b1, level), "s") : "n/a";
+        std::snprintf(text, sizeof text, "%-8s %12s %14.6g %8.4f %-8s %12s %-8s %12s %12s %12s %12s", sink.node.c_str(),
+                      format(b1, "s").c_str(), b2, kept::poles::damping(b1, b2),
+                      kept::poles::class_name(pole_class).c_str(), format(delay, "s").c_str(), domain.c_str(),
+                      format(slew.value, "s").c_str(), format(core, "s").c_str(), document.c_str(), elmore.c_str());
+        std::string row = text;
         if (compare_whole) {
             auto whole = kept::moments::state_space(net, sink.node, model, segments);
-            double whole_delay = kept::poles::exact_delay(whole.b1, whole.b2, ramp, 0.5, level);
-            std::printf(" %12s %+8.2f%%", format(whole_delay, "s").c_str(), 100 * (delay - whole_delay) / whole_delay);
+            double whole_delay = kept::poles::exact_delay(whole.b1, whole.b2, ramp, levels.input, level);
+            std::snprintf(text, sizeof text, " %12s %+8.2f%%", format(whole_delay, "s").c_str(),
+                          100 * (core - whole_delay) / whole_delay);
+            row += text;
         }
-        std::printf("\n");
+        rows.push_back(row);
         delays.push_back(delay);
     }
     auto worst = kept::net::worst_sink(delays);
+
+    std::printf("%-8s %12s %14s %8s %-8s %12s %-8s %12s %12s %12s %12s", "sink", "b1", "b2 (s^2)", "zeta", "class",
+                "KEPT", "domain", "transition", "core", "document", "Elmore");
+    if (compare_whole) std::printf(" %12s %9s", "whole net", "lumping");
+    std::printf("\n");
+    for (const auto& row : rows) std::printf("%s\n", row.c_str());
     std::printf("worst sink: %s, %s\n", net.sinks[worst].node.c_str(), format(delays[worst], "s").c_str());
+    for (const auto& note : notes) std::printf("%s\n", note.c_str());
     if (compare_whole)
-        std::printf("lumping is KEPT's main-path delay against the whole network's b1 and b2, off-path resistance and "
-                    "inductance kept\n");
+        std::printf("lumping is the core's main-path delay against the whole network's b1 and b2, off-path resistance "
+                    "and inductance kept\n");
     return 0;
+}
+
+// Run the grid and the draw, fit the tables, and judge the committed ones
+int fit_command(const std::vector<std::string>& arguments, bool checking) {
+    kept::fit::ReferenceSettings settings;
+    kept::fit::FitSettings fit_settings;
+    std::string grid_path = "tests/cases/fit/grid.json", draw_path = "tests/cases/fit/draw", corner = "tt_025C_1v80";
+    std::string probe_path = "tests/cases/fit/probe", pending_path = "signoff/pending";
+    std::string models = default_models, report_dir, dump;
+    int model_segments = 32;
+    po::options_description options(checking ? "kept check fit" : "kept fit");
+    options.add_options()
+        ("help", "list the options")
+        ("jobs,j", po::value(&settings.run.jobs)->default_value(0), "ngspice workers (0: one a core)")
+        ("build", po::value(&settings.run.build_dir)->default_value("build"), "build folder")
+        ("corner", po::value(&corner)->default_value(corner), "kit corner whose thresholds the tables use")
+        ("grid", po::value(&grid_path)->default_value(grid_path), "grid definition")
+        ("draw", po::value(&draw_path)->default_value(draw_path), "folder of drawn nets")
+        ("probe", po::value(&probe_path)->default_value(probe_path), "folder of probe nets")
+        ("pending", po::value(&pending_path)->default_value(pending_path), "the pending list that names the misses")
+        ("segments", po::value(&settings.segments)->default_value(settings.segments), "pi segments of a line")
+        ("tree-segments", po::value(&settings.tree_segments)->default_value(settings.tree_segments),
+         "pi segments an edge of a drawn tree")
+        ("steps", po::value(&settings.steps)->default_value(settings.steps), "transient steps a ramp")
+        ("step-steps", po::value(&settings.step_steps)->default_value(settings.step_steps),
+         "transient steps a step input")
+        ("spice-options", po::value(&settings.options)->default_value(settings.options), "an .option line for the ladder decks")
+        ("model-segments", po::value(&model_segments)->default_value(model_segments),
+         "pi segments an edge on KEPT's main path of a drawn net")
+        ("models", po::value(&models)->default_value(models), "folder of the fitted tables")
+        ("report-dir", po::value(&report_dir), "folder for fit.md and truncation.md (default BUILD/reports)")
+        ("dump", po::value(&dump), "write every sample to this CSV file");
+    if (!checking) options.add_options()("write", "write the refitted tables into --models instead of comparing");
+    po::variables_map values;
+    if (parse_options(arguments, options, values)) return 0;
+    bool write = values.count("write") > 0;
+    if (report_dir.empty()) report_dir = settings.run.build_dir + "/reports";
+    static std::mutex progress_lock;
+    settings.run.progress = [](const std::string& text) {
+        std::lock_guard<std::mutex> guard(progress_lock);
+        std::cout << text << std::endl;
+    };
+
+    // References of the grid and the draw
+    auto levels = kit_levels(corner);
+    auto started = std::chrono::steady_clock::now();
+    auto grid = kept::fit::read_grid(grid_path);
+    auto samples = kept::fit::grid_samples(grid);
+    auto draw = kept::fit::read_draw(draw_path);
+    auto drawn = kept::fit::draw_samples(draw, levels, model_segments);
+    samples.insert(samples.end(), drawn.begin(), drawn.end());
+    auto probes = kept::fit::read_draw(probe_path);
+    auto probed = kept::fit::draw_samples(probes, levels, model_segments, kept::fit::Role::probe, draw.size());
+    samples.insert(samples.end(), probed.begin(), probed.end());
+    auto nets = draw;
+    nets.insert(nets.end(), probes.begin(), probes.end());
+    auto measured = kept::fit::measure(samples, nets, settings, levels);
+    double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+    std::size_t failed = 0;
+    for (const auto& item : measured) failed += !item.ok;
+    std::printf("fit references: %zu samples (%zu grid, %zu sinks of %zu drawn nets, %zu probe sinks), %zu failed, "
+                "%.1f s\n",
+                measured.size(), measured.size() - drawn.size() - probed.size(), drawn.size(), draw.size(),
+                probed.size(), failed, seconds);
+    if (!dump.empty()) kept::files::write_atomically(dump, kept::fit::samples_csv(measured, levels));
+    for (const auto& item : measured)
+        if (!item.ok) std::printf("failed reference: %s: %s\n", item.sample.key.c_str(), item.reason.c_str());
+    if (failed) return 1;
+
+    // Fit afresh
+    auto fitted = kept::fit::fit_model(measured, fit_settings, levels);
+    for (const auto& fit : fitted.outputs)
+        std::printf("table %-10s %4zu training figures, %3zu free nodes, %3zu held, rank %zu, condition %.3g, worst "
+                    "residual %.4f\n",
+                    kept::poles::output_name(fit.output).c_str(), fit.result.samples, fit.result.free_nodes,
+                    fit.held.size(), fit.result.rank, fit.result.condition, fit.result.worst_residual);
+    std::string made_by = "Made by `kept " + std::string(checking ? "check fit" : write ? "fit --write" : "fit") +
+                          "` at commit " + git_commit() + ", from " + std::to_string(measured.size()) +
+                          " ngspice samples: lines as " + std::to_string(settings.segments) +
+                          " pi segments and drawn trees as " + std::to_string(settings.tree_segments) +
+                          " an edge, at " + std::to_string(settings.steps) + " steps a ramp and " +
+                          std::to_string(settings.step_steps) + " a step, KEPT's main path of a drawn net "
+                          "at " + std::to_string(model_segments) + " pi segments an edge.";
+
+    // Write the tables, or hold the committed ones to the refit
+    int status = 0;
+    kept::poles::DelayModel model;
+    if (write) {
+        auto judged = kept::fit::judge(fitted.model, measured, levels);
+        std::vector<std::string> header{"Generated by kept fit --write; do not edit.", made_by};
+        for (const auto& [name, table] : fitted.model.tables())
+            kept::files::write_atomically(models + "/" + name + ".table", kept::fit::write_table(name, table, header));
+        auto outside = kept::fit::outside_errors(judged);
+        kept::files::write_atomically(models + "/outside.txt", kept::fit::outside_text(outside, header));
+        std::printf("wrote the tables and outside.txt into %s\n", models.c_str());
+    }
+    model = kept::poles::DelayModel::load(models);
+    if (!write) {
+        std::string where;
+        double difference = kept::fit::largest_node_difference(model, fitted.model, where);
+        bool same = difference <= 1e-3;
+        std::printf("refit against %s: largest node difference %.3g in q at %s (bound 0.001): %s\n", models.c_str(),
+                    difference, where.c_str(), same ? "pass" : "FAIL");
+        if (!same) status = 1;
+    }
+
+    // Judge the committed tables, with the paper cases' core errors for the truncation report
+    auto judged = kept::fit::judge(model, measured, levels);
+    auto verdict = kept::fit::gate(judged);
+    kept::paper::Settings paper_settings;
+    paper_settings.run = settings.run;
+    paper_settings.run.progress = nullptr;
+    paper_settings.ltra = false;
+    paper_settings.levels = levels;
+    paper_settings.delay_model = model;
+    auto rows = kept::paper::run(paper_settings);
+    auto trees = kept::paper::run_trees(paper_settings);
+    kept::files::write_atomically(report_dir + "/fit.md", kept::fit::fit_report(judged, fitted, verdict, made_by));
+    kept::files::write_atomically(report_dir + "/truncation.md",
+                                  kept::fit::truncation_report(judged, rows, trees, made_by));
+    kept::files::write_atomically(settings.run.build_dir + "/reports/fit_errors.csv", kept::fit::histogram_csv(judged));
+    // Hold every probe miss to a row of the pending list, and every listed probe to a miss
+    auto probe_verdicts = kept::fit::probe_verdicts(judged);
+    for (const auto& entry : judged)
+        if (entry.role == kept::fit::Role::probe)
+            std::printf("probe %-14s %-10s %s  KEPT %+.2f%%  core %+.2f%%  bound %.0f%%\n", entry.key.c_str(),
+                        kept::poles::output_name(entry.output).c_str(), entry.inside ? "inside " : "outside",
+                        100 * entry.error, 100 * entry.core_error, 100 * entry.bound);
+    if (!fs::exists(pending_path)) throw std::runtime_error(pending_path + " is missing");
+    auto pending = kept::check::read_pending(kept::files::read_text(pending_path), pending_path);
+    auto messages = kept::check::unlisted_misses(probe_verdicts, pending, "kept:probe:", pending_path);
+    auto listed = kept::check::unlisted_misses(kept::fit::delay90_verdicts(judged), pending, "kept:fit:delay90:",
+                                               pending_path);
+    messages.insert(messages.end(), listed.begin(), listed.end());
+    for (const auto& message : messages) std::printf("%s\n", message.c_str());
+    if (!messages.empty()) status = 1;
+
+    std::size_t count = 0;
+    for (const auto& entry : judged) count += entry.judged;
+    for (const auto& miss : verdict.misses) std::printf("fit gate miss: %s\n", miss.c_str());
+    std::printf("fit gate: %s, %zu judged figures, reports in %s\n", verdict.pass ? "pass" : "FAIL", count,
+                report_dir.c_str());
+    if (!verdict.pass) status = 1;
+    return status;
 }
 
 int paper(const std::vector<std::string>& arguments) {
     kept::paper::Settings settings;
-    std::string only, report_path, pending_path = "signoff/pending";
+    std::string only, report_path, pending_path = "signoff/pending", models = default_models;
     po::options_description options("kept paper");
     options.add_options()
         ("help", "list the options")
@@ -339,10 +583,13 @@ int paper(const std::vector<std::string>& arguments) {
         ("only", po::value(&only), "judge only these cases, comma separated")
         ("no-ltra", "leave out the LTRA runs")
         ("report", po::value(&report_path), "write the Markdown report here")
-        ("pending", po::value(&pending_path)->default_value(pending_path), "the pending list that names the misses");
+        ("pending", po::value(&pending_path)->default_value(pending_path), "the pending list that names the misses")
+        ("models", po::value(&models)->default_value(models), "folder of the fitted tables");
     po::variables_map values;
     if (parse_options(arguments, options, values)) return 0;
     settings.ltra = !values.count("no-ltra");
+    settings.levels = kit_levels("tt_025C_1v80");
+    settings.delay_model = kept::poles::DelayModel::load(models);
     settings.only = split_list(only);
     static std::mutex progress_lock;
     settings.run.progress = [](const std::string& text) {
@@ -363,10 +610,10 @@ int paper(const std::vector<std::string>& arguments) {
     };
     std::vector<Judged> judged;
     for (const auto& row : rows)
-        judged.push_back({row.input.id, row.pole_class, row.zeta, row.ladder, row.exact, row.error, row.bound, row.pass,
+        judged.push_back({row.input.id, row.pole_class, row.zeta, row.ladder, row.model, row.error, row.bound, row.pass,
                           row.failure});
     for (const auto& row : trees)
-        judged.push_back({row.id, row.pole_class, row.zeta, row.ladder, row.exact, row.error, row.bound, row.pass,
+        judged.push_back({row.id, row.pole_class, row.zeta, row.ladder, row.model, row.error, row.bound, row.pass,
                           row.failure});
     if (!settings.only.empty()) {
         std::vector<Judged> chosen;
@@ -430,6 +677,9 @@ int main(int argc, char** argv) {
         if (command == "line") return line(arguments);
         if (command == "paper") return paper(arguments);
         if (command == "net") return net_command(arguments);
+        if (command == "fit") return fit_command(arguments, false);
+        if (command == "check" && !arguments.empty() && arguments[0] == "fit")
+            return fit_command({arguments.begin() + 1, arguments.end()}, true);
         if (command == "check" && !arguments.empty() && arguments[0] == "pending")
             return check_pending({arguments.begin() + 1, arguments.end()});
         std::cerr << "kept: unknown command '" << command << "'\n" << usage;

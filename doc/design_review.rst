@@ -19,7 +19,7 @@ First review
      - Table 2 row R_S = 20 ohm, L_S = 0.0246 pH, C_T = 0.176 pF has zeta = 0.967. K interpolated at 60 geometric zeta nodes is 13% off at 50% there, and 257% off at zeta = 0.998, because K_c falls to zero like sqrt(1 - zeta^2).
      - high
      - Tabulate delay / b1, which is smooth through zeta = 1, and derive K only for printing.
-     - Continuity test across zeta 0.95 to 1.05 within 1%, at S/b1 = 0, 1, 3 and 10. Step 4, not built yet.
+     - Built. The tables hold q on the exact two-pole core, and ``ModelContinuity.NoJumpAcrossTheDoublePoleBand`` walks zeta from 0.95 to 1.05 in steps of 1e-3 at S/b1 = 0, 1, 3 and 10: the delay moves by at most 1% between neighbours. The transition at S/b1 = 1 jumps 3.4% at zeta = 1, a listed miss (finding T2).
    * - O2
      - The paper cases run at 90% with a step, but only 50%, 20% and 80% tables were planned. Six Table 2 rows lie below zeta 0.3 and the scan has 22 rows, not 15. Rows with L_S = 0.0246 pH hardly move when L_S is dropped.
      - high
@@ -44,7 +44,7 @@ First review
      - At zeta = 1 and 50%, the step form gives 0.839 b1 but a ramp with S/b1 = 1.2 gives 0.939 b1. The slew is 21% to 89% short for S/b1 from 1 to 10.
      - high
      - One table over zeta covers the double pole at every slew. The step equation stays only for the step column and the baseline.
-     - The continuity test of O1. Step 4, not built yet.
+     - Built. The ramp's core covers the double pole at every slew, and the table reads both classes at zeta = 1, where they share their nodes (continuity test of O1).
    * - L2
      - Interpolating K between zeta = 0.87 and 0.999 gives -48% at 0.99, and still -12.5% at 0.995 with nodes at 0.99 and 0.999.
      - high
@@ -59,12 +59,12 @@ First review
      - Seven paper rows lie outside zeta 0.3 to 20. A 50 um met1 edge into 2 fF has b1 = 0.28 ps, so S/b1 reaches 5,300 and a clamp gives a slew near 10 b1.
      - medium
      - Axes log zeta 0.1 to 200 and S / (S + b1) from 0 to 0.99, and a lookup outside is an error. The second review (R3) shows the ranges still fall short.
-     - A unit test that a lookup past each axis fails, and the paper-case and net gates. Step 4, not built yet.
+     - Built, with the axes that R3 asked for: log10 zeta from -1.05 to 2 and a slew axis closed at 1. A path beyond the zeta axis lies outside the domain and gets the core, and a table lookup past an axis fails (``ModelCorrection.PastTheZetaAxisFailsAtTheTable``).
    * - L5
      - On a 60 by 50 grid split by parity, every judged point has one odd index and so lies on a grid line, and the points at i = 59 are extrapolated.
      - medium
      - Table nodes midway between samples at twice their spacing. The second review (R5) shows the checkerboard half then leaves the fit singular.
-     - The delay-table gate and an interpolation test on a table whose corners all differ. Step 4, not built yet.
+     - Built as R5 and F4 ask: the checkerboard is taken on the grid's own indices, and the table nodes are placed apart from the grid. ``GridSplit.EveryJudgedNetHasTrainedNeighbours`` and the ``ModelCorrection`` interpolation tests cover it.
    * - B1
      - A 200-segment L ladder at 20,000 steps took 3.4 to 3.9 s a point. An a22o_1 point took 1.54 s at 20,000 steps and 0.07 s at 1,000 with the same delay within 0.01%.
      - high
@@ -89,12 +89,12 @@ First review
      - At zeta 0.52 to 0.53 the exact two-pole delay is 2% above the document's SPICE value on the 0.176 pF rows and 16% above at R_S = 25 ohm, L_S = 2.46 pH, C_T = 0.0176 pF.
      - high
      - A third table axis, rho, and the truncation report. The second review (R1) shows rho does not carry the difference.
-     - The delay-table gate over rho and ``reports/truncation.md``. Step 4, not built yet.
+     - rho was dropped (R1, S4). The domain keeps the transmission-line cases out, the Table 2 rows with C_T = 0.0176 pF stay listed misses, and ``reports/truncation.md`` gives the core's error by class on the grid, the draw and the paper cases.
 
 Second review
 -------------
 
-The five cases below were filed from a reading of the plan. Each was then run as the shortest simulation or computation that shows it, in ngspice 45 and numpy on this machine, and each held. None of the parts they concern is built yet, so every one stands on ``signoff/pending`` under ``kept:review`` and its rule is written into the method (``doc/method.rst``, Planned rules).
+The five cases below were filed from a reading of the plan. Each was then run as the shortest simulation or computation that shows it, in ngspice 45 and numpy on this machine, and each held. Step 4 built the rules of R1 and R3 to R5, whose states below name what covers them. R2 concerns step 6, which is not built yet, so it stands on ``signoff/pending`` under ``kept:review`` and its rule is written into the method (``doc/method.rst``, Planned rules).
 
 .. list-table::
    :header-rows: 1
@@ -109,7 +109,7 @@ The five cases below were filed from a reading of the plan. Each was then run as
      - Two circuits with zeta = 0.70711 and rho = 0.99957 on the Table 2 line: a matched line (R = 0.0318 ohm, R_S = 37.376 ohm, no L_S or C_T) gives t90/b1 = 1.008 on a 1,000-segment ladder and 0.9999 with LTRA, and a lumped two-pole circuit (R = 1.5 ohm, L_S = 246 pH, C_T = 1.76 pF, R_S = 15.96 ohm) gives 1.875. No single table value is nearer than 30.4% to both. At 50% the same pair differs by 0.7% only. On Table 2, rho is 0.986 on the 16% row and 0.994 to 0.997 on the 2% rows.
      - high
      - The 90% table needs an axis that separates distributed from lumped inductance (the share of L_S and C_T in b2), and the judged half must draw R_S, L_S and C_T independently.
-     - not built yet (step 4)
+     - fixed: the tables are fitted and judged on the project's grid, with a draw that varies R, L, R_S, L_S and C_T on their own, and both of the case's circuits (steps on underdamped paths) lie outside the domain, where KEPT gives the core marked as outside
    * - R2
      - buf_8 into met1 (0.893 ohm/um, 0.172 fF/um) with two inv_1, 100 ps input: total-capacitance coupling is 6.3% and 6.5% slow at 0.5 mm, 14.1% and 15.1% at 1 mm, 22.7% and 19.1% at 2 mm. The cell part alone is 7.7% to 77% slow and the wire part partly cancels it. Under the plan these nets become pending rows that can never clear, so the first release could never be cut, and the 10% class bound is a widened tolerance.
      - high
@@ -119,22 +119,22 @@ The five cases below were filed from a reading of the plan. Each was then run as
      - A wire stage with R_S = 0: 50 um of met1 into 2 fF has b1 = 0.281 ps, so a 50 ps transition gives S/(S + b1) = 0.9944. 50 um of met5 has zeta = 0.0082 with 0.246 pH/um. Over 50 um to 2 mm, 10 ps to 1.5 ns and one to four sinks, 24% to 28% of met1 stages, 52% of met3 and 86% of met5 lie outside the planned axes.
      - high
      - The slew axis closes at 1 with the slow-ramp limit (delay b1, transition S), and the zeta axis reaches the lowest zeta of the net sample before the fit.
-     - not built yet (step 4)
+     - fixed: the slew axis closes at 1 with q = 0, and the zeta axis starts at 0.0892, below the grid's lowest zeta of 0.096; a path beyond it lies outside the domain and gets the core, never an error
    * - R4
      - For a two-pole circuit driven by a ramp of 2 pi / wn (S = 3.77 / wn at 20% and 80%), the true output transition is 2.4286 / wn at zeta = 0.1 and 3.0529 / wn at 0.3 (ngspice RLC: 2.428555 and 3.052926). A table of sqrt(max(0, S_out^2 - S^2)) / b1 can give nothing below S, so it is 55.2% and 23.5% long there, 10.1% at 0.5.
      - high
      - Tabulate a quantity that allows sharpening, such as S_out / (S + b1).
-     - not built yet (step 4)
+     - fixed: the tables hold q = t / t_core - 1, which allows an output faster than its input
    * - R5
      - Nodes at twice the sample spacing with samples at 1/4 and 3/4 of each interval: on 6 by 5 by 4 intervals (210 nodes, 480 samples a half) each checkerboard half has rank 206. The deficiency is 4 at every grid size tried (2^3 to 10 by 8 by 6 intervals). With flat data a minimum-norm solve puts nodes between 0.703 and 1.099 while the worst judged sample is only 8.8% off. Random halves with fixed seeds have full rank.
      - high
      - Split the samples by a fixed-seed random draw that gives the fit full rank, and make ``kept fit`` fail on a rank-deficient matrix.
-     - not built yet (step 4)
+     - fixed: the checkerboard is on the grid's own indices, with nodes placed apart from the grid; ``kept fit`` has rank 87 of 87 and a condition of 693 (``reports/fit.md``) and fails on a rank-deficient matrix (``FitLeastSquares`` tests)
 
 Review of the amended plan
 --------------------------
 
-The rules that the second review added for steps 4 and 6 (``doc/method.rst``, Planned rules) and the departures of the first build step were reviewed once more, by a reviewer who had no part in them and got only the requirements and the plan. Each fault below was shown with a probe on this machine. None of the parts concerned is built yet, so each stands on ``signoff/pending`` under ``kept:review`` and its rule is written into the method.
+The rules that the second review added for steps 4 and 6 (``doc/method.rst``, Planned rules) and the departures of the first build step were reviewed once more, by a reviewer who had no part in them and got only the requirements and the plan. Each fault below was shown with a probe on this machine. Step 4 built F1, F2, F4 and F5. F3 concerns step 6 and stands on ``signoff/pending`` under ``kept:review``.
 
 .. list-table::
    :header-rows: 1
@@ -149,12 +149,12 @@ The rules that the second review added for steps 4 and 6 (``doc/method.rst``, Pl
      - At low zeta the ramp response's structure falls into S/(S + b1) above 0.9, because the ringing period scales with sqrt(b2) and not b1. The exact two-pole t50/b1 at zeta 0.1 is 0.98, -2.05, 2.72 and -0.56 at S/(S + b1) = 0.95, 0.97, 0.98 and 0.985. A least-squares fit along that axis alone is 680% off at zeta 0.1 and 21% at 0.3 with six intervals. A delay that passes through zero has no bounded relative error.
      - high
      - Below zeta = 1, scale the slew axis by sqrt(b2) (for example S / (S + 2 pi sqrt(b2))), tabulate the crossing time from the start of the ramp, which is always positive, and derive the delay from it.
-     - not built yet (step 4)
+     - fixed: the slew axis uses T_n = max(b1, 2 pi sqrt(b2)), which follows the ringing period below zeta = pi, and q is taken on the core's own figure
    * - F2
      - Two ladders with zeta 0.707, rho 0.986 and the same line share of b2 (0.49), differing only in how L_S and C_T split, give t90/b1 of 2.240 (R_S = 47.5 ohm, L_S = 8.95 pH, C_T = 1.76 fF) and 1.386 (R_S = 40 ohm, L_S = 3.78 pH, C_T = 5.28 fF) in ngspice. One added axis on the 90% table leaves 23% between them, and the 50% and slew tables had no added axis at all.
      - high
      - Every table gets two added axes, the share of C_T and the share of L_S, or each source type gets tables of its own. For a tree path the shares are taken at the sink, with off-path loads counted into C_T.
-     - not built yet (step 4)
+     - fixed in the frame of R1: the grid and the stated domain stand in for the added axes; the review of step 4 found nets inside the domain where that is not enough (T1)
    * - F3
      - buf_8 into 0.5, 1 and 2 mm of met1 with two inv_1: a pi-model effective capacitance followed by the ramp-driven wire stage with R_S = 0 gives stage delays 1.2% to 20.2% short and sink transitions 19% to 43% short. A driver with resistance carried into the wire gets stage delays within 0.9% to 10.5% and transitions within 4.6% to 33%.
      - high
@@ -164,12 +164,12 @@ The rules that the second review added for steps 4 and 6 (``doc/method.rst``, Pl
      - On 6 by 6 by 5 node intervals (1,440 samples), 12 of 200 random halves are rank-deficient, and of the full-rank ones 39 give a worst judged error above 5% and 8 above 10% on a function that the full sample fits to 0.48%. The verdict would depend on the seed.
      - medium
      - The training half is stratified (four of the eight samples in every cell, by a fixed rule), and ``kept fit`` fails on a rank-deficient or badly conditioned matrix, with the condition bound stated in the method.
-     - not built yet (step 4)
+     - fixed: the split is the fixed checkerboard and the condition bound is 1e4 (``FitLeastSquares.WeaklyHeldNodeExceedsTheConditionBound``)
    * - F5
      - Along zeta alone, six intervals over 0.0082 to 200 fit t50 to 16% and the slew to 14%, and twelve intervals to 1% and 3%. With four axes, about 1,500 samples leave three intervals an axis. A grid of 24 by 12 by 6 by 6 samples takes about 35 minutes on 2 cores. The lowest zeta of the net sample is only known once step 6 freezes it.
      - high
      - The zeta floor is set from physical bounds of the layers and lengths before the fit, and the sweep is budgeted again from measured costs, with per-class tables where that cuts the axes.
-     - not built yet (step 4)
+     - fixed: the zeta axis is set from the grid's range, and the grid and draw's cost is measured (``doc/method.rst``, Budget)
 
 The reviewer worked the step-one departures (shards cut by count, negative delays kept, ``max_capacitance`` rounded down, pin capacitance at steady state, the step count from the convergence run) through concrete cases and found them sound. Two low findings were taken up: the method now says that the grid's corner point is the second simulation of ``max_capacitance``, and that pin capacitance taken to steady state gives equal rise and fall values by construction.
 
@@ -220,29 +220,29 @@ The four-pole rule was reviewed by a reviewer who had no part in it, with the re
      - The study judged the underdamped 50% delay by the crossing time from the ramp's start, not by the delay's own relative error as the gate states. Judged as the gate states, the four-pole core is more than 10% off on 464 of 8,936 underdamped samples inside its domain, and a met5 line of 100 um into 2 fF with a 20 ps transition is 31% off in ngspice.
      - high
      - Every delay is judged by its plain relative error. An underdamped path is in the domain only when half the ramp time is at least 8 times 2 b2 / b1, so that its ringing has died out by the ramp's midpoint.
-     - rule changed, not built yet (step 4)
+     - rule changed, built
    * - S2
      - Lumping off-path subtrees corrupts b3 and b4, which the study's lumped tree reference could not see. On Table 4 at N4 the four-pole core is 24.0%, 9.0%, 10.3% and 31.2% off on rows 1 to 4, where the two-pole core is 11.2%, 4.2%, 3.7% and 5.0% off.
      - high
      - The model stays on b1 and b2, which lumping leaves exact for b1 and close for b2.
-     - rule changed
+     - rule changed, built
    * - S3
      - A step has no ramp time, so every paper case with inductance lies outside a domain in flight times, and excluding them would leave the paper-case gate with one member.
      - high
      - Every paper case is judged, inside the domain or not, and a miss is listed by name. Outside the domain KEPT prints its figure with the worst error measured there.
-     - rule changed, not built yet (step 4)
+     - rule changed, built
    * - S4
      - The specification gives delay and slew from the first two moments with the two-pole model, and the four-pole core departs from it. A design on b1 and b2 alone does the job inside a narrower domain (inductance at most 5% of b2, or S at least b1 and T at least 4 flight times, on overdamped paths): per-class tables give 1.4%, 1.5% and 1.5% overdamped and 3.8%, 0.0% and 0.2% underdamped on the study's second set, and the core alone 3.4%, 2.0%, 3.2% and 3.9%, 0.0%, 0.1%.
      - high
      - KEPT's model is the exact two-pole core with per-class tables over log zeta and the slew axis, in that domain. A third axis gave no gain there, and dropping it leaves no infeasible corner of the grid.
-     - rule changed, not built yet (step 4)
+     - rule changed, built
    * - S5
      - The domain's multiples were chosen on the same set that was then quoted as held out, overdamped margins were thin, one of three small training draws failed, and 1,500 samples at 4,000 steps take about 6 minutes on 2 cores. Node values of q near zero make a 0.1% relative refit comparison fail on rounding.
      - medium
      - The gate judges only samples of the project's own sweep, drawn after the domain was fixed. The sweep is budgeted from measured costs, and the refit is compared in absolute terms.
-     - rule changed, not built yet (step 4)
+     - rule changed, built
 
-The domain rule still leaves 34% of met5 stages with a driver resistance outside, against 0.5% on met1 and 14% on met3, so KEPT's figures there carry the out-of-domain error beside them. These items stand on ``signoff/pending`` under ``kept:review`` until step 4 is built.
+The domain rule still leaves 34% of met5 stages with a driver resistance outside, against 0.5% on met1 and 14% on met3, so KEPT's figures there carry the out-of-domain error beside them. Step 4 built these rules with the domain that its own scan chose (``doc/method.rst``, Domain).
 
 A first build of the sweep to these rules found three more limits, each measured on the sweep's own circuits with ngspice 45.
 
@@ -267,4 +267,84 @@ A first build of the sweep to these rules found three more limits, each measured
      - medium
      - Bound the conditioning, for example with a weak ridge toward q = 0 after the rank check, and show the split's rank and condition in ``reports/fit.md``.
 
-Step 4 stays unbuilt until these are met.
+Step 4 met them in this way. S6: the grid's inputs are Liberty transitions of 10 ps to 1.5 ns and nets above 0.999 on the slew axis are not judged, so ngspice runs at its default tolerances; the convergence run shows where that still falls short (C1 below). S7: the grid and the draw cost about 20 core-minutes, measured in CI (``doc/method.rst``, Budget). S8: no ridge is needed; with nodes held where no training figure reaches, the fit's condition is 693 and ``reports/fit.md`` shows it.
+
+Third reading: the grid change
+------------------------------
+
+One reviewer read the move to the project's grid against the requirements, built the grid in numpy against 60-segment ladders and checked key cases in ngspice 45. Each finding changed the plan before step 4 was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Finding
+     - Case
+     - Severity
+     - Fix
+     - State
+   * - G1
+     - met1 at 500 um (R_S 10 ohm, C_T 50 fF, 10 ps) and met5 at 2 mm (R_S 100 ohm, C_T 50 fF, 10 ps) sit at one table point (zeta 1.39 and 1.35) and need corrections of -1.8% and -18.5%. The best single value is 9.3% off on both.
+     - high
+     - A domain stated from physical quantities before the judged half is looked at.
+     - built: the met5 net lies outside the domain (its ramp is shorter than four flight times and inductance holds 52% of b2), and the met1 net inside; ``kept check fit`` judges every figure inside
+   * - G2
+     - A step on the document's line at 2 mm behind 10 ohm gives a transition of 0.45, 0.30 and 0.22 ps at 100, 200 and 400 segments, against a core of 10.9 ps.
+     - high
+     - The step only in the 90% table, on the span of the document's cases.
+     - built: the step column is in the 90% table only, at 50 to 200 um; it holds C_T = 2 fF, below the document's 17.6 fF, and one of those nets is a listed miss (D1)
+   * - G3
+     - With regions taken out after judging, the gate could pass on anything.
+     - high
+     - The domain is fixed before judging, and every judged net inside it is held to its bound.
+     - built, with the departures that ``doc/method.rst`` names: the lumping limit and the 32 main-path segments were set after drawn nets had been looked at, and the step count of the step column was raised after the gate had first run (C1, D1)
+   * - G4
+     - No grid net falls within 1e-3 of zeta = 1, so a table of the double-pole band could not be fitted, and the two slew axes differed by pi there.
+     - medium
+     - The band reads both classes' tables at their common edge, and one slew scale serves both classes.
+     - built: one table an output is fitted across both classes and split at zeta = 1, so the band reads one shared value (``ModelCorrection.DoublePoleBandAveragesBothTables``)
+   * - G5
+     - A step column over the whole grid needed 800 segments and 8,000 steps at 7.7 s a point.
+     - medium
+     - No step column outside the paper span; counts from the deck's own convergence run.
+     - built: 60 step nets at 200 segments and 32,000 steps; the counts come from the runs in ``doc/method.rst``
+
+Review of step 4 as built
+-------------------------
+
+A reviewer with no part in the build got the requirements and the method's sections on the delay tables, worked concrete cases through them with ``kept line``, ``kept net`` and decks of its own in ngspice 45 (each reference checked by doubling its segments and steps), and reported the faults below. The convergence run of the grid and a unit test added C1 and the continuity case of T2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Finding
+     - Case
+     - Severity
+     - Fix
+     - State
+   * - T1
+     - Near zeta = 1 the table corrects nets whose core is already exact. 300 um of the document's line into 3 pF behind 5.5 ohm with a 10 ps input (zeta 1.0117) gives a delay 5.17% short where the core is 0.22% long; a lumped 20 ohm, 100 pH and 1 pF (zeta 1.00005) is 5.61% short; 50 um of the document's line into 2 pF behind 8 ohm and 24.6 pH is 5.33% short. The nearest training nets at small slew lie at zeta 1.135 and above, all distributed lines.
+     - high
+     - A t_f / b1 or lumped-share axis, nodes held where the data is thin, or a domain that stays inside the data.
+     - still open: the three nets are probe cases under ``tests/cases/fit/probe/``, and their four misses stand on ``signoff/pending`` as ``kept:probe`` rows. An extra node at zeta 1.12 was tried: fitted on the training half, it left weakly held nodes at q of +22% and -36%.
+   * - T2
+     - KEPT's figures jump where a path crosses a domain limit: at R_S 7.8 and 8 ohm the case above moves from 14.62 to 14.02 ps while ngspice moves from 14.62 to 14.81 ps; a tree whose lumping share goes from 4.6% to 5.2% moves from 94.56 to 98.26 ps; the transition at S = b1 jumps 3.4% across zeta = 1 (``ModelContinuity``).
+     - medium
+     - Taper the correction to 0 toward every limit, and make the two ramp rules agree at zeta = 1.
+     - still open: ``kept:review:domain-edges`` and ``kept:test:continuity:transition-1`` on ``signoff/pending``
+   * - T3
+     - The method set the lumping limit and the draw's 32 main-path segments after drawn nets had been seen, gave no cost for the grid, and stated no counts for the grid's deck.
+     - low
+     - Say so, measure the cost, state the counts.
+     - fixed in ``doc/method.rst`` (The grid, Domain, Convergence of the grid, Budget)
+   * - C1
+     - At 2,000 steps the step column's 90% crossings moved by up to 4.3% from one doubling to the next, and ramp delays of 0.1 to 0.5 ps by up to 0.29%.
+     - high
+     - 32,000 steps for a step, from its own convergence run; tighter tolerances for the small delays cost about 35 times the time.
+     - the step column is fixed; the small delays still move by up to 0.45% at 16,000 steps and stand on the pending list as ``kept:fit:convergence``
+   * - D1
+     - With converged references the judged step document/50um/300ohm/24.6pH/2fF/step is 5.17% long at 90% (the core 5.86%). Its neighbour with 50 fF at the far end is within 0.05% of the core: the open end reflects the wave and the far end climbs in stairs of twice the flight time.
+     - high
+     - A step domain that keeps the far end loaded, or a model that sees the reflection.
+     - still open: the 90% delay is held like the document's cases, and the miss stands on the pending list as ``kept:fit:delay90`` with its error

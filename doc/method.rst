@@ -247,17 +247,127 @@ The scan does not show the topology of Figure 5. ``tests/cases/figure5_tree.json
 
 The runs were ``kept paper --no-ltra --tree-segments N --steps M`` at commit baeb8b6 with ngspice's default tolerances. At 200 segments an edge, row 5's 20% crossing moved by 0.40% from 100 segments, and it came back to within 0.1% of the 50-segment value with ``reltol=1e-4``, which also made that run four times slower. That is the simulator's tolerance on a circuit of 1,600 segments, not the ladder's convergence. The LTRA runs agree with the ladder within 0.1% on every row.
 
+Delay tables
+------------
+
+KEPT's delay and transition of a path stay on its b1 and b2. The core is the exact two-pole response to the input ramp (Pole classes and delay), and a small table corrects it:
+
+.. code-block:: text
+
+   t = t_core (1 + q(log10 zeta, x)),   x = S / (S + T_n),   T_n = max(b1, 2 pi sqrt(b2))
+
+S is the Liberty transition of the input and t_core the core's figure for the same output. There is one table for each output: the delay from the input's delay threshold to the output's, the delay to 90% (for the document's cases), and the transition between the slew thresholds divided by the derate. T_n follows the ringing period below zeta = pi and b1 above it, and it is continuous everywhere, so the slew axis needs no switch at zeta = 1. The axis closes at x = 1 with q = 0: a ramp much slower than the net is delayed by b1 and keeps its transition, for any linear net, and the core gives exactly that limit. q can be negative, so an output may be faster than its input.
+
+Each table is fitted across both pole classes at once and written as two files split at zeta = 1, so the two classes share their nodes at their common edge. The double-pole band (zeta within 1e-3 of 1) reads both at zeta = 1 and takes the mean, which is the shared value. The nodes are placed on the table's own axes, apart from the grid:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Axis
+     - Nodes
+   * - log10 zeta
+     - -1.05, -0.75, -0.5, -0.25, 0, 0.15, 0.3, 0.5, 0.75, 1, 1.5, 2
+   * - x
+     - 0, 0.03, 0.1, 0.25, 0.45, 0.6, 0.75, 0.9, 0.97, 1
+
+``kept fit`` fits the free nodes by least squares (Eigen's SVD) to q = t_ngspice / t_core - 1 of the training figures inside the domain. The nodes at x = 1 are held at 0, and so is every node that no training figure reaches, because no data can fix it; ``reports/fit.md`` lists them. The fit fails when the free nodes are rank-deficient or the condition number exceeds 1e4. No regularisation is used. ``kept fit --write`` writes ``models/`` with a header that names the command and the commit, and ``kept check fit`` in CI fits again from the same references and fails when any node differs from the committed one by more than 0.001 in q, which is 0.1% of the core's figure.
+
+Ramp inputs
+   A ramp of Liberty transition S lasts T = S x derate / (upper - lower) from rail to rail, with the slew thresholds and ``slew_derate_from_library`` of the kit's header for the corner. Delays run from the input's delay threshold to the output's first crossing of its own, and transitions between the output's first crossings of the two slew thresholds, divided by the derate. At tt_025C_1v80 these are 50%, 20% and 80% with a derate of 1.
+
+The grid
+   One deck, ``spice/ideal_ladder.sp.in``, simulates every net of the grid: an ideal ramp behind R_S and L_S driving one line, cut into pi segments, into C_T. The deck's ``.control`` loop sets each point with ``alterparam`` and measures the first crossings of 20%, 50%, 80% and 90% from the input's 50% point. The grid is ``tests/cases/fit/grid.json``:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Axis
+        - Values
+      * - Line
+        - the document's line (0.015 ohm/um, 0.246 pH/um, 0.176 fF/um); met1 (0.8929 ohm/um, 0.1724 fF/um), met3 (0.1567 ohm/um, 0.2150 fF/um) and met5 (0.01781 ohm/um, 0.1541 fF/um), each at 0.246 pH/um
+      * - Length
+        - 50, 100, 200, 500, 1,000 and 2,000 um
+      * - R_S
+        - 10, 30, 100, 300, 1,000 and 3,000 ohm
+      * - L_S
+        - 0, and 24.6 pH on the document's line
+      * - C_T
+        - 2 fF and 50 fF
+      * - Input
+        - transitions of 10, 60, 300 and 1,500 ps; a step on the document's line at 50 to 200 um and R_S of 10 to 1,000 ohm
+
+   The sky130 resistance and capacitance per um are those of ``set_layer_rc`` in the flow's sky130hd platform. The inductance per um is the document's own line value, 0.246 pH/um (section 3, Tables 1 and 2). With the document's 0.176 fF/um it gives a wave speed of c / 1.97, that of a line in silicon dioxide with a relative permittivity of 3.9, so it is the inductance of a line over a near return path. The grid holds 1,440 ramp nets and 60 step nets. The step appears in the 90% table only, because a step on a line with inductance has no converged transition (the front sharpens with every doubling of the segments).
+
+   Each line is a ladder of 200 pi segments, each drawn tree 50 pi segments an edge, and every run stops at the ramp's end plus ten b1 and four ringing periods (2 pi sqrt(b2)). A ramp runs at 2,000 steps over that window and a step at 32,000, because the far end of a low-loss line behind a large R_S climbs in stairs of twice its flight time, and the first 90% crossing lands on one of them. The convergence runs below set these counts.
+
+   The training half is a checkerboard on the grid's own indices: a net trains when the sum of its indices of length, R_S, C_T and input (the step being input 0) is even. Every judged net is then one step from a trained net in each of those axes, and the last value of each axis holds judged nets. The split gives 750 training nets and 750 judged ones.
+
+The draw
+   ``tools/draw_nets.py`` draws 200 nets with the fixed seed 20261219 and writes them as net files under ``tests/cases/fit/draw/``, which CI checks against a fresh draw. Every quantity is drawn on its own over the grid's range: R_S log-uniform from 10 ohm to 3 kohm, L_S uniform from 0 to 24.6 pH, each sink's C_T log-uniform from 2 to 50 fF, and the full ramp log-uniform from 16.7 ps to 2.5 ns (the grid's transitions at the kit's thresholds). A line takes its length (50 um to 2 mm), its total R (0.75 ohm to 1.79 kohm) and its total L (12.3 to 492 pH) each on its own, and a capacitance per um between met5's and met3's. A third of the nets (66) are trees with two to four sinks on their leaves, each edge 25 um to 1 mm with its own R and L. The draw holds 134 lines and 327 sinks in all. Drawn trees run on ``spice/tree_ladder.sp.in`` with 50 pi segments an edge, one sweep a tree, measured at every sink.
+
+   KEPT's figure for a drawn net is that of ``kept net --segments 32``. The default of two pi segments an edge, taken from the document's tree study, misstates b2 of a line whose own RC dominates: on drawn net d112 (738.8 um at 1.508 ohm/um) two segments give b2 = 9.19e-22 s^2 against 1.189e-21 s^2 from the line's closed form, 23% low, and 32 segments give 1.189e-21 s^2. This was found on a drawn net, before the tables were fitted.
+
+Domain
+   The model holds inside a domain stated from physical quantities of the path: its flight time t_f (the sum of sqrt(L_e C_e) over the path's edges), the share of b2 that inductance brings, the share that lumping the off-path subtrees adds, and the ramp's full time T.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Path
+        - Inside the domain when
+      * - any
+        - 0.0892 <= zeta <= 100, the tables' zeta axis, and lumping adds at most 5% of b2
+      * - underdamped, ramp
+        - T / 2 >= 4 x 2 b2 / b1: the ringing has decayed through four time constants by the ramp's midpoint
+      * - overdamped, ramp
+        - inductance holds at most 5% of b2, or T >= 4 t_f
+      * - step
+        - the delay to 90% only, on an overdamped path with t_f <= 0.2 b1
+
+   The lumping share is computed in one pass over the tree: the sum over the path's nodes k of the resistance from the source to k times, over every edge e of the subtrees that leave the path at k, R_e (C_d^2 + C_d C_e + C_e^2 / 3), with C_d the capacitance below e. It is what lumping adds to b2 of the distributed tree, and it tends to the main path's b2 less the whole network's as the segments are refined (``TreeLumping`` tests).
+
+   The multiples were chosen on the training half alone. ``tools/scan_domain.py`` reads the samples that ``kept fit --dump`` writes, fits the tables to the training nets inside each candidate domain with the final nodes, and prints the training figures' worst error. Underdamped, four ringing time constants keep 132 of 174 training nets with a worst error of 1.4%, two keep 149 at 7.5%, and no bound keeps all 174 at 33%. A bound of 30 flight times on top leaves the worst error where it is. Overdamped, T >= 4 t_f (or at most 5% of b2 in inductance) keeps 518 of 546 at 1.4%, 2 t_f keeps 534 at 5.5%, and no bound 546 at 5.2%. The plan's multiples (30 flight times and 8 time constants underdamped) would have kept 115 underdamped training nets at the same error. For the step, the training nets with t_f up to 0.18 b1 lie within 2.5% of the core, and the next ones at 0.30 b1 and 0.35 b1 lie 2.1% and 11.4% off. The lumping limit of 5% follows the inductance limit. No training population of trees exists, and the drawn trees' core errors had been looked at when the main path's segments were set, so that limit does not rest on a held-out choice.
+
+   Outside the domain KEPT gives the core's figure, marks it as outside with the reason, and prints beside it the worst core error measured outside the domain on the grid and the draw for that class and output (``models/outside.txt``). Every paper case is judged, inside the domain or not.
+
+Gate
+   ``kept check fit`` judges every figure inside the domain of the grid's judged half and of the whole draw, up to x = 0.999, by its plain relative error against ngspice: 5% on overdamped and double-pole paths and 10% on underdamped ones, with no picosecond floor. A delay or transition that misses fails CI. The delay to 90%, which the gate does not name, is held to the same bounds in the way the document's cases are: a miss must stand on ``signoff/pending`` as ``kept:fit:delay90:KEY`` with its error, and a listed figure that passes fails the command. ``reports/fit.md`` counts the figures inside and outside the domain for each line and for the draw, with the worst error outside, and gives the histograms per pole class. ``reports/truncation.md`` gives the bare core's error on the same populations and on the paper cases.
+
+   The nets under ``tests/cases/fit/probe/`` are cases that a design review found, apart from the grid and the draw. ``kept check fit`` runs them with the rest and holds each figure inside the domain to the same bounds, and a miss must stand on the pending list as ``kept:probe:NAME-OUTPUT``.
+
+Convergence of the grid
+   Doubling the segments or the steps must move every judged figure by less than 0.2%. The runs below compare ``kept fit --dump`` at the chosen counts with one count doubled, over the whole grid and draw for the segments and the tree segments, and over a subset of the document's line (the grid's lengths of 50 to 500 um, R_S of 10 ohm to 1 kohm, 10 and 60 ps and the step column) for the steps.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run against the chosen counts
+        - Largest change of a judged figure
+        - Judged figures over 0.2%
+      * - 400 segments a line, whole grid and draw, 2,000 steps a ramp
+        - 0.038% (document/500um/10ohm/0pH/2fF/1500ps, delay)
+        - none
+      * - 400 segments a line, step column at 32,000 steps
+        - 0.066% (document/100um/1000ohm/24.6pH/2fF/step, 90%)
+        - none
+      * - 100 segments an edge of a drawn tree
+        - 0.0014% (d131/n5, transition)
+        - none
+      * - 4,000 steps a ramp, whole grid and draw
+        - 0.29% (document/100um/10ohm/24.6pH/2fF/60ps, a delay of 0.21 ps)
+        - 4 delays of 0.1 to 0.5 ps
+      * - 64,000 steps a step, step column
+        - 0.058% (document/100um/1000ohm/24.6pH/2fF/step, 90%)
+        - none
+
+   The step column needed the step count of its own. At 2,000 steps its 90% crossings moved by up to 4.3% from one doubling to the next, because the stairs of the far end's waveform are resolved differently at each count, and they settle only from 32,000 steps. The judged ramp delays of 0.1 to 0.5 ps do not settle at any count tried: from 8,000 to 16,000 steps they still move by up to 0.45%, which is about 1 fs on crossings near the middle of a ramp tens of picoseconds long, the resolution of ngspice at its default tolerances. Tighter tolerances (``reltol=1e-5``) cost about 35 times the time on the same subset. Those figures are underdamped and held to 10%, and none of them lies more than 1.3% from its reference, so their verdicts do not depend on that noise, but the 0.2% rule is not met on them and ``signoff/pending`` lists it (``kept:fit:convergence``).
+
+   The step domain was first judged with 2,000-step references. With the converged ones, the judged step document/50um/300ohm/24.6pH/2fF/step misses its 90% bound by 5.17% (the core alone by 5.86%). Its neighbour on the grid at the same zeta and flight time, with 50 fF instead of 2 fF at the far end, lies within 0.05% of the core: the open far end reflects the wave, and the first 90% crossing lands on a stair that b1 and b2 cannot see. The miss stands on the pending list.
+
 Planned rules
 -------------
 
-The second review of the plan (``doc/design_review.rst``, R1 to R5) changes the rules of steps that are not built yet. They are stated here so that those steps are built to them.
-
-Delay tables (step 4)
-   KEPT's model stays on b1 and b2. Its core is the exact two-pole response to the ramp, and small correction tables, one per pole class and per output (the delay at the library's delay threshold, the delay at 90% for the document's cases, and the transition between the slew thresholds), hold q = t / t_core - 1 over two axes: log zeta (0.008 to 1 below the double-pole band, 1 to 200 above it) and a slew axis on the class's own time scale, S / (S + 2 pi sqrt(b2)) below zeta = 1 and S / (S + b1) above. q is a smooth, bounded quantity, and it allows an output faster than its input.
-
-   The model holds in a domain that the study and its review fixed from measurements: on an underdamped path the full ramp time T must be at least 30 flight times of the path (the sum of sqrt(L_e C_e) over its edges) and T / 2 at least 8 times 2 b2 / b1, so that the ringing has died out by the ramp's midpoint, and on an overdamped path inductance must hold no more than 5% of b2, or else S must be at least b1 and T at least 4 flight times. Inside the domain the exact two-pole core alone lies within 3.4%, 2.0% and 3.2% (overdamped delay, 90% delay, transition) and 3.9%, 0.0% and 0.1% (underdamped) of an exact ladder on the study's second set. Outside it KEPT still gives its figure and marks it as outside the domain, with the worst error measured on the sweep's out-of-domain samples printed beside it, and every paper case is judged whether inside or not.
-
-   The sweep is a regular grid of samples, two to every node interval on each axis, each sample a circuit whose R, L, C, R_S, L_S and C_T are drawn on their own with a fixed seed and then scaled to the sample's zeta and slew, and redrawn, a bounded number of times, until it lies inside the domain. The training half is stratified: two of the four samples in every cell, on the diagonal that alternates from cell to cell. It is judged on the other half and on as many circuits again drawn without a grid, every delay by its plain relative error as the gate states. ``kept fit`` fails on a rank-deficient or badly conditioned matrix. Because the node values of q lie near zero, the refit in CI is compared with the committed tables in absolute terms, 0.001 in q being 0.1% of the core's figure.
+The second review of the plan (``doc/design_review.rst``, R1 to R5) changed the rules of a step that is not built yet. It is stated here so that the step is built to it.
 
 Driver coupling (step 6)
    Effective capacitance with a pi-model load gives the cell delay, and the wire stage carries a driver resistance into its moments as R_S. Resistive nets are held to the normal net bound of 5% or 2 ps, and there is no resistive class with a bound of its own. Step 6 shows that the method meets that bound on the nets of case R2 before the net sample is frozen.

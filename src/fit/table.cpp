@@ -1,9 +1,7 @@
 // Multilinear tables and their least-squares fit
 #include "fit/table.hpp"
 
-#include <Eigen/OrderingMethods>
-#include <Eigen/SparseCore>
-#include <Eigen/SparseQR>
+#include <Eigen/Dense>
 
 #include <algorithm>
 #include <cmath>
@@ -158,52 +156,61 @@ Table read_table(const std::string& text, const std::string& source, std::string
 
 FitResult fit_table(const std::vector<std::string>& names, const std::vector<std::vector<double>>& axes,
                     const std::vector<std::vector<double>>& points, const std::vector<double>& values,
-                    double max_condition) {
+                    double max_condition, const std::vector<bool>& held) {
     if (points.size() != values.size() || points.empty()) throw std::invalid_argument("the fit needs a value for every point");
     std::size_t count = 1;
     for (const auto& nodes : axes) count *= nodes.size();
+    if (!held.empty() && held.size() != count) throw std::invalid_argument("the held list needs one entry a node");
     Table shape(names, axes, std::vector<double>(count, 0.0));
 
-    // Assemble the interpolation matrix row by row
-    std::vector<Eigen::Triplet<double>> entries;
+    // Number the free nodes
+    std::vector<long> column(count, -1);
+    long free = 0;
+    for (std::size_t node = 0; node < count; ++node)
+        if (held.empty() || !held[node]) column[node] = free++;
+    if (free == 0) throw std::invalid_argument("every node is held");
+
+    // One row of interpolation weights a training point
+    Eigen::MatrixXd matrix = Eigen::MatrixXd::Zero(static_cast<Eigen::Index>(points.size()), free);
+    Eigen::VectorXd right(static_cast<Eigen::Index>(points.size()));
     std::vector<std::size_t> nodes;
     std::vector<double> weights;
-    Eigen::VectorXd right(static_cast<Eigen::Index>(points.size()));
     for (std::size_t row = 0; row < points.size(); ++row) {
-        if (!std::isfinite(values[row])) throw std::invalid_argument("training value " + std::to_string(row) + " is not finite");
+        if (!std::isfinite(values[row])) throw std::invalid_argument("a training value is not finite");
         shape.weights(points[row], nodes, weights);
-        for (std::size_t index = 0; index < nodes.size(); ++index)
-            if (weights[index] != 0)
-                entries.emplace_back(static_cast<int>(row), static_cast<int>(nodes[index]), weights[index]);
-        right[static_cast<Eigen::Index>(row)] = values[row];
+        for (std::size_t corner = 0; corner < nodes.size(); ++corner)
+            if (column[nodes[corner]] >= 0) matrix(static_cast<Eigen::Index>(row), column[nodes[corner]]) += weights[corner];
+        right(static_cast<Eigen::Index>(row)) = values[row];
     }
-    Eigen::SparseMatrix<double> matrix(static_cast<Eigen::Index>(points.size()), static_cast<Eigen::Index>(count));
-    matrix.setFromTriplets(entries.begin(), entries.end());
-    matrix.makeCompressed();
 
-    // Solve by QR, and refuse a matrix that does not fix every node
-    Eigen::SparseQR<Eigen::SparseMatrix<double>, Eigen::COLAMDOrdering<int>> solver;
-    solver.setPivotThreshold(1e-12);
-    solver.compute(matrix);
-    if (solver.info() != Eigen::Success) throw std::runtime_error("the least-squares factorisation failed");
+    // Refuse points that leave a free node undetermined, or one so weakly held that the fit is ill-conditioned
+    Eigen::JacobiSVD<Eigen::MatrixXd> svd(matrix, Eigen::ComputeThinU | Eigen::ComputeThinV);
+    const auto& singular = svd.singularValues();
+    double largest = singular(0);
     FitResult result;
-    result.rank = static_cast<std::size_t>(solver.rank());
-    if (result.rank < count)
-        throw std::runtime_error("the training points leave " + std::to_string(count - result.rank) + " of " +
-                                 std::to_string(count) + " node combinations undetermined");
-    Eigen::VectorXd diagonal = Eigen::VectorXd(solver.matrixR().diagonal()).head(static_cast<Eigen::Index>(count)).cwiseAbs();
-    result.condition = diagonal.maxCoeff() / diagonal.minCoeff();
+    result.samples = points.size();
+    result.free_nodes = static_cast<std::size_t>(free);
+    result.rank = 0;
+    for (Eigen::Index index = 0; index < singular.size(); ++index)
+        if (singular(index) > largest * 1e-12) ++result.rank;
+    if (result.rank < static_cast<std::size_t>(free))
+        throw std::runtime_error("the training points leave " + std::to_string(free - static_cast<long>(result.rank)) +
+                                 " of " + std::to_string(free) + " free nodes undetermined");
+    result.condition = largest / singular(singular.size() - 1);
     if (!(result.condition <= max_condition)) {
         char text[160];
-        std::snprintf(text, sizeof text, "the fit's condition estimate %.3g exceeds %.3g", result.condition, max_condition);
+        std::snprintf(text, sizeof text, "the fit's condition number %.3g exceeds the bound of %.3g", result.condition,
+                      max_condition);
         throw std::runtime_error(text);
     }
-    Eigen::VectorXd solution = solver.solve(right);
+
+    Eigen::VectorXd solution = svd.solve(right);
     if (!solution.allFinite()) throw std::runtime_error("the fit gave a value that is not finite");
-    std::vector<double> node_values(solution.data(), solution.data() + solution.size());
+    std::vector<double> node_values(count, 0.0);
+    for (std::size_t node = 0; node < count; ++node)
+        if (column[node] >= 0) node_values[node] = solution(column[node]);
     result.table = Table(names, axes, node_values);
-    Eigen::VectorXd residual = matrix * solution - right;
-    result.worst_residual = residual.cwiseAbs().maxCoeff();
+    result.worst_residual = (matrix * solution - right).cwiseAbs().maxCoeff();
     return result;
 }
 

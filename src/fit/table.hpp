@@ -37,15 +37,17 @@ Table read_table(const std::string& text, const std::string& source, std::string
 
 struct FitResult {
     Table table;
+    std::size_t samples = 0;
+    std::size_t free_nodes = 0;
     std::size_t rank = 0;
-    double condition = 0;      // ratio of the largest to the smallest diagonal of R in the QR
+    double condition = 0;      // ratio of the largest to the smallest singular value
     double worst_residual = 0; // largest absolute residual on the training points
 };
 
-// Least squares of the node values to the training points. A rank-deficient
-// matrix, or one whose condition exceeds max_condition, is an error.
+// Least squares of the free node values to the training points; held nodes stay at zero.
+// A rank-deficient matrix, or one whose condition exceeds max_condition, is an error.
 FitResult fit_table(const std::vector<std::string>& names, const std::vector<std::vector<double>>& axes,
                     const std::vector<std::vector<double>>& points, const std::vector<double>& values,
-                    double max_condition);
+                    double max_condition, const std::vector<bool>& held = {});
 
 }  // namespace kept::fit

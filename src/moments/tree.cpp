@@ -187,6 +187,46 @@ Segment parse_segment(const std::string& name) {
     throw std::invalid_argument("segment model '" + name + "' is not L, T or pi");
 }
 
+double lumping_b2(const net::Net& net, const std::string& sink_node) {
+    const Tree tree = root_tree(net);
+    const int sink = sink_index(net, tree, sink_node);
+
+    // Total the capacitance below every node
+    std::vector<double> below = tree.load;
+    for (auto node = tree.order.rbegin(); node != tree.order.rend(); ++node)
+        if (tree.parent[*node] >= 0) below[tree.parent[*node]] += net.edges[tree.parent_edge[*node]].c + below[*node];
+
+    // Sum R_e (C_d^2 + C_d C_e + C_e^2 / 3) over every edge below each node
+    std::vector<double> shielded(tree.names.size(), 0.0);
+    for (auto node = tree.order.rbegin(); node != tree.order.rend(); ++node) {
+        int parent = tree.parent[*node];
+        if (parent < 0) continue;
+        const net::Edge& edge = net.edges[tree.parent_edge[*node]];
+        double down = below[*node];
+        shielded[parent] += shielded[*node] + edge.r * (down * down + down * edge.c + edge.c * edge.c / 3);
+    }
+
+    // Mark the path and take the resistance from the source to each of its nodes
+    std::vector<bool> on_path(tree.names.size(), false);
+    for (int node = sink; node >= 0; node = tree.parent[node]) on_path[node] = true;
+    std::vector<double> resistance(tree.names.size(), 0.0);
+    resistance[tree.source] = net.source.rs;
+    for (int node : tree.order)
+        if (tree.parent[node] >= 0)
+            resistance[node] = resistance[tree.parent[node]] + net.edges[tree.parent_edge[node]].r;
+
+    // Add each off-path subtree at the path node that it leaves
+    double added = 0;
+    for (int node : tree.order) {
+        int parent = tree.parent[node];
+        if (parent < 0 || on_path[node] || !on_path[parent]) continue;
+        const net::Edge& edge = net.edges[tree.parent_edge[node]];
+        double down = below[node];
+        added += resistance[parent] * (shielded[node] + edge.r * (down * down + down * edge.c + edge.c * edge.c / 3));
+    }
+    return added;
+}
+
 Coefficients main_path(const net::Net& net, const std::string& sink_node, Segment model, int segments) {
     check_segments(segments);
     const Tree tree = root_tree(net);

@@ -154,6 +154,13 @@ Quantity read_quantity(const Context& context, const json::value& value, const s
         context.fail(field, error.what());
     }
     quantity.spice = text + unit.spice_suffix;
+
+    // ngspice drops a scale letter after an exponent, so such a value goes in scaled out
+    if (text.find_first_of("eE") != std::string::npos && *unit.spice_suffix) {
+        std::string suffix = unit.spice_suffix;
+        if (suffix != "p" && suffix != "f") throw std::logic_error("no scale for the suffix " + suffix);
+        quantity.spice = shortest(number * (suffix == "p" ? 1e-12 : 1e-15));
+    }
     return quantity;
 }
 

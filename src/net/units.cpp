@@ -88,6 +88,13 @@ Value parse(const std::string& text, const std::string& unit, const std::string&
     Value value;
     value.si = number * scale;
     value.spice = number_text + prefix;
+
+    // ngspice drops a scale letter after an exponent (1e-6f reads as 1e-6), so such a value goes in scaled out
+    if (!prefix.empty() && number_text.find_first_of("eE") != std::string::npos) {
+        char spice[48];
+        std::snprintf(spice, sizeof spice, "%.15g", number * scale);
+        value.spice = spice;
+    }
     if (per_length) {
         double length_scale = 1e-6;
         if (!length_word.empty()) {

@@ -43,6 +43,10 @@ double document_time(const std::string& text, const std::string& field) {
     return units::parse(text + "ps", "s", field).si;
 }
 
+spice::Crossings crossings(const poles::Levels& levels) {
+    return {levels.input, levels.low, levels.delay, levels.high};
+}
+
 std::string picoseconds(double seconds) {
     if (!std::isfinite(seconds)) return "n/a";
     char text[32];
@@ -88,6 +92,15 @@ std::vector<CsvRow> read_csv(const std::string& path, const char* const (&expect
     return rows;
 }
 
+// KEPT's figure, with its place against the domain
+template <class RowType>
+void take_figure(RowType& row, const poles::Figure& figure) {
+    row.model = figure.value;
+    row.inside = figure.domain.inside;
+    row.outside = figure.domain.reason;
+    row.outside_error = figure.outside_error;
+}
+
 // Take the 90% delays of the references and judge KEPT's delay against the ladder
 template <class Rows>
 void judge_against(Rows& rows, const spice::Outcome& ladder, const spice::Outcome* ltra) {
@@ -97,7 +110,7 @@ void judge_against(Rows& rows, const spice::Outcome& ladder, const spice::Outcom
         row.ladder = reference.ok ? reference.values.at("d90") : nan;
         row.ltra = ltra && ltra->results[index].ok ? ltra->results[index].values.at("d90") : nan;
         if (!reference.ok && row.failure.empty()) row.failure = "the ladder run failed: " + reference.reason;
-        row.error = (row.exact - row.ladder) / row.ladder;
+        row.error = (row.model - row.ladder) / row.ladder;
         row.pass = row.failure.empty() && std::isfinite(row.error) && std::abs(row.error) <= row.bound;
     }
 }
@@ -181,8 +194,10 @@ std::vector<Row> run(const Settings& settings) {
         try {
             row.document = poles::document_delay(b1, b2, threshold);
             row.exact = poles::exact_delay(b1, b2, 0, 0.5, threshold);
+            auto figure = settings.delay_model.figure(poles::Output::delay90, poles::line_path(item.line), 0, settings.levels);
+            take_figure(row, figure);
         } catch (const std::exception& error) {
-            row.exact = nan;
+            row.exact = row.model = nan;
             row.failure = std::string("KEPT gives no delay: ") + error.what();
         }
         rows.push_back(row);
@@ -199,10 +214,12 @@ std::vector<Row> run(const Settings& settings) {
             ladder << "x" << segment + 1 << " n" << segment << " n" << segment + 1 << " segment r={rpu*length/"
                    << settings.segments << "} l={lpu*length/" << settings.segments << "} c={cpu*length/"
                    << settings.segments << "}\n";
-        sweep.fields = {{"segments", std::to_string(settings.segments)}, {"ladder", ladder.str()},
-                        {"far", "n" + std::to_string(settings.segments)}, {"t0", number(start_time)}};
+        sweep.fields = {{"segments", std::to_string(settings.segments)}, {"ladder", ladder.str()}, {"options", ""},
+                        {"far", "n" + std::to_string(settings.segments)}, {"t0", number(start_time)},
+                        {"vin", number(settings.levels.input)}, {"vlow", number(settings.levels.low)},
+                        {"vdelay", number(settings.levels.delay)}, {"vhigh", number(settings.levels.high)}};
         sweep.columns = {"rpu", "lpu", "cpu", "length", "rs", "ls", "ct", "ramp", "step", "stop"};
-        sweep.measures = {"d20", "d50", "d80", "d90"};
+        sweep.measures = {"low", "delay", "high", "d90"};
         sweep.shard_points = shard_points;
         for (const auto& row : rows) {
             double b1 = row.coefficients.b1;
@@ -309,8 +326,10 @@ std::vector<TreeRow> run_trees(const Settings& settings) {
             row.document = poles::document_delay(row.document_path.b1, row.document_path.b2, threshold);
             row.exact = poles::exact_delay(b1, b2, 0, 0.5, threshold);
             row.full_exact = poles::exact_delay(row.full.b1, row.full.b2, 0, 0.5, threshold);
+            auto path = poles::tree_path(row.net, settings.tree_sink, settings.model, settings.model_segments);
+            take_figure(row, settings.delay_model.figure(poles::Output::delay90, path, 0, settings.levels));
         } catch (const std::exception& error) {
-            row.exact = nan;
+            row.exact = row.model = nan;
             row.failure = std::string("KEPT gives no delay: ") + error.what();
         }
         rows.push_back(row);
@@ -327,9 +346,11 @@ std::vector<TreeRow> run_trees(const Settings& settings) {
                         {"circuit", tree_circuit(base, settings.tree_segments, ltra)},
                         {"root", base.source.node},
                         {"target", settings.tree_sink},
-                        {"t0", number(start_time)}};
+                        {"t0", number(start_time)},
+                        {"options", ""},
+                        {"measures", spice::crossing_block({settings.tree_sink}, crossings(settings.levels))}};
         sweep.columns = {"rpu", "lpu", "cpu", "rs", "ls", "ct", "ramp", "step", "stop"};
-        sweep.measures = {"d20", "d50", "d80", "d90"};
+        sweep.measures = {"low", "delay", "high", "d90"};
         sweep.shard_points = shard_points;
         for (const auto& row : rows) {
             const auto& edge = row.net.edges.front();
@@ -357,15 +378,45 @@ std::vector<TreeRow> run_trees(const Settings& settings) {
     return rows;
 }
 
+namespace {
+
+// Inside, or outside with the worst error measured there
+template <class RowType>
+std::string domain_cell(const RowType& row) {
+    if (row.inside) return "inside";
+    char text[64];
+    std::snprintf(text, sizeof text, "outside, worst %.1f%% there", 100 * row.outside_error);
+    return text;
+}
+
+// K = t / tau with the class's own time scale
+std::string constant(double delay, double b1, double b2) {
+    if (!std::isfinite(delay)) return "n/a";
+    char text[32];
+    std::snprintf(text, sizeof text, "%.3f", delay / poles::time_scale(b1, b2));
+    return text;
+}
+
+std::string constant_of(poles::PoleClass pole_class) {
+    char text[32];
+    std::snprintf(text, sizeof text, "%.2f", poles::document_constant(pole_class));
+    return text;
+}
+
+}  // namespace
+
 std::string report(const std::vector<Row>& rows, const std::vector<TreeRow>& trees, const std::string& made_by) {
     std::ostringstream out;
     out << "# Paper cases\n\n";
     out << "The line cases of \"An Analytical Delay Model for RLC Interconnects\" (sections 1 and 3), run as the "
            "document gives them: an ideal step through R_S and L_S into the line, loaded by C_T, timed from the "
            "input's 50% point to the far end's first 90% crossing. The reference is ngspice on a ladder of pi "
-           "segments. LTRA is a second reference. In this step KEPT's model is the exact two-pole delay. Its error "
+           "segments. LTRA is a second reference. KEPT's figure is the exact two-pole core, corrected by the fitted "
+           "90% table where the case lies inside the model's domain. Outside it KEPT gives the core's figure, with "
+           "the worst error measured outside the domain beside it. Every row is judged, inside or not: KEPT's error "
            "against the ladder is bounded by 5% on overdamped and double-pole rows and 10% on underdamped rows, "
-           "relative and with no picosecond floor.\n\n";
+           "relative and with no picosecond floor. K is KEPT's delay over the class's time scale, beside the "
+           "document's 2.36, 1.66 and 3.89, which are never pass marks.\n\n";
     out << made_by << "\n\n";
 
     std::size_t passed = 0;
@@ -378,9 +429,9 @@ std::string report(const std::vector<Row>& rows, const std::vector<TreeRow>& tre
     for (const auto& group : groups) {
         out << "## " << group[1] << "\n\n";
         out << "| Case | R_S (ohm) | L_S (pH) | C_T (pF) | Class | zeta | Document SPICE (ps) | Ladder (ps) | LTRA (ps) "
-               "| Elmore (ps) | Document's form (ps) | KEPT (ps) | Document SPICE | LTRA | Elmore | Document's form "
-               "| KEPT | Bound | Verdict |\n";
-        out << "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
+               "| Elmore (ps) | Document's form (ps) | Core (ps) | KEPT (ps) | Domain | K, KEPT | K, document | "
+               "Document SPICE | LTRA | Elmore | Document's form | Core | KEPT | Bound | Verdict |\n";
+        out << "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
         for (const auto& row : rows) {
             if (row.input.id.rfind(group[0], 0) != 0) continue;
             char zeta[32];
@@ -390,9 +441,12 @@ std::string report(const std::vector<Row>& rows, const std::vector<TreeRow>& tre
                 << poles::class_name(row.pole_class) << " | " << zeta << " | " << picoseconds(row.input.document_spice)
                 << " | " << picoseconds(row.ladder) << " | " << picoseconds(row.ltra) << " | "
                 << picoseconds(row.elmore) << " | " << picoseconds(row.document) << " | " << picoseconds(row.exact)
-                << " | " << percent(row.input.document_spice, row.ladder) << " | " << percent(row.ltra, row.ladder)
-                << " | " << percent(row.elmore, row.ladder) << " | " << percent(row.document, row.ladder) << " | "
-                << percent(row.exact, row.ladder) << " | " << static_cast<int>(row.bound * 100) << "% | "
+                << " | " << picoseconds(row.model) << " | " << domain_cell(row) << " | "
+                << constant(row.model, row.coefficients.b1, row.coefficients.b2) << " | "
+                << constant_of(row.pole_class) << " | " << percent(row.input.document_spice, row.ladder) << " | "
+                << percent(row.ltra, row.ladder) << " | " << percent(row.elmore, row.ladder) << " | "
+                << percent(row.document, row.ladder) << " | " << percent(row.exact, row.ladder) << " | "
+                << percent(row.model, row.ladder) << " | " << static_cast<int>(row.bound * 100) << "% | "
                 << (row.pass ? "pass" : "MISS") << " |\n";
         }
         out << "\n";
@@ -401,14 +455,14 @@ std::string report(const std::vector<Row>& rows, const std::vector<TreeRow>& tre
     if (!trees.empty()) {
         out << "## Table 4\n\n";
         out << "The Figure 5 tree as read in `" << trees.front().net.file << "`, timed to N4 with the row's line on every "
-               "edge and its load at all five sinks. KEPT's model is the exact two-pole delay of the main path with "
-               "each edge cut into two pi segments and each off-path subtree lumped. The document's form and Elmore "
+               "edge and its load at all five sinks. KEPT's model is that of the main path with each edge cut into "
+               "two pi segments and each off-path subtree lumped. The document's form and Elmore "
                "use its own two L segments an edge. The whole network's column keeps the off-path resistance and "
                "inductance, and shows what lumping costs.\n\n";
         out << "| Case | R (ohm/um) | L (pH/um) | R_S (ohm) | C_T (pF) | Class | zeta | Document SPICE (ps) | Ladder (ps) | "
-               "LTRA (ps) | Elmore (ps) | Document's form (ps) | KEPT (ps) | Whole network (ps) | Document SPICE | "
-               "LTRA | Elmore | Document's form | KEPT | Whole network | Bound | Verdict |\n";
-        out << "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
+               "LTRA (ps) | Elmore (ps) | Document's form (ps) | Core (ps) | KEPT (ps) | Whole network (ps) | Domain | "
+               "Document SPICE | LTRA | Elmore | Document's form | Core | KEPT | Whole network | Bound | Verdict |\n";
+        out << "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
         for (const auto& row : trees) {
             char zeta[32];
             std::snprintf(zeta, sizeof zeta, "%.3f", row.zeta);
@@ -418,11 +472,13 @@ std::string report(const std::vector<Row>& rows, const std::vector<TreeRow>& tre
                 << number(row.net.sinks.front().load * 1e12) << " | " << poles::class_name(row.pole_class) << " | "
                 << zeta << " | " << picoseconds(row.document_spice) << " | " << picoseconds(row.ladder) << " | "
                 << picoseconds(row.ltra) << " | " << picoseconds(row.elmore) << " | " << picoseconds(row.document)
-                << " | " << picoseconds(row.exact) << " | " << picoseconds(row.full_exact) << " | "
+                << " | " << picoseconds(row.exact) << " | " << picoseconds(row.model) << " | "
+                << picoseconds(row.full_exact) << " | " << domain_cell(row) << " | "
                 << percent(row.document_spice, row.ladder) << " | " << percent(row.ltra, row.ladder) << " | "
                 << percent(row.elmore, row.ladder) << " | " << percent(row.document, row.ladder) << " | "
-                << percent(row.exact, row.ladder) << " | " << percent(row.full_exact, row.ladder) << " | "
-                << static_cast<int>(row.bound * 100) << "% | " << (row.pass ? "pass" : "MISS") << " |\n";
+                << percent(row.exact, row.ladder) << " | " << percent(row.model, row.ladder) << " | "
+                << percent(row.full_exact, row.ladder) << " | " << static_cast<int>(row.bound * 100) << "% | "
+                << (row.pass ? "pass" : "MISS") << " |\n";
         }
         out << "\n";
         double worst_elmore = 0, worst_spice = 0;

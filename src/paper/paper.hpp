@@ -4,6 +4,7 @@
 #include "moments/line.hpp"
 #include "moments/tree.hpp"
 #include "net/net.hpp"
+#include "poles/model.hpp"
 #include "poles/poles.hpp"
 #include "spice/runner.hpp"
 
@@ -29,7 +30,11 @@ struct Row {
     moments::Coefficients coefficients;
     poles::PoleClass pole_class = poles::PoleClass::real;
     double zeta = 0;
-    double exact = 0;         // exact two-pole t90, which is KEPT's model in this step
+    double exact = 0;         // the exact two-pole core's t90
+    double model = 0;         // KEPT's t90: the core, corrected by the 90% table inside the domain
+    bool inside = false;
+    std::string outside;      // why the case lies outside the domain
+    double outside_error = 0; // worst error measured outside the domain, printed beside the figure
     double document = 0;      // the document's closed form
     double elmore = 0;
     double sakurai = 0;
@@ -50,7 +55,11 @@ struct TreeRow {
     moments::Coefficients full;                // whole network from the state-space matrices
     poles::PoleClass pole_class = poles::PoleClass::real;
     double zeta = 0;
-    double exact = 0;          // KEPT's model
+    double exact = 0;          // the exact two-pole core on the main path
+    double model = 0;          // KEPT's t90
+    bool inside = false;
+    std::string outside;
+    double outside_error = 0;
     double document = 0;       // the document's closed form on its two-L main path
     double elmore = 0;         // 2.3 b1 on the same path
     double full_exact = 0;     // exact two-pole delay of the whole network's b1 and b2
@@ -71,6 +80,8 @@ struct Settings {
     int segments = 200;       // pi segments of the ladder, from the convergence run
     int steps = 4000;         // transient steps a point, from the convergence run
     bool ltra = true;
+    poles::Levels levels;            // the library's thresholds; the document's cases add 90%
+    poles::DelayModel delay_model;   // KEPT's fitted tables
     std::string tree = "tests/cases/figure5_tree.json";
     std::string tree_cases = "tests/fixtures/paper_table4.csv";
     std::string tree_ladder_template = "spice/tree_ladder.sp.in";

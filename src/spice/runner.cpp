@@ -452,4 +452,30 @@ Outcome run(const Sweep& sweep, const Options& options) {
     return outcome;
 }
 
+std::vector<std::string> crossing_names(std::size_t nodes) {
+    std::vector<std::string> names;
+    for (std::size_t node = 1; node <= nodes; ++node)
+        for (const char* base : {"low", "delay", "high", "d90"})
+            names.push_back(nodes == 1 ? std::string(base) : std::string(base) + "_" + std::to_string(node));
+    return names;
+}
+
+std::string crossing_block(const std::vector<std::string>& nodes, const Crossings& levels) {
+    if (nodes.empty()) throw std::invalid_argument("a crossing block needs a node");
+    auto names = crossing_names(nodes.size());
+    const double values[] = {levels.low, levels.delay, levels.high, 0.9};
+    std::ostringstream out;
+    out.precision(12);
+    std::string echo = "  echo \"KEPT_POINT $i";
+    for (std::size_t node = 0; node < nodes.size(); ++node)
+        for (std::size_t level = 0; level < 4; ++level) {
+            const std::string& name = names[4 * node + level];
+            out << "  meas tran " << name << " trig v(in) val=" << levels.input << " cross=1 targ v(" << nodes[node]
+                << ") val=" << values[level] << " cross=1\n";
+            echo += " " + name + "=$&" + name;
+        }
+    out << echo << "\"";
+    return out.str();
+}
+
 }  // namespace kept::spice

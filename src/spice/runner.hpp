@@ -67,4 +67,18 @@ std::string cache_key(const std::string& deck_text, const std::string& version);
 
 Outcome run(const Sweep& sweep, const Options& options);
 
+// Levels of the measured crossings, as fractions of a rising swing
+struct Crossings {
+    double input = 0.5;
+    double low = 0.2;
+    double delay = 0.5;
+    double high = 0.8;
+};
+
+// meas lines from the input's crossing to each node's first crossing of low, delay, high and 90%,
+// with the echo line of the point. One node gives the names low, delay, high and d90; several
+// add _1, _2 and so on in node order.
+std::string crossing_block(const std::vector<std::string>& nodes, const Crossings& levels);
+std::vector<std::string> crossing_names(std::size_t nodes);
+
 }  // namespace kept::spice

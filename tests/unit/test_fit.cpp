@@ -1,9 +1,16 @@
 // Table and fit tests
+#include "fit/fitting.hpp"
+#include "fit/report.hpp"
 #include "fit/table.hpp"
+#include "poles/model.hpp"
 
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <iostream>
+#include <map>
+#include <string>
+#include <vector>
 
 using kept::fit::Table;
 
@@ -107,4 +114,181 @@ TEST(FitText, GarbledTextFails) {
     EXPECT_THROW(kept::fit::read_table("table t\naxis x 2 0 1\nvalues 2\n1 two\n", "bad", name), std::runtime_error);
     EXPECT_THROW(kept::fit::read_table("table t\naxis x 2 0 1\n", "bad", name), std::runtime_error);
     EXPECT_THROW(kept::fit::read_table("", "bad", name), std::runtime_error);
+}
+
+namespace {
+
+// One judged figure with its error and class bound
+kept::fit::Judged judged_entry(const std::string& key, kept::poles::PoleClass pole_class, double error, bool judged) {
+    kept::fit::Judged entry;
+    entry.key = key;
+    entry.role = kept::fit::Role::judge;
+    entry.pole_class = pole_class;
+    entry.zeta = pole_class == kept::poles::PoleClass::complex ? 0.5 : 2;
+    entry.inside = judged;
+    entry.error = error;
+    entry.core_error = error;
+    entry.bound = pole_class == kept::poles::PoleClass::complex ? 0.10 : 0.05;
+    entry.judged = judged;
+    return entry;
+}
+
+kept::poles::DelayModel two_by_two(std::vector<double> values, std::vector<double> slew_axis = {0, 1}) {
+    std::map<std::string, Table> tables;
+    tables.emplace("overdamped_delay", Table({"log10_zeta", "slew"}, {{0, 2}, slew_axis}, values));
+    return kept::poles::DelayModel(tables, {});
+}
+
+}  // namespace
+
+TEST(FitLeastSquares, IdenticalColumnsAreRankDeficient) {
+    // Keep every point on the middle of the slew axis, so each pair of nodes shares its weight
+    std::vector<std::vector<double>> points;
+    std::vector<double> values;
+    for (double x : {0.1, 0.4, 0.7, 1.3, 1.9}) {
+        points.push_back({x, 0.5});
+        values.push_back(x);
+    }
+    try {
+        kept::fit::fit_table({"x", "y"}, {{0, 1, 2}, {0, 1}}, points, values, 1e12);
+        ADD_FAILURE() << "a singular fit did not fail";
+    } catch (const std::runtime_error& error) {
+        std::cout << "[ fit      ] singular: " << error.what() << std::endl;
+        EXPECT_NE(std::string(error.what()).find("undetermined"), std::string::npos) << error.what();
+    }
+}
+
+TEST(FitLeastSquares, WeaklyHeldNodeExceedsTheConditionBound) {
+    // Reach the last node with a weight of 1e-9 alone
+    std::vector<std::vector<double>> points{{0}, {0.5}, {1}, {1 + 1e-9}};
+    std::vector<double> values{1, 2, 3, 4};
+    try {
+        auto result = kept::fit::fit_table({"x"}, {{0, 1, 2}}, points, values, 1e4);
+        ADD_FAILURE() << "an ill-conditioned fit did not fail, condition " << result.condition;
+    } catch (const std::runtime_error& error) {
+        std::cout << "[ fit      ] ill-conditioned: " << error.what() << std::endl;
+        EXPECT_NE(std::string(error.what()).find("condition"), std::string::npos) << error.what();
+    }
+}
+
+TEST(FitLeastSquares, HeldNodesStayZeroAndTheRestFitExactly) {
+    // Fit x (y + 1), which is zero on the held column x = 0
+    auto bilinear = [](double x, double y) { return x * (y + 1); };
+    std::vector<std::vector<double>> axes{{0, 1, 2}, {0, 1, 2}};
+    std::vector<std::vector<double>> points;
+    std::vector<double> values;
+    for (double x = 0.25; x < 2; x += 0.5)
+        for (double y = 0.25; y < 2; y += 0.5) {
+            points.push_back({x, y});
+            values.push_back(bilinear(x, y));
+        }
+    std::vector<bool> held(9, false);
+    held[0] = held[1] = held[2] = true;
+    auto result = kept::fit::fit_table({"x", "y"}, axes, points, values, 1e4, held);
+    std::cout << "[ fit      ] held column: " << result.free_nodes << " free nodes, rank " << result.rank
+              << ", condition " << result.condition << ", worst residual " << result.worst_residual << std::endl;
+    EXPECT_EQ(result.free_nodes, 6u);
+    EXPECT_LT(result.worst_residual, 1e-12);
+    for (std::size_t node = 0; node < 9; ++node) {
+        double x = axes[0][node / 3], y = axes[1][node % 3];
+        if (held[node])
+            EXPECT_EQ(result.table.values()[node], 0.0) << "node " << node;
+        else
+            EXPECT_NEAR(result.table.values()[node], bilinear(x, y), 1e-12) << "node " << node;
+    }
+}
+
+TEST(FitGate, BoundsHoldByClassAndOnlyForJudgedFigures) {
+    using kept::poles::PoleClass;
+    struct Case {
+        kept::fit::Judged entry;
+        bool pass;
+    };
+    const Case cases[] = {
+        {judged_entry("real just past", PoleClass::real, 0.0501, true), false},
+        {judged_entry("real just past, low", PoleClass::real, -0.0501, true), false},
+        {judged_entry("real just inside", PoleClass::real, 0.0499, true), true},
+        {judged_entry("double pole just past", PoleClass::double_pole, 0.0501, true), false},
+        {judged_entry("complex just past", PoleClass::complex, 0.1001, true), false},
+        {judged_entry("complex just inside", PoleClass::complex, -0.0999, true), true},
+        {judged_entry("not judged", PoleClass::real, 0.5, false), true},
+    };
+
+    // Gate each entry alone
+    for (const auto& item : cases) {
+        auto verdict = kept::fit::gate({item.entry});
+        std::cout << "[ fit      ] " << item.entry.key << " (" << 100 * item.entry.error << "%): "
+                  << (verdict.pass ? "pass" : "fail") << std::endl;
+        EXPECT_EQ(verdict.pass, item.pass) << item.entry.key;
+        EXPECT_EQ(verdict.misses.size(), item.pass ? 0u : 1u) << item.entry.key;
+    }
+}
+
+TEST(FitGate, NinetyPercentAndProbeMissesAreListedApart) {
+    using kept::poles::PoleClass;
+    auto past = judged_entry("grid/past/step", PoleClass::real, 0.0501, true);
+    past.output = kept::poles::Output::delay90;
+    auto inside = judged_entry("grid/inside/step", PoleClass::real, -0.0499, true);
+    inside.output = kept::poles::Output::delay90;
+    auto ramp = judged_entry("grid/ramp", PoleClass::complex, 0.02, true);
+
+    // Keep a 90% miss out of the gate and give it a verdict of its own
+    auto verdict = kept::fit::gate({past, inside, ramp});
+    EXPECT_TRUE(verdict.pass);
+    auto listed = kept::fit::delay90_verdicts({ramp, past, inside});
+    std::cout << "[ fit      ] 90% verdicts: " << listed.size() << std::endl;
+    ASSERT_EQ(listed.size(), 2u);
+    EXPECT_EQ(listed[0].id, "grid/past/step");
+    EXPECT_FALSE(listed[0].pass);
+    EXPECT_EQ(listed[1].id, "grid/inside/step");
+    EXPECT_TRUE(listed[1].pass);
+
+    // Name probe figures by net and output, inside the domain only
+    auto probe = judged_entry("review_x/n1", PoleClass::double_pole, -0.0561, false);
+    probe.role = kept::fit::Role::probe;
+    probe.inside = true;
+    auto away = probe;
+    away.key = "review_y/n1";
+    away.inside = false;
+    auto probes = kept::fit::probe_verdicts({away, probe});
+    ASSERT_EQ(probes.size(), 1u);
+    EXPECT_EQ(probes[0].id, "review_x-delay");
+    EXPECT_FALSE(probes[0].pass);
+    EXPECT_TRUE(kept::fit::gate({probe}).pass);
+}
+
+TEST(FitOutside, WorstErrorInEitherOrder) {
+    auto first = judged_entry("a", kept::poles::PoleClass::complex, 0.02, false);
+    auto second = judged_entry("b", kept::poles::PoleClass::complex, -0.07, false);
+    auto inside = judged_entry("c", kept::poles::PoleClass::complex, 0.5, true);
+
+    // Take the worst of two outside errors both ways round
+    for (const auto& list : {std::vector<kept::fit::Judged>{first, second, inside},
+                             std::vector<kept::fit::Judged>{inside, second, first}}) {
+        auto worst = kept::fit::outside_errors(list);
+        std::cout << "[ fit      ] worst underdamped delay outside: " << worst.at("underdamped_delay") << std::endl;
+        EXPECT_DOUBLE_EQ(worst.at("underdamped_delay"), 0.07);
+        EXPECT_EQ(worst.at("overdamped_delay"), 0.0);
+        EXPECT_EQ(worst.size(), 6u);
+    }
+}
+
+TEST(FitCompare, LargestNodeDifferenceInEitherOrder) {
+    auto base = two_by_two({0, 0, 0, 0});
+    std::string where;
+
+    // Place the larger difference first, then last
+    for (const auto& [values, node] : {std::pair<std::vector<double>, std::string>{{0.3, 0, 0, -0.1}, "[0]"},
+                                       std::pair<std::vector<double>, std::string>{{0.1, 0, 0, -0.3}, "[3]"}}) {
+        double largest = kept::fit::largest_node_difference(base, two_by_two(values), where);
+        std::cout << "[ fit      ] largest node difference " << largest << " at " << where << std::endl;
+        EXPECT_DOUBLE_EQ(largest, 0.3);
+        EXPECT_EQ(where, "overdamped_delay" + node);
+        EXPECT_DOUBLE_EQ(kept::fit::largest_node_difference(two_by_two(values), base, where), 0.3);
+    }
+
+    // Compare tables on other axes
+    std::cout << "[ fit      ] expecting a failure for other axes" << std::endl;
+    EXPECT_THROW(kept::fit::largest_node_difference(base, two_by_two({0, 0, 0, 0}, {0, 0.5}), where),
+                 std::runtime_error);
 }

@@ -152,6 +152,26 @@ TEST(NetFileGood, UnitStrings) {
         EXPECT_EQ(text.sinks[index].load, plain.sinks[index].load) << plain.sinks[index].node;
 }
 
+TEST(NetFileGood, ExponentsReachTheDeckScaledOut) {
+    // Read values that print with an exponent
+    Net net = read_net(good("exponent_values.json"));
+    const Edge& edge = net.edges.front();
+    std::cout << "[ netfile  ] deck texts: l " << edge.l_per_um_text << ", L_S " << net.source.ls_text << ", C_T "
+              << net.sinks.front().load_text << std::endl;
+
+    // Expect no scale letter after an exponent, and the values that ngspice then reads
+    auto spice_value = [](const std::string& text) {
+        EXPECT_FALSE(text.find_first_of("eE") != std::string::npos && std::isalpha(static_cast<unsigned char>(text.back())))
+            << text;
+        double scale = text.back() == 'p' ? 1e-12 : text.back() == 'f' ? 1e-15 : 1;
+        return std::stod(text) * scale;
+    };
+    EXPECT_NEAR(spice_value(edge.l_per_um_text), 3e-17, 1e-30);
+    EXPECT_NEAR(spice_value(net.source.ls_text), 2e-17, 1e-30);
+    EXPECT_NEAR(spice_value(net.sinks.front().load_text), 4e-20, 1e-33);
+    expect_relative(edge.l, 3e-17 * 100, "L");
+}
+
 TEST(NetFileGood, PinLoadThroughCallback) {
     std::string path = good("pin_load.json");
     std::vector<std::string> asked;

@@ -2,8 +2,11 @@
 #include <gtest/gtest.h>
 
 #include <cstdio>
+#include <filesystem>
+#include <iostream>
 #include <string>
 #include <sys/wait.h>
+#include <unistd.h>
 
 namespace {
 
@@ -12,8 +15,9 @@ struct Run {
     std::string output;
 };
 
-Run kept(const std::string& arguments) {
+Run kept(const std::string& arguments, const std::string& folder = "") {
     std::string command = std::string(KEPT_PROGRAM) + " " + arguments + " 2>&1";
+    if (!folder.empty()) command = "cd '" + folder + "' && " + command;
     std::cout << "  running kept " << arguments << std::endl;
     Run run;
     FILE* pipe = ::popen(command.c_str(), "r");
@@ -79,4 +83,20 @@ TEST(Program, NetRejectsBadFilesWithTheFieldNamed) {
         EXPECT_NE(run.output.find(field), std::string::npos) << file << ": " << run.output;
         EXPECT_NE(run.output.find(file), std::string::npos) << file << ": " << run.output;
     }
+}
+
+TEST(Program, FitNamesAMissingOrGarbledGrid) {
+    std::string build =
+        (std::filesystem::temp_directory_path() / ("kept-test-fit-" + std::to_string(::getpid()))).string();
+
+    // Point kept fit at a grid that is not there
+    auto missing = kept("fit --grid tests/cases/fit/bad/no_such_grid.json --build " + build, KEPT_SOURCE_DIR);
+    EXPECT_NE(missing.status, 0) << missing.output;
+    EXPECT_NE(missing.output.find("no_such_grid.json"), std::string::npos) << missing.output;
+
+    // Point kept check fit at a garbled grid
+    auto garbled = kept("check fit --grid tests/cases/fit/bad/garbled.json --build " + build, KEPT_SOURCE_DIR);
+    EXPECT_NE(garbled.status, 0) << garbled.output;
+    EXPECT_NE(garbled.output.find("garbled.json"), std::string::npos) << garbled.output;
+    std::filesystem::remove_all(build);
 }

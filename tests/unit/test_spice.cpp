@@ -1,4 +1,6 @@
 // ngspice runner tests
+#include "fit/reference.hpp"
+#include "net/units.hpp"
 #include "spice/runner.hpp"
 
 #include <gtest/gtest.h>
@@ -7,8 +9,10 @@
 #include <cmath>
 #include <filesystem>
 #include <fstream>
+#include <functional>
 #include <iostream>
 #include <sstream>
+#include <stdexcept>
 #include <unistd.h>
 
 namespace fs = std::filesystem;
@@ -163,4 +167,126 @@ TEST(SpiceRun, MissingNgspiceFails) {
     options.build_dir = scratch("missing").string();
     options.ngspice = "ngspice-that-is-not-here";
     EXPECT_THROW(run(rc_sweep({{"1p", "0.5"}}), options), std::runtime_error);
+}
+
+namespace {
+
+// First crossing of a rising function, by bisection on a bracket
+double crossing(const std::function<double(double)>& wave, double level, double low, double high) {
+    for (int step = 0; step < 200; ++step) {
+        double middle = 0.5 * (low + high);
+        (wave(middle) < level ? low : high) = middle;
+    }
+    return 0.5 * (low + high);
+}
+
+std::string text(double value) {
+    char buffer[40];
+    std::snprintf(buffer, sizeof buffer, "%.9g", value);
+    return buffer;
+}
+
+// The fit's ladder deck on a nearly lumped RC: a 1 um line of negligible R and C, R_S = 1k, C_T = 1p
+constexpr double rc_tau = 1e-9, rc_ramp = 10e-9, rc_start = 1e-15;
+constexpr double rc_stop = rc_start + rc_ramp + 10 * rc_tau;
+
+Sweep lumped_rc_sweep(const std::string& name, const std::vector<std::string>& line_capacitances) {
+    kept::fit::ReferenceSettings settings;
+    std::ostringstream ladder;
+    for (int segment = 0; segment < settings.segments; ++segment)
+        ladder << "x" << segment + 1 << " n" << segment << " n" << segment + 1 << " segment r={rpu*length/"
+               << settings.segments << "} l={lpu*length/" << settings.segments << "} c={cpu*length/"
+               << settings.segments << "}\n";
+    Sweep sweep;
+    sweep.name = name;
+    sweep.deck_template = read_text(fs::path(KEPT_SOURCE_DIR) / "spice/ideal_ladder.sp.in");
+    sweep.fields = {{"segments", std::to_string(settings.segments)},
+                    {"options", ""},
+                    {"ladder", ladder.str()},
+                    {"far", "n" + std::to_string(settings.segments)},
+                    {"t0", text(rc_start)},
+                    {"vin", "0.5"},
+                    {"vlow", "0.2"},
+                    {"vdelay", "0.5"},
+                    {"vhigh", "0.8"}};
+    sweep.columns = {"rpu", "lpu", "cpu", "length", "rs", "ls", "ct", "ramp", "step", "stop"};
+    sweep.measures = {"low", "delay", "high", "d90"};
+    for (const auto& cpu : line_capacitances)
+        sweep.points.push_back({"cpu=" + cpu,
+                                {"1e-6", "0", cpu, "1", "1k", "0", "1p", text(rc_ramp),
+                                 text(rc_stop / settings.steps), text(rc_stop)}});
+    return sweep;
+}
+
+Options private_run(const std::string& name) {
+    Options options;
+    options.build_dir = scratch(name).string();
+    options.jobs = 1;
+    options.progress = [](const std::string& line) { std::cout << "  " << line << std::endl; };
+    return options;
+}
+
+}  // namespace
+
+TEST(SpiceCrossings, NamesFollowTheNodes) {
+    Crossings levels;
+
+    // Name one node's crossings bare
+    EXPECT_EQ(crossing_names(1), (std::vector<std::string>{"low", "delay", "high", "d90"}));
+    std::string one = crossing_block({"far"}, levels);
+    std::cout << one << std::endl;
+    EXPECT_NE(one.find("meas tran low trig v(in) val=0.5 cross=1 targ v(far) val=0.2 cross=1"), std::string::npos);
+    EXPECT_NE(one.find("meas tran d90 trig v(in) val=0.5 cross=1 targ v(far) val=0.9 cross=1"), std::string::npos);
+    EXPECT_NE(one.find("KEPT_POINT $i low=$&low delay=$&delay high=$&high d90=$&d90\""), std::string::npos);
+
+    // Number two nodes' crossings in node order
+    EXPECT_EQ(crossing_names(2), (std::vector<std::string>{"low_1", "delay_1", "high_1", "d90_1", "low_2", "delay_2",
+                                                           "high_2", "d90_2"}));
+    std::string two = crossing_block({"n7", "n3"}, levels);
+    std::cout << two << std::endl;
+    EXPECT_NE(two.find("meas tran delay_1 trig v(in) val=0.5 cross=1 targ v(n7) val=0.5"), std::string::npos);
+    EXPECT_NE(two.find("meas tran high_2 trig v(in) val=0.5 cross=1 targ v(n3) val=0.8"), std::string::npos);
+    EXPECT_LT(two.find("low_1"), two.find("low_2"));
+
+    // Refuse an empty node list
+    EXPECT_THROW(crossing_block({}, levels), std::invalid_argument);
+}
+
+TEST(SpiceRun, LadderReferenceMatchesTheFirstOrderRamp) {
+    // Simulate in a private build folder
+    auto outcome = run(lumped_rc_sweep("lumped-rc", {"0.000001f"}), private_run("lumped-rc"));
+    ASSERT_EQ(outcome.results.size(), 1u);
+    ASSERT_TRUE(outcome.results[0].ok) << outcome.results[0].reason;
+    const auto& values = outcome.results[0].values;
+
+    // Solve the first-order response to the ramp
+    auto charged = [](double time) { return time <= 0 ? 0.0 : time - rc_tau * (1 - std::exp(-time / rc_tau)); };
+    auto wave = [&](double time) { return (charged(time) - charged(time - rc_ramp)) / rc_ramp; };
+    double delay = crossing(wave, 0.5, 0, rc_stop) - rc_ramp / 2;
+    double transition = crossing(wave, 0.8, 0, rc_stop) - crossing(wave, 0.2, 0, rc_stop);
+    double measured_transition = values.at("high") - values.at("low");
+    std::cout << "[ spice    ] delay " << values.at("delay") * 1e12 << " ps against " << delay * 1e12
+              << " ps, transition " << measured_transition * 1e12 << " ps against " << transition * 1e12 << " ps"
+              << std::endl;
+    EXPECT_NEAR(values.at("delay"), delay, 5e-3 * delay);
+    EXPECT_NEAR(measured_transition, transition, 5e-3 * transition);
+}
+
+TEST(SpiceRun, ExponentWithAScaleLetterKeepsItsValue) {
+    // Write the same capacitance per um twice, once with an exponent. ngspice reads "1e-6f" in a set
+    // list as 1e-6, so the units module must hand the deck a text that keeps the value.
+    auto plain = kept::units::parse("0.000001fF/um", "F", "cpu", true);
+    auto exponent = kept::units::parse("1e-6fF/um", "F", "cpu", true);
+    std::cout << "[ spice    ] cpu texts " << plain.spice << " and " << exponent.spice << std::endl;
+    EXPECT_EQ(exponent.spice.find("e-6f"), std::string::npos);
+    EXPECT_DOUBLE_EQ(exponent.si, plain.si);
+
+    // Simulate both and compare the delays
+    auto outcome = run(lumped_rc_sweep("rc-exponent", {plain.spice, exponent.spice}), private_run("rc-exponent"));
+    ASSERT_EQ(outcome.results.size(), 2u);
+    ASSERT_TRUE(outcome.results[0].ok) << outcome.results[0].reason;
+    ASSERT_TRUE(outcome.results[1].ok) << "cpu = " << exponent.spice << ": " << outcome.results[1].reason;
+    double first = outcome.results[0].values.at("delay"), second = outcome.results[1].values.at("delay");
+    std::cout << "[ spice    ] delay " << first << " s and " << second << " s" << std::endl;
+    EXPECT_NEAR(second, first, 1e-6 * first);
 }

@@ -328,3 +328,39 @@ TEST(TreeInput, BadInputsThrow) {
         expect_invalid("a net with no capacitance", [&] { method(empty, "N1", Segment::pi, 2); });
     }
 }
+
+TEST(TreeLumping, TwoBranchesAgainstHandAndStateSpace) {
+    // Build a trunk that splits into two branches, with no inductance anywhere
+    //
+    //   S --T1-- A --B1-- X
+    //            |
+    //            B2
+    //            |
+    //            Y
+    net::Net net = make_net("fork", 25, 0);
+    add_edge(net, "T1", "S", "A", 40, 0, 30 * femto);
+    add_edge(net, "B1", "A", "X", 70, 0, 20 * femto);
+    add_edge(net, "B2", "A", "Y", 55, 0, 45 * femto);
+    add_sink(net, "X", 6 * femto);
+    add_sink(net, "Y", 9 * femto);
+
+    // Work each sink's added b2 by hand: R_S + R_T1 = 65 ohm to the branch node
+    const std::pair<std::string, double> cases[] = {
+        {"X", 65 * shielding(55, 45, 9) * femto * femto},
+        {"Y", 65 * shielding(70, 20, 6) * femto * femto},
+    };
+    for (const auto& [sink, by_hand] : cases) {
+        const double closed = moments::lumping_b2(net, sink);
+        const double lost = moments::main_path(net, sink, Segment::pi, 64).b2 -
+                            moments::state_space(net, sink, Segment::pi, 64).b2;
+        std::cout << "[ tree     ] lumping at " << sink << ": closed form " << closed << " s^2, by hand " << by_hand
+                  << " s^2, ladders at 64 pi segments " << lost << " s^2" << std::endl;
+        EXPECT_NEAR(closed, by_hand, 1e-12 * by_hand) << sink;
+        EXPECT_LE(relative(closed, lost), 0.01) << sink;
+    }
+
+    // Lump nothing on a single line
+    const double line = moments::lumping_b2(line_net(single_line), "N1");
+    std::cout << "[ tree     ] lumping on a line: " << line << " s^2" << std::endl;
+    EXPECT_EQ(line, 0.0);
+}

@@ -2,7 +2,7 @@
 
 KEPT is a net delay calculator for people who write timing engines. It gives the delay and slew of RLC lines and trees from the first two moments of their transfer function, with the two-pole model of "An Analytical Delay Model for RLC Interconnects" (Kahng and Muddu), and drives the nets from sky130_fd_sc_hd cells that it characterises itself in ngspice. Every number that KEPT writes comes from its own ngspice runs, and every figure is held against ngspice and OpenSTA.
 
-This release characterises inv_1 and buf_8 at tt_025C_1v80 and writes them as Liberty, and it gives b1, b2, the pole class and the delays of RLC lines and trees, held against ngspice on the document's line and tree cases. The fitted delay tables, the other four cells and the SDF, SPEF and Verilog views are still open, and `signoff/pending` lists each of them.
+This release characterises inv_1 and buf_8 at tt_025C_1v80 and writes them as Liberty. It gives b1, b2, the pole class, the delay and the transition of RLC lines and trees at the library's thresholds, from the exact two-pole response corrected by delay tables that are fitted on half of the project's grid of nets and judged on the other half and on a fixed draw of 200 nets. The other four cells, the cell-driven nets and the SDF, SPEF and Verilog views are still open, and `signoff/pending` lists each of them.
 
 ## What you need
 
@@ -19,29 +19,30 @@ This release characterises inv_1 and buf_8 at tt_025C_1v80 and writes them as Li
 ## Two commands
 
 ```
-make run     # install what is missing, build, characterise, write build/lib/kept_hd__tt_025C_1v80.lib
-make test    # make run, then the unit tests, the pending list and signoff run signoff/kept_hd.toml
+make run     # install what is missing, build, characterise, run the paper cases, refit and judge the delay tables
+make test    # make run, then the generated files, the unit tests, the pending list and signoff run signoff/kept_hd.toml
 ```
 
-`make test` is what CI runs (`.ci/run`). It fails when a unit test fails, when a generated file differs from what its generator writes, when a paper case misses its bound without standing on the pending list, when a row of `signoff/pending` names an accuracy gate, or when the last line of `signoff` is `SIGNOFF FAIL` or `SIGNOFF ERROR`. `JOBS=N` sets the number of ngspice workers (default: one a core).
+`make test` is what CI runs (`.ci/run`). It fails when a unit test fails, when a generated file differs from what its generator writes, when a paper case misses its bound without standing on the pending list, when the refitted delay tables differ from the committed ones or a judged net misses its bound, when a row of `signoff/pending` names an accuracy gate, or when the last line of `signoff` is `SIGNOFF FAIL` or `SIGNOFF ERROR`. `JOBS=N` sets the number of ngspice workers (default: one a core).
 
 ## One line
 
-`kept line` gives the coefficients, the pole class and every delay of one uniform line with source R_S + sL_S and load C_T. Every value takes an SI prefix and an optional unit word, and per-length values take a length word (per um when none is given). A prefix letter wins as it does in SPICE, so `2f` is 2 fF even for a capacitance.
+`kept line` gives the coefficients, the pole class, KEPT's delay and transition and the classic delays of one uniform line with source R_S + sL_S and load C_T. Every value takes an SI prefix and an optional unit word, and per-length values take a length word (per um when none is given). A prefix letter wins as it does in SPICE, so `2f` is 2 fF even for a capacitance.
 
 ```
-$ build/cmake/kept line --length 400um --r 0.075ohm/um --l 0.123pH/um --c 8.8fF/um --rs 10ohm --ls 0 --ct 2pF --threshold 0.9
-R = 30 ohm, L = 49.2 pH, C = 3.52 pF, R_S = 10 ohm, L_S = 0 H, C_T = 2 pF
-b1 = 168 ps
-b2 = 3.38115e-21 s^2
-M1 = 168 ps
-M2 = 2.48428e-20 s^2
-zeta = 1.4446, real poles
-input: step, output threshold 0.9
-exact two-pole delay  358.5 ps
-document's form       341.3 ps
-Elmore                386.8 ps
-Sakurai               372.7 ps
+$ build/cmake/kept line --length 1000um --r 0.8929ohm/um --l 0.246pH/um --c 0.172375fF/um --rs 100ohm --ls 0 --ct 20fF --ramp 166.7ps
+R = 892.9 ohm, L = 246 pH, C = 172.4 fF, R_S = 100 ohm, L_S = 0 H, C_T = 20 fF
+b1 = 114.1 ps
+b2 = 2.06737e-21 s^2
+M1 = 114.1 ps
+M2 = 1.09406e-20 s^2
+zeta = 1.25419, real poles
+input: ramp of 166.7 ps, output threshold 0.5
+exact two-pole delay  97.41 ps
+KEPT delay            96.67 ps, inside the domain
+K                     1.057 (the document gives K for a step at 90% only)
+KEPT transition       154.9 ps, inside the domain
+document's form, Elmore and Sakurai are step forms and are not given for a ramp
 ```
 
 | Option | Meaning |
@@ -49,28 +50,28 @@ Sakurai               372.7 ps
 | `--length`, `--r`, `--l`, `--c` | the line: length and resistance, inductance and capacitance per length |
 | `--rs`, `--ls`, `--ct` | source resistance and inductance, load capacitance |
 | `--threshold` | output threshold as a fraction of the swing (default 0.5, the library's delay threshold) |
-| `--ramp` | full ramp time of the input (default 0, a step) |
+| `--ramp` | full ramp time of the input (default 0, a step); its Liberty transition is the ramp times 0.6 at the kit's 20% and 80% thresholds |
+| `--models` | folder of the fitted tables (default: `models/` of the tree that built the program) |
 
-A missing value, a negative one or a unit that does not fit its field is an error that names the field, and the command exits 1. The exact two-pole delay is KEPT's model until the fitted delay tables arrive. The document's own closed forms use its K_r = 2.36 and K_c = 1.66, which hold for a step at 90% only, so at any other threshold KEPT prints no value for them.
+A missing value, a negative one or a unit that does not fit its field is an error that names the field, and the command exits 1. The thresholds come from the kit's Liberty header, so `PDK_ROOT` must be set. KEPT's delay has tables at the library's delay threshold and at 90%, and its transition runs between the slew thresholds. Outside the model's domain KEPT prints the exact two-pole figure, says why the line lies outside, and gives the worst error measured outside the domain beside it (see Delay tables). K is KEPT's delay over the pole class's time scale. The document's own closed forms use its K_r = 2.36 and K_c = 1.66, which hold for a step at 90% only, so at any other threshold KEPT prints no value for them.
 
 ## Nets
 
-`kept net FILE` gives every sink of a net file its b1, b2, zeta, pole class and delays, and names the worst sink, which is the one with the largest delay (the first in file order among equal ones). Each edge on a sink's path from the source is cut into `--segments` pieces (default 2) of the `--model` (`pi` by default, `T` or `L`), and each subtree off the path is lumped at the node where it leaves it. For nets of up to 2,000 segments it also gives the delay from the whole network's b1 and b2, with the off-path resistance and inductance kept, and prints what the lumping costs.
+`kept net FILE` gives every sink of a net file its b1, b2, zeta, pole class, KEPT's delay and transition and the classic delays, and names the worst sink, which is the one with the largest KEPT delay (the first in file order among equal ones). Each edge on a sink's path from the source is cut into `--segments` pieces (default 2, as in the document's tree study) of the `--model` (`pi` by default, `T` or `L`), and each subtree off the path is lumped at the node where it leaves it. For nets of up to 2,000 segments it also gives the delay from the whole network's b1 and b2, with the off-path resistance and inductance kept, and prints what the lumping costs.
 
 ```
 $ build/cmake/kept net tests/cases/figure5_tree.json
 net figure5 from tests/cases/figure5_tree.json: 8 edges, 5 sinks, pi segments (2 an edge), a step input, threshold 0.5
-sink               b1       b2 (s^2)     zeta class            KEPT     document       Elmore    whole net   lumping
-N4           2.881 ps    6.61317e-24   0.5601 complex      3.425 ps          n/a     1.997 ps      3.37 ps    +1.63%
-N5           2.975 ps     8.3853e-24   0.5137 complex      3.772 ps          n/a     2.062 ps     3.731 ps    +1.10%
-N7           2.881 ps    6.61317e-24   0.5601 complex      3.425 ps          n/a     1.997 ps      3.37 ps    +1.63%
-N8           2.875 ps    6.58102e-24   0.5604 complex      3.417 ps          n/a     1.993 ps      3.35 ps    +2.00%
-N9           2.945 ps     7.8814e-24   0.5245 complex      3.675 ps          n/a     2.041 ps      3.62 ps    +1.52%
+sink               b1       b2 (s^2)     zeta class            KEPT domain     transition         core     document       Elmore    whole net   lumping
+N4           2.881 ps    6.61317e-24   0.5601 complex      3.425 ps outside      3.201 ps     3.425 ps          n/a     1.997 ps      3.37 ps    +1.63%
+N5           2.975 ps     8.3853e-24   0.5137 complex      3.772 ps outside      3.419 ps     3.772 ps          n/a     2.062 ps     3.731 ps    +1.10%
+...
 worst sink: N5, 3.772 ps
-lumping is KEPT's main-path delay against the whole network's b1 and b2, off-path resistance and inductance kept
+N4: delay outside the domain, a step is held at 90% only; the core's figure, worst error measured outside 186.0%
+...
 ```
 
-`--threshold` sets the output threshold (default 0.5). A sink whose load is a cell pin takes the pin's capacitance from KEPT's Liberty (`--liberty`, default `build/lib/kept_hd__tt_025C_1v80.lib`).
+Two segments an edge misstate b2 of a line whose own RC dominates: on the drawn net `tests/cases/fit/draw/d112.json` (a 739 um line at 1.5 ohm/um) b2 comes out 23% low, against 0.09% low at 32 segments. The recursion stays linear in the segments, so give `--segments 32` where accuracy matters; the delay-table gate judges drawn nets at 32. A note under the table gives, for every sink outside the domain, the reason and the worst error measured outside it. `--threshold` sets the output threshold (default 0.5). A sink whose load is a cell pin takes the pin's capacitance from KEPT's Liberty (`--liberty`, default `build/lib/kept_hd__tt_025C_1v80.lib`).
 
 ### Net files
 
@@ -133,9 +134,30 @@ KEPT refuses a faulty file as a whole and writes nothing. The message begins wit
 | A pin is not written as CELL/PIN, or the library has no positive capacitance for it | `sinks[i].pin` |
 | Two edges have the same name | `edges[i].name` |
 
+## Delay tables
+
+KEPT's delay and transition come from the exact two-pole response of 1 / (1 + b1 s + b2 s^2) to the input ramp, corrected by a table of q = t / t_core - 1 over log10 zeta and the slew axis S / (S + max(b1, 2 pi sqrt(b2))), one table for each output (the delay at the library's threshold, the delay to 90% and the transition) and pole class. The tables live in `models/` and are fitted by `kept fit --write` on the training half of the project's grid of ideal-source nets (`tests/cases/fit/grid.json`: the document's line and sky130 met1, met3 and met5, 50 um to 2 mm, R_S 10 ohm to 3 kohm, C_T 2 and 50 fF, transitions of 10 ps to 1.5 ns). They are judged on the grid's other half and on 200 nets drawn with a fixed seed (`tests/cases/fit/draw/`, a third of them trees).
+
+The model holds inside a stated domain, because two moments cannot tell a transmission line from a lumped circuit of the same zeta. A path lies inside when zeta is between 0.0892 and 100, lumping its off-path subtrees adds at most 5% to b2, and:
+
+| Path | Inside when |
+| --- | --- |
+| underdamped, ramp | half the ramp lasts at least 4 times the ringing's decay time 2 b2 / b1 |
+| overdamped, ramp | inductance holds at most 5% of b2, or the ramp lasts at least 4 flight times of the path |
+| step | the delay to 90% only, on an overdamped path whose flight time is at most 0.2 b1 |
+
+Outside the domain KEPT gives the exact two-pole figure, says why, and prints the worst error measured outside the domain beside it. `doc/method.rst` gives the grid, the draw, the fit and how the domain was chosen on the training half.
+
+```
+build/cmake/kept check fit -j 8    # run the grid and the draw, refit, compare with models/, judge, write build/reports/fit.md
+build/cmake/kept fit --write       # replace models/ with the refit (then commit models/ and the reports)
+```
+
+`kept check fit` fails when a node of the refit differs from the committed one by more than 0.001 in q, or when any judged figure inside the domain misses 5% (overdamped and double-pole paths) or 10% (underdamped), relative and with no picosecond floor. It writes `fit.md` (the fit, the domain's reach for each line and for the draw, the gate and the histograms) and `truncation.md` (the bare two-pole core against the ladder) into `build/reports/`, and the histograms as `build/reports/fit_errors.csv`.
+
 ## Paper cases
 
-`kept paper` runs the cases of the reference document against ngspice, on ladders of pi segments and on LTRA, and writes `build/reports/paper_cases.md`. The line cases are Figure 1 with and without inductance, the nine rows of Table 1, the 22 rows of Table 2 and a double-pole line, and the tree cases are the seven rows of Table 4 on the Figure 5 tree, timed to N4. The committed `reports/paper_cases.md` names the commit that made it. KEPT's delay must lie within 5% of the ladder on overdamped rows and within 10% on underdamped rows, and a row that misses must stand on `signoff/pending` with its error.
+`kept paper` runs the cases of the reference document against ngspice, on ladders of pi segments and on LTRA, and writes `build/reports/paper_cases.md`. The line cases are Figure 1 with and without inductance, the nine rows of Table 1, the 22 rows of Table 2 and a double-pole line, and the tree cases are the seven rows of Table 4 on the Figure 5 tree, timed to N4. The committed `reports/paper_cases.md` names the commit that made it. KEPT's delay is the model's 90% figure, the corrected core inside the domain and the core alone outside it, and the report prints K = delay / tau beside the document's 2.36, 1.66 and 3.89. KEPT's delay must lie within 5% of the ladder on overdamped rows and within 10% on underdamped rows, inside the domain or not, and a row that misses must stand on `signoff/pending` with its error. Every row that misses is a step on an underdamped path or on the Figure 5 tree outside the domain, where KEPT gives the core's figure.
 
 ## Faults
 
@@ -175,6 +197,8 @@ build/cmake/kept characterize --corner tt_025C_1v80 --cells inv_1,buf_8 -j 8
 | `build/lib/kept_hd__tt_025C_1v80.lib` | the library just built |
 | `lib/kept_hd__tt_025C_1v80.lib` | the committed sample, which `signoff` holds equal to the rebuilt one |
 | `build/results/*.csv` | every point of every sweep with its measured values |
+| `models/*.table`, `models/outside.txt` | the fitted delay tables and the worst errors outside the domain, written by `kept fit --write` |
+| `build/reports/fit.md`, `build/reports/truncation.md` | the delay-table gate and the two-pole truncation, from `kept check fit`; `reports/` holds committed copies |
 | `build/signoff/kept_hd/` | signoff's report, decks and logs |
 
 ## Accuracy
