@@ -212,6 +212,19 @@ These figures are `signoff run signoff/kept_hd.toml` on the library that commit 
 | Pin capacitance (signoff `arcs`, within a factor of 1.35) | inv_1 A 2.057 fF, buf_8 A 6.17 fF; ngspice 2.054 to 2.057 fF and 6.166 to 6.168 fF | factor 1.35 |
 | Rebuilt library against the committed one | 0 entries differ | 1% or 0.5 ps |
 
+The delay tables are judged by `kept check fit` at commit bebdaac (`reports/fit.md` and `reports/truncation.md`), on 1,830 ngspice samples: the grid's 1,500 nets, the draw's 327 sinks and three probe cases.
+
+| Figure | Value | Bound |
+| --- | --- | --- |
+| Delay, judged half of the grid and the draw inside the domain (840 figures) | worst 2.28% overdamped (d131/n5), 1.28% underdamped | 5% overdamped, 10% underdamped |
+| Transition, the same (840 figures) | worst 1.46% overdamped (d074/n5), 1.43% underdamped | 5%, 10% |
+| Delay to 90%, the same (856 figures) | worst 5.17% (document/50um/300ohm/24.6pH/2fF/step), a listed miss; all others within 2% | 5%, 10%, misses listed |
+| Reach of the domain (delay) | 1,299 of 1,440 grid ramps; 129 of 134 drawn lines and 62 of 193 drawn tree sinks | |
+| Probe cases of the design review inside the domain | 4 of 9 figures miss, by 5.17% to 5.61%, all listed | 5% |
+| Refit against the committed tables | largest node difference 1.9e-11 in q | 0.001 |
+
+Most drawn tree sinks lie outside the domain because lumping their off-path subtrees adds more than 5% to b2. Outside the domain KEPT's figure is the core's, with the worst error measured there printed beside it (186% on the delay of an underdamped line with a 10 ps input, 199% on a tree sink).
+
 The kit median is the distance to the kit's own tables of the same corner, which KEPT never reads for its values. Its bound is 25% because KEPT simulates the plain netlists without wiring parasitics. The convergence of the step count is in `doc/method.rst`.
 
 ## Open items
