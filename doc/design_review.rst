@@ -169,7 +169,7 @@ The rules that the second review added for steps 4 and 6 (``doc/method.rst``, Pl
      - Along zeta alone, six intervals over 0.0082 to 200 fit t50 to 16% and the slew to 14%, and twelve intervals to 1% and 3%. With four axes, about 1,500 samples leave three intervals an axis. A grid of 24 by 12 by 6 by 6 samples takes about 35 minutes on 2 cores. The lowest zeta of the net sample is only known once step 6 freezes it.
      - high
      - The zeta floor is set from physical bounds of the layers and lengths before the fit, and the sweep is budgeted again from measured costs, with per-class tables where that cuts the axes.
-     - fixed: the zeta axis is set from the grid's range, and the grid and draw's cost is measured (``doc/method.rst``, Budget)
+     - fixed: the zeta axis is set from the grid's range, and the grid and draw took 308 s on 2 cores in CI (``doc/method.rst``, Budget)
 
 The reviewer worked the step-one departures (shards cut by count, negative delays kept, ``max_capacitance`` rounded down, pin capacitance at steady state, the step count from the convergence run) through concrete cases and found them sound. Two low findings were taken up: the method now says that the grid's corner point is the second simulation of ``max_capacitance``, and that pin capacitance taken to steady state gives equal rise and fall values by construction.
 
@@ -220,27 +220,27 @@ The four-pole rule was reviewed by a reviewer who had no part in it, with the re
      - The study judged the underdamped 50% delay by the crossing time from the ramp's start, not by the delay's own relative error as the gate states. Judged as the gate states, the four-pole core is more than 10% off on 464 of 8,936 underdamped samples inside its domain, and a met5 line of 100 um into 2 fF with a 20 ps transition is 31% off in ngspice.
      - high
      - Every delay is judged by its plain relative error. An underdamped path is in the domain only when half the ramp time is at least 8 times 2 b2 / b1, so that its ringing has died out by the ramp's midpoint.
-     - rule changed, built
+     - built: ``kept check fit`` judges every delay by its plain relative error; the ringing rule is 4 decay times, chosen on the training half (``doc/method.rst``, Domain; ``ModelDomain.EachLimitSplitsInsideFromOutside``)
    * - S2
      - Lumping off-path subtrees corrupts b3 and b4, which the study's lumped tree reference could not see. On Table 4 at N4 the four-pole core is 24.0%, 9.0%, 10.3% and 31.2% off on rows 1 to 4, where the two-pole core is 11.2%, 4.2%, 3.7% and 5.0% off.
      - high
      - The model stays on b1 and b2, which lumping leaves exact for b1 and close for b2.
-     - rule changed, built
+     - built: KEPT stays on b1 and b2; lumping's share of b2 bounds the domain at 5% (``TreeLumping.TwoBranchesAgainstHandAndStateSpace``)
    * - S3
      - A step has no ramp time, so every paper case with inductance lies outside a domain in flight times, and excluding them would leave the paper-case gate with one member.
      - high
      - Every paper case is judged, inside the domain or not, and a miss is listed by name. Outside the domain KEPT prints its figure with the worst error measured there.
-     - rule changed, built
+     - built: ``kept paper`` judges every case inside the domain or not, and prints the worst outside error beside a case outside it (``reports/paper_cases.md``)
    * - S4
      - The specification gives delay and slew from the first two moments with the two-pole model, and the four-pole core departs from it. A design on b1 and b2 alone does the job inside a narrower domain (inductance at most 5% of b2, or S at least b1 and T at least 4 flight times, on overdamped paths): per-class tables give 1.4%, 1.5% and 1.5% overdamped and 3.8%, 0.0% and 0.2% underdamped on the study's second set, and the core alone 3.4%, 2.0%, 3.2% and 3.9%, 0.0%, 0.1%.
      - high
      - KEPT's model is the exact two-pole core with per-class tables over log zeta and the slew axis, in that domain. A third axis gave no gain there, and dropping it leaves no infeasible corner of the grid.
-     - rule changed, built
+     - built: the core with per-class tables over log zeta and the slew axis; ``kept check fit`` and ``reports/fit.md``
    * - S5
      - The domain's multiples were chosen on the same set that was then quoted as held out, overdamped margins were thin, one of three small training draws failed, and 1,500 samples at 4,000 steps take about 6 minutes on 2 cores. Node values of q near zero make a 0.1% relative refit comparison fail on rounding.
      - medium
      - The gate judges only samples of the project's own sweep, drawn after the domain was fixed. The sweep is budgeted from measured costs, and the refit is compared in absolute terms.
-     - rule changed, built
+     - built: the gate judges only the grid's judged half and the draw, and CI compares the refit in absolute q within 0.001 (``kept check fit``)
 
 The domain rule still leaves 34% of met5 stages with a driver resistance outside, against 0.5% on met1 and 14% on met3, so KEPT's figures there carry the out-of-domain error beside them. Step 4 built these rules with the domain that its own scan chose (``doc/method.rst``, Domain).
 
@@ -267,7 +267,7 @@ A first build of the sweep to these rules found three more limits, each measured
      - medium
      - Bound the conditioning, for example with a weak ridge toward q = 0 after the rank check, and show the split's rank and condition in ``reports/fit.md``.
 
-Step 4 met them in this way. S6: the grid's inputs are Liberty transitions of 10 ps to 1.5 ns and nets above 0.999 on the slew axis are not judged, so ngspice runs at its default tolerances; the convergence run shows where that still falls short (C1 below). S7: the grid and the draw cost about 20 core-minutes, measured in CI (``doc/method.rst``, Budget). S8: no ridge is needed; with nodes held where no training figure reaches, the fit's condition is 693 and ``reports/fit.md`` shows it.
+Step 4 met them in this way. S6: the grid's inputs are Liberty transitions of 10 ps to 1.5 ns and nets above 0.999 on the slew axis are not judged, so ngspice runs at its default tolerances; the convergence run shows where that still falls short (C1 below). S7: the grid and the draw took 308 s on 2 cores in the clean-clone CI run of commit 45c635c (``doc/method.rst``, Budget). S8: no ridge is needed; with nodes held where no training figure reaches, the fit's condition is 693 and ``reports/fit.md`` shows it.
 
 Third reading: the grid change
 ------------------------------

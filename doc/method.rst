@@ -364,6 +364,9 @@ Convergence of the grid
 
    The step domain was first judged with 2,000-step references. With the converged ones, the judged step document/50um/300ohm/24.6pH/2fF/step misses its 90% bound by 5.17% (the core alone by 5.86%). Its neighbour on the grid at the same zeta and flight time, with 50 fF instead of 2 fF at the far end, lies within 0.05% of the core: the open far end reflects the wave, and the first 90% crossing lands on a stair that b1 and b2 cannot see. The miss stands on the pending list.
 
+Budget
+   The grid and the draw hold 1,830 samples: 1,440 ramps and 60 steps on the grid, 327 drawn sinks and three probe sinks. In the clean-clone CI run of commit 45c635c on 2 cores they took 308 s, inside the budget of about 8 minutes. The whole CI run took 549 s.
+
 Planned rules
 -------------
 

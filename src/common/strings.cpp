@@ -2,6 +2,8 @@
 #include "common/strings.hpp"
 
 #include <cctype>
+#include <cstdio>
+#include <cstdlib>
 #include <sstream>
 
 namespace kept::strings {
@@ -17,6 +19,16 @@ std::vector<std::string> split_words(const std::string& line) {
     std::string word;
     while (in >> word) words.push_back(word);
     return words;
+}
+
+// Start at 15 digits, because %g drops trailing zeros there but writes 200 as 2e+02 at one digit
+std::string shortest(double number) {
+    char text[40] = "";
+    for (int digits = 15; digits <= 17; ++digits) {
+        std::snprintf(text, sizeof text, "%.*g", digits, number);
+        if (std::strtod(text, nullptr) == number) break;
+    }
+    return text;
 }
 
 }  // namespace kept::strings

@@ -11,4 +11,7 @@ std::string lower(std::string text);
 // Words of a line, split at white space
 std::vector<std::string> split_words(const std::string& line);
 
+// Shortest decimal text that reads back as the same double
+std::string shortest(double number);
+
 }  // namespace kept::strings

@@ -2,6 +2,7 @@
 #include "fit/grid.hpp"
 
 #include "common/files.hpp"
+#include "common/strings.hpp"
 #include "moments/tree.hpp"
 #include "net/netfile.hpp"
 #include "net/units.hpp"
@@ -20,14 +21,7 @@ namespace json = boost::json;
 
 namespace {
 
-std::string shortest(double number) {
-    char text[40] = "";
-    for (int digits = 15; digits <= 17; ++digits) {
-        std::snprintf(text, sizeof text, "%.*g", digits, number);
-        if (std::strtod(text, nullptr) == number) break;
-    }
-    return text;
-}
+using strings::shortest;
 
 class Reader {
 public:

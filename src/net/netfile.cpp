@@ -75,16 +75,7 @@ bool same_word(const std::string& left, const std::string& right) {
     return strings::lower(left) == strings::lower(right);
 }
 
-// Shortest decimal text that reads back as the same double. Start at 15 digits,
-// because %g drops trailing zeros there but writes 200 as 2e+02 at one digit.
-std::string shortest(double number) {
-    char text[40] = "";
-    for (int digits = 15; digits <= 17; ++digits) {
-        std::snprintf(text, sizeof text, "%.*g", digits, number);
-        if (std::strtod(text, nullptr) == number) break;
-    }
-    return text;
-}
+using strings::shortest;
 
 // Unit of a key: the word written after a number, the unit that units::parse
 // checks, and the scale suffix that ngspice gets

@@ -2,6 +2,8 @@
 #include "fit/grid.hpp"
 #include "poles/model.hpp"
 
+#include "scratch.hpp"
+
 #include <gtest/gtest.h>
 
 #include <algorithm>
@@ -25,12 +27,7 @@ namespace {
 const std::string source_dir = KEPT_SOURCE_DIR;
 const std::string bad_folder = source_dir + "/tests/cases/fit/bad/";
 
-fs::path scratch(const std::string& name) {
-    fs::path folder = fs::temp_directory_path() / ("kept-test-" + name + "-" + std::to_string(::getpid()));
-    fs::remove_all(folder);
-    fs::create_directories(folder);
-    return folder;
-}
+using kept::test::scratch;
 
 double relative(double actual, double expected) { return std::abs(actual - expected) / std::abs(expected); }
 

@@ -6,6 +6,8 @@
 #include "poles/model.hpp"
 #include "poles/poles.hpp"
 
+#include "scratch.hpp"
+
 #include <gtest/gtest.h>
 
 #include <algorithm>
@@ -31,12 +33,7 @@ constexpr double femto = 1e-15;
 
 const std::string models_folder = std::string(KEPT_SOURCE_DIR) + "/models";
 
-fs::path scratch(const std::string& name) {
-    fs::path folder = fs::temp_directory_path() / ("kept-test-" + name + "-" + std::to_string(::getpid()));
-    fs::remove_all(folder);
-    fs::create_directories(folder);
-    return folder;
-}
+using kept::test::scratch;
 
 double relative(double actual, double expected) { return std::abs(actual - expected) / std::abs(expected); }
 
@@ -158,50 +155,38 @@ TEST(ModelContinuity, NoJumpAcrossTheDoublePoleBand) {
     for (const auto& message : messages) ADD_FAILURE() << message;
 }
 
-TEST(ModelCorrection, InterpolatesOffTheGridInBothAxes) {
-    auto model = hand_model();
+// Read the model's correction at one point of the slew axis and log10 zeta, against a hand value
+void expect_correction(const DelayModel& model, double x, double y, double expected) {
     const double b1 = 10 * pico;
-
-    // Read the first cell of the underdamped table
-    double x = -0.8, y = 0.3, zeta = std::pow(10, x);
-    double expected = bilinear(-1, -0.5, 0, 0.5, node_value(-1, 0), node_value(-1, 0.5), node_value(-0.5, 0),
-                               node_value(-0.5, 0.5), x, y);
+    double zeta = std::pow(10, x);
     double got = model.correction(Output::delay, b1, std::pow(b1 / (2 * zeta), 2), transition_at(y, zeta, b1));
-    std::cout << "[ model    ] log10 zeta " << x << ", slew " << y << ": q = " << got << ", by hand " << expected
-              << std::endl;
-    EXPECT_NEAR(got, expected, 1e-9);
-
-    // Read the first cell of the overdamped table
-    x = 0.4, y = 0.2, zeta = std::pow(10, x);
-    expected = 0.02 + bilinear(0, 1, 0, 0.5, node_value(0, 0), node_value(0, 0.5), node_value(1, 0),
-                               node_value(1, 0.5), x, y);
-    got = model.correction(Output::delay, b1, std::pow(b1 / (2 * zeta), 2), transition_at(y, zeta, b1));
     std::cout << "[ model    ] log10 zeta " << x << ", slew " << y << ": q = " << got << ", by hand " << expected
               << std::endl;
     EXPECT_NEAR(got, expected, 1e-9);
 }
 
+TEST(ModelCorrection, InterpolatesOffTheGridInBothAxes) {
+    auto model = hand_model();
+
+    // Read the first cell of each table
+    expect_correction(model, -0.8, 0.3,
+                      bilinear(-1, -0.5, 0, 0.5, node_value(-1, 0), node_value(-1, 0.5), node_value(-0.5, 0),
+                               node_value(-0.5, 0.5), -0.8, 0.3));
+    expect_correction(model, 0.4, 0.2,
+                      0.02 + bilinear(0, 1, 0, 0.5, node_value(0, 0), node_value(0, 0.5), node_value(1, 0),
+                                      node_value(1, 0.5), 0.4, 0.2));
+}
+
 TEST(ModelCorrection, InterpolatesInTheLastIntervalOfEachAxis) {
     auto model = hand_model();
-    const double b1 = 10 * pico;
 
-    // Read the last cell of the underdamped table
-    double x = -0.2, y = 0.8, zeta = std::pow(10, x);
-    double expected = bilinear(-0.5, 0, 0.5, 1, node_value(-0.5, 0.5), node_value(-0.5, 1), node_value(0, 0.5),
-                               node_value(0, 1), x, y);
-    double got = model.correction(Output::delay, b1, std::pow(b1 / (2 * zeta), 2), transition_at(y, zeta, b1));
-    std::cout << "[ model    ] log10 zeta " << x << ", slew " << y << ": q = " << got << ", by hand " << expected
-              << std::endl;
-    EXPECT_NEAR(got, expected, 1e-9);
-
-    // Read the last cell of the overdamped table
-    x = 1.7, y = 0.9, zeta = std::pow(10, x);
-    expected = 0.02 + bilinear(1, 2, 0.5, 1, node_value(1, 0.5), node_value(1, 1), node_value(2, 0.5),
-                               node_value(2, 1), x, y);
-    got = model.correction(Output::delay, b1, std::pow(b1 / (2 * zeta), 2), transition_at(y, zeta, b1));
-    std::cout << "[ model    ] log10 zeta " << x << ", slew " << y << ": q = " << got << ", by hand " << expected
-              << std::endl;
-    EXPECT_NEAR(got, expected, 1e-9);
+    // Read the last cell of each table
+    expect_correction(model, -0.2, 0.8,
+                      bilinear(-0.5, 0, 0.5, 1, node_value(-0.5, 0.5), node_value(-0.5, 1), node_value(0, 0.5),
+                               node_value(0, 1), -0.2, 0.8));
+    expect_correction(model, 1.7, 0.9,
+                      0.02 + bilinear(1, 2, 0.5, 1, node_value(1, 0.5), node_value(1, 1), node_value(2, 0.5),
+                                      node_value(2, 1), 1.7, 0.9));
 }
 
 TEST(ModelCorrection, PastTheZetaAxisFailsAtTheTable) {

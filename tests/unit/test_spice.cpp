@@ -3,6 +3,8 @@
 #include "net/units.hpp"
 #include "spice/runner.hpp"
 
+#include "scratch.hpp"
+
 #include <gtest/gtest.h>
 
 #include <chrono>
@@ -20,12 +22,7 @@ using namespace kept::spice;
 
 namespace {
 
-fs::path scratch(const std::string& name) {
-    fs::path folder = fs::temp_directory_path() / ("kept-test-" + name + "-" + std::to_string(::getpid()));
-    fs::remove_all(folder);
-    fs::create_directories(folder);
-    return folder;
-}
+using kept::test::scratch;
 
 std::string read_text(const fs::path& path) {
     std::ifstream in(path);
