@@ -25,8 +25,6 @@ std::string number(double value) {
     return text;
 }
 
-spice::Crossings crossings(const poles::Levels& levels) { return {levels.input, levels.low, levels.delay, levels.high}; }
-
 // A step reaches ngspice as a ramp of 1e-4 b1
 double ramp_of(const Sample& sample, const poles::Levels& levels) {
     return sample.step ? 1e-4 * sample.path.b1 : poles::full_ramp(sample.transition, levels);
@@ -40,14 +38,6 @@ void take(Measured& item, const spice::Result& result, const std::string& suffix
     item.reference[poles::Output::delay] = result.values.at("delay" + suffix);
     item.reference[poles::Output::delay90] = result.values.at("d90" + suffix);
     item.reference[poles::Output::transition] = (high - low) / levels.derate;
-}
-
-std::string ladder_lines(int segments) {
-    std::ostringstream ladder;
-    for (int segment = 0; segment < segments; ++segment)
-        ladder << "x" << segment + 1 << " n" << segment << " n" << segment + 1 << " segment r={rpu*length/" << segments
-               << "} l={lpu*length/" << segments << "} c={cpu*length/" << segments << "}\n";
-    return ladder.str();
 }
 
 // Every edge of a drawn tree as a ladder with its own values, and every sink with its load
@@ -69,6 +59,31 @@ std::string tree_lines(const net::Net& net, int segments) {
 
 }  // namespace
 
+spice::Crossings crossings(const poles::Levels& levels) { return {levels.input, levels.low, levels.delay, levels.high}; }
+
+spice::Sweep ladder_sweep(const std::string& name, const std::string& deck_template, int segments,
+                          const std::string& options, double start_time, const poles::Levels& levels) {
+    std::ostringstream ladder;
+    for (int segment = 0; segment < segments; ++segment)
+        ladder << "x" << segment + 1 << " n" << segment << " n" << segment + 1 << " segment r={rpu*length/" << segments
+               << "} l={lpu*length/" << segments << "} c={cpu*length/" << segments << "}\n";
+    spice::Sweep sweep;
+    sweep.name = name;
+    sweep.deck_template = deck_template;
+    sweep.fields = {{"segments", std::to_string(segments)},
+                    {"options", options},
+                    {"ladder", ladder.str()},
+                    {"far", "n" + std::to_string(segments)},
+                    {"t0", number(start_time)},
+                    {"vin", number(levels.input)},
+                    {"vlow", number(levels.low)},
+                    {"vdelay", number(levels.delay)},
+                    {"vhigh", number(levels.high)}};
+    sweep.columns = {"rpu", "lpu", "cpu", "length", "rs", "ls", "ct", "ramp", "step", "stop"};
+    sweep.measures = {"low", "delay", "high", "d90"};
+    return sweep;
+}
+
 double window(const Sample& sample, const poles::Levels& levels) {
     return ramp_of(sample, levels) + 10 * sample.path.b1 + 4 * 2 * pi * std::sqrt(sample.path.b2);
 }
@@ -79,21 +94,10 @@ std::vector<Measured> measure(const std::vector<Sample>& samples, const std::vec
     for (std::size_t index = 0; index < samples.size(); ++index) measured[index].sample = samples[index];
 
     // Lines on the ladder deck
-    spice::Sweep sweep;
-    sweep.name = "fit-ladder-" + std::to_string(settings.segments) + "-" + std::to_string(settings.steps) + "-" +
-                 std::to_string(settings.step_steps);
-    sweep.deck_template = files::read_text(settings.ladder_template);
-    sweep.fields = {{"segments", std::to_string(settings.segments)},
-                    {"options", settings.options},
-                    {"ladder", ladder_lines(settings.segments)},
-                    {"far", "n" + std::to_string(settings.segments)},
-                    {"t0", number(start_time)},
-                    {"vin", number(levels.input)},
-                    {"vlow", number(levels.low)},
-                    {"vdelay", number(levels.delay)},
-                    {"vhigh", number(levels.high)}};
-    sweep.columns = {"rpu", "lpu", "cpu", "length", "rs", "ls", "ct", "ramp", "step", "stop"};
-    sweep.measures = {"low", "delay", "high", "d90"};
+    auto sweep = ladder_sweep("fit-ladder-" + std::to_string(settings.segments) + "-" + std::to_string(settings.steps) +
+                                  "-" + std::to_string(settings.step_steps),
+                              files::read_text(settings.ladder_template), settings.segments, settings.options,
+                              start_time, levels);
     sweep.shard_points = 50;
     std::vector<std::size_t> lines;
     for (std::size_t index = 0; index < samples.size(); ++index) {

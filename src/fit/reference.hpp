@@ -31,6 +31,14 @@ struct Measured {
     std::map<poles::Output, double> reference;
 };
 
+// The thresholds that the decks measure
+spice::Crossings crossings(const poles::Levels& levels);
+
+// A sweep of spice/ideal_ladder.sp.in: a line of pi segments whose deck takes rpu, lpu, cpu, length, rs, ls, ct,
+// ramp, step and stop a point, measured at the library's thresholds and at 90%
+spice::Sweep ladder_sweep(const std::string& name, const std::string& deck_template, int segments,
+                          const std::string& options, double start_time, const poles::Levels& levels);
+
 // The run window: the ramp, then ten b1 and four ringing periods
 double window(const Sample& sample, const poles::Levels& levels);
 

@@ -2,6 +2,7 @@
 #include "paper/paper.hpp"
 
 #include "common/files.hpp"
+#include "fit/reference.hpp"
 #include "net/netfile.hpp"
 #include "net/units.hpp"
 
@@ -41,10 +42,6 @@ std::string number(double value) {
 double document_time(const std::string& text, const std::string& field) {
     if (text.empty()) return nan;
     return units::parse(text + "ps", "s", field).si;
-}
-
-spice::Crossings crossings(const poles::Levels& levels) {
-    return {levels.input, levels.low, levels.delay, levels.high};
 }
 
 std::string picoseconds(double seconds) {
@@ -206,20 +203,8 @@ std::vector<Row> run(const Settings& settings) {
     // Reference runs: the ladder in small shards, LTRA in a shard a case
     auto sweep_for = [&](const std::string& name, const std::string& template_path,
                          const std::function<double(const Row&)>& window, std::size_t shard_points) {
-        spice::Sweep sweep;
-        sweep.name = name;
-        sweep.deck_template = files::read_text(template_path);
-        std::ostringstream ladder;
-        for (int segment = 0; segment < settings.segments; ++segment)
-            ladder << "x" << segment + 1 << " n" << segment << " n" << segment + 1 << " segment r={rpu*length/"
-                   << settings.segments << "} l={lpu*length/" << settings.segments << "} c={cpu*length/"
-                   << settings.segments << "}\n";
-        sweep.fields = {{"segments", std::to_string(settings.segments)}, {"ladder", ladder.str()}, {"options", ""},
-                        {"far", "n" + std::to_string(settings.segments)}, {"t0", number(start_time)},
-                        {"vin", number(settings.levels.input)}, {"vlow", number(settings.levels.low)},
-                        {"vdelay", number(settings.levels.delay)}, {"vhigh", number(settings.levels.high)}};
-        sweep.columns = {"rpu", "lpu", "cpu", "length", "rs", "ls", "ct", "ramp", "step", "stop"};
-        sweep.measures = {"low", "delay", "high", "d90"};
+        auto sweep = fit::ladder_sweep(name, files::read_text(template_path), settings.segments, "", start_time,
+                                       settings.levels);
         sweep.shard_points = shard_points;
         for (const auto& row : rows) {
             double b1 = row.coefficients.b1;
@@ -348,7 +333,7 @@ std::vector<TreeRow> run_trees(const Settings& settings) {
                         {"target", settings.tree_sink},
                         {"t0", number(start_time)},
                         {"options", ""},
-                        {"measures", spice::crossing_block({settings.tree_sink}, crossings(settings.levels))}};
+                        {"measures", spice::crossing_block({settings.tree_sink}, fit::crossings(settings.levels))}};
         sweep.columns = {"rpu", "lpu", "cpu", "rs", "ls", "ct", "ramp", "step", "stop"};
         sweep.measures = {"low", "delay", "high", "d90"};
         sweep.shard_points = shard_points;
