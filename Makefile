@@ -1,7 +1,7 @@
 # KEPT flow
 
 CORNER ?= tt_025C_1v80
-CELLS ?= inv_1,buf_8
+CELLS ?= inv_1,nor2_2,a22o_1,mux2_4,clkbuf_4,buf_8
 JOBS ?= $(shell nproc)
 BUILD := build
 KEPT := $(BUILD)/cmake/kept
@@ -17,7 +17,7 @@ export CCACHE_DIR ?= $(CURDIR)/$(BUILD)/ccache
 export CCACHE_BASEDIR := $(CURDIR)
 export CCACHE_NOHASHDIR := 1
 
-.PHONY: run test deps build characterize paper fit generated unit pending fault-cases signoff convergence
+.PHONY: run test deps build characterize paper fit generated unit yosys pending fault-cases signoff convergence
 
 run: characterize paper fit
 	@echo "== summary"
@@ -25,7 +25,7 @@ run: characterize paper fit
 	@tail -n 1 $(BUILD)/paper.out
 	@tail -n 1 $(BUILD)/fit.out
 
-test: run generated unit pending fault-cases signoff
+test: run generated unit yosys pending fault-cases signoff
 
 deps:
 	@$(STAGE) deps tools/install_deps.sh
@@ -48,6 +48,10 @@ generated: deps
 
 unit: build
 	@$(STAGE) unit sh -c 'cd $(BUILD)/cmake && ctest --output-on-failure -j $(JOBS)'
+
+# Map the adder and multiplexer on the library just written and prove the netlist equal to the RTL
+yosys: characterize
+	@$(STAGE) yosys tools/yosys_check.sh $(LIBERTY) tests/cases/yosys/adder_mux.v adder_mux $(BUILD)/yosys
 
 pending: build
 	@$(STAGE) pending sh -c 'cat signoff/pending && $(KEPT) check pending signoff/pending'

@@ -2,7 +2,6 @@
 #include "characterize/characterize.hpp"
 #include "common/files.hpp"
 #include "fit/fitting.hpp"
-#include "fit/fitting.hpp"
 #include "fit/grid.hpp"
 #include "fit/report.hpp"
 #include "kit/corner.hpp"
@@ -12,7 +11,6 @@
 #include "check/pending.hpp"
 #include "liberty/parser.hpp"
 #include "liberty/reader.hpp"
-#include "kit/paths.hpp"
 #include "liberty/writer.hpp"
 #include "moments/line.hpp"
 #include "moments/tree.hpp"
@@ -91,7 +89,7 @@ std::vector<std::string> split_list(const std::string& text) {
 
 int characterize(const std::vector<std::string>& arguments) {
     kept::characterize::Settings settings;
-    std::string cells = "inv_1,buf_8";
+    std::string cells = "inv_1,nor2_2,a22o_1,mux2_4,clkbuf_4,buf_8";
     std::string output;
     const char* pdk_root = std::getenv("PDK_ROOT");
     po::options_description options("kept characterize");
@@ -120,17 +118,21 @@ int characterize(const std::vector<std::string>& arguments) {
 
     auto report = kept::characterize::run(settings);
     std::cout << "\ncharacterisation at " << settings.corner << "\n";
-    std::printf("%-26s %-6s %8s %10s %18s %22s\n", "cell", "state", "points", "simulated", "max_capacitance",
-                "transition there");
+    std::printf("%-26s %-6s %8s %10s %12s %18s %22s\n", "cell", "state", "points", "simulated", "ngspice time",
+                "max_capacitance", "transition there");
     bool all_ok = true;
     for (const auto& cell : report.cells) {
-        std::printf("%-26s %-6s %8zu %10zu %15.1f fF %19.1f ps\n", cell.cell.c_str(), cell.ok ? "ok" : "FAILED",
-                    cell.points, cell.simulated, cell.max_capacitance * 1e15, cell.corner_transition * 1e12);
+        std::printf("%-26s %-6s %8zu %10zu %10.1f s %15.1f fF %19.1f ps\n", cell.cell.c_str(),
+                    cell.ok ? "ok" : "FAILED", cell.points, cell.simulated, cell.ngspice_seconds,
+                    cell.max_capacitance * 1e15, cell.corner_transition * 1e12);
         for (const auto& failure : cell.failures) std::printf("    failed point: %s\n", failure.c_str());
         all_ok = all_ok && cell.ok;
     }
-    std::printf("ngspice points: %zu (%zu simulated now, %zu from the cache), %.1f s\n", report.points,
-                report.simulated, report.points - report.simulated, report.seconds);
+    double ngspice_seconds = 0;
+    for (const auto& cell : report.cells) ngspice_seconds += cell.ngspice_seconds;
+    std::printf("ngspice points: %zu (%zu simulated now, %zu from the cache), %.1f s of ngspice in %.1f s on %d workers\n",
+                report.points, report.simulated, report.points - report.simulated, ngspice_seconds, report.seconds,
+                settings.run.jobs > 0 ? settings.run.jobs : static_cast<int>(std::thread::hardware_concurrency()));
 
     // Leave failed cells out of the library, and fail the command
     kept::files::write_atomically(output, kept::liberty::write(report.library));

@@ -34,7 +34,7 @@ First review
      - a22o_1 A1 falling is 175.1 ps with B1 = B2 = 0 and 205.1 ps with B1 = 1, B2 = 0. mux2_4 S to X spreads 28% between its states.
      - high
      - One timing group per side state with ``when`` and ``sdf_cond``, COND IOPATH in SDF, ``set_case_analysis`` in the path Tcl.
-     - The characteriser already makes one group per sensitising state (unit test of the mux2 S states). Signoff's arcs on every group and a net of a22o_1 in each state come with step 5.
+     - Built for the cells. Every group of the six cells is judged by ``signoff run`` (its ``arcs`` check, on and between grid points), ``KitSensitize.A22oA1`` and ``KitSensitize.Mux2Select`` hold the states and ``when`` strings to a list written in the test, and ``SideStates.A22oA1FallingMatchesADeckOfItsOwn`` holds the two a22o_1 A1 groups to a deck of the test's own within 1% (209.9 ps and 179.1 ps). The net of a22o_1 in each state comes with step 6 and SDF COND with step 7 (``kept:step:driver-coupling``, ``kept:step:views``).
    * - O5
      - Table 1 row 9 under LTRA with ``tran 1p 20n`` had not finished after 60 s, because LTRA steps at the line's flight time.
      - medium

@@ -65,9 +65,47 @@ Each cell runs three sweeps.
 
 ``max_capacitance`` is the smallest load at which the slowest output transition over every timing group and edge reaches 1.5 ns, found by linear interpolation between the six loads of the limit sweep and rounded down to three significant figures. The grid's last corner point (1.5 ns into ``max_capacitance``) simulates that load a second time, in the grid sweep and apart from the limit sweep that found it, and the slowest transition there must lie between 98% and 100.1% of 1.5 ns, or the cell fails. Rounding down costs under 1% of the limit.
 
+Every cell uses this grid. Signoff's ``arcs`` check passed on all 23 groups of the six cells, on and between grid points, so no index value has been added to any cell.
+
 A run stops at the ramp's end plus twice the delay and transition that the load sweep gives at that load, plus 100 ps. The load sweep itself stops 2 ns plus 40 ns/pF after the ramp. The transient step is that window divided by the step count, so the step follows the point's own time scale.
 
-One timing group is written for each sensitising side state of an arc, with ``when`` and ``sdf_cond``, and its sense is the sense in that state. inv_1 and buf_8 have no side inputs, so each has a single group without a condition.
+One timing group is written for each sensitising side state of an arc, with ``when`` and ``sdf_cond``, and its sense is the sense in that state. A side state is an assignment of the other inputs, and it sensitises the arc when the output, by the kit's Verilog function, takes different values with the input low and high. The ``when`` string names every other input of the cell, in port order, and ``sdf_cond`` is the same text, which is also how the kit's own specify blocks write their conditions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Function
+     - Groups
+     - States
+   * - inv_1
+     - Y = !A
+     - 1
+     - none
+   * - nor2_2
+     - Y = !(A | B)
+     - 2
+     - A when ``!B``, B when ``!A``
+   * - a22o_1
+     - X = (A1 & A2) | (B1 & B2)
+     - 12
+     - three for each input, the other pair not both high (A1: ``A2&!B1&!B2``, ``A2&!B1&B2``, ``A2&B1&!B2``)
+   * - mux2_4
+     - X = S ? A1 : A0
+     - 6
+     - A0 when ``!A1&!S`` and ``A1&!S``, A1 when ``!A0&S`` and ``A0&S``, S when ``!A0&A1`` and ``A0&!A1``
+   * - clkbuf_4
+     - X = A
+     - 1
+     - none
+   * - buf_8
+     - X = A
+     - 1
+     - none
+
+S to X of mux2_4 is non-unate over the cell, but each of its states is unate: with A0 = 0 and A1 = 1 the output follows S (``positive_unate``), and with A0 = 1 and A1 = 0 it opposes it (``negative_unate``). Each of the two groups holds both output edges with the sense of its state, so both senses are present in each state. The side states of a22o_1 A1 and of mux2_4 S, with their ``when`` strings, are checked against a list written in the tests (``KitSensitize.A22oA1`` and ``KitSensitize.Mux2Select``).
+
+The states differ by more than any bound. ``SideStates.A22oA1FallingMatchesADeckOfItsOwn`` runs ``tests/cases/spice/a22o_1_side_states.sp``, a deck written for the test alone, with two a22o_1 instances on one falling A1 ramp, one with B1 = 1 and B2 = 0 and one with B1 = B2 = 0. It uses trapezoidal integration at ``reltol=1e-4`` with a 0.2 ps step cap, and it converts the transition to a ramp with its own arithmetic (20% to 80% is 0.6 of the swing). At the grid point of 85.6 ps into 12.6 fF (the fourth transition and the fifth load), the committed library's two ``when`` groups must each give their own state's delay within 1%, and the two states must differ by more than 5%. In the unit-test run of the library built for step 5, the deck gave 209.86 ps with B1 = 1 and 179.14 ps with B1 = 0, and the groups ``A2&B1&!B2`` and ``A2&!B1&!B2`` hold 209.86 ps and 179.14 ps.
 
 Convergence
 -----------
@@ -89,13 +127,42 @@ Doubling the step count must move every table entry by less than 0.2%. ``make co
      - 0.185% (inv_1 cell_fall, a -4.2 ps entry at 733 ps into 0.5 fF)
      - 0.068% (buf_8 fall_transition, 175 ps into 0.5 fF)
      - passes
+   * - 2,000 against 4,000, six cells
+     - 1.017% (nor2_2 A ``!B`` cell_fall, a -3.14 ps entry at 1.5 ns into 0.5 fF)
+     - 0.227% (mux2_4 S ``A0&!A1`` rise_transition, 1.5 ns into 1.1 fF)
+     - fails on 4 of 5,888 entries
 
-Both comparisons cover the 512 entries of inv_1 and buf_8 at tt_025C_1v80. The second row is ``make convergence`` at commit ce7b42c, and the first is ``kept characterize --steps 1000`` and ``--steps 2000`` run with the same characteriser. The 2,000-step run costs about as much as the 1,000-step one, because the step is bounded by ngspice's own error control more often than by the cap. The largest change at 2,000 steps sits on an entry near zero, where 0.185% is 0.008 ps.
+The first two rows cover the 512 entries of inv_1 and buf_8 at tt_025C_1v80. The second row is ``make convergence`` at commit ce7b42c, and the first is ``kept characterize --steps 1000`` and ``--steps 2000`` run with the same characteriser. The 2,000-step run costs about as much as the 1,000-step one, because the step is bounded by ngspice's own error control more often than by the cap. The largest change at 2,000 steps sits on an entry near zero, where 0.185% is 0.008 ps.
+
+The third row is ``make convergence JOBS=6`` on the step-5 characteriser with all six cells. Four entries move by more than 0.2%, all at the slowest input transition (1.5 ns) into the two smallest loads: nor2_2 A cell_fall at 0.5 and 1.1 fF (1.017% and 0.393%, both 0.032 ps) and mux2_4 S rise_transition in state ``A0&!A1`` at the same two loads (0.217% and 0.227%, 0.043 and 0.051 ps). There the step is a two-thousandth of a window that the 2.5 ns ramp fills, while the output edge lasts 20 ps. Step 5 keeps the 2,000 steps of inv_1 and buf_8, so the miss stands on ``signoff/pending`` (``kept:characterize:convergence``).
 
 Runner
 ------
 
-A sweep is cut into shards of at least 100 points by count alone, so that the shards, and with them the cache keys, do not depend on ``-j``. Each shard is one ngspice process with ``set num_threads=1`` in its own folder under ``build/runs/``, and no more than ``-j`` processes run at once across all cells. A shard's result is cached in ``build/cache/`` under a SHA-1 of the deck text, the ngspice version line, the ``.spiceinit`` text, and the path, size and modification time of every file that the deck includes, followed through ``.include`` and ``.lib`` lines. The run folder's path is never in the deck. Only a shard that ran to its end with every point measured is cached, through a temporary file and a rename, and the sweep's result table in ``build/results/`` is written the same way.
+A sweep is cut into shards by count alone, so that the shards, and with them the cache keys, do not depend on ``-j``. A cell's sweep is cut into shards of about 200 points, because each shard loads the sky130 models once, which takes about 5 s here. Each shard is one ngspice process with ``set num_threads=1`` in its own folder under ``build/runs/``, and no more than ``-j`` processes run at once across all cells. A shard's result is cached in ``build/cache/`` under a SHA-1 of the deck text, the ngspice version line, the ``.spiceinit`` text, and the path, size and modification time of every file that the deck includes, followed through ``.include`` and ``.lib`` lines. The run folder's path is never in the deck. Only a shard that ran to its end with every point measured is cached, through a temporary file and a rename, and the sweep's result table in ``build/results/`` is written the same way.
+
+Cost of characterisation
+------------------------
+
+The six cells take 3,910 points: 23 timing groups of 170 points each (28 in the load sweep, 12 in the limit sweep, 128 in the grid and 2 pin capacitance points). a22o_1 alone has 12 groups and 2,040 points. The architecture's budget of about 3,000 points and 4 minutes on 2 cores is therefore exceeded in both count and time, and the points stay as they are. The measured runs below are ``kept characterize -j 2`` under ``taskset -c 0,1`` with an empty cache, on the step-5 characteriser.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Shard size
+     - Shards
+     - ngspice time
+     - Wall time on 2 workers
+   * - 100 points
+     - 41
+     - 901 s
+     - 452 s
+   * - 400 points
+     - 20
+     - 730 s
+     - 463 s
+
+Each shard loads the models once (about 5 s), so the larger shards save about 170 s of ngspice time, but with 400 points the mux2_4 grid became a single shard of 201 s that ran last on one worker. Shards of 200 points (26 shards, 767 s of ngspice in the ``-j 6`` run of the same step) keep both the loading cost and the last shard small, and the characteriser uses them. The points cost 0.05 s (inv_1) to 0.25 s (mux2_4) each after the model load. The clean-clone CI run gives the characterisation stage its time on 2 cores.
 
 Line coefficients
 -----------------

@@ -158,12 +158,14 @@ bool measure(const Bench& bench, const std::string& stage, std::vector<Sample>& 
     sweep.fields = bench.fields;
     sweep.columns = bench.columns;
     sweep.measures = {"delay", "transition", "charge"};
+    sweep.shard_points = bench.settings->shard_points;
     for (std::size_t index = 0; index < samples.size(); ++index)
         sweep.points.push_back(make_point(bench, samples[index], stops[index]));
 
     auto outcome = spice::run(sweep, bench.settings->run);
     report.points += samples.size();
     report.simulated += outcome.simulated;
+    report.ngspice_seconds += outcome.ngspice_seconds;
     bool all_ok = true;
     for (std::size_t index = 0; index < samples.size(); ++index) {
         const auto& result = outcome.results[index];
@@ -440,6 +442,14 @@ Report run(const Settings& settings) {
     library.temperature = corner.temperature;
     library.process = 1;
     library.voltage_map = {{"VPWR", corner.voltage}, {"VGND", 0}, {"VPB", corner.voltage}, {"VNB", 0}};
+
+    // Refuse a cell that the kit lacks before any simulation starts
+    for (const auto& name : settings.cells) {
+        std::string cell = kit::full_name(name);
+        kit::read_cell(kit.verilog(), kit.primitives(), cell);
+        kit::subckt_ports(kit.spice_netlist(), cell);
+        kit::cell_area(kit.lef(), cell);
+    }
 
     // Characterise the cells side by side; the runner caps the ngspice processes at -j
     std::vector<std::future<CellResult>> results;

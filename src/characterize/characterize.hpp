@@ -26,6 +26,7 @@ struct Settings {
     double transition_limit = 1.5e-9;          // output transition that sets max_capacitance
     double capacitance_transition = 50e-12;    // input transition of the pin capacitance point
     int steps = 2000;                          // transient steps a point, from the convergence run
+    std::size_t shard_points = 200;            // each shard loads the models once, about 5 s
     spice::Options run;
 };
 
@@ -73,6 +74,7 @@ struct CellReport {
     std::vector<std::string> failures;   // point keys with their reasons
     std::size_t points = 0;
     std::size_t simulated = 0;
+    double ngspice_seconds = 0;          // spent simulating now, summed over its shards
     double max_capacitance = 0;
     double corner_transition = 0;        // slowest transition at max_capacitance, from the grid
 };

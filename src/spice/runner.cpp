@@ -414,6 +414,7 @@ Outcome run(const Sweep& sweep, const Options& options) {
                 {
                     std::lock_guard<std::mutex> guard(lock);
                     outcome.simulated += shard.members.size();
+                    outcome.ngspice_seconds += seconds;
                 }
                 record(shard, std::move(results), "simulated", seconds);
             } catch (const std::exception& error) {

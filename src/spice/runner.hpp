@@ -51,6 +51,7 @@ struct Outcome {
     std::size_t shards = 0;
     std::size_t cached_shards = 0;
     double seconds = 0;
+    double ngspice_seconds = 0;    // summed over the shards simulated now
 };
 
 // Lines of the .spiceinit that every run folder gets

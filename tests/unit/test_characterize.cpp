@@ -1,5 +1,6 @@
 // Characterisation tests
 #include "characterize/characterize.hpp"
+#include "support.hpp"
 
 #include <gtest/gtest.h>
 
@@ -16,14 +17,8 @@ using namespace kept::characterize;
 
 namespace {
 
-std::string source(const std::string& path) { return (fs::path(KEPT_SOURCE_DIR) / path).string(); }
-
-std::string read_text(const std::string& path) {
-    std::ifstream in(path);
-    std::ostringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
+using kept::test::read_text;
+using kept::test::source;
 
 kept::liberty::Header header(double lower, double upper, double derate) {
     kept::liberty::Header value;

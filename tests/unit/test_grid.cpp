@@ -2,7 +2,7 @@
 #include "fit/grid.hpp"
 #include "poles/model.hpp"
 
-#include "scratch.hpp"
+#include "support.hpp"
 
 #include <gtest/gtest.h>
 

@@ -419,7 +419,13 @@ TEST_F(KitSensitize, A22oA1)
     EXPECT_EQ(arc.states[0].values, (Values{{"A2", true}, {"B1", false}, {"B2", false}}));
     EXPECT_EQ(arc.states[1].values, (Values{{"A2", true}, {"B1", false}, {"B2", true}}));
     EXPECT_EQ(arc.states[2].values, (Values{{"A2", true}, {"B1", true}, {"B2", false}}));
-    EXPECT_EQ(kit::when_text(arc.states[1]), "A2&!B1&B2");
+
+    // B1 = B2 = 1 holds X high, so it is no side state of A1
+    const char* when[] = {"A2&!B1&!B2", "A2&!B1&B2", "A2&B1&!B2"};
+    for (std::size_t index = 0; index < 3; ++index) {
+        EXPECT_EQ(kit::when_text(arc.states[index]), when[index]);
+        EXPECT_EQ(kit::sdf_cond_text(arc.states[index]), when[index]);
+    }
 }
 
 TEST_F(KitSensitize, Mux2Select)
@@ -431,7 +437,17 @@ TEST_F(KitSensitize, Mux2Select)
     ASSERT_EQ(arc.states.size(), 2u);
     EXPECT_EQ(arc.states[0].values, (Values{{"A0", false}, {"A1", true}}));
     EXPECT_EQ(arc.states[1].values, (Values{{"A0", true}, {"A1", false}}));
+    EXPECT_EQ(kit::when_text(arc.states[0]), "!A0&A1");
+    EXPECT_EQ(kit::when_text(arc.states[1]), "A0&!A1");
+    EXPECT_EQ(kit::sdf_cond_text(arc.states[0]), "!A0&A1");
+    EXPECT_EQ(kit::sdf_cond_text(arc.states[1]), "A0&!A1");
     EXPECT_EQ(find_arc(arcs, "A0", "X").sense, "positive_unate");
+
+    // A0 and A1 pass through only while S selects them
+    const auto& a0 = find_arc(arcs, "A0", "X");
+    ASSERT_EQ(a0.states.size(), 2u);
+    EXPECT_EQ(kit::when_text(a0.states[0]), "!A1&!S");
+    EXPECT_EQ(kit::when_text(a0.states[1]), "A1&!S");
 }
 
 TEST_F(KitSensitize, Nor2A)

@@ -6,7 +6,7 @@
 #include "poles/model.hpp"
 #include "poles/poles.hpp"
 
-#include "scratch.hpp"
+#include "support.hpp"
 
 #include <gtest/gtest.h>
 

@@ -1,6 +1,8 @@
 // Pole class and two-pole delay tests
 #include "poles/poles.hpp"
 
+#include "support.hpp"
+
 #include <gtest/gtest.h>
 
 #include <boost/math/quadrature/gauss_kronrod.hpp>
@@ -63,12 +65,7 @@ int run_command(const std::string& command) {
     return WEXITSTATUS(status);
 }
 
-std::string read_text(const fs::path& path) {
-    std::ifstream in(path);
-    std::ostringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
+using kept::test::read_text;
 
 // Collect name=value words from the KEPT_POLES lines. A value that is not a
 // whole finite number is left out, so its lookup fails later.

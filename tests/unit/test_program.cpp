@@ -1,4 +1,6 @@
 // kept command line tests
+#include "support.hpp"
+
 #include <gtest/gtest.h>
 
 #include <cstdio>
@@ -10,23 +12,13 @@
 
 namespace {
 
-struct Run {
-    int status = -1;
-    std::string output;
-};
+using kept::test::Run;
 
-Run kept(const std::string& arguments, const std::string& folder = "") {
-    std::string command = std::string(KEPT_PROGRAM) + " " + arguments + " 2>&1";
+Run run_kept(const std::string& arguments, const std::string& folder = "") {
+    std::string command = std::string(KEPT_PROGRAM) + " " + arguments;
     if (!folder.empty()) command = "cd '" + folder + "' && " + command;
     std::cout << "  running kept " << arguments << std::endl;
-    Run run;
-    FILE* pipe = ::popen(command.c_str(), "r");
-    if (!pipe) return run;
-    char buffer[512];
-    while (std::fgets(buffer, sizeof buffer, pipe)) run.output += buffer;
-    int status = ::pclose(pipe);
-    run.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
-    return run;
+    return kept::test::run_shell(command);
 }
 
 const std::string figure1 =
@@ -35,7 +27,7 @@ const std::string figure1 =
 }  // namespace
 
 TEST(Program, LinePrintsTheFigure1Coefficients) {
-    auto run = kept("line " + figure1);
+    auto run = run_kept("line " + figure1);
     EXPECT_EQ(run.status, 0) << run.output;
     EXPECT_NE(run.output.find("b1 = 168 ps"), std::string::npos) << run.output;
     EXPECT_NE(run.output.find("real poles"), std::string::npos) << run.output;
@@ -43,32 +35,32 @@ TEST(Program, LinePrintsTheFigure1Coefficients) {
 }
 
 TEST(Program, LineRejectsANegativeLength) {
-    auto run = kept("line --length -400um --r 0.075ohm/um --l 0.123pH/um --c 8.8fF/um --rs 10 --ls 0 --ct 2pF");
+    auto run = run_kept("line --length -400um --r 0.075ohm/um --l 0.123pH/um --c 8.8fF/um --rs 10 --ls 0 --ct 2pF");
     EXPECT_EQ(run.status, 1) << run.output;
     EXPECT_NE(run.output.find("field length"), std::string::npos) << run.output;
 }
 
 TEST(Program, LineRejectsAMissingValue) {
-    auto run = kept("line --length 400um --r 0.075ohm/um --l 0.123pH/um --c 8.8fF/um --rs 10 --ls 0");
+    auto run = run_kept("line --length 400um --r 0.075ohm/um --l 0.123pH/um --c 8.8fF/um --rs 10 --ls 0");
     EXPECT_EQ(run.status, 1) << run.output;
     EXPECT_NE(run.output.find("field ct"), std::string::npos) << run.output;
 }
 
 TEST(Program, LineRejectsAWrongUnit) {
-    auto run = kept("line --length 400um --r 0.075ohm/um --l 0.123pH/um --c 8.8pH/um --rs 10 --ls 0 --ct 2pF");
+    auto run = run_kept("line --length 400um --r 0.075ohm/um --l 0.123pH/um --c 8.8pH/um --rs 10 --ls 0 --ct 2pF");
     EXPECT_EQ(run.status, 1) << run.output;
     EXPECT_NE(run.output.find("field c"), std::string::npos) << run.output;
-    auto source = kept("line --length 400um --r 0.075ohm/um --l 0.123pH/um --c 8.8fF/um --rs 10pF --ls 0 --ct 2pF");
+    auto source = run_kept("line --length 400um --r 0.075ohm/um --l 0.123pH/um --c 8.8fF/um --rs 10pF --ls 0 --ct 2pF");
     EXPECT_EQ(source.status, 1) << source.output;
     EXPECT_NE(source.output.find("field rs"), std::string::npos) << source.output;
 }
 
 TEST(Program, UnknownCommandFails) {
-    EXPECT_EQ(kept("nocommand").status, 2);
+    EXPECT_EQ(run_kept("nocommand").status, 2);
 }
 
 TEST(Program, NetNamesTheWorstSinkOfFigure5) {
-    auto run = kept("net " + std::string(KEPT_SOURCE_DIR) + "/tests/cases/figure5_tree.json");
+    auto run = run_kept("net " + std::string(KEPT_SOURCE_DIR) + "/tests/cases/figure5_tree.json");
     EXPECT_EQ(run.status, 0) << run.output;
     EXPECT_NE(run.output.find("worst sink: N5"), std::string::npos) << run.output;
 }
@@ -78,7 +70,7 @@ TEST(Program, NetRejectsBadFilesWithTheFieldNamed) {
         {"zero_length.json", "length_um"}, {"missing_field.json", "net"}, {"wrong_unit_c.json", "c_ff"},
         {"cycle.json", "edges["},         {"second_source_key.json", "source"}, {"sink_off_tree.json", "sinks[1].node"}};
     for (const auto& [file, field] : cases) {
-        auto run = kept("net " + std::string(KEPT_SOURCE_DIR) + "/tests/cases/nets/bad/" + file);
+        auto run = run_kept("net " + std::string(KEPT_SOURCE_DIR) + "/tests/cases/nets/bad/" + file);
         EXPECT_EQ(run.status, 1) << file << ": " << run.output;
         EXPECT_NE(run.output.find(field), std::string::npos) << file << ": " << run.output;
         EXPECT_NE(run.output.find(file), std::string::npos) << file << ": " << run.output;
@@ -90,13 +82,26 @@ TEST(Program, FitNamesAMissingOrGarbledGrid) {
         (std::filesystem::temp_directory_path() / ("kept-test-fit-" + std::to_string(::getpid()))).string();
 
     // Point kept fit at a grid that is not there
-    auto missing = kept("fit --grid tests/cases/fit/bad/no_such_grid.json --build " + build, KEPT_SOURCE_DIR);
+    auto missing = run_kept("fit --grid tests/cases/fit/bad/no_such_grid.json --build " + build, KEPT_SOURCE_DIR);
     EXPECT_NE(missing.status, 0) << missing.output;
     EXPECT_NE(missing.output.find("no_such_grid.json"), std::string::npos) << missing.output;
 
     // Point kept check fit at a garbled grid
-    auto garbled = kept("check fit --grid tests/cases/fit/bad/garbled.json --build " + build, KEPT_SOURCE_DIR);
+    auto garbled = run_kept("check fit --grid tests/cases/fit/bad/garbled.json --build " + build, KEPT_SOURCE_DIR);
     EXPECT_NE(garbled.status, 0) << garbled.output;
     EXPECT_NE(garbled.output.find("garbled.json"), std::string::npos) << garbled.output;
+    std::filesystem::remove_all(build);
+}
+
+TEST(Program, CharacterizeRefusesACellTheKitLacks) {
+    auto build = kept::test::scratch("nokit-cell");
+    auto run = run_kept("characterize --cells inv_1,nokit_inv_1 -j 1 --build " + build.string() + " --out " +
+                        (build / "nokit.lib").string(),
+                    KEPT_SOURCE_DIR);
+    EXPECT_EQ(run.status, 1) << run.output;
+    EXPECT_NE(run.output.find("nokit_inv_1"), std::string::npos) << run.output;
+
+    // Nothing may be simulated or written
+    EXPECT_TRUE(std::filesystem::is_empty(build)) << run.output;
     std::filesystem::remove_all(build);
 }

@@ -3,7 +3,7 @@
 #include "net/units.hpp"
 #include "spice/runner.hpp"
 
-#include "scratch.hpp"
+#include "support.hpp"
 
 #include <gtest/gtest.h>
 
@@ -24,12 +24,7 @@ namespace {
 
 using kept::test::scratch;
 
-std::string read_text(const fs::path& path) {
-    std::ifstream in(path);
-    std::ostringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
+using kept::test::read_text;
 
 // RC step points: capacitance and the output level to time
 Sweep rc_sweep(const std::vector<std::pair<std::string, std::string>>& points) {

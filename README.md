@@ -2,7 +2,7 @@
 
 KEPT is a net delay calculator for people who write timing engines. It gives the delay and slew of RLC lines and trees from the first two moments of their transfer function, with the two-pole model of "An Analytical Delay Model for RLC Interconnects" (Kahng and Muddu), and drives the nets from sky130_fd_sc_hd cells that it characterises itself in ngspice. Every number that KEPT writes comes from its own ngspice runs, and every figure is held against ngspice and OpenSTA.
 
-This release characterises inv_1 and buf_8 at tt_025C_1v80 and writes them as Liberty. It gives b1, b2, the pole class, the delay and the transition of RLC lines and trees at the library's thresholds, from the exact two-pole response corrected by delay tables that are fitted on half of the project's grid of nets and judged on the other half and on a fixed draw of 200 nets. The other four cells, the cell-driven nets and the SDF, SPEF and Verilog views are still open, and `signoff/pending` lists each of them.
+This release characterises six sky130_fd_sc_hd cells (inv_1, nor2_2, a22o_1, mux2_4, clkbuf_4 and buf_8) at tt_025C_1v80, with one timing group for each sensitising side state, and writes them as Liberty that Yosys maps a design on. It gives b1, b2, the pole class, the delay and the transition of RLC lines and trees at the library's thresholds, from the exact two-pole response corrected by delay tables that are fitted on half of the project's grid of nets and judged on the other half and on a fixed draw of 200 nets. The cell-driven nets and the SDF, SPEF and Verilog views are still open, and `signoff/pending` lists each of them.
 
 ## What you need
 
@@ -20,10 +20,10 @@ This release characterises inv_1 and buf_8 at tt_025C_1v80 and writes them as Li
 
 ```
 make run     # install what is missing, build, characterise, run the paper cases, refit and judge the delay tables
-make test    # make run, then the generated files, the unit tests, the pending list and signoff run signoff/kept_hd.toml
+make test    # make run, then the generated files, the unit tests, the Yosys check, the pending list and signoff run signoff/kept_hd.toml
 ```
 
-`make test` is what CI runs (`.ci/run`). It fails when a unit test fails, when a generated file differs from what its generator writes, when a paper case misses its bound without standing on the pending list, when the refitted delay tables differ from the committed ones or a judged net misses its bound, when a row of `signoff/pending` names an accuracy gate, or when the last line of `signoff` is `SIGNOFF FAIL` or `SIGNOFF ERROR`. `JOBS=N` sets the number of ngspice workers (default: one a core).
+`make test` is what CI runs (`.ci/run`). It fails when a unit test fails, when a generated file differs from what its generator writes, when a paper case misses its bound without standing on the pending list, when the refitted delay tables differ from the committed ones or a judged net misses its bound, when Yosys cannot map the test design on the library or prove the result, when a row of `signoff/pending` names an accuracy gate, or when the last line of `signoff` is `SIGNOFF FAIL` or `SIGNOFF ERROR`. `JOBS=N` sets the number of ngspice workers (default: one a core).
 
 ## One line
 
@@ -171,24 +171,34 @@ build/cmake/kept fit --write       # replace models/ with the refit (then commit
 
 ## Characterisation
 
-`kept characterize` runs three sweeps a cell in ngspice with the kit's SPICE netlist and `libs.tech/combined/sky130.lib.spice`. The first sweeps the load at the slowest input transition, the second refines the load between the two points around an output transition of 1.5 ns, which gives `max_capacitance`, and the third fills the tables.
+`kept characterize` characterises the six cells of the first release (inv_1, nor2_2, a22o_1, mux2_4, clkbuf_4 and buf_8) at tt_025C_1v80. It runs three sweeps a cell in ngspice with the kit's SPICE netlist and `libs.tech/combined/sky130.lib.spice`. The first sweeps the load at the slowest input transition, the second refines the load between the two points around an output transition of 1.5 ns, which gives `max_capacitance`, and the third fills the tables.
 
 | Table item | Value |
 | --- | --- |
 | Input transition index | 8 points, geometric, 10 ps to 1.5 ns |
 | Load index | 8 points, geometric, 0.5 fF to `max_capacitance` |
 | Tables | `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` per timing group |
-| Timing groups | one per sensitising side state, with `when` and `sdf_cond` where the cell has side inputs |
+| Timing groups | one per sensitising side state, with `when` and `sdf_cond` where the cell has side inputs (23 in all, 12 of them on a22o_1) |
 | Pin capacitance | charge drawn through the input source over the swing, per edge, at a 50 ps transition into 0.5 fF, the largest over the side states |
 | Thresholds | the kit's own header for the corner, written unchanged |
 
 The input is a straight ramp whose transition is the Liberty value, so its full swing lasts the transition times `slew_derate_from_library` divided by the span of the slew thresholds. This is the waveform that `signoff` drives, because the library names no driver waveform. `doc/method.rst` gives the deck, the measurements and the convergence run that sets the step count.
 
-A sweep is cut into shards of at least 100 points, and each shard is one ngspice process with one thread in its own folder under `build/runs/`. Results are cached under `build/cache/`. A point whose measurement fails is reported by name, the cell is left out of the library, and the command exits 1.
+A sweep is cut into shards of about 200 points, and each shard is one ngspice process with one thread in its own folder under `build/runs/`. Results are cached under `build/cache/`. A point whose measurement fails is reported by name, the cell is left out of the library, and the command exits 1. A cell that the kit does not have is refused, by name, before anything is simulated. The command ends with a table of each cell's points and the ngspice time spent on it.
 
 ```
-build/cmake/kept characterize --corner tt_025C_1v80 --cells inv_1,buf_8 -j 8
+build/cmake/kept characterize --corner tt_025C_1v80 --cells inv_1,nor2_2,a22o_1,mux2_4,clkbuf_4,buf_8 -j 8
 ```
+
+## Yosys
+
+`make yosys` maps `tests/cases/yosys/adder_mux.v` (a 4-bit adder with carry and a 4-bit 4-to-1 multiplexer) on the library just written and proves the mapped netlist equal to the RTL.
+
+```
+tools/yosys_check.sh build/lib/kept_hd__tt_025C_1v80.lib tests/cases/yosys/adder_mux.v adder_mux build/yosys
+```
+
+The script reads the library with its cell functions, maps the design with `synth` and `abc -liberty`, prints the cell counts, and proves the netlist with `equiv_make`, `equiv_simple`, `equiv_induct` and `equiv_status -assert`, reading the cells' logic from the library's `function` attributes. It fails on any Yosys warning, on a cell that the library lacks or whose function is missing, on a Yosys cell left unmapped, and on a failed or undecided proof. Its logs and the mapped netlist stay in the work folder.
 
 ## Outputs
 
@@ -203,14 +213,19 @@ build/cmake/kept characterize --corner tt_025C_1v80 --cells inv_1,buf_8 -j 8
 
 ## Accuracy
 
-These figures are `signoff run signoff/kept_hd.toml` on the library that commit ce7b42c built and committed as `lib/kept_hd__tt_025C_1v80.lib` (inv_1 and buf_8 at tt_025C_1v80, 340 ngspice points).
+These figures are `signoff run signoff/kept_hd.toml` on the library that commit COMMIT built and committed as `lib/kept_hd__tt_025C_1v80.lib` (six cells at tt_025C_1v80, 23 timing groups, 3,910 ngspice points). The whole corner's kit median is signoff's `reference` figure. A cell's kit median is the median over that cell's rows of the `reference` comparison that signoff leaves in `build/signoff/kept_hd/models/reference.tt_025C_1v80.csv`. The arcs are signoff's `arcs` items (a delay and a slew on a grid point and between grid points for each group and edge, and each pin's capacitance), and the largest error is the largest of the delay and slew items.
 
-| Figure | Value | Bound |
-| --- | --- | --- |
-| Kit median (signoff `reference`, plain netlists, 512 entries) | 16.0% | 25% |
-| Arcs (signoff `arcs`, 16 delay and slew items on and between grid points) | 16 of 16 within bound, largest error 1.5% (buf_8 rise delay between points, 216.1 ps against 219.3 ps) | 5% or 2 ps |
-| Pin capacitance (signoff `arcs`, within a factor of 1.35) | inv_1 A 2.057 fF, buf_8 A 6.17 fF; ngspice 2.054 to 2.057 fF and 6.166 to 6.168 fF | factor 1.35 |
-| Rebuilt library against the committed one | 0 entries differ | 1% or 0.5 ps |
+| Cell | Groups | Kit median (entries) | Arcs within bound | Largest arc error |
+| --- | --- | --- | --- | --- |
+| inv_1 | 1 | 12.8% (256) | 9 of 9 | -0.60%, A to Y rise slew on the grid (84.97 ps against 85.48 ps) |
+| nor2_2 | 2 | 6.3% (512) | 18 of 18 | -2.23%, A to Y fall delay between points in `!B` (41.54 ps against 42.48 ps) |
+| a22o_1 | 12 | 17.9% (3,072) | 100 of 100 | -3.10%, B1 to X rise delay between points in `A1&!A2&B2` (136.7 ps against 141.0 ps) |
+| mux2_4 | 6 | 12.8% (1,344) | 51 of 51 | -1.99%, A1 to X rise delay between points in `!A0&S` (232.3 ps against 237.0 ps) |
+| clkbuf_4 | 1 | 15.2% (224) | 9 of 9 | +1.53%, A to X rise slew between points (17.22 ps against 16.96 ps) |
+| buf_8 | 1 | 17.1% (256) | 9 of 9 | -1.47%, A to X rise delay between points (216.1 ps against 219.3 ps) |
+| All six | 23 | 14.5% (5,664), bound 25% | 196 of 196, bound 5% or 2 ps | |
+
+Pin capacitance is written as the largest charge over the side states, and signoff finds it within its factor of 1.35 on all 12 input pins (inv_1 A 2.056 fF against 2.054 to 2.057 fF in ngspice). The rebuilt library differs from the committed one in no entry. `make test` prints each cell's points and ngspice time in its characterisation stage.
 
 The delay tables are judged by `kept check fit` at commit bebdaac (`reports/fit.md` and `reports/truncation.md`), on 1,830 ngspice samples: the grid's 1,500 nets, the draw's 327 sinks and three probe cases.
 
