@@ -213,7 +213,7 @@ The script reads the library with its cell functions, maps the design with `synt
 
 ## Accuracy
 
-These figures are `signoff run signoff/kept_hd.toml` on the library that commit COMMIT built and committed as `lib/kept_hd__tt_025C_1v80.lib` (six cells at tt_025C_1v80, 23 timing groups, 3,910 ngspice points). The whole corner's kit median is signoff's `reference` figure. A cell's kit median is the median over that cell's rows of the `reference` comparison that signoff leaves in `build/signoff/kept_hd/models/reference.tt_025C_1v80.csv`. The arcs are signoff's `arcs` items (a delay and a slew on a grid point and between grid points for each group and edge, and each pin's capacitance), and the largest error is the largest of the delay and slew items.
+These figures are `signoff run signoff/kept_hd.toml` on the library that commit 463ea8b built and committed as `lib/kept_hd__tt_025C_1v80.lib` (six cells at tt_025C_1v80, 23 timing groups, 3,910 ngspice points). The whole corner's kit median is signoff's `reference` figure. A cell's kit median is the median over that cell's rows of the `reference` comparison that signoff leaves in `build/signoff/kept_hd/models/reference.tt_025C_1v80.csv`. The arcs are signoff's `arcs` items (a delay and a slew on a grid point and between grid points for each group and edge, and each pin's capacitance), and the largest error is the largest of the delay and slew items.
 
 | Cell | Groups | Kit median (entries) | Arcs within bound | Largest arc error |
 | --- | --- | --- | --- | --- |
