@@ -11,13 +11,14 @@ STEPS ?= 2000
 
 PYTHON := /usr/bin/python3
 FAULT_CASES := table2-19,table1-2,table2-5,table4-5
+UNIT_CASES := TreeLumping.*:TreeStateSpace.*:UnitsFormat.*:Program.Line*:Program.Net*
 
 # Paths under the tree are hashed relative to it, so that a copy of the tree hits the same entries
 export CCACHE_DIR ?= $(CURDIR)/$(BUILD)/ccache
 export CCACHE_BASEDIR := $(CURDIR)
 export CCACHE_NOHASHDIR := 1
 
-.PHONY: run test deps build characterize paper fit generated unit yosys pending fault-cases signoff convergence
+.PHONY: run test deps build characterize paper fit generated unit yosys pending fault-cases unit-cases signoff convergence
 
 run: characterize paper fit
 	@echo "== summary"
@@ -62,6 +63,13 @@ fault-cases:
 	    cmake -S . -B $(BUILD)/fault -DCMAKE_BUILD_TYPE=RelWithDebInfo >/dev/null && \
 	    cmake --build $(BUILD)/fault --target kept -j $(JOBS) >/dev/null && \
 	    $(BUILD)/fault/kept paper --no-ltra --build $(BUILD) -j $(JOBS) --only $(FAULT_CASES)'
+
+# The command of the unit-test faults: the tests that guard the net moments and the printed numbers
+unit-cases:
+	@$(STAGE) unit-cases sh -c 'rm -rf $(BUILD)/unit-fault && \
+	    cmake -S . -B $(BUILD)/unit-fault -DCMAKE_BUILD_TYPE=RelWithDebInfo >/dev/null && \
+	    cmake --build $(BUILD)/unit-fault --target kept kept_tests -j $(JOBS) >/dev/null && \
+	    $(BUILD)/unit-fault/kept_tests --gtest_filter="$(UNIT_CASES)" --gtest_brief=1'
 
 signoff: characterize paper
 	@$(STAGE) signoff sh -c 'signoff run signoff/kept_hd.toml | tee $(BUILD)/signoff.out; \

@@ -351,9 +351,6 @@ int net_command(const std::vector<std::string>& arguments) {
     int total_segments = static_cast<int>(net.edges.size()) * segments;
     bool compare_whole = total_segments <= whole_limit;
     double ramp = net.source.ramp;
-    std::printf("net %s from %s: %zu edges, %zu sinks, %s segments (%d an edge), %s input, threshold %.3g\n",
-                net.name.c_str(), file.c_str(), net.edges.size(), net.sinks.size(), model_name.c_str(), segments,
-                ramp > 0 ? ("a ramp of " + kept::units::format(ramp, "s")).c_str() : "a step", level);
     auto levels = kit_levels(corner);
     auto delay_model = kept::poles::DelayModel::load(models);
     auto output = output_at(level, levels);
@@ -364,6 +361,7 @@ int net_command(const std::vector<std::string>& arguments) {
     std::vector<double> delays;
     std::vector<std::string> rows, notes;
     char text[400];
+    bool whole_empty = false;
     for (const auto& sink : net.sinks) {
         auto path = kept::poles::tree_path(net, sink.node, model, segments);
         double b1 = path.b1, b2 = path.b2;
@@ -402,10 +400,21 @@ int net_command(const std::vector<std::string>& arguments) {
                       format(slew.value, "s").c_str(), format(core, "s").c_str(), document.c_str(), elmore.c_str());
         std::string row = text;
         if (compare_whole) {
+            // Zeros of a sink's transfer function can make the whole network's b2 negative
             auto whole = kept::moments::state_space(net, sink.node, model, segments);
-            double whole_delay = kept::poles::exact_delay(whole.b1, whole.b2, ramp, levels.input, level);
-            std::snprintf(text, sizeof text, " %12s %+8.2f%%", format(whole_delay, "s").c_str(),
-                          100 * (core - whole_delay) / whole_delay);
+            if (whole.b2 > 0) {
+                double whole_delay = kept::poles::exact_delay(whole.b1, whole.b2, ramp, levels.input, level);
+                std::snprintf(text, sizeof text, " %12s %+8.2f%%", format(whole_delay, "s").c_str(),
+                              100 * (core - whole_delay) / whole_delay);
+            } else {
+                std::snprintf(text, sizeof text, " %12s %9s", "b2 <= 0", "none");
+                whole_empty = true;
+                char note[200];
+                std::snprintf(note, sizeof note, "%s: whole-network b2 = %.6g s^2 is not positive, so the whole "
+                              "network gives no two-pole delay there; KEPT's figures use the main path",
+                              sink.node.c_str(), whole.b2);
+                notes.push_back(note);
+            }
             row += text;
         }
         rows.push_back(row);
@@ -413,16 +422,30 @@ int net_command(const std::vector<std::string>& arguments) {
     }
     auto worst = kept::net::worst_sink(delays);
 
-    std::printf("%-8s %12s %14s %8s %-8s %12s %-8s %12s %12s %12s %12s", "sink", "b1", "b2 (s^2)", "zeta", "class",
-                "KEPT", "domain", "transition", "core", "document", "Elmore");
-    if (compare_whole) std::printf(" %12s %9s", "whole net", "lumping");
-    std::printf("\n");
-    for (const auto& row : rows) std::printf("%s\n", row.c_str());
-    std::printf("worst sink: %s, %s\n", net.sinks[worst].node.c_str(), format(delays[worst], "s").c_str());
-    for (const auto& note : notes) std::printf("%s\n", note.c_str());
+    // Print the table in one piece
+    std::ostringstream out;
+    std::snprintf(text, sizeof text, "net %s from %s: %zu edges, %zu sinks, %s segments (%d an edge), %s input, "
+                  "threshold %.3g\n", net.name.c_str(), file.c_str(), net.edges.size(), net.sinks.size(),
+                  model_name.c_str(), segments, ramp > 0 ? ("a ramp of " + format(ramp, "s")).c_str() : "a step", level);
+    out << text;
+    std::snprintf(text, sizeof text, "%-8s %12s %14s %8s %-8s %12s %-8s %12s %12s %12s %12s", "sink", "b1", "b2 (s^2)",
+                  "zeta", "class", "KEPT", "domain", "transition", "core", "document", "Elmore");
+    out << text;
+    if (compare_whole) {
+        std::snprintf(text, sizeof text, " %12s %9s", "whole net", "lumping");
+        out << text;
+    }
+    out << "\n";
+    for (const auto& row : rows) out << row << "\n";
+    out << "worst sink: " << net.sinks[worst].node << ", " << format(delays[worst], "s") << "\n";
+    for (const auto& note : notes) out << note << "\n";
     if (compare_whole)
-        std::printf("lumping is the core's main-path delay against the whole network's b1 and b2, off-path resistance "
-                    "and inductance kept\n");
+        out << "lumping is the core's main-path delay against the whole network's b1 and b2, off-path resistance "
+               "and inductance kept\n";
+    if (whole_empty)
+        out << "b2 <= 0: the whole network's b2 at that sink is not positive, because the sink's transfer function has "
+               "zeros, so it has neither a whole-net delay nor a lumping error\n";
+    std::cout << out.str() << std::flush;
     return 0;
 }
 

@@ -249,7 +249,7 @@ KEPT's model is the exact two-pole delay in this step. It is held to the ladder 
 Trees
 -----
 
-For each sink, the path from the source to the sink node is turned into a ladder. Every edge on the path is cut into n segments of the chosen model (pi by default, n = 2 by default to match the document's tree study). Each off-path subtree is replaced by its total capacitance, which is its edges' capacitance plus every sink load in it, placed at the node where it leaves the path. A sink load on a path node stays at its node, and the source R_S + sL_S is the first series element.
+For each sink, the path from the source to the sink node is turned into a ladder. Every edge on the path is cut into n segments of the chosen model (pi by default, n = 2 by default to match the document's tree study). Each off-path subtree is replaced by its total capacitance, which is its edges' capacitance plus every sink load in it, placed at the node where it leaves the path. A sink load on a path node stays at its node, and the source R_S + sL_S is the first series element. A subtree that leaves the path at the source node is lumped onto the source node, behind R_S + sL_S (``TreeLumping.SubtreeOnTheSourceNode`` holds b1 and b2 of a net with two edges at the source node to the ladder formulas written out in the test).
 
 .. list-table:: Segment models for an edge of totals R, L and C
    :header-rows: 1
@@ -288,6 +288,10 @@ Whole-network moments
 As a second computation, KEPT takes the same sink from the whole RLC network, every edge cut into n segments of the model and the off-path resistance and inductance kept. The unknowns are the node voltages and the current of every series element, the source branch included, and the network satisfies (G + sC) x = b. A branch with R = 0 and L = 0 acts as a zero-volt source, so G stays regular. Expanding the solution in s gives m_k = e^T (-G^-1 C)^k G^-1 b, where e selects the sink, and b1 = -m1 and b2 = m1^2 - m2, with m0 = 1 checked to 1e-9. G is factored once with Eigen's dense LU, so this computation is meant for small trees, and ``kept net`` runs it when the net has at most 2,000 segments.
 
 Lumping an off-path subtree never changes b1, and it changes neither coefficient when the off-path edges have no resistance, because an off-path inductance first appears in the admittance at s^3. Otherwise b2 is overstated by the sum, over the branch nodes k, of the resistance from the source to k times the subtree's sum of R_e (C_e^down)^2. On a tree whose off-path edges have no resistance the two computations agree within 8e-14 (``TreeStateSpace`` tests). ``kept net`` prints, for every sink, the delay from the whole network's b1 and b2 beside KEPT's, and the difference is what lumping costs.
+
+The whole network's b2 can be negative. A sink close to the source, behind a branch with a long sibling, has zeros in its transfer function, and m1^2 - m2 is then below zero. On the met3 tree of ``tests/cases/nets/good/met3_near_sink.json`` (R_S = 500 ohm, 400 um to n1, then 150 um to n2 with 25 fF and 800 um to n3 with 40 fF) the main path gives 6.46e-22 s^2 at n2 and the whole network -6.07e-22 s^2. The lumped main path always has a positive b2, so KEPT's own figures never depend on the whole-network computation. At such a sink ``kept net`` writes ``b2 <= 0`` in the whole-net column and ``none`` in the lumping column, and a note names the sink and its b2. The net still gets every row and the command exits 0. ``TreeStateSpace.NegativeB2AtASinkNearTheSource`` holds the whole-network b1 and b2 of a three-node RC tree to its Elmore delays T_k and second moments M_k = sum of R_shared C_j T_j, with b2 = T^2 - M negative at the near sink, and ``Program.NetGivesEverySinkWhenTheWholeNetworkB2IsNegative`` runs the met3 tree.
+
+``kept net`` builds its whole table before it prints any of it, so a net that fails gives its error message and no part of a table.
 
 Figure 5 and Table 4
 --------------------

@@ -11,6 +11,9 @@
 
 namespace kept::test {
 
+extern const char* const source_dir;
+extern const char* const program;
+
 // An empty folder of the test's own under the system's temporary folder
 inline std::filesystem::path scratch(const std::string& name) {
     auto folder = std::filesystem::temp_directory_path() / ("kept-test-" + name + "-" + std::to_string(::getpid()));
@@ -21,7 +24,7 @@ inline std::filesystem::path scratch(const std::string& name) {
 
 // A path under the source tree
 inline std::string source(const std::string& path) {
-    return (std::filesystem::path(KEPT_SOURCE_DIR) / path).string();
+    return (std::filesystem::path(source_dir) / path).string();
 }
 
 inline std::string read_text(const std::filesystem::path& path) {

@@ -24,7 +24,7 @@ namespace fs = std::filesystem;
 
 namespace {
 
-const std::string source_dir = KEPT_SOURCE_DIR;
+const std::string source_dir = kept::test::source_dir;
 const std::string bad_folder = source_dir + "/tests/cases/fit/bad/";
 
 using kept::test::scratch;

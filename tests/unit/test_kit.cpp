@@ -1,5 +1,6 @@
 // Kit reader tests
 #include <gtest/gtest.h>
+#include "support.hpp"
 
 #include <cstdlib>
 #include <filesystem>
@@ -25,7 +26,7 @@ namespace {
 
 using Values = std::map<std::string, bool>;
 
-const std::string cases = std::string(KEPT_SOURCE_DIR) + "/tests/cases/kit/";
+const std::string cases = std::string(kept::test::source_dir) + "/tests/cases/kit/";
 
 // Fail, never skip, when the call does not throw an error naming the text
 template <typename Call>

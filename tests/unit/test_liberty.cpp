@@ -1,5 +1,6 @@
 // Liberty module tests
 #include <gtest/gtest.h>
+#include "support.hpp"
 
 #include <cmath>
 #include <cstdlib>
@@ -16,7 +17,7 @@ using namespace kept::liberty;
 
 namespace {
 
-const std::string cases = std::string(KEPT_SOURCE_DIR) + "/tests/cases/liberty/";
+const std::string cases = std::string(kept::test::source_dir) + "/tests/cases/liberty/";
 
 bool contains(const std::string& text, const std::string& part)
 {

@@ -31,7 +31,7 @@ constexpr double pi = 3.14159265358979323846;
 constexpr double pico = 1e-12;
 constexpr double femto = 1e-15;
 
-const std::string models_folder = std::string(KEPT_SOURCE_DIR) + "/models";
+const std::string models_folder = std::string(kept::test::source_dir) + "/models";
 
 using kept::test::scratch;
 
@@ -149,7 +149,7 @@ TEST(ModelContinuity, NoJumpAcrossTheDoublePoleBand) {
     }
 
     // Hold every miss to a row of the pending list, and every listed case to a miss
-    std::string path = std::string(KEPT_SOURCE_DIR) + "/signoff/pending";
+    std::string path = std::string(kept::test::source_dir) + "/signoff/pending";
     auto rows = kept::check::read_pending(kept::files::read_text(path), path);
     auto messages = kept::check::unlisted_misses(verdicts, rows, "kept:test:continuity:", path);
     for (const auto& message : messages) ADD_FAILURE() << message;

@@ -1,5 +1,6 @@
 // Line coefficient tests
 #include "moments/line.hpp"
+#include "support.hpp"
 
 #include <gtest/gtest.h>
 
@@ -123,7 +124,7 @@ TEST(MomentsGenerated, IncludeFileMatchesItsGenerator) {
 
     // Regenerate in memory and compare
     std::string command =
-        "cd '" + std::string(KEPT_SOURCE_DIR) + "' && " + python + " tools/derive_line_coefficients.py --check";
+        "cd '" + std::string(kept::test::source_dir) + "' && " + python + " tools/derive_line_coefficients.py --check";
     std::cout << "[ moments  ] " << command << std::endl;
     int status = std::system(command.c_str());
     ASSERT_NE(status, -1) << "could not start: " << command;

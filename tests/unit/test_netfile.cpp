@@ -1,5 +1,6 @@
 // Net file tests
 #include "net/netfile.hpp"
+#include "support.hpp"
 
 #include <gtest/gtest.h>
 
@@ -16,9 +17,9 @@ using namespace kept::net;
 
 namespace {
 
-std::string good(const std::string& name) { return std::string(KEPT_SOURCE_DIR) + "/tests/cases/nets/good/" + name; }
+std::string good(const std::string& name) { return std::string(kept::test::source_dir) + "/tests/cases/nets/good/" + name; }
 
-std::string bad(const std::string& name) { return std::string(KEPT_SOURCE_DIR) + "/tests/cases/nets/bad/" + name; }
+std::string bad(const std::string& name) { return std::string(kept::test::source_dir) + "/tests/cases/nets/bad/" + name; }
 
 void expect_relative(double actual, double expected, const std::string& what) {
     EXPECT_NEAR(actual, expected, 1e-12 * std::abs(expected)) << what;

@@ -314,7 +314,7 @@ TEST(PolesSpice, UnderdampedAgainstNgspice) {
     ASSERT_NE(banner.find("ngspice-45"), std::string::npos) << "not ngspice 45:\n" << banner;
 
     // Run the deck in a folder of its own
-    const fs::path deck = fs::path(KEPT_SOURCE_DIR) / "tests/cases/poles/two_pole_rlc.sp";
+    const fs::path deck = fs::path(kept::test::source_dir) / "tests/cases/poles/two_pole_rlc.sp";
     ASSERT_TRUE(fs::is_regular_file(deck)) << deck;
     const fs::path folder = fs::temp_directory_path() / ("kept-poles-" + std::to_string(::getpid()));
     fs::remove_all(folder);

@@ -6,6 +6,7 @@
 #include <cstdio>
 #include <filesystem>
 #include <iostream>
+#include <sstream>
 #include <string>
 #include <sys/wait.h>
 #include <unistd.h>
@@ -15,7 +16,7 @@ namespace {
 using kept::test::Run;
 
 Run run_kept(const std::string& arguments, const std::string& folder = "") {
-    std::string command = std::string(KEPT_PROGRAM) + " " + arguments;
+    std::string command = std::string(kept::test::program) + " " + arguments;
     if (!folder.empty()) command = "cd '" + folder + "' && " + command;
     std::cout << "  running kept " << arguments << std::endl;
     return kept::test::run_shell(command);
@@ -60,7 +61,7 @@ TEST(Program, UnknownCommandFails) {
 }
 
 TEST(Program, NetNamesTheWorstSinkOfFigure5) {
-    auto run = run_kept("net " + std::string(KEPT_SOURCE_DIR) + "/tests/cases/figure5_tree.json");
+    auto run = run_kept("net " + std::string(kept::test::source_dir) + "/tests/cases/figure5_tree.json");
     EXPECT_EQ(run.status, 0) << run.output;
     EXPECT_NE(run.output.find("worst sink: N5"), std::string::npos) << run.output;
 }
@@ -70,7 +71,7 @@ TEST(Program, NetRejectsBadFilesWithTheFieldNamed) {
         {"zero_length.json", "length_um"}, {"missing_field.json", "net"}, {"wrong_unit_c.json", "c_ff"},
         {"cycle.json", "edges["},         {"second_source_key.json", "source"}, {"sink_off_tree.json", "sinks[1].node"}};
     for (const auto& [file, field] : cases) {
-        auto run = run_kept("net " + std::string(KEPT_SOURCE_DIR) + "/tests/cases/nets/bad/" + file);
+        auto run = run_kept("net " + std::string(kept::test::source_dir) + "/tests/cases/nets/bad/" + file);
         EXPECT_EQ(run.status, 1) << file << ": " << run.output;
         EXPECT_NE(run.output.find(field), std::string::npos) << file << ": " << run.output;
         EXPECT_NE(run.output.find(file), std::string::npos) << file << ": " << run.output;
@@ -82,12 +83,12 @@ TEST(Program, FitNamesAMissingOrGarbledGrid) {
         (std::filesystem::temp_directory_path() / ("kept-test-fit-" + std::to_string(::getpid()))).string();
 
     // Point kept fit at a grid that is not there
-    auto missing = run_kept("fit --grid tests/cases/fit/bad/no_such_grid.json --build " + build, KEPT_SOURCE_DIR);
+    auto missing = run_kept("fit --grid tests/cases/fit/bad/no_such_grid.json --build " + build, kept::test::source_dir);
     EXPECT_NE(missing.status, 0) << missing.output;
     EXPECT_NE(missing.output.find("no_such_grid.json"), std::string::npos) << missing.output;
 
     // Point kept check fit at a garbled grid
-    auto garbled = run_kept("check fit --grid tests/cases/fit/bad/garbled.json --build " + build, KEPT_SOURCE_DIR);
+    auto garbled = run_kept("check fit --grid tests/cases/fit/bad/garbled.json --build " + build, kept::test::source_dir);
     EXPECT_NE(garbled.status, 0) << garbled.output;
     EXPECT_NE(garbled.output.find("garbled.json"), std::string::npos) << garbled.output;
     std::filesystem::remove_all(build);
@@ -97,11 +98,75 @@ TEST(Program, CharacterizeRefusesACellTheKitLacks) {
     auto build = kept::test::scratch("nokit-cell");
     auto run = run_kept("characterize --cells inv_1,nokit_inv_1 -j 1 --build " + build.string() + " --out " +
                         (build / "nokit.lib").string(),
-                    KEPT_SOURCE_DIR);
+                    kept::test::source_dir);
     EXPECT_EQ(run.status, 1) << run.output;
     EXPECT_NE(run.output.find("nokit_inv_1"), std::string::npos) << run.output;
 
     // Nothing may be simulated or written
     EXPECT_TRUE(std::filesystem::is_empty(build)) << run.output;
     std::filesystem::remove_all(build);
+}
+
+TEST(Program, LinePrintsAOneOhmSource) {
+    auto run = run_kept("line --length 400um --r 0.075ohm/um --l 0.123pH/um --c 8.8fF/um --rs 1ohm --ls 0 --ct 2pF");
+    EXPECT_EQ(run.status, 0) << run.output;
+    EXPECT_NE(run.output.find("R_S = 1 ohm, L_S = 0 H"), std::string::npos) << run.output;
+}
+
+// n2 sits 150 um past the branch of an 800 um sibling, and the whole network's b2 there is negative
+TEST(Program, NetGivesEverySinkWhenTheWholeNetworkB2IsNegative) {
+    auto run = run_kept("net " + kept::test::source("tests/cases/nets/good/met3_near_sink.json"));
+    EXPECT_EQ(run.status, 0) << run.output;
+    std::istringstream lines(run.output);
+    std::string line, n2, n3;
+    while (std::getline(lines, line)) {
+        if (line.rfind("n2 ", 0) == 0) n2 = line;
+        if (line.rfind("n3 ", 0) == 0) n3 = line;
+    }
+    ASSERT_FALSE(n2.empty()) << run.output;
+    ASSERT_FALSE(n3.empty()) << run.output;
+    EXPECT_NE(n2.find("198.2 ps"), std::string::npos) << n2;
+    EXPECT_NE(n2.find("6.4621e-22"), std::string::npos) << n2;
+    EXPECT_NE(n2.find("b2 <= 0"), std::string::npos) << n2;
+    EXPECT_EQ(n3.find("b2 <= 0"), std::string::npos) << n3;
+    EXPECT_NE(run.output.find("n2: whole-network b2 = -6.0673e-22 s^2 is not positive"), std::string::npos)
+        << run.output;
+    EXPECT_NE(run.output.find("worst sink: n3"), std::string::npos) << run.output;
+}
+
+// With one pi segment, sink a's ladder is R_S + L_S, 260 fF, 37.5 ohm + 120 pH, 40 fF (worked out in test_tree.cpp)
+TEST(Program, NetLumpsTheSiblingOnTheSourceNode) {
+    auto run = run_kept("net " + kept::test::source("tests/cases/nets/good/two_at_source.json") + " --segments 1");
+    EXPECT_EQ(run.status, 0) << run.output;
+    std::istringstream lines(run.output);
+    std::string line, a;
+    while (std::getline(lines, line))
+        if (line.rfind("a ", 0) == 0) a = line;
+    ASSERT_FALSE(a.empty()) << run.output;
+    EXPECT_NE(a.find(" 61.5 ps"), std::string::npos) << a;
+    EXPECT_NE(a.find(" 9.78e-23"), std::string::npos) << a;
+}
+
+TEST(Program, NetPrintsNoPartOfATableOnAnError) {
+    auto run = run_kept("net " + kept::test::source("tests/cases/nets/good/two_at_source.json") + " --segments 0");
+    EXPECT_EQ(run.status, 1) << run.output;
+    EXPECT_EQ(run.output.find("net two_at_source from"), std::string::npos) << run.output;
+    EXPECT_EQ(run.output.find("sink "), std::string::npos) << run.output;
+}
+
+// Every drawn net, 40 of whose trees have a sink with a negative whole-network b2, gets its table
+TEST(Program, NetGivesEveryDrawnNetItsTable) {
+    std::size_t nets = 0, negative = 0;
+    for (const auto& entry : std::filesystem::directory_iterator(kept::test::source("tests/cases/fit/draw"))) {
+        if (entry.path().extension() != ".json") continue;
+        auto run = kept::test::run_shell(std::string(kept::test::program) + " net '" + entry.path().string() + "'");
+        ++nets;
+        EXPECT_EQ(run.status, 0) << entry.path() << ": " << run.output;
+        EXPECT_NE(run.output.find("worst sink: "), std::string::npos) << entry.path() << ": " << run.output;
+        if (run.output.find("b2 <= 0") != std::string::npos) ++negative;
+    }
+    std::cout << "  " << nets << " drawn nets, " << negative << " with a sink whose whole-network b2 is not positive"
+              << std::endl;
+    EXPECT_EQ(nets, 200u);
+    EXPECT_GT(negative, 0u);
 }

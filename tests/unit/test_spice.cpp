@@ -30,7 +30,7 @@ using kept::test::read_text;
 Sweep rc_sweep(const std::vector<std::pair<std::string, std::string>>& points) {
     Sweep sweep;
     sweep.name = "rc";
-    sweep.deck_template = read_text(fs::path(KEPT_SOURCE_DIR) / "tests/cases/spice/rc_step.sp.in");
+    sweep.deck_template = read_text(fs::path(kept::test::source_dir) / "tests/cases/spice/rc_step.sp.in");
     sweep.fields = {{"tau", "1n"}};
     sweep.columns = {"cap", "step", "stop", "level"};
     sweep.measures = {"rise"};
@@ -191,7 +191,7 @@ Sweep lumped_rc_sweep(const std::string& name, const std::vector<std::string>& l
                << settings.segments << "}\n";
     Sweep sweep;
     sweep.name = name;
-    sweep.deck_template = read_text(fs::path(KEPT_SOURCE_DIR) / "spice/ideal_ladder.sp.in");
+    sweep.deck_template = read_text(fs::path(kept::test::source_dir) / "spice/ideal_ladder.sp.in");
     sweep.fields = {{"segments", std::to_string(settings.segments)},
                     {"options", ""},
                     {"ladder", ladder.str()},

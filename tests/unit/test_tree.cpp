@@ -364,3 +364,70 @@ TEST(TreeLumping, TwoBranchesAgainstHandAndStateSpace) {
     std::cout << "[ tree     ] lumping on a line: " << line << " s^2" << std::endl;
     EXPECT_EQ(line, 0.0);
 }
+
+// A sink next to the source with a long sibling branch: its transfer function has a zero, and the whole
+// network's b2 = T^2 - M is negative there. Node S holds no capacitor, B and C hold the sink loads.
+//
+//   source --R_S-- S --R_B-- B (C_B)
+//                  |
+//                  +--R_C-- C (C_C)
+TEST(TreeStateSpace, NegativeB2AtASinkNearTheSource) {
+    const double rs = 500, rb = 20, rc = 1000, cb = 25 * femto, cc = 200 * femto;
+    net::Net net = make_net("near_sink", rs, 0);
+    add_edge(net, "SB", "S", "B", rb, 0, 0);
+    add_edge(net, "SC", "S", "C", rc, 0, 0);
+    add_sink(net, "B", cb);
+    add_sink(net, "C", cc);
+
+    // Elmore delays T and second moments M = sum of R_shared C_k T_k, worked out in the test
+    const double ts = rs * (cb + cc);
+    const double tb = ts + rb * cb;
+    const double tc = ts + rc * cc;
+    const double mb = (rs + rb) * cb * tb + rs * cc * tc;
+    const double mc = rs * cb * tb + (rs + rc) * cc * tc;
+    const double b2_b = tb * tb - mb;
+    const double b2_c = tc * tc - mc;
+    ASSERT_LT(b2_b, 0);
+    ASSERT_GT(b2_c, 0);
+
+    for (int segments : {1, 3}) {
+        auto at_b = moments::state_space(net, "B", Segment::pi, segments);
+        auto at_c = moments::state_space(net, "C", Segment::pi, segments);
+        std::cout << "[ tree     ] whole network, " << segments << " segments: b2 at B " << at_b.b2 << " s^2 (formula "
+                  << b2_b << "), at C " << at_c.b2 << " s^2 (formula " << b2_c << ")" << std::endl;
+        EXPECT_NEAR(at_b.b1, tb, 1e-12 * tb);
+        EXPECT_NEAR(at_c.b1, tc, 1e-12 * tc);
+        EXPECT_NEAR(at_b.b2, b2_b, 1e-9 * std::abs(b2_b));
+        EXPECT_NEAR(at_c.b2, b2_c, 1e-9 * b2_c);
+    }
+
+    // The main path lumps C's branch at S and keeps a positive b2
+    auto main = moments::main_path(net, "B", Segment::pi, 1);
+    EXPECT_NEAR(main.b2, rs * cc * rb * cb, 1e-12 * rs * cc * rb * cb);
+}
+
+// Two edges leave the source node, so each sink's off-path subtree lumps onto the source node itself
+TEST(TreeLumping, SubtreeOnTheSourceNode) {
+    const double rs = 200, ls = 50 * pico;
+    net::Net net = make_net("two_at_source", rs, ls);
+    const double ra = 37.5, la = 120 * pico, ca = 60 * femto, load_a = 10 * femto;
+    const double rb = 125, lb = 400 * pico, cb = 200 * femto, load_b = 30 * femto;
+    add_edge(net, "east", "S", "A", ra, la, ca);
+    add_edge(net, "west", "S", "B", rb, lb, cb);
+    add_sink(net, "A", load_a);
+    add_sink(net, "B", load_b);
+
+    // One pi segment: R_S and L_S, C1 at S, R_A and L_A, C2 at A
+    const double c1 = cb + load_b + ca / 2;
+    const double c2 = ca / 2 + load_a;
+    const double b1 = rs * (c1 + c2) + ra * c2;
+    const double b2 = la * c2 + rs * ra * c1 * c2 + ls * (c1 + c2);
+    auto one = moments::main_path(net, "A", Segment::pi, 1);
+    std::cout << "[ tree     ] sink A: b1 " << one.b1 << " s (formula " << b1 << "), b2 " << one.b2 << " s^2 (formula "
+              << b2 << ")" << std::endl;
+    EXPECT_NEAR(one.b1, b1, 1e-12 * b1);
+    EXPECT_NEAR(one.b2, b2, 1e-12 * b2);
+
+    // b1 of a pi ladder does not depend on the segment count
+    EXPECT_NEAR(moments::main_path(net, "A", Segment::pi, 8).b1, b1, 1e-12 * b1);
+}

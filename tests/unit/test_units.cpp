@@ -136,3 +136,13 @@ TEST(UnitsFormat, RoundingCarriesToTheNextPrefix) {
     EXPECT_EQ(format(994e-12, "s", 3), "994 ps");
     EXPECT_EQ(format(999.7e3, "ohm", 3), "1 Mohm");
 }
+
+// Exactly one unit, zero and negative zero in every unit that KEPT prints
+TEST(UnitsFormat, OneZeroAndNegativeZero) {
+    for (const char* unit : {"s", "ohm", "H", "F"}) {
+        EXPECT_EQ(format(1.0, unit), std::string("1 ") + unit);
+        EXPECT_EQ(format(-1.0, unit), std::string("-1 ") + unit);
+        EXPECT_EQ(format(0.0, unit), std::string("0 ") + unit);
+        EXPECT_EQ(format(-0.0, unit), std::string("0 ") + unit);
+    }
+}

@@ -57,7 +57,7 @@ A missing value, a negative one or a unit that does not fit its field is an erro
 
 ## Nets
 
-`kept net FILE` gives every sink of a net file its b1, b2, zeta, pole class, KEPT's delay and transition and the classic delays, and names the worst sink, which is the one with the largest KEPT delay (the first in file order among equal ones). Each edge on a sink's path from the source is cut into `--segments` pieces (default 2, as in the document's tree study) of the `--model` (`pi` by default, `T` or `L`), and each subtree off the path is lumped at the node where it leaves it. For nets of up to 2,000 segments it also gives the delay from the whole network's b1 and b2, with the off-path resistance and inductance kept, and prints what the lumping costs.
+`kept net FILE` gives every sink of a net file its b1, b2, zeta, pole class, KEPT's delay and transition and the classic delays, and names the worst sink, which is the one with the largest KEPT delay (the first in file order among equal ones). Each edge on a sink's path from the source is cut into `--segments` pieces (default 2, as in the document's tree study) of the `--model` (`pi` by default, `T` or `L`), and each subtree off the path is lumped at the node where it leaves it. For nets of up to 2,000 segments it also gives the delay from the whole network's b1 and b2, with the off-path resistance and inductance kept, and prints what the lumping costs. The whole network's b2 can be negative at a sink near the source with a long sibling branch, because the sink's transfer function has zeros. That sink keeps KEPT's figures, its whole-net column reads `b2 <= 0` and its lumping column `none`, and a note gives the value (`tests/cases/nets/good/met3_near_sink.json` shows it). The table is printed only once every row is ready, so an error leaves no part of it.
 
 ```
 $ build/cmake/kept net tests/cases/figure5_tree.json
@@ -168,6 +168,13 @@ build/cmake/kept fit --write       # replace models/ with the refit (then commit
 | L_S dropped from b2 | `tests/faults/ls_dropped.patch` | Table 2 row 19 (R_S = 10 ohm, L_S = 24.6 pH, C_T = 0.176 pF), -18.4% |
 | Real and complex branches exchanged | `tests/faults/classes_swapped.patch` | Table 1 row 2 (real) and Table 2 row 5 (complex), no finite delay |
 | Off-path subtree capacitance omitted at one node | `tests/faults/offpath_cap_dropped.patch` | Table 4 row 5 at N4 of the Figure 5 tree |
+
+Two more faults are caught by unit tests. Their command is `make unit-cases`, which builds `build/unit-fault` through ccache and runs the tests that guard the net moments and the printed numbers.
+
+| Fault | Patch | Caught by |
+| --- | --- | --- |
+| A subtree that leaves the path at the source node is not lumped | `tests/mutants/source_subtree_dropped.patch` | `TreeLumping.SubtreeOnTheSourceNode`, `TreeStateSpace.NegativeB2AtASinkNearTheSource`, `Program.NetLumpsTheSiblingOnTheSourceNode` |
+| A value of exactly one unit prints as 0 | `tests/mutants/one_unit_as_zero.patch` | `UnitsFormat.OneZeroAndNegativeZero`, `Program.LinePrintsAOneOhmSource` |
 
 ## Characterisation
 
