@@ -161,8 +161,12 @@ The six cells take 3,910 points: 23 timing groups of 170 points each (28 in the 
      - 20
      - 730 s
      - 463 s
+   * - 200 points
+     - 26
+     - 831 s
+     - 439 s
 
-Each shard loads the models once (about 5 s), so the larger shards save about 170 s of ngspice time, but with 400 points the mux2_4 grid became a single shard of 201 s that ran last on one worker. Shards of 200 points (26 shards, 767 s of ngspice in the ``-j 6`` run of the same step) keep both the loading cost and the last shard small, and the characteriser uses them. The points cost 0.05 s (inv_1) to 0.25 s (mux2_4) each after the model load. The clean-clone CI run gives the characterisation stage its time on 2 cores.
+Each shard loads the models once (about 5 s), so the larger shards save about 170 s of ngspice time, but with 400 points the mux2_4 grid became a single shard of 201 s that ran last on one worker. The characteriser uses shards of 200 points, which keep both the loading cost and the last shard small. Their row is the characterisation stage of the clean-clone CI run of commit cc37d4b on 2 cores. The same shards took 767 s of ngspice in a ``-j 6`` run. The points cost 0.05 s (inv_1) to 0.25 s (mux2_4) each after the model load, so the six cells need about 7 minutes on 2 cores.
 
 Line coefficients
 -----------------
