@@ -57,18 +57,18 @@ yosys: characterize
 pending: build
 	@$(STAGE) pending sh -c 'cat signoff/pending && $(KEPT) check pending signoff/pending'
 
-# The command of every [[fault]]: a build folder of its own in this tree, compiled through ccache
+# Configure and build targets $(2) in a build folder $(1) of its own in this tree, compiled through ccache
+fault_build = rm -rf $(BUILD)/$(1) && cmake -S . -B $(BUILD)/$(1) -DCMAKE_BUILD_TYPE=RelWithDebInfo >/dev/null && \
+    cmake --build $(BUILD)/$(1) --target $(2) -j $(JOBS) >/dev/null
+
+# The command of the paper-case faults
 fault-cases:
-	@$(STAGE) fault-cases sh -c 'rm -rf $(BUILD)/fault && \
-	    cmake -S . -B $(BUILD)/fault -DCMAKE_BUILD_TYPE=RelWithDebInfo >/dev/null && \
-	    cmake --build $(BUILD)/fault --target kept -j $(JOBS) >/dev/null && \
+	@$(STAGE) fault-cases sh -c '$(call fault_build,fault,kept) && \
 	    $(BUILD)/fault/kept paper --no-ltra --build $(BUILD) -j $(JOBS) --only $(FAULT_CASES)'
 
 # The command of the unit-test faults: the tests that guard the net moments and the printed numbers
 unit-cases:
-	@$(STAGE) unit-cases sh -c 'rm -rf $(BUILD)/unit-fault && \
-	    cmake -S . -B $(BUILD)/unit-fault -DCMAKE_BUILD_TYPE=RelWithDebInfo >/dev/null && \
-	    cmake --build $(BUILD)/unit-fault --target kept kept_tests -j $(JOBS) >/dev/null && \
+	@$(STAGE) unit-cases sh -c '$(call fault_build,unit-fault,kept kept_tests) && \
 	    $(BUILD)/unit-fault/kept_tests --gtest_filter="$(UNIT_CASES)" --gtest_brief=1'
 
 signoff: characterize paper

@@ -128,10 +128,8 @@ int characterize(const std::vector<std::string>& arguments) {
         for (const auto& failure : cell.failures) std::printf("    failed point: %s\n", failure.c_str());
         all_ok = all_ok && cell.ok;
     }
-    double ngspice_seconds = 0;
-    for (const auto& cell : report.cells) ngspice_seconds += cell.ngspice_seconds;
     std::printf("ngspice points: %zu (%zu simulated now, %zu from the cache), %.1f s of ngspice in %.1f s on %d workers\n",
-                report.points, report.simulated, report.points - report.simulated, ngspice_seconds, report.seconds,
+                report.points, report.simulated, report.points - report.simulated, report.ngspice_seconds, report.seconds,
                 settings.run.jobs > 0 ? settings.run.jobs : static_cast<int>(std::thread::hardware_concurrency()));
 
     // Leave failed cells out of the library, and fail the command
@@ -361,7 +359,6 @@ int net_command(const std::vector<std::string>& arguments) {
     std::vector<double> delays;
     std::vector<std::string> rows, notes;
     char text[400];
-    bool whole_empty = false;
     for (const auto& sink : net.sinks) {
         auto path = kept::poles::tree_path(net, sink.node, model, segments);
         double b1 = path.b1, b2 = path.b2;
@@ -408,11 +405,10 @@ int net_command(const std::vector<std::string>& arguments) {
                               100 * (core - whole_delay) / whole_delay);
             } else {
                 std::snprintf(text, sizeof text, " %12s %9s", "b2 <= 0", "none");
-                whole_empty = true;
-                char note[200];
-                std::snprintf(note, sizeof note, "%s: whole-network b2 = %.6g s^2 is not positive, so the whole "
-                              "network gives no two-pole delay there; KEPT's figures use the main path",
-                              sink.node.c_str(), whole.b2);
+                char note[240];
+                std::snprintf(note, sizeof note, "%s: whole-network b2 = %.6g s^2 is not positive, because the sink's "
+                              "transfer function has zeros, so there is no whole-net delay or lumping error; KEPT's "
+                              "figures use the main path", sink.node.c_str(), whole.b2);
                 notes.push_back(note);
             }
             row += text;
@@ -442,9 +438,6 @@ int net_command(const std::vector<std::string>& arguments) {
     if (compare_whole)
         out << "lumping is the core's main-path delay against the whole network's b1 and b2, off-path resistance "
                "and inductance kept\n";
-    if (whole_empty)
-        out << "b2 <= 0: the whole network's b2 at that sink is not positive, because the sink's transfer function has "
-               "zeros, so it has neither a whole-net delay nor a lumping error\n";
     std::cout << out.str() << std::flush;
     return 0;
 }

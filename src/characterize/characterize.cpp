@@ -250,18 +250,26 @@ struct CellResult {
     std::optional<liberty::Cell> cell;
 };
 
+// What the kit says of one cell, read before any simulation
+struct KitCell {
+    std::string name;
+    kit::CellView view;
+    std::vector<std::string> ports;
+    double area = 0;
+};
+
 static CellResult characterize_cell(const Settings& settings, const kit::Kit& kit, const kit::Corner& corner,
                                     const liberty::Header& header, const std::string& deck_template,
-                                    const std::string& name) {
+                                    const KitCell& kit_cell) {
     auto say = [&settings](const std::string& line) {
         if (settings.run.progress) settings.run.progress(line);
     };
-    std::string cell = kit::full_name(name);
+    const std::string& cell = kit_cell.name;
+    const kit::CellView& view = kit_cell.view;
     CellReport cell_report;
     cell_report.cell = cell;
-    auto view = kit::read_cell(kit.verilog(), kit.primitives(), cell);
-    Bench bench = make_bench(settings, header, corner, cell, view, kit::subckt_ports(kit.spice_netlist(), cell),
-                             kit.model_library(), kit.spice_netlist(), deck_template);
+    Bench bench = make_bench(settings, header, corner, cell, view, kit_cell.ports, kit.model_library(),
+                             kit.spice_netlist(), deck_template);
     std::size_t arc_count = bench.arcs.size();
     say(cell + ": " + std::to_string(arc_count) + " timing groups");
 
@@ -365,8 +373,8 @@ static CellResult characterize_cell(const Settings& settings, const kit::Kit& ki
     // Assemble the cell
     liberty::Cell out;
     out.name = cell;
-    out.area = kit::cell_area(kit.lef(), cell);
-    for (const auto& port : kit::subckt_ports(kit.spice_netlist(), cell)) {
+    out.area = kit_cell.area;
+    for (const auto& port : kit_cell.ports) {
         if (port == "VGND") out.pg_pins.push_back({port, "primary_ground"});
         if (port == "VNB") out.pg_pins.push_back({port, "pwell"});
         if (port == "VPB") out.pg_pins.push_back({port, "nwell"});
@@ -443,19 +451,20 @@ Report run(const Settings& settings) {
     library.process = 1;
     library.voltage_map = {{"VPWR", corner.voltage}, {"VGND", 0}, {"VPB", corner.voltage}, {"VNB", 0}};
 
-    // Refuse a cell that the kit lacks before any simulation starts
+    // Read every cell from the kit first, so that a cell it lacks is refused before any simulation
+    std::vector<KitCell> kit_cells;
     for (const auto& name : settings.cells) {
         std::string cell = kit::full_name(name);
-        kit::read_cell(kit.verilog(), kit.primitives(), cell);
-        kit::subckt_ports(kit.spice_netlist(), cell);
-        kit::cell_area(kit.lef(), cell);
+        kit_cells.push_back({cell, kit::read_cell(kit.verilog(), kit.primitives(), cell),
+                             kit::subckt_ports(kit.spice_netlist(), cell), kit::cell_area(kit.lef(), cell)});
     }
 
     // Characterise the cells side by side; the runner caps the ngspice processes at -j
     std::vector<std::future<CellResult>> results;
-    for (const auto& name : settings.cells)
+    for (const auto& kit_cell : kit_cells)
         results.push_back(std::async(std::launch::async, characterize_cell, std::cref(settings), std::cref(kit),
-                                     std::cref(corner), std::cref(header), std::cref(deck_template), name));
+                                     std::cref(corner), std::cref(header), std::cref(deck_template),
+                                     std::cref(kit_cell)));
     for (auto& result : results) {
         auto cell = result.get();
         if (cell.cell) library.cells.push_back(*cell.cell);
@@ -465,6 +474,7 @@ Report run(const Settings& settings) {
     for (const auto& cell : report.cells) {
         report.points += cell.points;
         report.simulated += cell.simulated;
+        report.ngspice_seconds += cell.ngspice_seconds;
     }
     report.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
     return report;

@@ -84,6 +84,7 @@ struct Report {
     std::vector<CellReport> cells;
     std::size_t points = 0;
     std::size_t simulated = 0;
+    double ngspice_seconds = 0;
     double seconds = 0;
 };
 
