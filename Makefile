@@ -11,7 +11,7 @@ STEPS ?= 2000
 
 PYTHON := /usr/bin/python3
 FAULT_CASES := table2-19,table1-2,table2-5,table4-5
-UNIT_CASES := TreeLumping.*:TreeStateSpace.*:UnitsFormat.*:Program.Line*:Program.Net*
+UNIT_CASES := TreeLumping.*:TreeStateSpace.*:UnitsFormat.*:Program.Line*:Program.Net*:FitTruncation.*:FitHistogram.*:PolesExact.TransitionRefusesEqualOrSwappedLevels
 
 # Paths under the tree are hashed relative to it, so that a copy of the tree hits the same entries
 export CCACHE_DIR ?= $(CURDIR)/$(BUILD)/ccache
@@ -35,7 +35,8 @@ build: deps
 	@$(STAGE) build sh -c 'cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=RelWithDebInfo >/dev/null && cmake --build $(BUILD)/cmake -j $(JOBS)'
 
 characterize: build
-	@$(STAGE) characterize $(KEPT) characterize --corner $(CORNER) --cells $(CELLS) -j $(JOBS) --steps $(STEPS) --build $(BUILD)
+	@$(STAGE) characterize $(KEPT) characterize --corner $(CORNER) --cells $(CELLS) -j $(JOBS) --steps $(STEPS) --build $(BUILD) \
+	    --pending signoff/pending
 
 paper: build
 	@$(STAGE) paper bash -o pipefail -c '$(KEPT) paper -j $(JOBS) --build $(BUILD) --report $(BUILD)/reports/paper_cases.md | tee $(BUILD)/paper.out'
@@ -66,7 +67,7 @@ fault-cases:
 	@$(STAGE) fault-cases sh -c '$(call fault_build,fault,kept) && \
 	    $(BUILD)/fault/kept paper --no-ltra --build $(BUILD) -j $(JOBS) --only $(FAULT_CASES)'
 
-# The command of the unit-test faults: the tests that guard the net moments and the printed numbers
+# The command of the unit-test faults: the tests that guard the net moments, the printed numbers and the fit reports
 unit-cases:
 	@$(STAGE) unit-cases sh -c '$(call fault_build,unit-fault,kept kept_tests) && \
 	    $(BUILD)/unit-fault/kept_tests --gtest_filter="$(UNIT_CASES)" --gtest_brief=1'
@@ -76,8 +77,9 @@ signoff: characterize paper
 	    last=$$(tail -n 1 $(BUILD)/signoff.out); \
 	    case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit 0;; *) echo "signoff did not pass: $$last" >&2; exit 1;; esac'
 
-# Doubling the step count must move every table entry by less than 0.2%
+# Doubling the step count must move every table entry by less than 0.2%, on the same index values
 convergence: characterize
 	@$(STAGE) convergence sh -c '$(KEPT) characterize --corner $(CORNER) --cells $(CELLS) -j $(JOBS) \
-	    --steps $$(( $(STEPS) * 2 )) --build $(BUILD)/convergence --out $(BUILD)/convergence/kept_hd__$(CORNER).lib && \
+	    --steps $$(( $(STEPS) * 2 )) --grids-from $(LIBERTY) --build $(BUILD)/convergence \
+	    --out $(BUILD)/convergence/kept_hd__$(CORNER).lib && \
 	    $(KEPT) compare $(LIBERTY) $(BUILD)/convergence/kept_hd__$(CORNER).lib --bound 0.2'

@@ -90,7 +90,7 @@ std::vector<std::string> split_list(const std::string& text) {
 int characterize(const std::vector<std::string>& arguments) {
     kept::characterize::Settings settings;
     std::string cells = "inv_1,nor2_2,a22o_1,mux2_4,clkbuf_4,buf_8";
-    std::string output;
+    std::string output, pending;
     const char* pdk_root = std::getenv("PDK_ROOT");
     po::options_description options("kept characterize");
     options.add_options()
@@ -102,6 +102,8 @@ int characterize(const std::vector<std::string>& arguments) {
         ("build", po::value(&settings.run.build_dir)->default_value("build"), "build folder")
         ("template", po::value(&settings.deck_template)->default_value(settings.deck_template), "deck template")
         ("out", po::value(&output), "Liberty file (default build/lib/kept_hd__CORNER.lib)")
+        ("grids-from", po::value(&settings.grids_from), "simulate the index values of this KEPT library, adding none")
+        ("pending", po::value(&pending), "list of open items that must name every edge that misses between points")
         ("no-cache", "simulate every shard again");
     po::variables_map values;
     if (parse_options(arguments, options, values)) return 0;
@@ -132,9 +134,52 @@ int characterize(const std::vector<std::string>& arguments) {
                 report.points, report.simulated, report.points - report.simulated, report.ngspice_seconds, report.seconds,
                 settings.run.jobs > 0 ? settings.run.jobs : static_cast<int>(std::thread::hardware_concurrency()));
 
+    // Print what the refinement and the finer steps cost
+    std::cout << "\nindex points added where a cell's centre misses " << 100 * settings.rule.split_share
+              << "% of the bound, at most " << settings.rule.splits << " times"
+              << (settings.grids_from.empty() ? "" : " (none: the grids come from " + settings.grids_from + ")") << "\n";
+    std::printf("%-26s %8s %12s %10s %12s %12s %10s %12s   %s\n", "cell", "centres", "transitions", "loads",
+                "grid points", "ngspice time", "finer", "ngspice time", "worst centre");
+    std::size_t centres = 0, added = 0, fine = 0;
+    double refine_seconds = 0, fine_seconds = 0;
+    std::vector<kept::check::Verdict> verdicts;
+    for (const auto& cell : report.cells) {
+        const auto& refinement = cell.refinement;
+        std::string worst = "none";
+        const kept::characterize::EdgeVerdict* worst_edge = nullptr;
+        for (const auto& verdict : cell.verdicts) {
+            verdicts.push_back({verdict.id, verdict.pass});
+            if (!worst_edge || verdict.worst.share > worst_edge->worst.share) worst_edge = &verdict;
+        }
+        if (worst_edge) worst = worst_edge->id + " " + kept::characterize::check_text(worst_edge->worst);
+        std::printf("%-26s %8zu %12zu %10zu %12zu %10.1f s %10zu %10.1f s   %s\n", cell.cell.c_str(), refinement.centres,
+                    refinement.added_transitions, refinement.added_loads, refinement.added_points,
+                    cell.refinement_seconds, cell.fine_points, cell.fine_seconds, worst.c_str());
+        centres += refinement.centres;
+        added += refinement.added_points;
+        fine += cell.fine_points;
+        refine_seconds += cell.refinement_seconds;
+        fine_seconds += cell.fine_seconds;
+        for (const auto& verdict : cell.verdicts)
+            if (!verdict.pass)
+                std::printf("    left out: %s, %s\n", verdict.id.c_str(),
+                            kept::characterize::check_text(verdict.worst).c_str());
+    }
+    std::printf("refinement: %zu centres and %zu added grid points in %.1f s of ngspice; "
+                "%zu points run again with a finer step in %.1f s\n",
+                centres, added, refine_seconds, fine, fine_seconds);
+
     // Leave failed cells out of the library, and fail the command
     kept::files::write_atomically(output, kept::liberty::write(report.library));
     std::cout << "wrote " << output << " with " << report.library.cells.size() << " cells" << std::endl;
+
+    // Hold every edge that misses to the pending list, and every listed edge to a miss
+    if (!pending.empty()) {
+        auto rows = kept::check::read_pending(kept::files::read_text(pending), pending);
+        auto messages = kept::check::unlisted_misses(verdicts, rows, "kept:arc:", pending);
+        for (const auto& message : messages) std::cout << "pending: " << message << "\n";
+        if (!messages.empty()) all_ok = false;
+    }
     return all_ok ? 0 : 1;
 }
 

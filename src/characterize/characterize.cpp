@@ -12,6 +12,7 @@
 #include "kit/sensitize.hpp"
 #include "kit/verilog.hpp"
 #include "liberty/header.hpp"
+#include "liberty/reader.hpp"
 
 #include <algorithm>
 #include <chrono>
@@ -79,7 +80,7 @@ static spice::Point make_point(const Bench& bench, const Sample& sample, double 
                 "s/" + number(sample.load) + "F";
     point.values = {number(ramp_time(header, sample.transition, sample.input_rises)),
                     number(sample.load),
-                    number(stop / bench.settings->steps),
+                    number((sample.span > 0 ? sample.span : stop) / bench.settings->steps),
                     number(stop),
                     strings::lower(arc.input),
                     number(vin),
@@ -238,6 +239,45 @@ std::string check_max_capacitance(const std::vector<double>& corner_transitions,
     return "";
 }
 
+double step_span(const Settings& settings, const Sample& sample, double stop) {
+    if (!std::isfinite(sample.delay) || !(sample.output_transition > 0) || !std::isfinite(sample.output_transition) ||
+        !(stop > 0))
+        throw std::runtime_error("a point needs a finite delay, a positive transition and a run to set its step");
+    double shortest = std::min(std::abs(sample.delay), sample.output_transition);
+    return std::min(stop, std::max(settings.figure_span * shortest, stop / settings.finest));
+}
+
+// Run the points, then run again with a finer step every point whose delay or transition is short against its run
+static bool simulate_points(const Bench& bench, const std::string& stage, std::vector<Sample>& samples,
+                            const std::function<double(const Sample&)>& stop_of, CellReport& report) {
+    const Settings& settings = *bench.settings;
+    std::vector<double> stops;
+    for (const auto& sample : samples) stops.push_back(stop_of(sample));
+    if (!measure(bench, stage, samples, stops, report)) return false;
+
+    std::vector<Sample> fine;
+    std::vector<double> fine_stops;
+    std::vector<std::size_t> where;
+    for (std::size_t index = 0; index < samples.size(); ++index) {
+        double span = step_span(settings, samples[index], stops[index]);
+        if (!(span < stops[index])) continue;
+        Sample again = samples[index];
+        again.span = span;
+        fine.push_back(again);
+        fine_stops.push_back(stops[index]);
+        where.push_back(index);
+        if (span <= stops[index] / settings.finest) ++report.finest_points;
+    }
+    if (fine.empty()) return true;
+    double before = report.ngspice_seconds;
+    bool ok = measure(bench, stage + "-fine", fine, fine_stops, report);
+    report.fine_points += fine.size();
+    report.fine_seconds += report.ngspice_seconds - before;
+    if (!ok) return false;
+    for (std::size_t index = 0; index < fine.size(); ++index) samples[where[index]] = fine[index];
+    return true;
+}
+
 double pin_capacitance(const std::vector<double>& charges, double swing) {
     if (charges.empty() || !(swing > 0)) throw std::runtime_error("pin capacitance needs charges and a swing");
     double largest = 0;
@@ -258,9 +298,25 @@ struct KitCell {
     double area = 0;
 };
 
+// The table of one input edge of a timing group in a KEPT library
+static const liberty::Table& library_table(const liberty::Library& library, const std::string& cell,
+                                           const std::string& output, const ArcState& state, bool input_rises) {
+    std::string when = kit::when_text(state.side);
+    for (const auto& candidate : library.cells) {
+        if (candidate.name != cell) continue;
+        for (const auto& pin : candidate.pins) {
+            if (pin.name != output) continue;
+            for (const auto& timing : pin.timing)
+                if (timing.related_pin == state.input && timing.when == when)
+                    return input_rises != state.inverting ? timing.cell_rise : timing.cell_fall;
+        }
+    }
+    throw std::runtime_error(library.name + " has no timing group " + arc_name(state) + " of " + cell);
+}
+
 static CellResult characterize_cell(const Settings& settings, const kit::Kit& kit, const kit::Corner& corner,
                                     const liberty::Header& header, const std::string& deck_template,
-                                    const KitCell& kit_cell) {
+                                    const KitCell& kit_cell, const liberty::Library* grids_from) {
     auto say = [&settings](const std::string& line) {
         if (settings.run.progress) settings.run.progress(line);
     };
@@ -342,33 +398,80 @@ static CellResult characterize_cell(const Settings& settings, const kit::Kit& ki
     cell_report.max_capacitance = max_capacitance;
     say(cell + ": max_capacitance " + number(max_capacitance * 1e15) + " fF");
 
-    // Grid and pin capacitance points
+    // Grids of every timing group and input edge, from the settings or from a library
     auto transitions = geometric(settings.min_transition, settings.max_transition, settings.transition_points);
     auto loads = geometric(settings.min_load, max_capacitance, settings.load_points);
-    std::vector<Sample> grid;
-    stops.clear();
+    std::vector<Grid> grids;
     for (std::size_t arc = 0; arc < arc_count; ++arc)
         for (bool rises : {true, false}) {
-            for (double transition : transitions)
-                for (double load : loads) grid.push_back({arc, rises, transition, load});
-            grid.push_back({arc, rises, settings.capacitance_transition, settings.min_load});
+            Grid grid{transitions, loads, {}};
+            if (grids_from) {
+                const liberty::Table& table = library_table(*grids_from, cell, bench.output, bench.arcs[arc], rises);
+                grid.transitions = table.index_1;
+                grid.loads = table.index_2;
+            }
+            grids.push_back(grid);
         }
-    for (const auto& sample : grid) stops.push_back(estimate_stop(sample));
-    if (!measure(bench, "grid", grid, stops, cell_report)) {
+
+    // Simulate the grids and the pin capacitance points
+    std::vector<Sample> grid;
+    for (std::size_t index = 0; index < grids.size(); ++index)
+        for (double transition : grids[index].transitions)
+            for (double load : grids[index].loads) grid.push_back({index / 2, index % 2 == 0, transition, load});
+    for (std::size_t arc = 0; arc < arc_count; ++arc)
+        for (bool rises : {true, false}) grid.push_back({arc, rises, settings.capacitance_transition, settings.min_load});
+    if (!simulate_points(bench, "grid", grid, estimate_stop, cell_report)) {
         return {cell_report, std::nullopt};
+    }
+    std::size_t grid_points = grid.size() - 2 * arc_count;
+    for (std::size_t index = 0; index < grid_points; ++index) {
+        const Sample& point = grid[index];
+        grids[2 * point.arc + (point.input_rises ? 0 : 1)].entries[{point.transition, point.load}] = {
+            point.delay, point.output_transition};
+    }
+
+    // Add index points where the centre of a cell misses, unless the grids were given
+    auto simulate = [&](const std::string& stage, const std::vector<Query>& queries, std::vector<Entry>& entries) {
+        std::vector<Sample> samples;
+        for (const auto& query : queries) samples.push_back({query.grid / 2, query.grid % 2 == 0, query.transition, query.load});
+        double before = cell_report.ngspice_seconds - cell_report.fine_seconds;
+        bool ok = simulate_points(bench, stage, samples, estimate_stop, cell_report);
+        cell_report.refinement_seconds += cell_report.ngspice_seconds - cell_report.fine_seconds - before;
+        entries.clear();
+        for (const auto& sample : samples) entries.push_back({sample.delay, sample.output_transition});
+        return ok;
+    };
+    if (!grids_from) {
+        cell_report.refinement = refine(grids, simulate, settings.rule);
+        if (!cell_report.refinement.ok) return {cell_report, std::nullopt};
+        say(cell + ": " + std::to_string(cell_report.refinement.centres) + " centres, " +
+            std::to_string(cell_report.refinement.added_transitions) + " transitions and " +
+            std::to_string(cell_report.refinement.added_loads) + " loads added");
     }
 
     // Check the transition limit again at the grid corner, a run of its own
     std::vector<double> corner_transitions;
-    for (const auto& sample : grid)
-        if (sample.transition == transitions.back() && sample.load == loads.back())
-            corner_transitions.push_back(sample.output_transition);
+    for (const auto& edge : grids) corner_transitions.push_back(edge.at(edge.transitions.back(), edge.loads.back()).transition);
     std::string limit_error = check_max_capacitance(corner_transitions, settings.transition_limit);
     if (!limit_error.empty()) {
         cell_report.failures.push_back("max_capacitance: " + limit_error);
         return {cell_report, std::nullopt};
     }
     cell_report.corner_transition = *std::max_element(corner_transitions.begin(), corner_transitions.end());
+
+    // Judge each edge by its worst centre; a group with an edge that misses is left out
+    std::vector<bool> group_passes(arc_count, true);
+    auto prefix = cell.rfind("__");
+    std::string short_name = prefix == std::string::npos ? cell : cell.substr(prefix + 2);
+    if (!grids_from)
+        for (std::size_t index = 0; index < grids.size(); ++index) {
+            const ArcState& state = bench.arcs[index / 2];
+            bool output_rises = (index % 2 == 0) != state.inverting;
+            const CellCheck& worst = cell_report.refinement.worst.at(index);
+            bool pass = meets_bound(worst);
+            cell_report.verdicts.push_back({short_name + "/" + arc_name(state) + "/" + edge_name(output_rises), pass, worst});
+            if (!pass) group_passes[index / 2] = false;
+        }
 
     // Assemble the cell
     liberty::Cell out;
@@ -380,19 +483,16 @@ static CellResult characterize_cell(const Settings& settings, const kit::Kit& ki
         if (port == "VPB") out.pg_pins.push_back({port, "nwell"});
         if (port == "VPWR") out.pg_pins.push_back({port, "primary_power"});
     }
-    std::size_t per_arc = 2 * (transitions.size() * loads.size() + 1);
     for (const auto& input : view.inputs) {
         liberty::Pin pin;
         pin.name = input;
         pin.direction = "input";
         pin.max_transition = settings.max_transition;
         std::vector<double> rising, falling;
-        for (std::size_t arc = 0; arc < arc_count; ++arc) {
-            if (bench.arcs[arc].input != input) continue;
-            for (int edge = 0; edge < 2; ++edge) {
-                const Sample& point = grid[arc * per_arc + edge * (per_arc / 2) + per_arc / 2 - 1];
-                (point.input_rises ? rising : falling).push_back(point.charge);
-            }
+        for (std::size_t index = grid_points; index < grid.size(); ++index) {
+            const Sample& point = grid[index];
+            if (bench.arcs[point.arc].input != input) continue;
+            (point.input_rises ? rising : falling).push_back(point.charge);
         }
         pin.rise_capacitance = pin_capacitance(rising, corner.voltage);
         pin.fall_capacitance = pin_capacitance(falling, corner.voltage);
@@ -404,6 +504,7 @@ static CellResult characterize_cell(const Settings& settings, const kit::Kit& ki
     output.function = view.functions.at(bench.output);
     output.max_capacitance = max_capacitance;
     for (std::size_t arc = 0; arc < arc_count; ++arc) {
+        if (!group_passes[arc]) continue;
         const ArcState& state = bench.arcs[arc];
         liberty::TimingArc timing;
         timing.related_pin = state.input;
@@ -411,19 +512,24 @@ static CellResult characterize_cell(const Settings& settings, const kit::Kit& ki
         timing.when = kit::when_text(state.side);
         timing.sdf_cond = kit::sdf_cond_text(state.side);
         for (int edge = 0; edge < 2; ++edge) {
-            bool input_rises = edge == 0;
-            bool output_rises = input_rises != state.inverting;
-            liberty::Table delay{transitions, loads, {}};
-            liberty::Table slew{transitions, loads, {}};
-            for (std::size_t index = 0; index < transitions.size() * loads.size(); ++index) {
-                const Sample& point = grid[arc * per_arc + edge * (per_arc / 2) + index];
-                delay.values.push_back(point.delay);
-                slew.values.push_back(point.output_transition);
-            }
+            bool output_rises = (edge == 0) != state.inverting;
+            const Grid& source = grids[2 * arc + edge];
+            liberty::Table delay{source.transitions, source.loads, {}};
+            liberty::Table slew{source.transitions, source.loads, {}};
+            for (double transition : source.transitions)
+                for (double load : source.loads) {
+                    delay.values.push_back(source.at(transition, load).delay);
+                    slew.values.push_back(source.at(transition, load).transition);
+                }
             (output_rises ? timing.cell_rise : timing.cell_fall) = delay;
             (output_rises ? timing.rise_transition : timing.fall_transition) = slew;
         }
         output.timing.push_back(timing);
+    }
+    cell_report.groups = output.timing.size();
+    if (output.timing.empty()) {
+        cell_report.failures.push_back("every timing group misses between index points");
+        return {cell_report, std::nullopt};
     }
     out.pins.push_back(output);
     cell_report.ok = true;
@@ -441,9 +547,12 @@ Report run(const Settings& settings) {
     library.name = "kept_hd__" + corner.name;
     std::string cell_list;
     for (const auto& cell : settings.cells) cell_list += (cell_list.empty() ? "" : ",") + cell;
+    std::string grids_note = settings.grids_from.empty() ? "" : " --grids-from " + settings.grids_from;
     library.comments = {"Generated by kept characterize --corner " + settings.corner + " --cells " + cell_list +
-                            " --steps " + std::to_string(settings.steps) + " from KEPT's own ngspice runs.",
+                            " --steps " + std::to_string(settings.steps) + grids_note + " from KEPT's own ngspice runs.",
                         "Do not edit. Rebuild it with make run."};
+    std::optional<liberty::Library> grids_from;
+    if (!settings.grids_from.empty()) grids_from = liberty::read_library_file(settings.grids_from);
     library.header = header;
     library.operating_conditions = corner.name;
     library.voltage = corner.voltage;
@@ -464,7 +573,7 @@ Report run(const Settings& settings) {
     for (const auto& kit_cell : kit_cells)
         results.push_back(std::async(std::launch::async, characterize_cell, std::cref(settings), std::cref(kit),
                                      std::cref(corner), std::cref(header), std::cref(deck_template),
-                                     std::cref(kit_cell)));
+                                     std::cref(kit_cell), grids_from ? &*grids_from : nullptr));
     for (auto& result : results) {
         auto cell = result.get();
         if (cell.cell) library.cells.push_back(*cell.cell);

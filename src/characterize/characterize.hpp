@@ -5,6 +5,7 @@
 #include "kit/sensitize.hpp"
 #include "kit/verilog.hpp"
 #include "liberty/model.hpp"
+#include "characterize/refine.hpp"
 #include "spice/runner.hpp"
 
 #include <map>
@@ -26,6 +27,10 @@ struct Settings {
     double transition_limit = 1.5e-9;          // output transition that sets max_capacitance
     double capacitance_transition = 50e-12;    // input transition of the pin capacitance point
     int steps = 2000;                          // transient steps a point, from the convergence run
+    double figure_span = 64;                   // the steps span at most this many times a point's shorter figure
+    double finest = 16;                        // and never less than the run over this factor
+    Rule rule;                                 // index points added between points
+    std::string grids_from;                    // a KEPT library whose index values are simulated as they stand
     std::size_t shard_points = 200;            // each shard loads the models once, about 5 s
     spice::Options run;
 };
@@ -52,6 +57,7 @@ struct Sample {
     double delay = 0;
     double output_transition = 0;
     double charge = 0;
+    double span = 0;                           // time that the step count covers; 0 for the whole run
 };
 
 // A cell's deck: its fields, point columns and timing groups
@@ -68,6 +74,13 @@ struct Bench {
     std::vector<std::string> columns;
 };
 
+// The worst centre of one output edge of a timing group, after refinement
+struct EdgeVerdict {
+    std::string id;                      // cell/arc[when]/table, as a pending row names it
+    bool pass = false;
+    CellCheck worst;
+};
+
 struct CellReport {
     std::string cell;
     bool ok = false;
@@ -77,6 +90,13 @@ struct CellReport {
     double ngspice_seconds = 0;          // spent simulating now, summed over its shards
     double max_capacitance = 0;
     double corner_transition = 0;        // slowest transition at max_capacitance, from the grid
+    std::size_t groups = 0;              // timing groups written
+    Refinement refinement;
+    double refinement_seconds = 0;       // ngspice time of the centre and added grid stages
+    std::size_t fine_points = 0;         // points run again with a finer step
+    std::size_t finest_points = 0;       // of which at the finest step allowed
+    double fine_seconds = 0;
+    std::vector<EdgeVerdict> verdicts;
 };
 
 struct Report {
@@ -107,6 +127,8 @@ constexpr double max_capacitance_low = 0.98;
 constexpr double max_capacitance_high = 1.001;
 double round_down(double value, int digits);
 std::string check_max_capacitance(const std::vector<double>& corner_transitions, double limit);
+// Time that a point's step count covers on its second run: its run or less where a figure is short
+double step_span(const Settings& settings, const Sample& sample, double stop);
 double pin_capacitance(const std::vector<double>& charges, double swing);
 
 Report run(const Settings& settings);

@@ -5,6 +5,7 @@
 #include <cmath>
 #include <cstdio>
 #include <map>
+#include <numeric>
 #include <sstream>
 
 namespace kept::fit {
@@ -125,6 +126,24 @@ std::string outside_text(const std::map<std::string, double>& worst, const std::
         out << text;
     }
     return out.str();
+}
+
+RowCounts count_rows(const std::vector<double>& errors) {
+    RowCounts counts;
+    for (double error : errors) {
+        counts.over5 += std::abs(error) > 0.05;
+        counts.over10 += std::abs(error) > 0.10;
+    }
+    return counts;
+}
+
+std::vector<std::size_t> bin_counts(const std::vector<Judged>& judged, poles::PoleClass pole_class,
+                                    poles::Output output) {
+    std::vector<std::size_t> counts(std::size(bin_edges) + 1, 0);
+    for (const auto& entry : judged)
+        if (entry.judged && entry.pole_class == pole_class && entry.output == output)
+            ++counts[bin_of(std::abs(entry.error))];
+    return counts;
 }
 
 std::string fit_report(const std::vector<Judged>& judged, const Fitted& fitted, const Verdict& verdict,
@@ -249,14 +268,8 @@ std::string fit_report(const std::vector<Judged>& judged, const Fitted& fitted, 
     out << "\n";
     for (auto pole_class : every_class)
         for (auto output : every_output) {
-            std::vector<std::size_t> counts(std::size(bin_edges) + 1, 0);
-            std::size_t total = 0;
-            for (const auto& entry : judged)
-                if (entry.judged && entry.pole_class == pole_class && entry.output == output) {
-                    ++counts[bin_of(std::abs(entry.error))];
-                    ++total;
-                }
-            if (total == 0) continue;
+            auto counts = bin_counts(judged, pole_class, output);
+            if (std::accumulate(counts.begin(), counts.end(), std::size_t{0}) == 0) continue;
             out << "| " << poles::class_name(pole_class) << " | " << poles::output_name(output) << " |";
             for (auto count : counts) out << " " << count << " |";
             out << "\n";
@@ -296,22 +309,21 @@ std::string truncation_report(const std::vector<Judged>& judged, const std::vect
            "50-segment-an-edge tree ladder (Table 4, at N4).\n\n";
     out << "| Class | Rows | Worst | Rows over 5% | Rows over 10% |\n|---|---|---|---|---|\n";
     for (auto pole_class : every_class) {
-        std::size_t count = 0, over5 = 0, over10 = 0;
+        std::vector<double> errors;
         double worst = 0;
         std::string worst_id;
         auto add = [&](const std::string& id, poles::PoleClass row_class, double exact, double ladder) {
             if (row_class != pole_class || !std::isfinite(exact) || !std::isfinite(ladder)) return;
             double error = exact / ladder - 1;
-            ++count;
-            over5 += std::abs(error) > 0.05;
-            over10 += std::abs(error) > 0.10;
+            errors.push_back(error);
             if (std::abs(error) > std::abs(worst) || worst_id.empty()) worst = error, worst_id = id;
         };
         for (const auto& row : rows) add(row.input.id, row.pole_class, row.exact, row.ladder);
         for (const auto& row : trees) add(row.id, row.pole_class, row.exact, row.ladder);
-        if (count == 0) continue;
-        out << "| " << poles::class_name(pole_class) << " | " << count << " | " << signed_percent(worst) << " ("
-            << worst_id << ") | " << over5 << " | " << over10 << " |\n";
+        if (errors.empty()) continue;
+        auto counts = count_rows(errors);
+        out << "| " << poles::class_name(pole_class) << " | " << errors.size() << " | " << signed_percent(worst)
+            << " (" << worst_id << ") | " << counts.over5 << " | " << counts.over10 << " |\n";
     }
     return out.str();
 }
@@ -321,10 +333,7 @@ std::string histogram_csv(const std::vector<Judged>& judged) {
     out << "class,output,bin,count\n";
     for (auto pole_class : every_class)
         for (auto output : every_output) {
-            std::vector<std::size_t> counts(std::size(bin_edges) + 1, 0);
-            for (const auto& entry : judged)
-                if (entry.judged && entry.pole_class == pole_class && entry.output == output)
-                    ++counts[bin_of(std::abs(entry.error))];
+            auto counts = bin_counts(judged, pole_class, output);
             for (std::size_t bin = 0; bin < counts.size(); ++bin)
                 out << poles::class_name(pole_class) << "," << poles::output_name(output) << "," << bin_label(bin)
                     << "," << counts[bin] << "\n";

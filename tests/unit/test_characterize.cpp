@@ -117,6 +117,35 @@ TEST(Characterize, PinCapacitanceTakesTheLargestChargeInEitherOrder) {
     EXPECT_THROW(pin_capacitance({1e-15}, 0), std::runtime_error);
 }
 
+TEST(Characterize, StepSpanFollowsTheShorterFigure) {
+    std::printf("the steps span 64 times the shorter of |delay| and transition, from the run down to a sixteenth\n");
+    Settings settings;
+    auto span = [&](double delay, double transition, double stop) {
+        Sample sample;
+        sample.delay = delay;
+        sample.output_transition = transition;
+        return step_span(settings, sample, stop);
+    };
+
+    // A delay near zero sets the span, in either order of the two figures and with either sign
+    EXPECT_NEAR(span(-3e-12, 120e-12, 2.9e-9), 192e-12, 1e-18);
+    EXPECT_NEAR(span(120e-12, 3e-12, 2.9e-9), 192e-12, 1e-18);
+    EXPECT_NEAR(span(3e-12, 120e-12, 2.9e-9), 192e-12, 1e-18);
+
+    // Just past the run the whole run stays, just inside it the span shrinks
+    EXPECT_DOUBLE_EQ(span(500e-12, 40.0001e-12, 2.56e-9), 2.56e-9);
+    EXPECT_LT(span(500e-12, 39.9999e-12, 2.56e-9), 2.56e-9);
+
+    // The finest span is a sixteenth of the run
+    EXPECT_DOUBLE_EQ(span(0.1e-12, 20e-12, 3.2e-9), 0.2e-9);
+    EXPECT_DOUBLE_EQ(span(0, 20e-12, 3.2e-9), 0.2e-9);
+
+    // A figure that was not measured sets no step
+    EXPECT_THROW(span(std::nan(""), 20e-12, 3.2e-9), std::runtime_error);
+    EXPECT_THROW(span(1e-12, 0, 3.2e-9), std::runtime_error);
+    EXPECT_THROW(span(1e-12, 20e-12, 0), std::runtime_error);
+}
+
 TEST(Characterize, ArcStatesOfAnInverterAndAMux) {
     kept::kit::CellView inverter;
     inverter.name = "inv";

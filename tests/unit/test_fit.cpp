@@ -2,13 +2,17 @@
 #include "fit/fitting.hpp"
 #include "fit/report.hpp"
 #include "fit/table.hpp"
+#include "paper/paper.hpp"
 #include "poles/model.hpp"
 
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <iostream>
+#include <limits>
 #include <map>
+#include <sstream>
 #include <string>
 #include <vector>
 
@@ -291,4 +295,168 @@ TEST(FitCompare, LargestNodeDifferenceInEitherOrder) {
     std::cout << "[ fit      ] expecting a failure for other axes" << std::endl;
     EXPECT_THROW(kept::fit::largest_node_difference(base, two_by_two({0, 0, 0, 0}, {0, 0.5}), where),
                  std::runtime_error);
+}
+
+TEST(FitTruncation, RowsOverEachLimitOnlyPastIt) {
+    struct Case {
+        double error;
+        std::size_t over5;
+        std::size_t over10;
+    };
+    const Case cases[] = {
+        {0.0499, 0, 0},   {0.05, 0, 0},     {-0.05, 0, 0},    {0.0501, 1, 0},  {-0.0501, 1, 0},
+        {0.0999, 1, 0},   {0.10, 1, 0},     {-0.10, 1, 0},    {0.1001, 1, 1},  {-0.1001, 1, 1},
+    };
+
+    // Count each error alone
+    for (const auto& item : cases) {
+        auto counts = kept::fit::count_rows({item.error});
+        std::cout << "[ fit      ] paper row at " << 100 * item.error << "%: over 5% " << counts.over5
+                  << ", over 10% " << counts.over10 << std::endl;
+        EXPECT_EQ(counts.over5, item.over5) << item.error;
+        EXPECT_EQ(counts.over10, item.over10) << item.error;
+    }
+
+    // Count them together: seven past 5%, two past 10%
+    std::vector<double> errors;
+    for (const auto& item : cases) errors.push_back(item.error);
+    auto counts = kept::fit::count_rows(errors);
+    EXPECT_EQ(counts.over5, 7u);
+    EXPECT_EQ(counts.over10, 2u);
+}
+
+TEST(FitTruncation, ReportCountsRowsOverEachLimitAndTheWorstInEitherOrder) {
+    using kept::poles::PoleClass;
+    auto line = [](const std::string& id, PoleClass pole_class, double exact, double ladder) {
+        kept::paper::Row row;
+        row.input.id = id;
+        row.pole_class = pole_class;
+        row.exact = exact;
+        row.ladder = ladder;
+        return row;
+    };
+    auto tree = [](const std::string& id, PoleClass pole_class, double exact, double ladder) {
+        kept::paper::TreeRow row;
+        row.id = id;
+        row.pole_class = pole_class;
+        row.exact = exact;
+        row.ladder = ladder;
+        return row;
+    };
+
+    // Real: +5.01%, +4.99%, -12%, +9.99%, +10.01% and +2%, so 4 over 5%, 2 over 10%, worst -12% (c)
+    // Complex: +15% and -3%, and a failed ladder left out, so 1 over each, worst +15% (f)
+    std::vector<kept::paper::Row> rows{
+        line("a", PoleClass::real, 1.0501, 1),   line("b", PoleClass::real, 1.0499, 1),
+        line("c", PoleClass::real, 0.88, 1),     line("d", PoleClass::real, 1.0999, 1),
+        line("e", PoleClass::real, 1.1001, 1),   line("f", PoleClass::complex, 1.15, 1),
+        line("h", PoleClass::complex, 1, std::numeric_limits<double>::quiet_NaN()),
+    };
+    std::vector<kept::paper::TreeRow> trees{tree("t", PoleClass::real, 1.02, 1),
+                                            tree("g", PoleClass::complex, 0.97, 1)};
+
+    // Report the rows as given, then reversed
+    for (int pass = 0; pass < 2; ++pass) {
+        auto report = kept::fit::truncation_report({}, rows, trees, "made by the test");
+        auto table = report.substr(report.find("## Paper cases"));
+        std::cout << "[ fit      ] paper table, " << (pass ? "reversed" : "as given") << ":\n" << table << std::flush;
+        EXPECT_NE(table.find("| real | 6 | -12.00% (c) | 4 | 2 |\n"), std::string::npos);
+        EXPECT_NE(table.find("| complex | 2 | +15.00% (f) | 1 | 1 |\n"), std::string::npos);
+        EXPECT_EQ(table.find("| double |"), std::string::npos);
+        std::reverse(rows.begin(), rows.end());
+        std::reverse(trees.begin(), trees.end());
+    }
+}
+
+TEST(FitHistogram, EveryBinEdgeExactlyAndJustBelow) {
+    using kept::poles::PoleClass;
+    auto lines_of = [](const std::string& text) {
+        std::vector<std::string> lines;
+        std::istringstream in(text);
+        for (std::string line; std::getline(in, line);) lines.push_back(line);
+        return lines;
+    };
+
+    // Write every bin of every class and output even with no figure: 9 groups of 7 bins and a header
+    auto empty = lines_of(kept::fit::histogram_csv({}));
+    std::cout << "[ fit      ] histogram rows with no figure: " << empty.size() << std::endl;
+    ASSERT_EQ(empty.size(), 64u);
+    EXPECT_EQ(empty[0], "class,output,bin,count");
+    EXPECT_EQ(empty[7], "real,delay,10% or more,0");
+
+    // Place each edge exactly and just below it, with either sign
+    std::vector<kept::fit::Judged> judged;
+    for (double error : {0.0, -0.00499, 0.005, -0.00999, -0.01, 0.01999, 0.015, 0.02, -0.02999, -0.03, 0.04999,
+                         0.05, -0.09999, 0.07, 0.08, -0.10, 0.25, 1.5})
+        judged.push_back(judged_entry("real", PoleClass::real, error, true));
+    judged.push_back(judged_entry("not judged", PoleClass::real, 0.5, false));
+    for (double error : {0.12, -0.01}) {
+        judged.push_back(judged_entry("complex", PoleClass::complex, error, true));
+        judged.back().output = kept::poles::Output::transition;
+    }
+
+    auto lines = lines_of(kept::fit::histogram_csv(judged));
+    ASSERT_EQ(lines.size(), 64u);
+    const std::vector<std::string> real_delay{
+        "real,delay,below 0.5%,2",      "real,delay,0.5% to 1.0%,2",  "real,delay,1.0% to 2.0%,3",
+        "real,delay,2.0% to 3.0%,2",    "real,delay,3.0% to 5.0%,2",  "real,delay,5.0% to 10.0%,4",
+        "real,delay,10% or more,3",
+    };
+    const std::vector<std::string> complex_transition{
+        "complex,transition,below 0.5%,0",   "complex,transition,0.5% to 1.0%,0",
+        "complex,transition,1.0% to 2.0%,1", "complex,transition,2.0% to 3.0%,0",
+        "complex,transition,3.0% to 5.0%,0", "complex,transition,5.0% to 10.0%,0",
+        "complex,transition,10% or more,1",
+    };
+    for (std::size_t bin = 0; bin < 7; ++bin) {
+        std::cout << "[ fit      ] " << lines[1 + bin] << "  " << lines[57 + bin] << std::endl;
+        EXPECT_EQ(lines[1 + bin], real_delay[bin]);
+        EXPECT_EQ(lines[57 + bin], complex_transition[bin]);
+    }
+
+    // Leave every other class and output empty
+    for (std::size_t line = 8; line < 57; ++line)
+        EXPECT_EQ(lines[line].substr(lines[line].rfind(',')), ",0") << lines[line];
+}
+
+TEST(FitHistogram, ReportTableHoldsTheCsvCounts) {
+    using kept::poles::Output;
+    using kept::poles::PoleClass;
+
+    // Check the bin count first, because a short count would be written past its end by the figures below
+    ASSERT_EQ(kept::fit::bin_counts({}, PoleClass::real, Output::delay).size(), 7u);
+
+    // Place double-pole figures on the 1% and 5% edges and two at 10% or more, and a complex one at 3.1%
+    std::vector<kept::fit::Judged> judged;
+    for (double error : {0.002, -0.01, 0.05, 0.10, -0.3}) {
+        judged.push_back(judged_entry("double", PoleClass::double_pole, error, true));
+        judged.back().output = Output::delay90;
+    }
+    judged.push_back(judged_entry("not judged", PoleClass::double_pole, 0.5, false));
+    judged.back().output = Output::delay90;
+    judged.push_back(judged_entry("complex", PoleClass::complex, 0.031, true));
+
+    // Read the rows of the report's table
+    auto report = kept::fit::fit_report(judged, {}, kept::fit::gate(judged), "made by the test");
+    std::istringstream table(report.substr(report.find("## Histograms")));
+    std::vector<std::string> rows;
+    for (std::string line; std::getline(table, line);)
+        if (line.rfind("| ", 0) == 0 && line.rfind("| Class |", 0) != 0) rows.push_back(line);
+    for (const auto& row : rows) std::cout << "[ fit      ] report row " << row << std::endl;
+    const std::vector<std::string> report_rows{
+        "| double | delay90 | 1 | 0 | 1 | 0 | 0 | 1 | 2 |",
+        "| complex | delay | 0 | 0 | 0 | 0 | 1 | 0 | 0 |",
+    };
+    EXPECT_EQ(rows, report_rows);
+
+    // Find the same counts in the CSV
+    auto csv = "\n" + kept::fit::histogram_csv(judged);
+    const std::string csv_rows[] = {
+        "double,delay90,below 0.5%,1",     "double,delay90,0.5% to 1.0%,0",  "double,delay90,1.0% to 2.0%,1",
+        "double,delay90,2.0% to 3.0%,0",   "double,delay90,3.0% to 5.0%,0",  "double,delay90,5.0% to 10.0%,1",
+        "double,delay90,10% or more,2",    "complex,delay,below 0.5%,0",     "complex,delay,0.5% to 1.0%,0",
+        "complex,delay,1.0% to 2.0%,0",    "complex,delay,2.0% to 3.0%,0",   "complex,delay,3.0% to 5.0%,1",
+        "complex,delay,5.0% to 10.0%,0",   "complex,delay,10% or more,0",
+    };
+    for (const auto& row : csv_rows) EXPECT_NE(csv.find("\n" + row + "\n"), std::string::npos) << row;
 }

@@ -232,6 +232,23 @@ TEST(PolesExact, RealPointByHand) {
     EXPECT_NEAR(exact_transition(b1, b2, 0, 0.1, 0.9), expected, 1e-11 * expected);
 }
 
+TEST(PolesExact, TransitionRefusesEqualOrSwappedLevels) {
+    // The real point above: t50 = 1.227947 tau and t90 = 2.969739 tau, so 50% to 90% is 1.741792 tau
+    const double tau = 40e-12;
+    const double b1 = 1.5 * tau;
+    const double b2 = 0.5 * tau * tau;
+    double transition = exact_transition(b1, b2, 0, 0.5, 0.9);
+    std::cout << "[ poles    ] 50% to 90%: " << transition / tau << " tau" << std::endl;
+    EXPECT_NEAR(transition / tau, 1.741792, 1e-6);
+
+    // Refuse equal levels and levels in the wrong order, for a step and a ramp
+    std::cout << "[ poles    ] expecting failures for equal and swapped levels" << std::endl;
+    EXPECT_THROW(exact_transition(b1, b2, 0, 0.5, 0.5), std::invalid_argument);
+    EXPECT_THROW(exact_transition(b1, b2, 2 * tau, 0.3, 0.3), std::invalid_argument);
+    EXPECT_THROW(exact_transition(b1, b2, 0, 0.9, 0.5), std::invalid_argument);
+    EXPECT_THROW(exact_transition(b1, b2, 2 * tau, 0.7, 0.2), std::invalid_argument);
+}
+
 TEST(PolesExact, ComplexPointByHand) {
     // alpha = beta = 1/tau gives b2 = 1 / (alpha^2 + beta^2) = tau^2 / 2 and
     // b1 = 2 alpha b2 = tau, so zeta = 1 / sqrt(2). The step response is
