@@ -45,7 +45,7 @@ Pin capacitance is measured per edge at a 50 ps transition into 0.5 fF, in every
 Sweeps
 ------
 
-Each cell runs three sweeps.
+Each cell runs three sweeps, and then adds index values where the grid needs them.
 
 .. list-table::
    :header-rows: 1
@@ -62,12 +62,77 @@ Each cell runs three sweeps.
    * - grid
      - 8 transitions from 10 ps to 1.5 ns by 8 loads from 0.5 fF to ``max_capacitance``, both geometric, and the pin capacitance point
      - the tables
+   * - centre-1 to centre-3, grid-2 and grid-3
+     - the centre of every cell of each grid, and the points of the index values added
+     - the index values between points (below)
 
 ``max_capacitance`` is the smallest load at which the slowest output transition over every timing group and edge reaches 1.5 ns, found by linear interpolation between the six loads of the limit sweep and rounded down to three significant figures. The grid's last corner point (1.5 ns into ``max_capacitance``) simulates that load a second time, in the grid sweep and apart from the limit sweep that found it, and the slowest transition there must lie between 98% and 100.1% of 1.5 ns, or the cell fails. Rounding down costs under 1% of the limit.
 
-Every cell uses this grid. Signoff's ``arcs`` check passed on all 23 groups of the six cells, on and between grid points, so no index value has been added to any cell.
-
 A run stops at the ramp's end plus twice the delay and transition that the load sweep gives at that load, plus 100 ps. The load sweep itself stops 2 ns plus 40 ns/pF after the ramp. The transient step is that window divided by the step count, so the step follows the point's own time scale.
+
+Steps of a point
+----------------
+
+A slow input into a small load fills its window with the ramp, while the output edge is short or the delay lies near zero (nor2_2 A gives -3.14 ps at 1.5 ns into 0.5 fF, in a window of 2.9 ns). A two-thousandth of the window then moves such an entry by up to 1% when the steps are doubled. Every point of the grid and refinement stages is therefore run a second time when its own figures are short: the steps then span 64 times the smaller of the absolute delay and the output transition that the first run measured, but never less than a sixteenth of the window, so a point takes at most 32,000 steps. The second run's values are written. The rule is ``step_span`` in ``src/characterize/characterize.cpp``, with the test ``Characterize.StepSpanFollowsTheShorterFigure``, and its second runs are the stages that end in ``-fine``.
+
+Index values between points
+---------------------------
+
+Liberty interpolates between index points bilinearly, and the tables must hold the bound of 5% or 2 ps, whichever is larger, between their points as well as on them. Each grid (a timing group's input edge, whose delay and transition tables share their index values) is checked at the centre of every cell. A centre is simulated and compared with the mean of the cell's four corners, which is what bilinear interpolation gives there, for the delay and for the transition. A centre that misses by more than half the bound in either figure splits its cell in both axes: the centre's transition and load become index values of that grid, the centre is kept as a grid point, and the rest of the new row and column are simulated. The new cells are checked in the next round. A grid is split at most twice, so the centres are checked in three rounds.
+
+After the last round every cell of a grid has had its centre checked against its own corners. An edge whose worst centre still misses the whole bound is judged to miss: its timing group is left out of the library and out of the counts, ``kept characterize`` prints it with its error, and it must stand on ``signoff/pending`` as ``kept:arc:CELL/ARC/EDGE``. ``--pending signoff/pending`` fails the command on a miss that is not listed and on a listed edge that passes. The rule is ``refine`` in ``src/characterize/refine.cpp``, with the ``Refine`` tests (a centre exactly at half the bound stays, just past it splits, the whole bound is judged on the last round, and the worst cell and figure are taken in either order).
+
+The entry behind this rule was inv_1 cell_fall at 975.3 ps into 2.418 fF, in the last transition interval and between the loads 1.12 and 2.51 fF, where the delay bends and changes sign. The step-5 library gave 38.26 ps by interpolation against 41.06 ps simulated (-6.8%, -2.8 ps). ``BetweenPoints.Inv1SlowInputIntoASmallLoad`` runs ``tests/cases/spice/inv_1_slow_input.sp``, a deck of the test's own (gear at ``reltol=1e-4`` with a 0.05 ps step), at that point, and holds the committed library's bilinear ``cell_fall`` and ``fall_transition`` to the deck within 5% or 2 ps. On the refined library it gives 40.86 ps against 41.06 ps and 123.36 ps against 123.48 ps. The same test fails on the step-5 library.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Centres
+     - Transitions added
+     - Loads added
+     - Grid points added
+     - Worst centre, share of the bound
+   * - inv_1
+     - 506
+     - 10
+     - 15
+     - 229
+     - 0.42
+   * - nor2_2
+     - 770
+     - 15
+     - 21
+     - 323
+     - 0.47
+   * - a22o_1
+     - 1,820
+     - 12
+     - 34
+     - 368
+     - 0.48
+   * - mux2_4
+     - 784
+     - 5
+     - 9
+     - 112
+     - 0.46
+   * - clkbuf_4
+     - 168
+     - 2
+     - 3
+     - 40
+     - 0.43
+   * - buf_8
+     - 210
+     - 3
+     - 5
+     - 64
+     - 0.46
+
+A probe drew 316 points off the index values of the refined library with a fixed seed (``random.Random(15)``, six on each edge of every group and 40 more at inputs over 300 ps into loads under 5 fF) and simulated each on the characteriser's deck with 8,000 steps. None missed 5% or 2 ps. The worst delay was 0.43 of its bound (a22o_1 B2 rise in ``!A1&!A2&B1``, 119.6 ps between points against 122.3 ps at 583 ps into 0.63 fF), and the library's delay lay below ngspice at 94% of the points, by 1.3 ps on average, because the delay surfaces are concave between points. The probe ran apart from CI, its script is not part of the project, and it is a score and not a gate.
+
+The counts are from ``make characterize JOBS=7`` on the working tree that became commit 2299775; the splits do not depend on ``-j``. Every edge meets the bound after refinement, and the worst centre of every edge lies within half of it, so the checks of the third round called for no further split. The splits gather where the delay is small against the 2 ps floor: inv_1's falling edge grew from 8 by 8 to 15 by 18 points, nor2_2 B's to 15 by 18, and a22o_1 and mux2_4 kept their falling grids and added one transition and up to three loads to most rising ones.
 
 One timing group is written for each sensitising side state of an arc, with ``when`` and ``sdf_cond``, and its sense is the sense in that state. A side state is an assignment of the other inputs, and it sensitises the arc when the output, by the kit's Verilog function, takes different values with the input low and high. The ``when`` string names every other input of the cell, in port order, and ``sdf_cond`` is the same text, which is also how the kit's own specify blocks write their conditions.
 
@@ -110,7 +175,7 @@ The states differ by more than any bound. ``SideStates.A22oA1FallingMatchesADeck
 Convergence
 -----------
 
-Doubling the step count must move every table entry by less than 0.2%. ``make convergence`` characterises again with twice the steps into ``build/convergence`` and compares the two libraries with ``kept compare --bound 0.2``. These runs set the count of 2,000 steps a point.
+Doubling the step count must move every table entry by less than 0.2%. ``make convergence`` characterises again with twice the steps into ``build/convergence``, on the index values of the library just built (``--grids-from``, which adds none), and compares the two libraries with ``kept compare --bound 0.2``. Doubling ``--steps`` also halves the span of every second run. These runs set the count of 2,000 steps a point and the second runs of the steps rule.
 
 .. list-table::
    :header-rows: 1
@@ -131,10 +196,16 @@ Doubling the step count must move every table entry by less than 0.2%. ``make co
      - 1.017% (nor2_2 A ``!B`` cell_fall, a -3.14 ps entry at 1.5 ns into 0.5 fF)
      - 0.227% (mux2_4 S ``A0&!A1`` rise_transition, 1.5 ns into 1.1 fF)
      - fails on 4 of 5,888 entries
+   * - 2,000 against 4,000, refined grids with second runs
+     - 2.01% (nor2_2 B ``!A`` cell_fall, a 0.101 ps entry at 733 ps into 0.81 fF)
+     - 0.092% (a22o_1 A1 ``A2&!B1&!B2`` rise_transition, a 26.5 ps entry)
+     - fails on 3 of 8,540 entries
 
 The first two rows cover the 512 entries of inv_1 and buf_8 at tt_025C_1v80. The second row is ``make convergence`` at commit ce7b42c, and the first is ``kept characterize --steps 1000`` and ``--steps 2000`` run with the same characteriser. The 2,000-step run costs about as much as the 1,000-step one, because the step is bounded by ngspice's own error control more often than by the cap. The largest change at 2,000 steps sits on an entry near zero, where 0.185% is 0.008 ps.
 
-The third row is ``make convergence JOBS=6`` on the step-5 characteriser with all six cells. Four entries move by more than 0.2%, all at the slowest input transition (1.5 ns) into the two smallest loads: nor2_2 A cell_fall at 0.5 and 1.1 fF (1.017% and 0.393%, both 0.032 ps) and mux2_4 S rise_transition in state ``A0&!A1`` at the same two loads (0.217% and 0.227%, 0.043 and 0.051 ps). There the step is a two-thousandth of a window that the 2.5 ns ramp fills, while the output edge lasts 20 ps. Step 5 keeps the 2,000 steps of inv_1 and buf_8, so the miss stands on ``signoff/pending`` (``kept:characterize:convergence``).
+The third row is ``make convergence JOBS=6`` on the step-5 characteriser with all six cells. Four entries move by more than 0.2%, all at the slowest input transition (1.5 ns) into the two smallest loads: nor2_2 A cell_fall at 0.5 and 1.1 fF (1.017% and 0.393%, both 0.032 ps) and mux2_4 S rise_transition in state ``A0&!A1`` at the same two loads (0.217% and 0.227%, 0.043 and 0.051 ps). There the step is a two-thousandth of a window that the 2.5 ns ramp fills, while the output edge lasts 20 ps.
+
+The fourth row is ``make convergence JOBS=7`` with the steps rule and the refined grids, on the working tree that became commit 2299775. The mux2_4 transitions now move by under 0.1%. Three delays of nor2_2, each within 3.2 ps of zero where the output crosses 50% together with the input, still move by more than 0.2%: B ``!A`` at 733 ps into 0.81 fF (0.101 ps, 2.0%, 0.002 ps) and A ``!B`` at 1.5 ns into 0.5 and 0.81 fF (-3.108 and 2.637 ps, 0.43% and 0.41%, 0.013 and 0.011 ps). A sweep of the step at the 0.5 fF point shows that these moves are ngspice's own tolerance. At ``reltol=1e-3`` the entry gives -3.106, -3.107, -3.108, -3.121 and -3.128 ps at steps of 0.4, 0.2, 0.1, 0.05 and 0.025 ps, and at ``reltol=1e-4`` it scatters between -3.124 and -3.134 ps over the same steps. The three entries stand on ``signoff/pending`` (``kept:characterize:convergence``) with their measured changes.
 
 Runner
 ------
@@ -144,7 +215,30 @@ A sweep is cut into shards by count alone, so that the shards, and with them the
 Cost of characterisation
 ------------------------
 
-The six cells take 3,910 points: 23 timing groups of 170 points each (28 in the load sweep, 12 in the limit sweep, 128 in the grid and 2 pin capacitance points). a22o_1 alone has 12 groups and 2,040 points. The architecture's budget of about 3,000 points and 4 minutes on 2 cores is therefore exceeded in both count and time, and the points stay as they are. The measured runs below are ``kept characterize -j 2`` under ``taskset -c 0,1`` with an empty cache, on the step-5 characteriser.
+The sweeps of the six cells take 3,910 points: 23 timing groups of 170 points each (28 in the load sweep, 12 in the limit sweep, 128 in the grid and 2 pin capacitance points). a22o_1 alone has 12 groups and 2,040 points. The index values between points add 4,258 centres and 1,136 grid points, and 771 points are run a second time with a finer step, so the six cells take 10,075 points in all. The architecture's budget of about 3,000 points and 4 minutes on 2 cores is therefore exceeded in both count and time, and the points stay as they are.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Points
+     - ngspice time on 2 workers
+   * - load, limit and grid sweeps
+     - 3,910
+     - 508 s
+   * - centres and added grid points
+     - 5,394
+     - 546 s
+   * - second runs with a finer step
+     - 771
+     - 173 s
+   * - all
+     - 10,075
+     - 1,227 s in 666 s of wall time
+
+This table is ``taskset -c 0,1 kept characterize -j 2`` with an empty cache on the working tree that became commit 2299775, and it wrote the same library as the run with 7 workers. a22o_1 sets the wall time: its last refinement stages run after the other cells have finished.
+
+The measured runs below are ``kept characterize -j 2`` under ``taskset -c 0,1`` with an empty cache, on the step-5 characteriser, before the index values between points were added. They set the shard size.
 
 .. list-table::
    :header-rows: 1

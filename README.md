@@ -220,19 +220,21 @@ The script reads the library with its cell functions, maps the design with `synt
 
 ## Accuracy
 
-These figures are `signoff run signoff/kept_hd.toml` on the library that commit 463ea8b built and committed as `lib/kept_hd__tt_025C_1v80.lib` (six cells at tt_025C_1v80, 23 timing groups, 3,910 ngspice points). The whole corner's kit median is signoff's `reference` figure. A cell's kit median is the median over that cell's rows of the `reference` comparison that signoff leaves in `build/signoff/kept_hd/models/reference.tt_025C_1v80.csv`. The arcs are signoff's `arcs` items (a delay and a slew on a grid point and between grid points for each group and edge, and each pin's capacitance), and the largest error is the largest of the delay and slew items.
+These figures are `signoff run signoff/kept_hd.toml` on the library that commit 2299775 built and committed as `lib/kept_hd__tt_025C_1v80.lib` (six cells at tt_025C_1v80, 23 timing groups, 10,075 ngspice points with the index values added between points). The whole corner's kit median is signoff's `reference` figure. A cell's kit median is the median over that cell's rows of the `reference` comparison that signoff leaves in `build/signoff/kept_hd/models/reference.tt_025C_1v80.csv`. The arcs are signoff's `arcs` items (a delay and a slew on a grid point and between grid points for each group and edge, and each pin's capacitance), and the largest error is the largest of the delay and slew items.
 
 | Cell | Groups | Kit median (entries) | Arcs within bound | Largest arc error |
 | --- | --- | --- | --- | --- |
-| inv_1 | 1 | 12.8% (256) | 9 of 9 | -0.60%, A to Y rise slew on the grid (84.97 ps against 85.48 ps) |
-| nor2_2 | 2 | 6.3% (512) | 18 of 18 | -2.23%, A to Y fall delay between points in `!B` (41.54 ps against 42.48 ps) |
-| a22o_1 | 12 | 17.9% (3,072) | 100 of 100 | -3.10%, B1 to X rise delay between points in `A1&!A2&B2` (136.7 ps against 141.0 ps) |
-| mux2_4 | 6 | 12.8% (1,344) | 51 of 51 | -1.99%, A1 to X rise delay between points in `!A0&S` (232.3 ps against 237.0 ps) |
-| clkbuf_4 | 1 | 15.2% (224) | 9 of 9 | +1.53%, A to X rise slew between points (17.22 ps against 16.96 ps) |
-| buf_8 | 1 | 17.1% (256) | 9 of 9 | -1.47%, A to X rise delay between points (216.1 ps against 219.3 ps) |
-| All six | 23 | 14.5% (5,664), bound 25% | 196 of 196, bound 5% or 2 ps | |
+| inv_1 | 1 | 10.7% (826) | 9 of 9 | -1.83%, A to Y fall delay between points (24.43 ps against 24.88 ps) |
+| nor2_2 | 2 | 6.3% (1,316) | 18 of 18 | -1.23%, A to Y rise delay between points in `!B` (97.86 ps against 99.09 ps) |
+| a22o_1 | 12 | 19.3% (3,876) | 100 of 100 | +2.31%, B1 to X fall slew between points in `!A1&!A2&B2` (14.71 ps against 14.38 ps) |
+| mux2_4 | 6 | 12.6% (1,576) | 51 of 51 | -1.73%, A1 to X fall delay between points in `A0&S` (700.4 ps against 712.7 ps) |
+| clkbuf_4 | 1 | 15.3% (306) | 9 of 9 | -1.57%, A to X rise slew between points (43.91 ps against 44.61 ps) |
+| buf_8 | 1 | 16.9% (402) | 9 of 9 | -0.61%, A to X rise slew between points (35.93 ps against 36.15 ps) |
+| All six | 23 | 14.2% (8,302), bound 25% | 196 of 196, bound 5% or 2 ps | |
 
-Pin capacitance is written as the largest charge over the side states, and signoff finds it within its factor of 1.35 on all 12 input pins (inv_1 A 2.056 fF against 2.054 to 2.057 fF in ngspice). The rebuilt library differs from the committed one in no entry. `make test` prints each cell's points and ngspice time in its characterisation stage.
+Pin capacitance is written as the largest charge over the side states, and signoff finds it within its factor of 1.35 on all 12 input pins (inv_1 A 2.056 fF against 2.054 to 2.057 fF in ngspice). The rebuilt library differs from the committed one in no entry. `make test` prints each cell's points and ngspice time in its characterisation stage, and the centres checked, the index values added and their cost.
+
+The characteriser checks every cell of every table at its centre and adds index values where bilinear interpolation misses half the bound (`doc/method.rst`, Index values between points).
 
 The delay tables are judged by `kept check fit` at commit bebdaac (`reports/fit.md` and `reports/truncation.md`), on 1,830 ngspice samples: the grid's 1,500 nets, the draw's 327 sinks and three probe cases.
 
