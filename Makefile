@@ -80,6 +80,6 @@ signoff: characterize paper
 # Doubling the step count must move every table entry by less than 0.2%, on the same index values
 convergence: characterize
 	@$(STAGE) convergence sh -c '$(KEPT) characterize --corner $(CORNER) --cells $(CELLS) -j $(JOBS) \
-	    --steps $$(( $(STEPS) * 2 )) --grids-from $(LIBERTY) --build $(BUILD)/convergence \
+	    --steps $$(( $(STEPS) * 2 )) --grids-from $(LIBERTY) --no-drive --build $(BUILD)/convergence \
 	    --out $(BUILD)/convergence/kept_hd__$(CORNER).lib && \
 	    $(KEPT) compare $(LIBERTY) $(BUILD)/convergence/kept_hd__$(CORNER).lib --bound 0.2'

@@ -9,6 +9,9 @@
 #include "liberty/header.hpp"
 #include "check/compare.hpp"
 #include "check/pending.hpp"
+#include "stage/drive_file.hpp"
+#include "stage/evaluate.hpp"
+#include "stage/pi_load.hpp"
 #include "liberty/parser.hpp"
 #include "liberty/reader.hpp"
 #include "liberty/writer.hpp"
@@ -63,6 +66,7 @@ const char* const usage =
     "  line           b1, b2, pole class and delays of one line\n"
     "  net FILE       b1, b2, pole class and delays of every sink of a net file, and its worst sink\n"
     "  paper          run the reference document's line and tree cases against ngspice\n"
+    "  stage          stage delay and pin transition of a driver cell into a pi load or a net, with two baselines\n"
     "\n"
     "kept COMMAND --help lists the options of a command.\n";
 
@@ -90,7 +94,7 @@ std::vector<std::string> split_list(const std::string& text) {
 int characterize(const std::vector<std::string>& arguments) {
     kept::characterize::Settings settings;
     std::string cells = "inv_1,nor2_2,a22o_1,mux2_4,clkbuf_4,buf_8";
-    std::string output, pending;
+    std::string output, pending, drive_output;
     const char* pdk_root = std::getenv("PDK_ROOT");
     po::options_description options("kept characterize");
     options.add_options()
@@ -103,6 +107,8 @@ int characterize(const std::vector<std::string>& arguments) {
         ("template", po::value(&settings.deck_template)->default_value(settings.deck_template), "deck template")
         ("out", po::value(&output), "Liberty file (default build/lib/kept_hd__CORNER.lib)")
         ("grids-from", po::value(&settings.grids_from), "simulate the index values of this KEPT library, adding none")
+        ("no-drive", "leave out the driver current tables")
+        ("drive-out", po::value(&drive_output), "driver current tables (default build/drive/kept_hd__CORNER.drive)")
         ("pending", po::value(&pending), "list of open items that must name every edge that misses between points")
         ("no-cache", "simulate every shard again");
     po::variables_map values;
@@ -117,6 +123,8 @@ int characterize(const std::vector<std::string>& arguments) {
         std::cout << line << std::endl;
     };
     if (output.empty()) output = settings.run.build_dir + "/lib/kept_hd__" + settings.corner + ".lib";
+    if (drive_output.empty()) drive_output = settings.run.build_dir + "/drive/kept_hd__" + settings.corner + ".drive";
+    settings.drive = !values.count("no-drive");
 
     auto report = kept::characterize::run(settings);
     std::cout << "\ncharacterisation at " << settings.corner << "\n";
@@ -169,9 +177,31 @@ int characterize(const std::vector<std::string>& arguments) {
                 "%zu points run again with a finer step in %.1f s\n",
                 centres, added, refine_seconds, fine, fine_seconds);
 
+    // Print what the driver current tables cost
+    if (settings.drive) {
+        std::cout << "\ndriver current tables: one transient for each kept group, output edge and index transition\n";
+        std::printf("%-26s %12s %14s %16s\n", "cell", "transients", "ngspice time", "C_out runs time");
+        std::size_t runs = 0;
+        double drive_seconds = 0, capacitance_seconds = 0;
+        for (const auto& cell : report.cells) {
+            std::printf("%-26s %12zu %12.1f s %14.1f s\n", cell.cell.c_str(), cell.drive_runs, cell.drive_seconds,
+                        cell.capacitance_seconds);
+            runs += cell.drive_runs;
+            drive_seconds += cell.drive_seconds;
+            capacitance_seconds += cell.capacitance_seconds;
+        }
+        std::printf("driver current tables: %zu transients of %zu loads in %.1f s of ngspice, output capacitance in %.1f s\n",
+                    runs, (settings.load_points - 1) * settings.drive_loads_between + 1,
+                    drive_seconds, capacitance_seconds);
+    }
+
     // Leave failed cells out of the library, and fail the command
     kept::files::write_atomically(output, kept::liberty::write(report.library));
     std::cout << "wrote " << output << " with " << report.library.cells.size() << " cells" << std::endl;
+    if (settings.drive) {
+        kept::files::write_atomically(drive_output, kept::stage::write_drive(report.drive, report.library.comments));
+        std::cout << "wrote " << drive_output << " with " << report.drive.size() << " tables" << std::endl;
+    }
 
     // Hold every edge that misses to the pending list, and every listed edge to a miss
     if (!pending.empty()) {
@@ -350,6 +380,19 @@ std::string git_commit() {
     return commit + (dirty.empty() ? "" : " with uncommitted changes");
 }
 
+// The larger of a cell input's rise and fall capacitance in KEPT's Liberty
+double pin_load(const kept::liberty::Library& library, const std::string& path, const std::string& cell,
+                const std::string& pin) {
+    for (const auto& item : library.cells) {
+        if (item.name != kept::kit::full_name(cell)) continue;
+        for (const auto& candidate : item.pins)
+            if (candidate.name == pin && candidate.direction == "input")
+                return std::max(candidate.rise_capacitance, candidate.fall_capacitance);
+        throw std::runtime_error("cell " + cell + " has no input pin " + pin + " in " + path);
+    }
+    throw std::runtime_error("cell " + cell + " is not in " + path);
+}
+
 int net_command(const std::vector<std::string>& arguments) {
     std::string file, model_name = "pi", liberty_path = "build/lib/kept_hd__tt_025C_1v80.lib";
     std::string models = default_models, corner = "tt_025C_1v80";
@@ -380,14 +423,7 @@ int net_command(const std::vector<std::string>& arguments) {
     std::optional<kept::liberty::Library> library;
     auto pin_capacitance = [&](const std::string& cell, const std::string& pin) {
         if (!library) library = kept::liberty::read_library_file(liberty_path);
-        for (const auto& item : library->cells) {
-            if (item.name != kept::kit::full_name(cell)) continue;
-            for (const auto& candidate : item.pins)
-                if (candidate.name == pin && candidate.direction == "input")
-                    return std::max(candidate.rise_capacitance, candidate.fall_capacitance);
-            throw std::runtime_error("cell " + cell + " has no input pin " + pin + " in " + liberty_path);
-        }
-        throw std::runtime_error("cell " + cell + " is not in " + liberty_path);
+        return pin_load(*library, liberty_path, cell, pin);
     };
     auto net = kept::net::read_net(file, pin_capacitance);
 
@@ -488,6 +524,83 @@ int net_command(const std::vector<std::string>& arguments) {
 }
 
 // Run the grid and the draw, fit the tables, and judge the committed ones
+int stage_command(const std::vector<std::string>& arguments) {
+    kept::stage::StageQuery query;
+    std::string edge = "rise", net_file;
+    std::string liberty_path = "build/lib/kept_hd__tt_025C_1v80.lib";
+    std::string drive_path = "build/drive/kept_hd__tt_025C_1v80.drive";
+    double transition_ps = 0, c1_ff = 0, r_ohm = 0, c2_ff = 0;
+    int segments = 8;
+    po::options_description options("kept stage");
+    options.add_options()
+        ("help", "list the options")
+        ("cell", po::value(&query.cell), "driver cell, short or full name")
+        ("pin", po::value(&query.pin), "the driver's switching input")
+        ("when", po::value(&query.when)->default_value(""), "the timing group's when, empty for none")
+        ("edge", po::value(&edge)->default_value(edge), "input edge: rise or fall")
+        ("transition-ps", po::value(&transition_ps), "Liberty transition at the input, ps")
+        ("c1-ff", po::value(&c1_ff), "pi load: capacitance at the pin, fF")
+        ("r-ohm", po::value(&r_ohm), "pi load: resistance, ohm")
+        ("c2-ff", po::value(&c2_ff), "pi load: far capacitance, fF")
+        ("net", po::value(&net_file), "net file whose source node the driver drives, instead of a pi load")
+        ("segments", po::value(&segments)->default_value(segments), "pi segments an edge for the net's pi load")
+        ("steps", po::value(&query.steps)->default_value(query.steps), "integration steps of the stage")
+        ("liberty", po::value(&liberty_path)->default_value(liberty_path), "KEPT's Liberty")
+        ("drive", po::value(&drive_path)->default_value(drive_path), "KEPT's driver current tables");
+    po::variables_map values;
+    if (parse_options(arguments, options, values)) return 0;
+    for (const char* required : {"cell", "pin", "transition-ps"})
+        if (!values.count(required)) throw std::runtime_error(std::string("kept stage needs --") + required);
+    if (edge != "rise" && edge != "fall") throw std::runtime_error("the edge '" + edge + "' is neither rise nor fall");
+    if (!(transition_ps > 0)) throw std::runtime_error("the input transition must be positive");
+    query.input_rises = edge == "rise";
+    query.transition = transition_ps * 1e-12;
+
+    // Read the library and the tables, then the load
+    auto library = kept::liberty::read_library_file(liberty_path);
+    auto tables = kept::stage::read_drive(kept::files::read_text(drive_path), drive_path);
+    bool pi_given = values.count("c1-ff") || values.count("r-ohm") || values.count("c2-ff");
+    if (pi_given == !net_file.empty()) throw std::runtime_error("kept stage needs either a pi load or --net, not both");
+    if (pi_given) {
+        if (!values.count("c1-ff")) throw std::runtime_error("a pi load needs --c1-ff");
+        if (!(c1_ff >= 0) || !(r_ohm >= 0) || !(c2_ff >= 0)) throw std::runtime_error("a pi load's values must be 0 or more");
+        query.load = {c1_ff * 1e-15, r_ohm, c2_ff * 1e-15};
+    } else {
+        auto pin_capacitance = [&](const std::string& cell, const std::string& pin) {
+            return pin_load(library, liberty_path, cell, pin);
+        };
+        auto net = kept::net::read_net(net_file, pin_capacitance);
+        query.load = kept::stage::pi_load(net, segments, net.name);
+    }
+    auto figures = kept::stage::evaluate(library, tables, query);
+
+    // Print the load and the three models side by side
+    auto format_si = [](double value, const std::string& unit) { return kept::units::format(value, unit); };
+    const auto& load = query.load;
+    std::ostringstream out;
+    out << "stage " << figures.name << " at " << format_si(query.transition, "s") << ", output "
+        << (figures.output_rises ? "rise" : "fall") << "\n";
+    out << "pi load: C1 " << format_si(load.c1, "F") << ", R " << format_si(load.r, "ohm") << ", C2 "
+        << format_si(load.c2, "F") << " (total " << format_si(load.c1 + load.c2, "F") << "); C_out "
+        << format_si(figures.c_out, "F") << "\n\n";
+    char line[200];
+    std::snprintf(line, sizeof line, "%-24s %-14s %-14s %s\n", "model", "stage delay", "pin transition", "load looked up");
+    out << line;
+    std::snprintf(line, sizeof line, "%-24s %-14s %-14s %s\n", "current source", format_si(figures.model.delay, "s").c_str(),
+                  format_si(figures.model.transition, "s").c_str(), "");
+    out << line;
+    std::snprintf(line, sizeof line, "%-24s %-14s %-14s %s\n", "total capacitance",
+                  format_si(figures.lumped.delay, "s").c_str(), format_si(figures.lumped.transition, "s").c_str(),
+                  format_si(figures.lumped.capacitance, "F").c_str());
+    out << line;
+    std::snprintf(line, sizeof line, "%-24s %-14s %-14s %s\n", "effective capacitance",
+                  format_si(figures.effective.delay, "s").c_str(), format_si(figures.effective.transition, "s").c_str(),
+                  format_si(figures.effective.capacitance, "F").c_str());
+    out << line;
+    std::cout << out.str();
+    return 0;
+}
+
 int fit_command(const std::vector<std::string>& arguments, bool checking) {
     kept::fit::ReferenceSettings settings;
     kept::fit::FitSettings fit_settings;
@@ -740,6 +853,7 @@ int main(int argc, char** argv) {
         if (command == "line") return line(arguments);
         if (command == "paper") return paper(arguments);
         if (command == "net") return net_command(arguments);
+        if (command == "stage") return stage_command(arguments);
         if (command == "fit") return fit_command(arguments, false);
         if (command == "check" && !arguments.empty() && arguments[0] == "fit")
             return fit_command({arguments.begin() + 1, arguments.end()}, true);

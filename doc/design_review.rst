@@ -348,3 +348,80 @@ A reviewer with no part in the build got the requirements and the method's secti
      - high
      - A step domain that keeps the far end loaded, or a model that sees the reflection.
      - still open: the 90% delay is held like the document's cases, and the miss stands on the pending list as ``kept:fit:delay90`` with its error
+
+Fourth reading: driver coupling and the views
+---------------------------------------------
+
+One reviewer read the plan's driver coupling, net sample, views, timed paths and playback against the requirements and worked sky130 nets through them in ngspice 45 and OpenSTA 3.1.0. A second run tried stronger driver models on the nets of case R2. Each finding changed the plan. Step 6a built the stage, and steps 6b and 6c stand on ``signoff/pending`` as ``kept:step:driver-coupling``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Finding
+     - Case
+     - Severity
+     - Fix
+     - State
+   * - V1
+     - With 0.246 pH/um in the admittance moments, y3 is negative on met5 at every length from 50 um to 2 mm and on met3 up to 200 um, and met1 at 50 um gives C1 = -64.5 fF. A lumped capacitor gives 0/0 for C2 and R_pi.
+     - high
+     - y1, y2 and y3 from R and C only, and the lumped limit stated.
+     - built in step 6a (``PiLoadLine``, ``PiLoadLumped.NoResistanceIsTotalCapacitance``, ``PiLoadLine.InductanceChangesNothing``); that every sample net gets a stage figure is step 6c
+   * - V2
+     - buf_8 into 1 mm of met1 with two inv_1 (86 ps, rise): one effective capacitance misses the sink transition by 37.6%, and one per output level still puts the stage 7.2% early at 2 mm.
+     - high
+     - A current-source driver from KEPT's own lumped-load runs, with both baselines printed beside it.
+     - built in step 6a: at 86 ps into the 1 mm pi load the stage is -0.80% in delay and -0.19% in pin transition against ngspice, where the effective capacitance gives -7.1% and -40.8% (``StageSpice.Buf8LumpedLoadsAndThePiLoadOfCaseR2``); the twelve R2 cases with their wires are step 6b
+   * - V3
+     - Playing the pin waveform back through b1 and b2 taken with R_S = R_d counts the driver twice: a wire delay of 239.0 ps against 88.3 ps at transistor level.
+     - medium
+     - The wire uses b1 and b2 at R_S = 0, driven by the pin waveform.
+     - open: step 6b
+   * - V4
+     - R2's inv_1 nets carried 180 and 352 fF against a ``max_capacitance`` of 141 fF, where the tables extrapolate 10.5% off.
+     - medium
+     - Sample nets keep their total capacitance at or below the driver's ``max_capacitance``.
+     - open: step 6c
+   * - V5
+     - A second ``source`` in one ngspice process loads the models again, so 200 nets would take 17 to 22 minutes on 2 cores.
+     - medium
+     - A shard's nets stand side by side in one circuit.
+     - open: steps 6b and 6c
+
+Review of step 6a
+-----------------
+
+A reviewer with no part in the build got the requirements and the plan as built, with its departures (the interpolation in time at the pin's level, the start rule, C_out as the mean of three settled states, the last crossing of each level, 22 loads, 415 transients), ran ``kept stage`` against decks of its own in ngspice 45 and a copy of the stage in Python, and reported the faults below. A separate probe compared the command with ngspice on 64 pi-load cases of the six drivers and 12 lumped and shielded loads. Both sets of cases are in ``tests/cases/stage/probe.csv`` and run in ``StageProbe``, and every case that misses stands on ``signoff/pending`` as ``kept:stage:probe-ID``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Finding
+     - Case
+     - Severity
+     - Fix
+     - State
+   * - E1
+     - Holding the lightest curve's current when the pin leads it lets the pin drift early: a lumped load at the 0.5 fF drive load missed its own curve by up to 14.7 ps (nor2_2 B rising at 1.5 ns), and inv_1 falling at 1.5 ns into no load gave 76.9 ps against 208.0 ps.
+     - medium
+     - Extrapolate linearly in time from the two nearest curves outside the end curves.
+     - fixed: ``StageSelf.EveryTableFollowsItsOwnCurves`` holds 2,075 lumped stages of all 46 tables to their own curves within 0.5% or 0.5 ps (worst 0.63 of that), and probe-200 (inv_1 unloaded) is within 0.66 ps
+   * - E2
+     - C_out from the settled input state is about twice the value before the edge on falling outputs, and the stage comes out fast where a small C1 stands before a resistor: mux2_4 A0 falling into 0.5 fF, 3 kohm and 50 fF is -11.6 ps in delay and -12.8% in transition. The probe found the same on buf_8 falling (-6.8% and -8.7% in transition).
+     - medium
+     - Fit C_out per group from an R-shielded load in the same transient, or take it from another state.
+     - still open: seven probe cases miss, each on ``signoff/pending`` as ``kept:stage:probe-ID`` (61, 106, 201 to 205)
+   * - E3
+     - A window tied to the heaviest curve refused a valid shielded load: inv_1 rising at 10 ps into 2 fF, 10 kohm and 100 fF.
+     - low
+     - Let the step count set the window.
+     - fixed: the step is a 10,000th of a lumped C1's swing and a stage may take 5,000,000 steps, so that load runs (probe-206, +0.46 ps); a count too small for the load is refused by name
+   * - E4
+     - Transitions below 10 ps are refused, although a linear extrapolation of the first two index transitions gives buf_8 into 30 fF at 2 ps within 0.03 ps.
+     - low
+     - Extrapolate below the first index point.
+     - kept as designed: a transition outside the index range is refused, as the README says
+
+The reviewer also found that the stage moves by 0.1% to 0.9% between R = 0 and a vanishing R, always early, because the start rule begins on C1's curve with the far node at the rail. That is within the bound and stays as it is. It found the start rule sound with a tiny C1 before a large C2 behind a small R (-0.30% to -0.93% in delay), the interpolation in time against the interpolation in v on 25 pi loads (the same delays, transitions better by 1 to 2.5 points), loads at and past ``max_capacitance`` (-1.3 ps), the interpolation across the last transition interval (-1.3% at most), the last crossing of each level (no overshoot or second crossing on nine groups) and the history of a22o_1 and mux2_4 (a side input switched 300 ps before the edge moves the delay by 1.2 ps at most).

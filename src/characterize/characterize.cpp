@@ -298,6 +298,224 @@ struct KitCell {
     double area = 0;
 };
 
+std::vector<double> drive_levels() {
+    std::vector<double> levels{0.002, 0.005, 0.01};
+    for (int step = 1; step <= 49; ++step) levels.push_back(0.02 * step);
+    return levels;
+}
+
+std::vector<double> drive_loads(const std::vector<double>& table_loads, std::size_t between) {
+    if (table_loads.size() < 2 || between < 1) throw std::runtime_error("drive loads need two table loads and a count");
+    std::vector<double> loads;
+    for (std::size_t index = 0; index + 1 < table_loads.size(); ++index) {
+        double low = table_loads[index], high = table_loads[index + 1];
+        if (!(low > 0) || !(high > low)) throw std::runtime_error("drive loads need increasing positive table loads");
+        for (std::size_t part = 0; part < between; ++part)
+            loads.push_back(low * std::pow(high / low, static_cast<double>(part) / static_cast<double>(between)));
+    }
+    loads.push_back(table_loads.back());
+    return loads;
+}
+
+// Run a sweep of a cell on another deck template, with the cell's fields
+static spice::Outcome run_sweep(const Bench& bench, const std::string& stage, const std::string& deck_template,
+                                const std::map<std::string, std::string>& fields, const std::vector<std::string>& columns,
+                                const std::vector<std::string>& measures, std::vector<spice::Point> points,
+                                std::size_t shard_points, std::size_t group_points, CellReport& report) {
+    spice::Sweep sweep;
+    auto prefix = bench.cell.rfind("__");
+    std::string short_name = prefix == std::string::npos ? bench.cell : bench.cell.substr(prefix + 2);
+    sweep.name = short_name + "-" + bench.settings->corner + "-" + stage;
+    sweep.deck_template = deck_template;
+    sweep.fields = bench.fields;
+    for (const auto& [name, value] : fields) sweep.fields[name] = value;
+    sweep.columns = columns;
+    sweep.measures = measures;
+    sweep.shard_points = shard_points;
+    sweep.group_points = group_points;
+    sweep.points = std::move(points);
+    auto outcome = spice::run(sweep, bench.settings->run);
+    report.points += sweep.points.size();
+    report.simulated += outcome.simulated;
+    report.ngspice_seconds += outcome.ngspice_seconds;
+    for (const auto& result : outcome.results)
+        if (!result.ok) report.failures.push_back(stage + " " + result.key + ": " + result.reason);
+    return outcome;
+}
+
+// Start and end level of each input: the switching input ramps, or holds its final level once settled
+static std::vector<std::string> input_levels(const Bench& bench, const ArcState& arc, bool input_rises, bool settled) {
+    std::vector<std::string> values;
+    for (const auto& pin : bench.inputs) {
+        double start = 0, end = 0;
+        if (pin == arc.input) {
+            end = input_rises ? bench.vdd : 0;
+            start = settled ? end : bench.vdd - end;
+        } else {
+            start = end = arc.side.values.at(pin) ? bench.vdd : 0;
+        }
+        values.push_back(number(start));
+        values.push_back(number(end));
+    }
+    return values;
+}
+
+// Driver current tables and output capacitance of every kept timing group and edge
+static bool drive_cell(const Bench& bench, const KitCell& kit_cell, const std::vector<Grid>& grids,
+                       const std::vector<bool>& group_passes, double max_capacitance,
+                       const std::function<double(const Sample&)>& estimate_stop, CellReport& report) {
+    const Settings& settings = *bench.settings;
+    const auto& header = bench.header;
+    auto loads = drive_loads(geometric(settings.min_load, max_capacitance, settings.load_points),
+                             settings.drive_loads_between);
+    auto levels = drive_levels();
+    std::string output = strings::lower(bench.output);
+
+    // Place one instance and one load for each drive load
+    std::string instances, measures_text, echo;
+    for (std::size_t load = 0; load < loads.size(); ++load) {
+        std::string node = "y" + std::to_string(load + 1);
+        std::string ports;
+        for (const auto& port : kit_cell.ports) {
+            std::string name = strings::lower(port);
+            ports += (ports.empty() ? "" : " ") + (name == output ? node : name);
+        }
+        instances += "x" + std::to_string(load + 1) + " " + ports + " " + bench.cell + "\n";
+        instances += "c" + std::to_string(load + 1) + " " + node + " 0 " + number(loads[load]) + "\n";
+    }
+    std::string names;
+    for (std::size_t level = 0; level < levels.size(); ++level) names += " x" + std::to_string(level + 1);
+    measures_text = "  unlet" + names + "\n";
+    std::vector<std::string> measure_names{"tin"};
+    for (std::size_t level = 0; level < levels.size(); ++level) {
+        std::string name = "x" + std::to_string(level + 1);
+        measures_text += "  let level = $vstart[$i] + $vswing[$i] * " + number(levels[level]) + "\n";
+        measures_text += "  meas tran " + name + " when v($pinnode)=$&level $edge[$i]=last td=" + number(start_time) + "\n";
+        echo += (echo.empty() ? "" : " ") + name + "=$&" + name;
+        measure_names.push_back(name);
+    }
+
+    // One transient for each kept group, input edge and index transition, its loads as consecutive points
+    std::vector<std::string> columns{"ramp", "step", "stop", "pin", "vin", "first", "node", "vstart", "vswing", "edge"};
+    for (const auto& pin : bench.inputs) {
+        columns.push_back("start_" + strings::lower(pin));
+        columns.push_back("end_" + strings::lower(pin));
+    }
+    struct Run {
+        std::size_t grid;
+        double transition;
+    };
+    std::vector<Run> runs;
+    std::vector<spice::Point> points;
+    for (std::size_t index = 0; index < grids.size(); ++index) {
+        const ArcState& arc = bench.arcs[index / 2];
+        if (!group_passes[index / 2]) continue;
+        bool input_rises = index % 2 == 0;
+        bool output_rises = input_rises != arc.inverting;
+        for (double transition : grids[index].transitions) {
+            Sample heaviest{index / 2, input_rises, transition, loads.back()};
+            double stop = estimate_stop(heaviest) + ramp_time(header, transition, input_rises);
+            double vin = bench.vdd * percent(input_rises ? header.input_threshold_pct_rise : header.input_threshold_pct_fall);
+            runs.push_back({index, transition});
+            for (std::size_t load = 0; load < loads.size(); ++load) {
+                spice::Point point;
+                point.key = arc_name(arc) + "/" + edge_name(input_rises) + "/" + number(transition) + "s/load" +
+                            std::to_string(load + 1);
+                point.values = {number(ramp_time(header, transition, input_rises)),
+                                number(stop / settings.drive_steps),
+                                number(stop),
+                                strings::lower(arc.input),
+                                number(vin),
+                                load == 0 ? "1" : "0",
+                                std::to_string(load + 1),
+                                number(output_rises ? 0 : bench.vdd),
+                                number(output_rises ? bench.vdd : -bench.vdd),
+                                output_rises ? "rise" : "fall"};
+                for (const auto& value : input_levels(bench, arc, input_rises, false)) point.values.push_back(value);
+                points.push_back(point);
+            }
+        }
+    }
+    double before = report.ngspice_seconds;
+    auto outcome = run_sweep(bench, "drive", files::read_text(settings.drive_template),
+                             {{"instances", instances}, {"level_measures", measures_text}, {"level_echo", echo}},
+                             columns, measure_names, points, settings.drive_shard_runs * loads.size(), loads.size(),
+                             report);
+    report.drive_runs = runs.size();
+    report.drive_seconds = report.ngspice_seconds - before;
+    if (outcome.failed > 0) return false;
+
+    // Hold the output at each level in the settled state of each kept group and edge
+    std::vector<std::string> capacitance_columns{"vlevel"};
+    for (const auto& pin : bench.inputs) {
+        capacitance_columns.push_back("start_" + strings::lower(pin));
+        capacitance_columns.push_back("end_" + strings::lower(pin));
+    }
+    std::vector<spice::Point> held;
+    std::vector<std::size_t> held_grid;
+    for (std::size_t index = 0; index < grids.size(); ++index) {
+        if (!group_passes[index / 2]) continue;
+        const ArcState& arc = bench.arcs[index / 2];
+        bool input_rises = index % 2 == 0;
+        for (double share : settings.capacitance_levels) {
+            spice::Point point;
+            point.key = arc_name(arc) + "/" + edge_name(input_rises) + "/" + number(share);
+            point.values = {number(share * bench.vdd)};
+            for (const auto& value : input_levels(bench, arc, input_rises, true)) point.values.push_back(value);
+            held.push_back(point);
+            held_grid.push_back(index);
+        }
+    }
+    before = report.ngspice_seconds;
+    auto capacitance = run_sweep(bench, "cout", files::read_text(settings.capacitance_template),
+                                 {{"frequency", "1e9"}}, capacitance_columns, {"cap"}, held, settings.shard_points, 1,
+                                 report);
+    report.capacitance_seconds = report.ngspice_seconds - before;
+    if (capacitance.failed > 0) return false;
+    std::map<std::size_t, std::vector<double>> caps;
+    for (std::size_t index = 0; index < held.size(); ++index)
+        caps[held_grid[index]].push_back(capacitance.results[index].values.at("cap"));
+
+    // Gather the tables, with times after the input's delay threshold
+    std::map<std::size_t, stage::DriveTable> tables;
+    for (std::size_t run = 0; run < runs.size(); ++run) {
+        std::size_t index = runs[run].grid;
+        const ArcState& arc = bench.arcs[index / 2];
+        auto& table = tables[index];
+        if (table.cell.empty()) {
+            table.cell = bench.cell;
+            table.related_pin = arc.input;
+            table.when = kit::when_text(arc.side);
+            table.output_rises = (index % 2 == 0) != arc.inverting;
+            const auto& values = caps.at(index);
+            double sum = 0;
+            for (double value : values) sum += value;
+            table.c_out = sum / static_cast<double>(values.size());
+        }
+        stage::DriveCurves curves;
+        curves.transition = runs[run].transition;
+        curves.loads = loads;
+        curves.levels = levels;
+        for (std::size_t load = 0; load < loads.size(); ++load) {
+            const auto& result = outcome.results[run * loads.size() + load];
+            double input = result.values.at("tin");
+            std::vector<double> times;
+            for (std::size_t level = 0; level < levels.size(); ++level) {
+                times.push_back(result.values.at("x" + std::to_string(level + 1)) - input);
+                if (level > 0 && !(times[level] > times[level - 1])) {
+                    report.failures.push_back("drive " + result.key + ": the pin crosses level " +
+                                              number(levels[level]) + " no later than the level below");
+                    return false;
+                }
+            }
+            curves.times.push_back(times);
+        }
+        table.transitions.push_back(curves);
+    }
+    for (auto& [index, table] : tables) report.drive.push_back(table);
+    return true;
+}
+
 // The table of one input edge of a timing group in a KEPT library
 static const liberty::Table& library_table(const liberty::Library& library, const std::string& cell,
                                            const std::string& output, const ArcState& state, bool input_rises) {
@@ -531,6 +749,10 @@ static CellResult characterize_cell(const Settings& settings, const kit::Kit& ki
         cell_report.failures.push_back("every timing group misses between index points");
         return {cell_report, std::nullopt};
     }
+
+    // Run the driver into its lumped loads for the stage model
+    if (settings.drive && !drive_cell(bench, kit_cell, grids, group_passes, max_capacitance, estimate_stop, cell_report))
+        return {cell_report, std::nullopt};
     out.pins.push_back(output);
     cell_report.ok = true;
     return {cell_report, out};
@@ -576,7 +798,10 @@ Report run(const Settings& settings) {
                                      std::cref(kit_cell), grids_from ? &*grids_from : nullptr));
     for (auto& result : results) {
         auto cell = result.get();
-        if (cell.cell) library.cells.push_back(*cell.cell);
+        if (cell.cell) {
+            library.cells.push_back(*cell.cell);
+            report.drive.insert(report.drive.end(), cell.report.drive.begin(), cell.report.drive.end());
+        }
         report.cells.push_back(cell.report);
     }
 

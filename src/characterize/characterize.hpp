@@ -7,6 +7,7 @@
 #include "liberty/model.hpp"
 #include "characterize/refine.hpp"
 #include "spice/runner.hpp"
+#include "stage/stage.hpp"
 
 #include <map>
 #include <string>
@@ -31,6 +32,13 @@ struct Settings {
     double finest = 16;                        // and never less than the run over this factor
     Rule rule;                                 // index points added between points
     std::string grids_from;                    // a KEPT library whose index values are simulated as they stand
+    bool drive = true;                         // driver current tables and output capacitance
+    std::string drive_template = "spice/cell_drive.sp.in";
+    std::string capacitance_template = "spice/cell_cout.sp.in";
+    int drive_steps = 500;                     // transient steps a drive run, from its convergence run
+    std::size_t drive_loads_between = 3;       // drive loads in each interval of the first grid's loads
+    std::size_t drive_shard_runs = 9;          // drive transients a shard
+    std::vector<double> capacitance_levels{0.25, 0.5, 0.75};   // output held at these shares of the supply
     std::size_t shard_points = 200;            // each shard loads the models once, about 5 s
     spice::Options run;
 };
@@ -97,10 +105,15 @@ struct CellReport {
     std::size_t finest_points = 0;       // of which at the finest step allowed
     double fine_seconds = 0;
     std::vector<EdgeVerdict> verdicts;
+    std::size_t drive_runs = 0;          // transients of the driver current tables
+    double drive_seconds = 0;
+    double capacitance_seconds = 0;
+    std::vector<stage::DriveTable> drive;
 };
 
 struct Report {
     liberty::Library library;            // only the cells that passed
+    std::vector<stage::DriveTable> drive;   // of the cells that passed
     std::vector<CellReport> cells;
     std::size_t points = 0;
     std::size_t simulated = 0;
@@ -117,6 +130,10 @@ bool measure(const Bench& bench, const std::string& stage, std::vector<Sample>& 
 double ramp_time(const liberty::Header& header, double transition, bool rising);
 
 std::vector<double> geometric(double first, double last, std::size_t count);
+// Shares of the swing at which a drive run times the pin
+std::vector<double> drive_levels();
+// The first grid's loads with each interval cut geometrically into equal ratios
+std::vector<double> drive_loads(const std::vector<double>& table_loads, std::size_t between);
 // Log-log interpolation in load, with the end segments extended
 double interpolate_log(const std::vector<double>& loads, const std::vector<double>& values, double load);
 // Smallest load at which any curve's transition reaches the limit; NaN when none does

@@ -176,11 +176,15 @@ std::string fill(const std::string& text, const std::map<std::string, std::strin
     }
 }
 
-std::vector<std::vector<std::size_t>> shard_plan(std::size_t points, std::size_t shard_points) {
+std::vector<std::vector<std::size_t>> shard_plan(std::size_t points, std::size_t shard_points, std::size_t group) {
     // Cut by count alone, so that the shards and their cache keys do not depend on -j
-    std::size_t count = std::max<std::size_t>(1, points / std::max<std::size_t>(1, shard_points));
+    if (group == 0 || points % group != 0)
+        throw std::runtime_error("a sweep of " + std::to_string(points) + " points cannot be cut into groups of " +
+                                 std::to_string(group));
+    std::size_t groups = points / group;
+    std::size_t count = std::max<std::size_t>(1, groups / std::max<std::size_t>(1, shard_points / group));
     std::vector<std::vector<std::size_t>> shards(count);
-    for (std::size_t index = 0; index < points; ++index) shards[index % count].push_back(index);
+    for (std::size_t index = 0; index < points; ++index) shards[(index / group) % count].push_back(index);
     if (points == 0) shards.clear();
     return shards;
 }
@@ -324,7 +328,7 @@ Outcome run(const Sweep& sweep, const Options& options) {
 
     // Plan shards and look each up in the cache
     std::vector<ShardRun> shards;
-    for (auto& members : shard_plan(sweep.points.size(), sweep.shard_points)) {
+    for (auto& members : shard_plan(sweep.points.size(), sweep.shard_points, sweep.group_points)) {
         ShardRun shard;
         shard.members = members;
         shard.deck = shard_deck(sweep, members);

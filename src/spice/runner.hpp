@@ -27,6 +27,7 @@ struct Sweep {
     std::vector<Point> points;
     std::vector<std::string> measures;
     std::size_t shard_points = 100;
+    std::size_t group_points = 1;    // consecutive points that share one transient
 };
 
 struct Result {
@@ -58,7 +59,8 @@ struct Outcome {
 extern const char* const spiceinit_text;
 
 std::string fill(const std::string& text, const std::map<std::string, std::string>& fields);
-std::vector<std::vector<std::size_t>> shard_plan(std::size_t points, std::size_t shard_points);
+// Shards of about shard_points points; each run of `group` consecutive points stays in one shard, in order
+std::vector<std::vector<std::size_t>> shard_plan(std::size_t points, std::size_t shard_points, std::size_t group = 1);
 std::string shard_deck(const Sweep& sweep, const std::vector<std::size_t>& members);
 std::vector<Result> parse_output(const std::string& output, const Sweep& sweep,
                                  const std::vector<std::size_t>& members);

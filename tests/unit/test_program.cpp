@@ -170,3 +170,24 @@ TEST(Program, NetGivesEveryDrawnNetItsTable) {
     EXPECT_EQ(nets, 200u);
     EXPECT_GT(negative, 0u);
 }
+
+// The stage of case R2 at 1 mm from the tables that the characterisation wrote
+TEST(Program, StagePrintsTheModelAndBothBaselines) {
+    std::string files = " --liberty " + kept::test::source("build/lib/kept_hd__tt_025C_1v80.lib") + " --drive " +
+                        kept::test::source("build/drive/kept_hd__tt_025C_1v80.drive");
+    auto run = run_kept("stage --cell buf_8 --pin A --edge rise --transition-ps 86 --c1-ff 30 --r-ohm 447 --c2-ff 150" +
+                        files);
+    EXPECT_EQ(run.status, 0) << run.output;
+    for (const char* line : {"current source", "total capacitance", "effective capacitance", "C1 30 fF, R 447 ohm"})
+        EXPECT_NE(run.output.find(line), std::string::npos) << line << "\n" << run.output;
+
+    // Refuse a cell that the kit lacks, a load given twice, and a missing transition, by name
+    auto nokit = run_kept("stage --cell nokit_inv_1 --pin A --transition-ps 86 --c1-ff 30" + files);
+    EXPECT_EQ(nokit.status, 1) << nokit.output;
+    EXPECT_NE(nokit.output.find("nokit_inv_1"), std::string::npos) << nokit.output;
+    auto both = run_kept("stage --cell buf_8 --pin A --transition-ps 86 --c1-ff 30 --net x.json" + files);
+    EXPECT_EQ(both.status, 1) << both.output;
+    auto missing = run_kept("stage --cell buf_8 --pin A --c1-ff 30" + files);
+    EXPECT_EQ(missing.status, 1) << missing.output;
+    EXPECT_NE(missing.output.find("--transition-ps"), std::string::npos) << missing.output;
+}

@@ -7,25 +7,16 @@
 
 #include <cmath>
 #include <cstdio>
-#include <cstdlib>
 #include <filesystem>
-#include <fstream>
 #include <iostream>
 #include <map>
-#include <regex>
 #include <sstream>
 
-namespace fs = std::filesystem;
 
 namespace {
 
-using kept::test::read_text;
+using kept::test::run_deck;
 using kept::test::source;
-
-void replace(std::string& text, const std::string& field, const std::string& value) {
-    for (auto at = text.find(field); at != std::string::npos; at = text.find(field, at + value.size()))
-        text.replace(at, field.size(), value);
-}
 
 const kept::liberty::TimingArc& group(const kept::liberty::Cell& cell, const std::string& related,
                                       const std::string& when) {
@@ -42,31 +33,6 @@ std::size_t position(const std::vector<double>& axis, double value) {
     throw std::runtime_error("no index value lies at " + std::to_string(value));
 }
 
-// Run a deck of the tests with its fields filled, and read every measure that it prints
-std::map<std::string, double> run_deck(const std::string& name, const std::map<std::string, double>& values) {
-    auto kit = kept::kit::locate(std::getenv("PDK_ROOT"));
-    auto folder = kept::test::scratch(name);
-    std::string deck = read_text(source("tests/cases/spice/" + name + ".sp"));
-    if (deck.empty()) throw std::runtime_error("the deck " + name + " is empty");
-    replace(deck, "@MODELS@", kit.model_library());
-    replace(deck, "@NETLIST@", kit.spice_netlist());
-    for (const auto& [field, value] : values) {
-        char number[32];
-        std::snprintf(number, sizeof number, "%.9g", value);
-        replace(deck, "@" + field + "@", number);
-    }
-    std::ofstream(folder / "deck.sp") << deck;
-    std::string command = "cd '" + folder.string() + "' && HOME='" + folder.string() +
-                          "' OMP_NUM_THREADS=1 ngspice -b deck.sp > ngspice.log 2>&1";
-    std::string log;
-    if (std::system(command.c_str()) != 0) throw std::runtime_error("ngspice failed on " + name);
-    log = read_text((folder / "ngspice.log").string());
-    std::map<std::string, double> measures;
-    std::regex line(R"((\w+)\s*=\s*([-+0-9.eE]+))");
-    for (auto match = std::sregex_iterator(log.begin(), log.end(), line); match != std::sregex_iterator(); ++match)
-        measures[(*match)[1]] = std::stod((*match)[2]);
-    return measures;
-}
 
 const kept::liberty::Cell& library_cell(const kept::liberty::Library& library, const std::string& name) {
     for (const auto& entry : library.cells)
@@ -129,32 +95,10 @@ TEST(SideStates, A22oA1FallingMatchesADeckOfItsOwn) {
     double ramp = transition / 0.6;
 
     // Fill the deck and run it
-    auto kit = kept::kit::locate(std::getenv("PDK_ROOT"));
-    auto folder = kept::test::scratch("side-states");
-    std::string deck = read_text(source("tests/cases/spice/a22o_1_side_states.sp"));
-    ASSERT_FALSE(deck.empty());
-    char number[32];
-    replace(deck, "@MODELS@", kit.model_library());
-    replace(deck, "@NETLIST@", kit.spice_netlist());
-    std::snprintf(number, sizeof number, "%.9g", ramp);
-    replace(deck, "@RAMP@", number);
-    std::snprintf(number, sizeof number, "%.9g", load);
-    replace(deck, "@LOAD@", number);
-    std::snprintf(number, sizeof number, "%.9g", 100e-12 + ramp + 2e-9);
-    replace(deck, "@STOP@", number);
-    std::ofstream(folder / "deck.sp") << deck;
     std::cout << "  running ngspice at " << transition * 1e12 << " ps and " << load * 1e15 << " fF" << std::endl;
-    std::string command = "cd '" + folder.string() + "' && HOME='" + folder.string() +
-                          "' OMP_NUM_THREADS=1 ngspice -b deck.sp > ngspice.log 2>&1";
-    ASSERT_EQ(std::system(command.c_str()), 0) << read_text((folder / "ngspice.log").string());
-
-    std::map<std::string, double> delays;
-    std::string log = read_text((folder / "ngspice.log").string());
-    std::regex line(R"((delay_\w+)\s*=\s*([-+0-9.eE]+))");
-    for (auto match = std::sregex_iterator(log.begin(), log.end(), line); match != std::sregex_iterator(); ++match)
-        delays[(*match)[1]] = std::stod((*match)[2]);
-    ASSERT_EQ(delays.count("delay_b1high"), 1u) << log;
-    ASSERT_EQ(delays.count("delay_blow"), 1u) << log;
+    auto delays = run_deck("a22o_1_side_states", {{"RAMP", ramp}, {"LOAD", load}, {"STOP", 100e-12 + ramp + 2e-9}});
+    ASSERT_EQ(delays.count("delay_b1high"), 1u);
+    ASSERT_EQ(delays.count("delay_blow"), 1u);
 
     // Each group must give its own state's delay
     double table_slow = slow.at(row, column), table_fast = fast.at(fast_row, fast_column);

@@ -7,6 +7,8 @@
 
 #include <gtest/gtest.h>
 
+#include <cstdio>
+
 #include <chrono>
 #include <cmath>
 #include <filesystem>
@@ -57,6 +59,28 @@ TEST(SpiceShards, AreCutByCountAlone) {
     EXPECT_EQ(shard_plan(99, 100).size(), 1u);
     EXPECT_EQ(shard_plan(1000, 100).size(), 10u);
     EXPECT_TRUE(shard_plan(0, 100).empty());
+}
+
+TEST(SpiceShards, KeepEachGroupWholeAndInOrder) {
+    std::printf("22 points a transient: 19 transients into shards of about 9, never split\n");
+    auto shards = shard_plan(19 * 22, 9 * 22, 22);
+    ASSERT_EQ(shards.size(), 2u);
+    EXPECT_EQ(shards[0].size(), 10u * 22);
+    EXPECT_EQ(shards[1].size(), 9u * 22);
+    for (const auto& shard : shards)
+        for (std::size_t index = 0; index < shard.size(); ++index) {
+            if (index % 22 == 0) {
+                EXPECT_EQ(shard[index] % 22, 0u);
+            } else {
+                EXPECT_EQ(shard[index], shard[index - 1] + 1);
+            }
+        }
+    EXPECT_EQ(shards[1].front(), 22u);
+
+    // A group smaller than a shard, and counts that do not divide
+    EXPECT_EQ(shard_plan(44, 10, 22).size(), 2u);
+    EXPECT_THROW(shard_plan(45, 44, 22), std::runtime_error);
+    EXPECT_THROW(shard_plan(44, 44, 0), std::runtime_error);
 }
 
 TEST(SpiceShards, RejectValuesThatNgspiceWouldSplit) {

@@ -2,6 +2,7 @@
 #include "moments/line.hpp"
 #include "moments/tree.hpp"
 #include "net/net.hpp"
+#include "nets.hpp"
 
 #include <gtest/gtest.h>
 
@@ -16,47 +17,16 @@
 using namespace kept;
 using kept::moments::Coefficients;
 using kept::moments::Segment;
+using kept::test::add_edge;
+using kept::test::add_node;
+using kept::test::add_sink;
+using kept::test::make_net;
 
 namespace {
 
 constexpr double femto = 1e-15;
 constexpr double pico = 1e-12;
 constexpr double nano = 1e-9;
-
-net::Net make_net(const std::string& name, double rs, double ls) {
-    net::Net net;
-    net.name = name;
-    net.source.node = "S";
-    net.source.rs = rs;
-    net.source.ls = ls;
-    net.nodes.push_back("S");
-    return net;
-}
-
-void add_node(net::Net& net, const std::string& node) {
-    if (std::find(net.nodes.begin(), net.nodes.end(), node) == net.nodes.end()) net.nodes.push_back(node);
-}
-
-void add_edge(net::Net& net, const std::string& name, const std::string& from, const std::string& to, double r,
-              double l, double c) {
-    net::Edge edge;
-    edge.name = name;
-    edge.from = from;
-    edge.to = to;
-    edge.r = r;
-    edge.l = l;
-    edge.c = c;
-    net.edges.push_back(edge);
-    add_node(net, from);
-    add_node(net, to);
-}
-
-void add_sink(net::Net& net, const std::string& node, double load) {
-    net::Sink sink;
-    sink.node = node;
-    sink.load = load;
-    net.sinks.push_back(sink);
-}
 
 const char* model_name(Segment model) {
     switch (model) {

@@ -182,8 +182,8 @@ Two more faults are caught by unit tests. Their command is `make unit-cases`, wh
 
 | Table item | Value |
 | --- | --- |
-| Input transition index | 8 points, geometric, 10 ps to 1.5 ns |
-| Load index | 8 points, geometric, 0.5 fF to `max_capacitance` |
+| Input transition index | 8 points, geometric, 10 ps to 1.5 ns, with points added where a cell's centre misses |
+| Load index | 8 points, geometric, 0.5 fF to `max_capacitance`, with points added the same way |
 | Tables | `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` per timing group |
 | Timing groups | one per sensitising side state, with `when` and `sdf_cond` where the cell has side inputs (23 in all, 12 of them on a22o_1) |
 | Pin capacitance | charge drawn through the input source over the swing, per edge, at a 50 ps transition into 0.5 fF, the largest over the side states |
@@ -196,6 +196,26 @@ A sweep is cut into shards of about 200 points, and each shard is one ngspice pr
 ```
 build/cmake/kept characterize --corner tt_025C_1v80 --cells inv_1,nor2_2,a22o_1,mux2_4,clkbuf_4,buf_8 -j 8
 ```
+
+The same command writes the driver current tables to `build/drive/kept_hd__tt_025C_1v80.drive`: every kept timing group and output edge is run, at each index transition, into 22 lumped loads side by side in one transient, and the pin is timed at 52 levels of its swing. It also measures each cell's output capacitance. The tables feed `kept stage` and are not part of the Liberty. `--no-drive` leaves them out.
+
+## Driver stages
+
+`kept stage` gives the stage delay (from the input's delay threshold to the driver pin's) and the pin transition of a driver cell into a pi load, from KEPT's current source, with the total-capacitance and effective-capacitance baselines beside it.
+
+```
+build/cmake/kept stage --cell buf_8 --pin A --edge rise --transition-ps 86 --c1-ff 30 --r-ohm 447 --c2-ff 150
+```
+
+| Option | Meaning |
+| --- | --- |
+| `--cell`, `--pin`, `--when` | the driver, its switching input and the timing group's `when` (empty for a cell without side inputs) |
+| `--edge` | the input edge, `rise` or `fall` |
+| `--transition-ps` | the Liberty transition at the input |
+| `--c1-ff`, `--r-ohm`, `--c2-ff` | the pi load, or `--net FILE` to reduce a net file to its pi load at the source node (`--segments` pi segments an edge, R and C only) |
+| `--steps` | integration steps that the stage may take (5,000,000), each a 10,000th of a lumped C1's swing |
+
+A transition outside the index range of the timing group is refused, not extrapolated. A cell or pin that the library does not have, a `when` that no group of the arc has, a net whose pi load does not exist, and a pin that does not reach its last level within the steps are each refused with a message that names them, and the command exits 1. `doc/method.rst` (Driver stage) gives the model and its measured errors.
 
 ## Yosys
 
@@ -214,6 +234,7 @@ The script reads the library with its cell functions, maps the design with `synt
 | `build/lib/kept_hd__tt_025C_1v80.lib` | the library just built |
 | `lib/kept_hd__tt_025C_1v80.lib` | the committed sample, which `signoff` holds equal to the rebuilt one |
 | `build/results/*.csv` | every point of every sweep with its measured values |
+| `build/drive/kept_hd__tt_025C_1v80.drive` | the driver current tables and each group's output capacitance, for `kept stage` |
 | `models/*.table`, `models/outside.txt` | the fitted delay tables and the worst errors outside the domain, written by `kept fit --write` |
 | `build/reports/fit.md`, `build/reports/truncation.md` | the delay-table gate and the two-pole truncation, from `kept check fit`; `reports/` holds committed copies |
 | `build/signoff/kept_hd/` | signoff's report, decks and logs |
