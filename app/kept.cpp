@@ -180,12 +180,20 @@ int characterize(const std::vector<std::string>& arguments) {
     // Print what the driver current tables cost
     if (settings.drive) {
         std::cout << "\ndriver current tables: one transient for each kept group, output edge and index transition\n";
-        std::printf("%-26s %12s %14s %16s\n", "cell", "transients", "ngspice time", "C_out runs time");
+        std::printf("%-26s %12s %14s %16s %12s   %s\n", "cell", "transients", "ngspice time", "C_out runs time",
+                    "C_out fit", "fitted C_out over the small-signal value");
         std::size_t runs = 0;
         double drive_seconds = 0, capacitance_seconds = 0;
         for (const auto& cell : report.cells) {
-            std::printf("%-26s %12zu %12.1f s %14.1f s\n", cell.cell.c_str(), cell.drive_runs, cell.drive_seconds,
-                        cell.capacitance_seconds);
+            std::string ratios;
+            for (const auto& table : cell.drive) {
+                char text[48];
+                std::snprintf(text, sizeof text, "%s%s %s %.2f", ratios.empty() ? "" : ", ", table.related_pin.c_str(),
+                              table.output_rises ? "rise" : "fall", table.c_out / table.c_out_ac);
+                ratios += text;
+            }
+            std::printf("%-26s %12zu %12.1f s %14.1f s %10.1f s   %s\n", cell.cell.c_str(), cell.drive_runs,
+                        cell.drive_seconds, cell.capacitance_seconds, cell.calibration_seconds, ratios.c_str());
             runs += cell.drive_runs;
             drive_seconds += cell.drive_seconds;
             capacitance_seconds += cell.capacitance_seconds;

@@ -407,17 +407,17 @@ A reviewer with no part in the build got the requirements and the plan as built,
      - Holding the lightest curve's current when the pin leads it lets the pin drift early: a lumped load at the 0.5 fF drive load missed its own curve by up to 14.7 ps (nor2_2 B rising at 1.5 ns), and inv_1 falling at 1.5 ns into no load gave 76.9 ps against 208.0 ps.
      - medium
      - Extrapolate linearly in time from the two nearest curves outside the end curves.
-     - fixed: ``StageSelf.EveryTableFollowsItsOwnCurves`` holds 2,075 lumped stages of all 46 tables to their own curves within 0.5% or 0.5 ps (worst 0.63 of that), and probe-200 (inv_1 unloaded) is within 0.66 ps
+     - fixed: ``StageSelf.EveryTableFollowsItsOwnCurves`` holds 2,075 lumped stages of all 46 tables to their own curves within 0.5% or 0.5 ps (worst 0.50 of that), and probe-200 (inv_1 unloaded) passes
    * - E2
      - C_out from the settled input state is about twice the value before the edge on falling outputs, and the stage comes out fast where a small C1 stands before a resistor: mux2_4 A0 falling into 0.5 fF, 3 kohm and 50 fF is -11.6 ps in delay and -12.8% in transition. The probe found the same on buf_8 falling (-6.8% and -8.7% in transition).
      - medium
      - Fit C_out per group from an R-shielded load in the same transient, or take it from another state.
-     - still open: seven probe cases miss, each on ``signoff/pending`` as ``kept:stage:probe-ID`` (61, 106, 201 to 205)
+     - fixed with the first: C_out is fitted on a calibration load in every transient (0.33 to 1.10 times the small-signal value), and six of the seven probe cases that missed now pass; probe-205 (buf_8 rising into 1 fF, 1 kohm and 200 fF, 6.87 ps early) stands on ``signoff/pending``
    * - E3
      - A window tied to the heaviest curve refused a valid shielded load: inv_1 rising at 10 ps into 2 fF, 10 kohm and 100 fF.
      - low
      - Let the step count set the window.
-     - fixed: the step is a 10,000th of a lumped C1's swing and a stage may take 5,000,000 steps, so that load runs (probe-206, +0.46 ps); a count too small for the load is refused by name
+     - fixed: the step is a 10,000th of the whole load's lumped swing and a stage may take 200,000 steps, so that load runs (probe-206); a count too small for the load is refused by name
    * - E4
      - Transitions below 10 ps are refused, although a linear extrapolation of the first two index transitions gives buf_8 into 30 fF at 2 ps within 0.03 ps.
      - low

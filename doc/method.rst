@@ -545,19 +545,21 @@ pi load
    ``src/stage/pi_load.cpp`` takes the driving-point admittance moments y1, y2 and y3 at the driver pin in one sweep from the leaves, over the same pi segments as the wire moments and from R and C only, because with inductance y3 turns negative on most met5 and short met3 nets. A shunt C adds C to y1, and a series R in front of a subtree with moments (a1, a2, a3) gives (a1, a2 - R a1^2, a3 - 2 R a1 a2 + R^2 a1^3). Then C2 = y2^2 / y3, R = -y3^2 / y2^3 and C1 = y1 - C2 (O'Brien and Savarino). A net without resistance (y2 = y3 = 0) is the lumped limit C1 = y1, R = 0, C2 = 0. With resistance present, y3 <= 0, y2 >= 0 or C2 > y1 is an error that names the stage. A uniform RC line converges to C1 = C/6, R = 12R/25 and C2 = 5C/6 as 1/n^2 in its segments (``PiLoadLine`` tests).
 
 Driver current tables
-   ``spice/cell_drive.sp.in`` places 22 instances of the driver on the same inputs, each with its own load capacitor: the 8 table loads of the first grid (0.5 fF to ``max_capacitance``) with every interval cut into three geometric parts. One transient covers all 22 loads, for every timing group, input edge and index transition of that group's grid (415 transients for the six cells). Each load's pin is timed at 0.2%, 0.5%, 1% and every 2% from 2% to 98% of its swing, at the last crossing of each level in the direction of the edge, because the input couples a kick onto the pin at the start of the ramp (buf_8 rising reaches 0.5% within 1.4 ps of the ramp's start and falls back before the edge). Times are taken from the input's delay threshold. The transient is capped at 500 steps; ngspice's own error control places the steps on the fast edges of the light loads, and on a buf_8 run the crossings at 250 to 2,000 steps agree with a 50,000-step run within 0.2 ps up to 80% of the swing. ``spice/cell_cout.sp.in`` holds the output at 25%, 50% and 75% of the supply in the settled input state of each edge, and C_out is the mean of the three imaginary admittances at 1 GHz (buf_8: 5.86 fF rising, 11.05 fF falling). The tables are written to ``build/drive/kept_hd__CORNER.drive`` with the library and are not part of the Liberty. ``kept characterize`` prints the count of transients and their ngspice time for each cell.
+   ``spice/cell_drive.sp.in`` places 22 instances of the driver on the same inputs, each with its own load capacitor: the 8 table loads of the first grid (0.5 fF to ``max_capacitance``) with every interval cut into three geometric parts. One transient covers all 22 loads, for every timing group, input edge and index transition of that group's grid (415 transients for the six cells). Each load's pin is timed at 0.2%, 0.5%, 1% and every 2% from 2% to 98% of its swing, at the last crossing of each level in the direction of the edge, because the input couples a kick onto the pin at the start of the ramp (buf_8 rising reaches 0.5% within 1.4 ps of the ramp's start and falls back before the edge). Times are taken from the input's delay threshold. The transient is capped at 500 steps; ngspice's own error control places the steps on the fast edges of the light loads, and on a buf_8 run the crossings at 250 to 2,000 steps agree with a 50,000-step run within 0.2 ps up to 80% of the swing. ``spice/cell_cout.sp.in`` holds the output at 25%, 50% and 75% of the supply in the settled input state of each edge, and the mean of the three imaginary admittances at 1 GHz is the small-signal C_out (buf_8: 5.86 fF rising, 11.05 fF falling).
+
+   The small-signal value made the stage fast where a small C1 stands before a resistor (design review E2: mux2_4 A0 falling into 0.5 fF, 3 kohm and 50 fF came out 12.8% fast in transition). So each transient carries a 23rd instance of the driver on a calibration load, 0.5 fF at the pin and 2 kohm into the fifth table load, timed at the same levels, and C_out is fitted for each group and edge: 30 golden-section steps between 0 and twice the small-signal value minimise the squares of the stage's delay and transition errors on the calibration load, each over 5% or 2 ps, summed over the index transitions (``fit_output_capacitance`` in ``src/stage/calibrate.cpp``, with ``StageCalibration.FitRecoversTheOutputCapacitance``). The fitted value is 0.33 to 1.10 times the small-signal one, lowest on the falling edges of mux2_4 and buf_8, and ``kept characterize`` prints each ratio. This departs from the plan, which takes C_out from the ``.ac`` run alone; that run now bounds the fit. The tables are written to ``build/drive/kept_hd__CORNER.drive`` with the library and are not part of the Liberty. ``kept characterize`` prints the count of transients and their ngspice time for each cell.
 
 Stage
-   The current of curve j at level x is (C_j + C_out) dx/dt, from the curve's crossing times by a centred difference in -ln(1 - x), so that a pin that settles exponentially is followed exactly. At the pin's own level x and time t the current is interpolated between the two curves whose crossing times of x bracket t, linearly in time, and beyond the lightest or heaviest curve it is extrapolated from the two nearest curves and kept at 0 or more. Holding the end curve's value there let a pin that leads the lightest curve drift early (design review E1). This departs from the plan, which interpolates linearly in v between the curves' voltages at the same time. On buf_8 at 85.6 ps into 77 fF, between the curves of 59.6 and 86.1 fF, the transition came out 0.11% from ngspice with the interpolation in time and 1.33% with the interpolation in v. The pin carries C1 + C_out and drives R into C2. The pin starts at the first level at the time that the curves give for a lumped C1 (C1 + C2 without resistance), with the far node still at the rail, and the total charge is integrated with Heun's method while the difference between pin and far node is integrated in closed form over each step, so that a small R C2 stays stable. The step is a 10,000th of the swing that a lumped C1 takes, so the step count sets how far the pin may run, and ``kept stage`` allows 5,000,000 steps, about 500 such swings. A pin that does not reach the last level within its steps is an error that names the stage. At a transition between index values every level's crossing is interpolated linearly between the two bracketing transitions, and a transition outside the index range is refused. The stage delay is the crossing of the output's delay threshold and the pin transition is the time between the slew thresholds over the derate.
+   The current of curve j at level x is (C_j + C_out) dx/dt, from the curve's crossing times by a centred difference in -ln(1 - x), so that a pin that settles exponentially is followed exactly. At the pin's own level x and time t the current is interpolated between the two curves whose crossing times of x bracket t, linearly in time, and beyond the lightest or heaviest curve it is extrapolated from the two nearest curves and kept at 0 or more. Holding the end curve's value there let a pin that leads the lightest curve drift early (design review E1). This departs from the plan, which interpolates linearly in v between the curves' voltages at the same time. On buf_8 at 85.6 ps into 77 fF, between the curves of 59.6 and 86.1 fF, the transition came out 0.11% from ngspice with the interpolation in time and 1.33% with the interpolation in v. The pin carries C1 + C_out and drives R into C2. The pin starts at the first level at the time that the curves give for a lumped C1 (C1 + C2 without resistance), with the far node still at the rail, and the total charge is integrated with Heun's method while the difference between pin and far node is integrated in closed form over each step, so that a small R C2 stays stable. The step is a 10,000th of the swing that the whole load takes when lumped, because the far branch is exact over a step and a small C1 needs no finer one, so the step count sets how far the pin may run. ``kept stage`` allows 200,000 steps, 20 such swings. A pin that does not reach the last level within its steps is an error that names the stage. At a transition between index values every level's crossing is interpolated linearly between the two bracketing transitions, and a transition outside the index range is refused. The stage delay is the crossing of the output's delay threshold and the pin transition is the time between the slew thresholds over the derate.
 
 Baselines
    The total-capacitance baseline looks the delay and transition tables up at y1. The effective capacitance starts at y1 and is iterated 30 times: the pin is taken as the table's ramp at the current value, the charge that the pi load has drawn when the ramp reaches the delay threshold, over the threshold's share of the swing, is the next value, and a last change above 1e-6 is an error.
 
 The stage against transistor level
-   ``StageSpice.Buf8LumpedLoadsAndThePiLoadOfCaseR2`` runs ``tests/cases/spice/buf_8_stage.sp`` (gear at ``reltol=1e-4``, a 0.1 ps step cap) with buf_8 A rising. At the index transition of 85.6 ps into the table load of 41.3 fF the stage gives 113.22 ps against 113.24 ps and a pin transition of 61.96 ps against 61.86 ps, and into 71.6 fF, between two drive loads, 141.92 ps against 141.88 ps and 101.57 ps against 101.43 ps, each within the test's 0.5%. At 86 ps into C1 = 30 fF, R = 447 ohm and C2 = 150 fF (1 mm of met1, case R2) it gives 193.74 ps against 195.31 ps (-0.80%) and 264.88 ps against 265.38 ps (-0.19%), where the total capacitance gives 242.48 ps (+24.2%) and the effective capacitance 181.46 ps (-7.1%) with a pin transition of 157.0 ps (-40.8%). ``StageSelf.EveryTableFollowsItsOwnCurves`` runs a lumped load at five drive loads of every table and transition (2,075 stages) and holds each to its own curve within 0.5% or 0.5 ps; the worst is 0.63 of that. ``StageProbe`` runs the 83 cases of ``tests/cases/stage/probe.csv`` at transistor level (the six drivers in eight groups at 52 and 410 ps into two pi loads, lumped and shielded loads, and the cases of the design review) and holds each to 5% or 2 ps. Seven miss, all with a small C1 before a resistor, and stand on ``signoff/pending``: the stage comes out fast there because C_out, taken from the settled state, is too large (design review E2). These figures are the unit-test runs on the tables that ``kept characterize`` wrote from the working tree that became commit @COMMIT6A@.
+   ``StageSpice.Buf8LumpedLoadsAndThePiLoadOfCaseR2`` runs ``tests/cases/spice/buf_8_stage.sp`` (gear at ``reltol=1e-4``, a 0.1 ps step cap) with buf_8 A rising. At the index transition of 85.6 ps into the table load of 41.3 fF the stage gives 113.22 ps against 113.24 ps and a pin transition of 61.93 ps against 61.86 ps, and into 71.6 fF, between two drive loads, 141.91 ps against 141.88 ps and 101.55 ps against 101.43 ps, each within the test's 0.5%. At 86 ps into C1 = 30 fF, R = 447 ohm and C2 = 150 fF (1 mm of met1, case R2) it gives 193.33 ps against 195.31 ps (-1.01%) and 264.43 ps against 265.38 ps (-0.36%), where the total capacitance gives 242.48 ps (+24.2%) and the effective capacitance 181.46 ps (-7.1%) with a pin transition of 157.0 ps (-40.8%). ``StageSelf.EveryTableFollowsItsOwnCurves`` runs a lumped load at five drive loads of every table and transition (2,075 stages) and holds each to its own curve within 0.5% or 0.5 ps; the worst is 0.50 of that. ``StageProbe`` runs the 83 cases of ``tests/cases/stage/probe.csv`` at transistor level (the six drivers in eight groups at 52 and 410 ps into two pi loads, lumped and shielded loads, and the cases of the design review) and holds each to 5% or 2 ps. With the small-signal C_out seven missed, all with a small C1 before a resistor; with the fitted C_out one misses and stands on ``signoff/pending``: buf_8 rising at 85.6 ps into 1 fF, 1 kohm and 200 fF is 6.87 ps early (-7.2%). These figures are the unit-test runs on the tables that ``kept characterize`` wrote from the working tree that became commit @COMMIT6A@.
 
 Cost
-   The 415 transients took 1,157 s of ngspice and the output capacitance 19 s in a ``kept characterize -j 6`` run (buf_8's 19 transients were cached there and took 94 s in a run of their own), against a plan of about 370 transients in 4 minutes on 2 cores. a22o_1 (204 transients, 513 s) and mux2_4 (101 transients, 478 s) take most of it. Each buf_8 transient costs about 1.5 s of simulation and up to 2 s of measures on top of the shard's model load. In the clean-clone CI run of commit @COMMIT6A@ on 2 cores the whole characterisation stage took @DRIVECI@.
+   The 415 transients with their calibration instances took 1,285 s of ngspice in a ``kept characterize -j 6`` run, the output capacitance 19 s and the fits of C_out 32 s, against a plan of about 370 transients in 4 minutes on 2 cores. a22o_1 (204 transients, 548 s) and mux2_4 (101 transients, 455 s) take most of it. Each buf_8 transient costs about 1.5 s of simulation and up to 2 s of measures on top of the shard's model load. In the clean-clone CI run of commit @COMMIT6A@ on 2 cores the whole characterisation stage took @DRIVECI@.
 
 Planned rules
 -------------

@@ -13,6 +13,8 @@
 #include "kit/verilog.hpp"
 #include "liberty/header.hpp"
 #include "liberty/reader.hpp"
+#include "stage/calibrate.hpp"
+#include "stage/evaluate.hpp"
 
 #include <algorithm>
 #include <chrono>
@@ -366,22 +368,30 @@ static bool drive_cell(const Bench& bench, const KitCell& kit_cell, const std::v
                        const std::function<double(const Sample&)>& estimate_stop, CellReport& report) {
     const Settings& settings = *bench.settings;
     const auto& header = bench.header;
-    auto loads = drive_loads(geometric(settings.min_load, max_capacitance, settings.load_points),
-                             settings.drive_loads_between);
+    auto table_loads = geometric(settings.min_load, max_capacitance, settings.load_points);
+    auto loads = drive_loads(table_loads, settings.drive_loads_between);
+    stage::PiLoad calibration{settings.min_load, settings.calibration_resistance, table_loads.at(4)};
+    std::size_t runs_per_transient = loads.size() + 1;
     auto levels = drive_levels();
     std::string output = strings::lower(bench.output);
 
-    // Place one instance and one load for each drive load
+    // Place one instance and one load for each drive load, and one more on the calibration load
     std::string instances, measures_text, echo;
-    for (std::size_t load = 0; load < loads.size(); ++load) {
-        std::string node = "y" + std::to_string(load + 1);
+    for (std::size_t load = 0; load < runs_per_transient; ++load) {
+        std::string index = std::to_string(load + 1), node = "y" + index;
         std::string ports;
         for (const auto& port : kit_cell.ports) {
             std::string name = strings::lower(port);
             ports += (ports.empty() ? "" : " ") + (name == output ? node : name);
         }
-        instances += "x" + std::to_string(load + 1) + " " + ports + " " + bench.cell + "\n";
-        instances += "c" + std::to_string(load + 1) + " " + node + " 0 " + number(loads[load]) + "\n";
+        instances += "x" + index + " " + ports + " " + bench.cell + "\n";
+        if (load < loads.size()) {
+            instances += "c" + index + " " + node + " 0 " + number(loads[load]) + "\n";
+        } else {
+            instances += "c" + index + " " + node + " 0 " + number(calibration.c1) + "\n";
+            instances += "r" + index + " " + node + " far" + index + " " + number(calibration.r) + "\n";
+            instances += "cfar" + index + " far" + index + " 0 " + number(calibration.c2) + "\n";
+        }
     }
     std::string names;
     for (std::size_t level = 0; level < levels.size(); ++level) names += " x" + std::to_string(level + 1);
@@ -417,10 +427,10 @@ static bool drive_cell(const Bench& bench, const KitCell& kit_cell, const std::v
             double stop = estimate_stop(heaviest) + ramp_time(header, transition, input_rises);
             double vin = bench.vdd * percent(input_rises ? header.input_threshold_pct_rise : header.input_threshold_pct_fall);
             runs.push_back({index, transition});
-            for (std::size_t load = 0; load < loads.size(); ++load) {
+            for (std::size_t load = 0; load < runs_per_transient; ++load) {
                 spice::Point point;
-                point.key = arc_name(arc) + "/" + edge_name(input_rises) + "/" + number(transition) + "s/load" +
-                            std::to_string(load + 1);
+                point.key = arc_name(arc) + "/" + edge_name(input_rises) + "/" + number(transition) + "s/" +
+                            (load < loads.size() ? "load" + std::to_string(load + 1) : std::string("calibration"));
                 point.values = {number(ramp_time(header, transition, input_rises)),
                                 number(stop / settings.drive_steps),
                                 number(stop),
@@ -439,8 +449,8 @@ static bool drive_cell(const Bench& bench, const KitCell& kit_cell, const std::v
     double before = report.ngspice_seconds;
     auto outcome = run_sweep(bench, "drive", files::read_text(settings.drive_template),
                              {{"instances", instances}, {"level_measures", measures_text}, {"level_echo", echo}},
-                             columns, measure_names, points, settings.drive_shard_runs * loads.size(), loads.size(),
-                             report);
+                             columns, measure_names, points, settings.drive_shard_runs * runs_per_transient,
+                             runs_per_transient, report);
     report.drive_runs = runs.size();
     report.drive_seconds = report.ngspice_seconds - before;
     if (outcome.failed > 0) return false;
@@ -490,14 +500,15 @@ static bool drive_cell(const Bench& bench, const KitCell& kit_cell, const std::v
             const auto& values = caps.at(index);
             double sum = 0;
             for (double value : values) sum += value;
-            table.c_out = sum / static_cast<double>(values.size());
+            table.c_out_ac = sum / static_cast<double>(values.size());
+            table.calibration_load = calibration;
         }
         stage::DriveCurves curves;
         curves.transition = runs[run].transition;
         curves.loads = loads;
         curves.levels = levels;
-        for (std::size_t load = 0; load < loads.size(); ++load) {
-            const auto& result = outcome.results[run * loads.size() + load];
+        for (std::size_t load = 0; load < runs_per_transient; ++load) {
+            const auto& result = outcome.results[run * runs_per_transient + load];
             double input = result.values.at("tin");
             std::vector<double> times;
             for (std::size_t level = 0; level < levels.size(); ++level) {
@@ -508,11 +519,25 @@ static bool drive_cell(const Bench& bench, const KitCell& kit_cell, const std::v
                     return false;
                 }
             }
-            curves.times.push_back(times);
+            (load < loads.size() ? curves.times.emplace_back() : curves.calibration) = times;
         }
         table.transitions.push_back(curves);
     }
-    for (auto& [index, table] : tables) report.drive.push_back(table);
+
+    // Fit each table's C_out on its calibration load
+    auto started = std::chrono::steady_clock::now();
+    for (auto& [index, table] : tables) {
+        std::string name = bench.cell + " " + table.related_pin + (table.when.empty() ? "" : " when " + table.when) +
+                           (table.output_rises ? " rise" : " fall");
+        try {
+            table.c_out = stage::fit_output_capacitance(table, stage::output_levels(header, table.output_rises), name);
+        } catch (const std::exception& error) {
+            report.failures.push_back(std::string("calibration: ") + error.what());
+            return false;
+        }
+        report.drive.push_back(table);
+    }
+    report.calibration_seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
     return true;
 }
 

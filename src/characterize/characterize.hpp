@@ -39,6 +39,7 @@ struct Settings {
     std::size_t drive_loads_between = 3;       // drive loads in each interval of the first grid's loads
     std::size_t drive_shard_runs = 9;          // drive transients a shard
     std::vector<double> capacitance_levels{0.25, 0.5, 0.75};   // output held at these shares of the supply
+    double calibration_resistance = 2000;      // ohm, from 0.5 fF at the pin to the fifth table load
     std::size_t shard_points = 200;            // each shard loads the models once, about 5 s
     spice::Options run;
 };
@@ -108,6 +109,7 @@ struct CellReport {
     std::size_t drive_runs = 0;          // transients of the driver current tables
     double drive_seconds = 0;
     double capacitance_seconds = 0;
+    double calibration_seconds = 0;      // fitting C_out, not ngspice
     std::vector<stage::DriveTable> drive;
 };
 

@@ -49,12 +49,16 @@ std::string write_drive(const std::vector<DriveTable>& tables, const std::vector
     for (const auto& comment : comments) out << "# " << comment << "\n";
     for (const auto& table : tables) {
         out << "table " << table.cell << " " << table.related_pin << " " << (table.when.empty() ? "-" : table.when) << " "
-            << (table.output_rises ? "rise" : "fall") << " " << number(table.c_out) << "\n";
+            << (table.output_rises ? "rise" : "fall") << " " << number(table.c_out) << " " << number(table.c_out_ac)
+            << "\n";
+        out << "calibration " << number(table.calibration_load.c1) << " " << number(table.calibration_load.r) << " "
+            << number(table.calibration_load.c2) << "\n";
         for (const auto& curves : table.transitions) {
             out << "transition " << number(curves.transition) << "\n";
             out << "levels" << join(curves.levels) << "\n";
             out << "loads" << join(curves.loads) << "\n";
             for (const auto& times : curves.times) out << "times" << join(times) << "\n";
+            if (!curves.calibration.empty()) out << "calibrated" << join(curves.calibration) << "\n";
         }
         out << "end\n";
     }
@@ -67,6 +71,7 @@ std::vector<DriveTable> read_drive(const std::string& text, const std::string& s
     std::string line;
     int number_of_line = 0;
     bool open = false;
+    bool calibrated = false;
     auto finish_curves = [&](const std::string& where) {
         if (!open || tables.back().transitions.empty()) return;
         const auto& curves = tables.back().transitions.back();
@@ -85,23 +90,30 @@ std::vector<DriveTable> read_drive(const std::string& text, const std::string& s
         if (keyword == "table") {
             if (open) throw std::runtime_error(where + ": a table starts before the last one ended");
             DriveTable table;
-            std::string edge, c_out;
-            if (!(words >> table.cell >> table.related_pin >> table.when >> edge >> c_out))
-                throw std::runtime_error(where + ": a table line needs a cell, a pin, a when, an edge and C_out");
+            std::string edge;
+            if (!(words >> table.cell >> table.related_pin >> table.when >> edge))
+                throw std::runtime_error(where + ": a table line needs a cell, a pin, a when, an edge and two C_out");
             if (table.when == "-") table.when.clear();
             if (edge != "rise" && edge != "fall") throw std::runtime_error(where + ": the edge '" + edge + "' is neither rise nor fall");
             table.output_rises = edge == "rise";
-            std::istringstream value(c_out);
-            auto parsed = numbers(value, where);
-            if (parsed.size() != 1 || parsed[0] < 0) throw std::runtime_error(where + ": C_out must be one number, 0 or more");
+            auto parsed = numbers(words, where);
+            if (parsed.size() != 2 || parsed[0] < 0 || parsed[1] < 0)
+                throw std::runtime_error(where + ": a table line ends in C_out and its small-signal value, each 0 or more");
             table.c_out = parsed[0];
-            std::string extra;
-            if (words >> extra) throw std::runtime_error(where + ": the table line has more than five words");
+            table.c_out_ac = parsed[1];
             tables.push_back(table);
             open = true;
+            calibrated = false;
         } else if (!open) {
             throw std::runtime_error(where + ": '" + keyword + "' stands outside a table");
+        } else if (keyword == "calibration") {
+            auto values = numbers(words, where);
+            if (values.size() != 3 || values[0] < 0 || values[1] < 0 || values[2] < 0 || calibrated)
+                throw std::runtime_error(where + ": a table has one calibration line of C1, R and C2, each 0 or more");
+            tables.back().calibration_load = {values[0], values[1], values[2]};
+            calibrated = true;
         } else if (keyword == "transition") {
+            if (!calibrated) throw std::runtime_error(where + ": the table has no calibration line");
             finish_curves(where);
             auto values = numbers(words, where);
             if (values.size() != 1 || !(values[0] > 0)) throw std::runtime_error(where + ": a transition must be one positive number");
@@ -109,7 +121,7 @@ std::vector<DriveTable> read_drive(const std::string& text, const std::string& s
             if (!list.empty() && !(values[0] > list.back().transition))
                 throw std::runtime_error(where + ": transitions must increase");
             list.push_back({values[0], {}, {}, {}});
-        } else if (keyword == "levels" || keyword == "loads" || keyword == "times") {
+        } else if (keyword == "levels" || keyword == "loads" || keyword == "times" || keyword == "calibrated") {
             auto& list = tables.back().transitions;
             if (list.empty()) throw std::runtime_error(where + ": '" + keyword + "' comes before any transition");
             auto values = numbers(words, where);
@@ -122,6 +134,11 @@ std::vector<DriveTable> read_drive(const std::string& text, const std::string& s
                 check_increasing(values, "loads", where);
                 if (!(values.front() > 0)) throw std::runtime_error(where + ": loads must be positive");
                 curves.loads = values;
+            } else if (keyword == "calibrated") {
+                if (values.size() != curves.levels.size() || !curves.calibration.empty())
+                    throw std::runtime_error(where + ": a transition has one calibrated line, a time for each level");
+                check_increasing(values, "calibrated times", where);
+                curves.calibration = values;
             } else {
                 if (curves.levels.empty() || curves.loads.empty())
                     throw std::runtime_error(where + ": times come before the levels and loads");

@@ -29,6 +29,7 @@ struct DriveCurves {
     std::vector<double> loads;                 // F, increasing
     std::vector<double> levels;                // increasing, in (0, 1)
     std::vector<std::vector<double>> times;    // [load][level], s after the input's delay threshold
+    std::vector<double> calibration;           // [level], the same driver into the table's calibration load
 };
 
 // Every input transition of one timing group and output edge, with the cell's output capacitance
@@ -38,6 +39,8 @@ struct DriveTable {
     std::string when;
     bool output_rises = true;
     double c_out = 0;                          // F, moved out of the curves onto the pin
+    double c_out_ac = 0;                       // F, the small-signal value that the fit starts from
+    PiLoad calibration_load;                   // the R-shielded load that c_out is fitted on
     std::vector<DriveCurves> transitions;      // increasing transition
 };
 

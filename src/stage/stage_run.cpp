@@ -278,8 +278,9 @@ StageResult run_stage(const DriveCurves& curves, double c_out, const PiLoad& loa
     const double near = load.r > 0 ? load.c1 : load.c1 + load.c2;
     const double start = drive.start_time(near);
 
-    // Step a fixed share of a lumped C1's swing, so that the step count sets how far the pin may run
-    const double step = drive.swing_time(near) / steps_per_swing;
+    // Step a fixed share of the swing of the whole load lumped, so that the step count sets how far the pin may
+    // run; the far branch is exact over a step, so a small C1 needs no finer step
+    const double step = drive.swing_time(load.c1 + load.c2) / steps_per_swing;
     const double end = start + steps * step;
     const double rate = resistive ? (1 / pin + 1 / far) / load.r : 0;
     const double decay = std::exp(-rate * step);

@@ -8,12 +8,12 @@
 
 namespace kept::stage {
 
-// Steps across the swing of a lumped load at C1. A pin whose far capacitance slows it takes more steps, and a
-// stage ends with an error when it has not reached the last level within its count.
+// Steps across the swing of the whole load lumped. A stage ends with an error when the pin has not reached the
+// last level within its count.
 constexpr int steps_per_swing = 10000;
 
-// Steps of a stage by default, about 500 swings of a lumped C1
-constexpr int default_steps = 5000000;
+// Steps of a stage by default, 20 such swings
+constexpr int default_steps = 200000;
 
 // Charging current of one curve at a level, (C_j + c_out) dx/dt in farads times swings per second.
 // The slope is taken in -ln(1 - x), in which an exponentially settling pin is a straight line, and the

@@ -1,4 +1,5 @@
 // Stage queries against a library and current tables of the test's own
+#include "stage/calibrate.hpp"
 #include "stage/drive_file.hpp"
 #include "stage/evaluate.hpp"
 #include "stage/stage_run.hpp"
@@ -150,10 +151,10 @@ TEST(StageEvaluate, RefusesBadInputByName) {
     query.transition = 9.9 * pico;
     refused(query, "stage sky130_fd_sc_hd__inv_1 A rise");
 
-    // A far capacitance that needs more steps than the count allows
+    // A load that needs more steps than the count allows
     query = good;
-    query.load = {8 * femto, 1000, 2000 * femto};
-    query.steps = 20000;
+    query.load = {8 * femto, 1000, 50 * femto};
+    query.steps = 1000;
     refused(query, "stage sky130_fd_sc_hd__inv_1 A rise");
     query.steps = kept::stage::default_steps;
     EXPECT_NO_THROW(evaluate(library, tables, query));
@@ -197,4 +198,34 @@ TEST(StageEvaluate, DriveFileRoundTripAndGarbledLines) {
     fails("end\n", "");
     EXPECT_THROW(read_drive("", "empty.drive"), std::runtime_error);
     EXPECT_THROW(read_drive(text.substr(0, text.size() / 4), "cut.drive"), std::runtime_error);
+}
+
+TEST(StageCalibration, FitRecoversTheOutputCapacitance) {
+    std::printf("a calibration load run by the model at C_out = 2 fF gives back 2 fF from a small-signal 3 fF\n");
+    DriveTable table = resistor_table(false);
+    table.c_out_ac = 3 * femto;
+    table.calibration_load = {0.5 * femto, 2000, 20 * femto};
+    auto levels = output_levels(inverter_library().header, false);
+    for (auto& curves : table.transitions) {
+        auto run = run_stage(curves, 2 * femto, table.calibration_load, levels, default_steps, "calibration");
+        curves.calibration = run.times;
+    }
+    double fitted = fit_output_capacitance(table, levels, "calibration");
+    EXPECT_NEAR(fitted, 2 * femto, 1e-3 * femto);
+    EXPECT_NEAR(calibration_error(table, 2 * femto, levels, "calibration"), 0, 1e-12);
+    EXPECT_GT(calibration_error(table, 3 * femto, levels, "calibration"), calibration_error(table, 2.5 * femto, levels, "calibration"));
+
+    // A fit at the range's end, a table with no calibration run, no calibration load, or no small-signal value
+    table.c_out_ac = 0.8 * femto;
+    EXPECT_NEAR(fit_output_capacitance(table, levels, "calibration"), 1.6 * femto, 1e-3 * femto);
+    table.c_out_ac = 3 * femto;
+    DriveTable missing = table;
+    missing.transitions[1].calibration.clear();
+    EXPECT_THROW(fit_output_capacitance(missing, levels, "calibration"), std::runtime_error);
+    DriveTable unloaded = table;
+    unloaded.calibration_load = {};
+    EXPECT_THROW(fit_output_capacitance(unloaded, levels, "calibration"), std::runtime_error);
+    DriveTable no_value = table;
+    no_value.c_out_ac = 0;
+    EXPECT_THROW(fit_output_capacitance(no_value, levels, "calibration"), std::runtime_error);
 }

@@ -197,7 +197,7 @@ A sweep is cut into shards of about 200 points, and each shard is one ngspice pr
 build/cmake/kept characterize --corner tt_025C_1v80 --cells inv_1,nor2_2,a22o_1,mux2_4,clkbuf_4,buf_8 -j 8
 ```
 
-The same command writes the driver current tables to `build/drive/kept_hd__tt_025C_1v80.drive`: every kept timing group and output edge is run, at each index transition, into 22 lumped loads side by side in one transient, and the pin is timed at 52 levels of its swing. It also measures each cell's output capacitance. The tables feed `kept stage` and are not part of the Liberty. `--no-drive` leaves them out.
+The same command writes the driver current tables to `build/drive/kept_hd__tt_025C_1v80.drive`: every kept timing group and output edge is run, at each index transition, into 22 lumped loads side by side in one transient, and the pin is timed at 52 levels of its swing. A 23rd instance on an R-shielded calibration load fits each group's output capacitance. The tables feed `kept stage` and are not part of the Liberty. `--no-drive` leaves them out.
 
 ## Driver stages
 
@@ -213,7 +213,7 @@ build/cmake/kept stage --cell buf_8 --pin A --edge rise --transition-ps 86 --c1-
 | `--edge` | the input edge, `rise` or `fall` |
 | `--transition-ps` | the Liberty transition at the input |
 | `--c1-ff`, `--r-ohm`, `--c2-ff` | the pi load, or `--net FILE` to reduce a net file to its pi load at the source node (`--segments` pi segments an edge, R and C only) |
-| `--steps` | integration steps that the stage may take (5,000,000), each a 10,000th of a lumped C1's swing |
+| `--steps` | integration steps that the stage may take (200,000), each a 10,000th of the whole load's lumped swing |
 
 A transition outside the index range of the timing group is refused, not extrapolated. A cell or pin that the library does not have, a `when` that no group of the arc has, a net whose pi load does not exist, and a pin that does not reach its last level within the steps are each refused with a message that names them, and the command exits 1. `doc/method.rst` (Driver stage) gives the model and its measured errors.
 
