@@ -308,7 +308,7 @@ The scan's order would give 4 b2 - 7 b1^2 instead. The same page prints the pole
 Pole classes and delay
 ----------------------
 
-The class follows zeta = b1 / (2 sqrt(b2)): real above 1 + 1e-3, complex below 1 - 1e-3, and double in between. The exact two-pole delay solves the response of 1 / (1 + b1 s + b2 s^2) to a step or a ramp in closed form on the class's branch and finds the first crossing of each level: it steps forward by a sixty-fourth of the shorter of b1 and the ringing period until the response reaches the level, then solves in that bracket with Boost.Math's TOMS 748 to 1e-13 relative. An underdamped response that overshoots and comes back through the level is never timed at its later crossing. The double class uses the double pole at -2/b1. Across the class boundaries the exact delay moves by at most 0.13% between neighbouring points, and between zeta 0.95 and 1.05 in steps of 1e-3 by at most 0.17% (``PolesExact`` tests, step and ramps of 1, 3 and 10 b1, 50% and 90%). A lumped series RLC in ngspice that realises the same two-pole function agrees with the solver to 1.2e-6 at zeta 0.1 with a step and at zeta 0.3 with a ramp of 3 b1.
+The class follows zeta = b1 / (2 sqrt(b2)): real above 1 + 1e-3, complex below 1 - 1e-3, and double in between. The exact two-pole delay solves the response of 1 / (1 + b1 s + b2 s^2) to a step or a ramp in closed form on the class's branch and finds the first crossing of each level: it brackets the crossing in a stretch where the response only rises, then solves in that bracket with Boost.Math's TOMS 748 to 1e-13 relative. The step response of real and double poles only rises, and so does its average over a ramp, so the search doubles its span past the ramp's end, from b1, until the level is reached. A ringing step response rises until its first peak at pi / beta, which lies above 1. Under a ramp it rises as long as the ramp does, because its slope is then the step response, which is never negative. After the ramp its slope is a damped sinusoid, so the response rises and falls between zeros half a period apart, and the first stretch that ends at or above the level holds the crossing. An underdamped response that overshoots and comes back through the level is never timed at its later crossing. ``PolesExact.CrossingMatchesAFineWalk`` holds the search to a walk in steps of a 512th of the shortest of b1, the ringing period and the ramp, bisected in the first step that reaches the level, on 546 crossings (zeta 0.05 to 100, a step and ramps up to 30 b1, levels 10% to 99%). They agree within 4.3e-14, and the bound is 1e-9. The double class uses the double pole at -2/b1. Across the class boundaries the exact delay moves by at most 0.13% between neighbouring points, and between zeta 0.95 and 1.05 in steps of 1e-3 by at most 0.17% (``PolesExact`` tests, step and ramps of 1, 3 and 10 b1, 50% and 90%). A lumped series RLC in ngspice that realises the same two-pole function agrees with the solver to 1.2e-6 at zeta 0.1 with a step and at zeta 0.3 with a ramp of 3 b1.
 
 The document's closed forms are printed for comparison only. Its K_r = 2.36 and K_c = 1.66 hold for a step at 90%, and for any other level KEPT gives no value rather than guess one. K_d solves K = ln((1 + K) / (1 - v)), which gives 3.8897 at 90% (so 1.945 b1, printed as 1.95 b1 in the document) and 1.678 at 50%. Elmore is ln(1 / (1 - v)) b1, and Sakurai's form is the document's 90% one, 1.02 RC + 2.3 (R_S (C + C_T) + R C_T).
 

@@ -18,8 +18,8 @@ namespace {
 
 constexpr double pi = boost::math::constants::pi<double>();
 
-// Crossing search
-constexpr int steps_per_scale = 64;
+// Crossing search: spans of b1 past the ramp, and half periods of a ringing response
+constexpr double search_span_limit = 1e12;
 constexpr long search_step_limit = 50'000'000;
 constexpr double root_tolerance = 1e-13;
 constexpr std::uintmax_t root_iteration_limit = 200;
@@ -215,36 +215,70 @@ double crossing_time(double b1, double b2, double ramp, double level) {
     check_level(level, "level");
     check_ramp(ramp);
     TwoPole system = make_two_pole(b1, b2);
-    auto excess = [&](double time) { return ramp_response(system, ramp, time) - level; };
+    auto excess = [&](double time) {
+        double value = ramp_response(system, ramp, time) - level;
+        if (!std::isfinite(value)) throw std::runtime_error("two-pole response is not finite at t = " + text(time));
+        return value;
+    };
+    auto solve = [&](double low, double high, double value_low, double value_high) {
+        double time = solve_bracket(excess, low, high, value_low, value_high);
+        if (!std::isfinite(time)) throw std::runtime_error("crossing time is not finite");
+        return time;
+    };
+    auto never = [&]() {
+        return std::runtime_error("response of b1 = " + text(b1) + ", b2 = " + text(b2) + ", ramp = " + text(ramp) +
+                                  " never reaches " + text(level));
+    };
 
-    // Step below b1 and the ringing period, and below the ramp while the input rises
-    double scale = b1;
-    if (system.pole_class == PoleClass::complex) scale = std::min(scale, 2 * pi / system.spread);
-    const double step = scale / steps_per_scale;
-    const double rise_step = std::min(step, ramp / steps_per_scale);
-
-    // Walk forward to the first sample at or above the level
-    double before = 0;
-    double value_before = -level;
-    for (long count = 0; count < search_step_limit; ++count) {
-        bool rising = ramp > 0 && before < ramp;
-        double after = before + (rising ? rise_step : step);
-        if (rising && after > ramp) after = ramp;
-
-        double value_after = excess(after);
-        if (!std::isfinite(value_after))
-            throw std::runtime_error("two-pole response is not finite at t = " + text(after));
-
-        if (value_after >= 0) {
-            double time = solve_bracket(excess, before, after, value_before, value_after);
-            if (!std::isfinite(time)) throw std::runtime_error("crossing time is not finite");
-            return time;
+    // Real and double poles give a step response that only rises, and so does its average over the ramp.
+    // Double the span past the ramp until the level is reached.
+    const double low_value = -level;
+    if (system.pole_class != PoleClass::complex) {
+        double low = 0;
+        double value = low_value;
+        for (double span = 0; span <= search_span_limit * b1; span = span > 0 ? 2 * span : b1) {
+            double high = ramp + span;
+            if (high <= 0) continue;
+            double high_value = excess(high);
+            if (high_value >= 0) return solve(low, high, value, high_value);
+            low = high;
+            value = high_value;
         }
-        before = after;
-        value_before = value_after;
+        throw never();
     }
-    throw std::runtime_error("response of b1 = " + text(b1) + ", b2 = " + text(b2) + ", ramp = " + text(ramp) +
-                             " never reaches " + text(level));
+
+    // A ringing step response rises until its first peak at pi / beta, which lies above 1
+    if (ramp == 0) {
+        const double half_period = pi / system.spread;
+        double high_value = excess(half_period);
+        if (high_value < 0) throw never();
+        return solve(0, half_period, low_value, high_value);
+    }
+
+    // While the ramp rises, the response rises with the step response's own value, which is never negative
+    double ramp_value = excess(ramp);
+    if (ramp_value >= 0) return solve(0, ramp, low_value, ramp_value);
+
+    // After the ramp the slope is Re[W e^(q t)] / ramp with W = (1 - j ratio)(e^(-q ramp) - 1), so the response
+    // rises and falls between the zeros of cos(beta t + arg W), half a period apart. Take the first stretch that
+    // ends at or above the level. Scaling W by e^(-alpha ramp) keeps its angle and avoids an overflow.
+    std::complex<double> pole(-system.rate, system.spread);
+    std::complex<double> weight(1, -system.ratio);
+    std::complex<double> change = system.rate * ramp < 1
+                                      ? complex_expm1(-pole * ramp)
+                                      : std::polar(1.0, -system.spread * ramp) - std::exp(-system.rate * ramp);
+    double angle = std::arg(weight * change);
+    double first = std::floor((system.spread * ramp + angle - pi / 2) / pi) + 1;
+    double low = ramp;
+    double value = ramp_value;
+    for (long count = 0; count < search_step_limit; ++count) {
+        double high = std::max((pi / 2 + (first + count) * pi - angle) / system.spread, low);
+        double high_value = excess(high);
+        if (high_value >= 0) return solve(low, high, value, high_value);
+        low = high;
+        value = high_value;
+    }
+    throw never();
 }
 
 double exact_delay(double b1, double b2, double ramp, double in_level, double out_level) {

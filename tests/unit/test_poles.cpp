@@ -319,6 +319,39 @@ TEST(PolesExact, FirstCrossingOfRingingResponse) {
         EXPECT_LT(response(point.b1, point.b2, 0, time), 0.5) << "t = " << time;
 }
 
+TEST(PolesExact, CrossingMatchesAFineWalk) {
+    // Walk the response in steps of a 512th of b1, the ringing period and the ramp, then bisect the first
+    // step that reaches the level, and hold the crossing search to it
+    double worst = 0;
+    std::size_t cases = 0;
+    for (double zeta : {0.05, 0.1, 0.3, 0.7, 0.98, 0.9995, 1.0, 1.0005, 1.002, 1.5, 5.0, 30.0, 100.0})
+        for (double ramp_ratio : {0.0, 0.1, 0.5, 1.0, 3.0, 10.0, 30.0})
+            for (double level : {0.1, 0.2, 0.5, 0.8, 0.9, 0.99}) {
+                Coefficients point = at_damping(zeta);
+                double ramp = ramp_ratio * point.b1;
+                double scale = point.b1;
+                if (4 * point.b2 > point.b1 * point.b1)
+                    scale = std::min(scale, 4 * pi * point.b2 / std::sqrt(4 * point.b2 - point.b1 * point.b1));
+                if (ramp > 0) scale = std::min(scale, ramp);
+                double step = scale / 512;
+                double before = 0;
+                while (response(point.b1, point.b2, ramp, before + step) < level) before += step;
+                double after = before + step;
+                for (int halving = 0; halving < 100; ++halving) {
+                    double middle = before + (after - before) / 2;
+                    (response(point.b1, point.b2, ramp, middle) < level ? before : after) = middle;
+                }
+                double found = crossing_time(point.b1, point.b2, ramp, level);
+                double error = relative(found, after);
+                worst = std::max(worst, error);
+                ++cases;
+                EXPECT_LE(error, 1e-9) << describe(zeta, ramp_ratio, level) << ": " << found << " s against "
+                                       << after << " s";
+            }
+    std::cout << "[ poles    ] " << cases << " crossings against a fine walk, largest relative difference " << worst
+              << std::endl;
+}
+
 TEST(PolesSpice, UnderdampedAgainstNgspice) {
     // ngspice 45 must be present
     FILE* pipe = ::popen("ngspice -v 2>&1", "r");
