@@ -11,14 +11,14 @@ STEPS ?= 2000
 
 PYTHON := /usr/bin/python3
 FAULT_CASES := table2-19,table1-2,table2-5,table4-5
-UNIT_CASES := TreeLumping.*:TreeStateSpace.*:UnitsFormat.*:Program.Line*:Program.Net*:FitTruncation.*:FitHistogram.*:PolesExact.TransitionRefusesEqualOrSwappedLevels
+UNIT_CASES := TreeLumping.*:TreeWholeNetwork.*:UnitsFormat.*:Program.Line*:Program.Net*:FitTruncation.*:FitHistogram.*:PolesExact.TransitionRefusesEqualOrSwappedLevels
 
 # Paths under the tree are hashed relative to it, so that a copy of the tree hits the same entries
 export CCACHE_DIR ?= $(CURDIR)/$(BUILD)/ccache
 export CCACHE_BASEDIR := $(CURDIR)
 export CCACHE_NOHASHDIR := 1
 
-.PHONY: run test deps build characterize paper fit generated unit yosys pending fault-cases unit-cases signoff convergence
+.PHONY: run test deps build characterize paper fit generated unit bench yosys pending fault-cases unit-cases signoff convergence
 
 run: characterize paper fit
 	@echo "== summary"
@@ -26,7 +26,7 @@ run: characterize paper fit
 	@tail -n 1 $(BUILD)/paper.out
 	@tail -n 1 $(BUILD)/fit.out
 
-test: run generated unit yosys pending fault-cases signoff
+test: run generated unit bench yosys pending fault-cases signoff
 
 deps:
 	@$(STAGE) deps tools/install_deps.sh
@@ -50,6 +50,10 @@ generated: deps
 
 unit: build
 	@$(STAGE) unit sh -c 'cd $(BUILD)/cmake && ctest --output-on-failure -j $(JOBS)'
+
+# Time KEPT's figures per net for the log. The stage fails only when the bench cannot run.
+bench: build
+	@$(STAGE) bench $(KEPT) bench
 
 # Map the adder and multiplexer on the library just written and prove the netlist equal to the RTL
 yosys: characterize

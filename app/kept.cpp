@@ -21,6 +21,7 @@
 #include "net/sinks.hpp"
 #include "net/units.hpp"
 #include "paper/paper.hpp"
+#include "poles/net_figures.hpp"
 #include "poles/poles.hpp"
 
 #include <boost/program_options.hpp>
@@ -41,6 +42,7 @@
 #include <sstream>
 #include <string>
 #include <thread>
+#include <tuple>
 #include <vector>
 
 namespace fs = std::filesystem;
@@ -58,6 +60,7 @@ const char* const usage =
     "usage: kept COMMAND [options]\n"
     "\n"
     "commands:\n"
+    "  bench          time per net of KEPT's figures for a line and a tree of growing size\n"
     "  characterize   simulate cells in ngspice and write KEPT's Liberty\n"
     "  check pending  read signoff/pending and fail on a row that names an accuracy gate\n"
     "  compare        largest relative table difference between two KEPT libraries\n"
@@ -278,13 +281,6 @@ std::string figure_text(const kept::poles::Figure& figure, const std::string& un
     return text + ", the core's figure outside the domain (" + figure.domain.reason + ")" + worst;
 }
 
-// The output whose table serves a threshold, if any
-std::optional<kept::poles::Output> output_at(double level, const kept::poles::Levels& levels) {
-    if (level == levels.delay) return kept::poles::Output::delay;
-    if (level == 0.9) return kept::poles::Output::delay90;
-    return std::nullopt;
-}
-
 int line(const std::vector<std::string>& arguments) {
     std::map<std::string, std::string> text;
     double level = 0.5;
@@ -342,7 +338,7 @@ int line(const std::vector<std::string>& arguments) {
     double transition = ramp * (levels.high - levels.low) / levels.derate;
     double core = kept::poles::exact_delay(k.b1, k.b2, ramp, levels.input, level);
     std::printf("exact two-pole delay  %s\n", format(core, "s").c_str());
-    auto output = output_at(level, levels);
+    auto output = kept::poles::output_at(level, levels);
     if (output) {
         auto figure = model.figure(*output, path, transition, levels);
         std::printf("KEPT delay            %s\n", figure_text(figure, "s").c_str());
@@ -406,16 +402,13 @@ int net_command(const std::vector<std::string>& arguments) {
     std::string models = default_models, corner = "tt_025C_1v80";
     int segments = 2;
     double level = 0.5;
-    int whole_limit = 2000;
     po::options_description options("kept net FILE");
     options.add_options()
         ("help", "list the options")
-        ("segments", po::value(&segments)->default_value(segments), "segments an edge on the main path")
+        ("segments", po::value(&segments)->default_value(segments), "segments an edge")
         ("model", po::value(&model_name)->default_value(model_name), "segment model: L, T or pi")
         ("threshold", po::value(&level)->default_value(level), "output threshold as a fraction of the swing")
         ("liberty", po::value(&liberty_path)->default_value(liberty_path), "KEPT's Liberty, for cell pin loads")
-        ("whole-limit", po::value(&whole_limit)->default_value(whole_limit),
-         "compare with the whole network when it has at most this many segments")
         ("models", po::value(&models)->default_value(models), "folder of the fitted tables")
         ("corner", po::value(&corner)->default_value(corner), "kit corner whose thresholds the tables use")
         ("file", po::value(&file), "the net file");
@@ -434,39 +427,34 @@ int net_command(const std::vector<std::string>& arguments) {
         return pin_load(*library, liberty_path, cell, pin);
     };
     auto net = kept::net::read_net(file, pin_capacitance);
-
-    int total_segments = static_cast<int>(net.edges.size()) * segments;
-    bool compare_whole = total_segments <= whole_limit;
     double ramp = net.source.ramp;
     auto levels = kit_levels(corner);
     auto delay_model = kept::poles::DelayModel::load(models);
-    auto output = output_at(level, levels);
-    double transition = ramp * (levels.high - levels.low) / levels.derate;
 
     // Every sink's row first, so that an error leaves no partial table
+    auto figures = kept::poles::net_figures(net, model, segments, level, delay_model, levels);
     using kept::units::format;
     std::vector<double> delays;
     std::vector<std::string> rows, notes;
     char text[400];
-    for (const auto& sink : net.sinks) {
-        auto path = kept::poles::tree_path(net, sink.node, model, segments);
-        double b1 = path.b1, b2 = path.b2;
+    for (std::size_t index = 0; index < figures.size(); ++index) {
+        const auto& sink = net.sinks[index];
+        const auto& figure = figures[index];
+        double b1 = figure.path.b1, b2 = figure.path.b2;
         auto pole_class = kept::poles::classify(b1, b2);
-        double core = kept::poles::exact_delay(b1, b2, ramp, levels.input, level);
-        double delay = core;
+        double delay = figure.core;
         std::string domain = "n/a";
-        if (output) {
-            auto figure = delay_model.figure(*output, path, transition, levels);
-            delay = figure.value;
-            domain = figure.domain.inside ? "inside" : "outside";
-            if (!figure.domain.inside) {
+        if (figure.delay) {
+            delay = figure.delay->value;
+            domain = figure.delay->domain.inside ? "inside" : "outside";
+            if (!figure.delay->domain.inside) {
                 std::snprintf(text, sizeof text, "%s: delay outside the domain, %s; the core's figure, worst error "
-                              "measured outside %.1f%%", sink.node.c_str(), figure.domain.reason.c_str(),
-                              100 * figure.outside_error);
+                              "measured outside %.1f%%", sink.node.c_str(), figure.delay->domain.reason.c_str(),
+                              100 * figure.delay->outside_error);
                 notes.push_back(text);
             }
         }
-        auto slew = delay_model.figure(kept::poles::Output::transition, path, transition, levels);
+        const auto& slew = figure.transition;
         if (!slew.domain.inside) {
             std::snprintf(text, sizeof text, "%s: transition outside the domain, %s; worst error measured outside %.1f%%",
                           sink.node.c_str(), slew.domain.reason.c_str(), 100 * slew.outside_error);
@@ -483,26 +471,21 @@ int net_command(const std::vector<std::string>& arguments) {
         std::snprintf(text, sizeof text, "%-8s %12s %14.6g %8.4f %-8s %12s %-8s %12s %12s %12s %12s", sink.node.c_str(),
                       format(b1, "s").c_str(), b2, kept::poles::damping(b1, b2),
                       kept::poles::class_name(pole_class).c_str(), format(delay, "s").c_str(), domain.c_str(),
-                      format(slew.value, "s").c_str(), format(core, "s").c_str(), document.c_str(), elmore.c_str());
+                      format(slew.value, "s").c_str(), format(figure.core, "s").c_str(), document.c_str(),
+                      elmore.c_str());
         std::string row = text;
-        if (compare_whole) {
-            // Zeros of a sink's transfer function can make the whole network's b2 negative
-            auto whole = kept::moments::state_space(net, sink.node, model, segments);
-            if (whole.b2 > 0) {
-                double whole_delay = kept::poles::exact_delay(whole.b1, whole.b2, ramp, levels.input, level);
-                std::snprintf(text, sizeof text, " %12s %+8.2f%%", format(whole_delay, "s").c_str(),
-                              100 * (core - whole_delay) / whole_delay);
-            } else {
-                std::snprintf(text, sizeof text, " %12s %9s", "b2 <= 0", "none");
-                char note[240];
-                std::snprintf(note, sizeof note, "%s: whole-network b2 = %.6g s^2 is not positive, because the sink's "
-                              "transfer function has zeros, so there is no whole-net delay or lumping error; KEPT's "
-                              "figures use the main path", sink.node.c_str(), whole.b2);
-                notes.push_back(note);
-            }
-            row += text;
+        if (figure.whole.b2 > 0) {
+            std::snprintf(text, sizeof text, " %12s %+8.2f%%", format(figure.whole_delay, "s").c_str(),
+                          100 * (figure.core - figure.whole_delay) / figure.whole_delay);
+        } else {
+            std::snprintf(text, sizeof text, " %12s %9s", "b2 <= 0", "none");
+            char note[240];
+            std::snprintf(note, sizeof note, "%s: whole-network b2 = %.6g s^2 is not positive, because the sink's "
+                          "transfer function has zeros, so there is no whole-net delay or lumping error; KEPT's "
+                          "figures use the main path", sink.node.c_str(), figure.whole.b2);
+            notes.push_back(note);
         }
-        rows.push_back(row);
+        rows.push_back(row + text);
         delays.push_back(delay);
     }
     auto worst = kept::net::worst_sink(delays);
@@ -513,21 +496,113 @@ int net_command(const std::vector<std::string>& arguments) {
                   "threshold %.3g\n", net.name.c_str(), file.c_str(), net.edges.size(), net.sinks.size(),
                   model_name.c_str(), segments, ramp > 0 ? ("a ramp of " + format(ramp, "s")).c_str() : "a step", level);
     out << text;
-    std::snprintf(text, sizeof text, "%-8s %12s %14s %8s %-8s %12s %-8s %12s %12s %12s %12s", "sink", "b1", "b2 (s^2)",
-                  "zeta", "class", "KEPT", "domain", "transition", "core", "document", "Elmore");
+    std::snprintf(text, sizeof text, "%-8s %12s %14s %8s %-8s %12s %-8s %12s %12s %12s %12s %12s %9s\n", "sink", "b1",
+                  "b2 (s^2)", "zeta", "class", "KEPT", "domain", "transition", "core", "document", "Elmore",
+                  "whole net", "lumping");
     out << text;
-    if (compare_whole) {
-        std::snprintf(text, sizeof text, " %12s %9s", "whole net", "lumping");
-        out << text;
-    }
-    out << "\n";
     for (const auto& row : rows) out << row << "\n";
     out << "worst sink: " << net.sinks[worst].node << ", " << format(delays[worst], "s") << "\n";
     for (const auto& note : notes) out << note << "\n";
-    if (compare_whole)
-        out << "lumping is the core's main-path delay against the whole network's b1 and b2, off-path resistance "
-               "and inductance kept\n";
+    out << "lumping is the core's main-path delay against the whole network's b1 and b2, off-path resistance "
+           "and inductance kept\n";
     std::cout << out.str() << std::flush;
+    return 0;
+}
+
+// A net of met3 lines from a 100 ohm source with a 100 ps ramp, each sink 10 fF
+using BenchEdge = std::tuple<std::string, std::string, double>;   // from, to and length in um
+
+kept::net::Net bench_net(const std::string& name, const std::vector<BenchEdge>& edges,
+                         const std::vector<std::string>& sinks) {
+    constexpr double micron = 1e-6;
+    kept::net::Net net;
+    net.name = name;
+    net.source.node = std::get<0>(edges.front());
+    net.source.rs = 100;
+    net.source.ramp = 100e-12;
+    net.nodes.push_back(net.source.node);
+    for (const auto& [from, to, length_um] : edges) {
+        kept::net::Edge edge;
+        edge.name = from + "-" + to;
+        edge.from = from;
+        edge.to = to;
+        edge.length = length_um * micron;
+        edge.r = 0.1567 * length_um;
+        edge.l = 0.246e-12 * length_um;
+        edge.c = 0.215e-15 * length_um;
+        net.edges.push_back(edge);
+        net.nodes.push_back(to);
+    }
+    for (const auto& node : sinks) {
+        kept::net::Sink sink;
+        sink.node = node;
+        sink.load = 10e-15;
+        net.sinks.push_back(sink);
+    }
+    return net;
+}
+
+// Time per net of KEPT's figures at every sink, in process, for a line and a tree of growing size
+int bench_command(const std::vector<std::string>& arguments) {
+    std::string models = default_models, corner = "tt_025C_1v80";
+    po::options_description options("kept bench");
+    options.add_options()
+        ("help", "list the options")
+        ("models", po::value(&models)->default_value(models), "folder of the fitted tables")
+        ("corner", po::value(&corner)->default_value(corner), "kit corner whose thresholds the tables use");
+    po::variables_map values;
+    if (parse_options(arguments, options, values)) return 0;
+
+    // Load the thresholds and the tables once. The loads are capacitors, so no Liberty is read.
+    auto levels = kit_levels(corner);
+    auto delay_model = kept::poles::DelayModel::load(models);
+    const double level = 0.5;
+    const auto model = kept::moments::Segment::pi;
+    const std::vector<kept::net::Net> nets{
+        bench_net("line", {{"a", "b", 1000}}, {"b"}),
+        bench_net("tree", {{"a", "m", 500}, {"m", "b", 500}, {"b", "c", 500}, {"b", "d", 700}}, {"c", "d"})};
+
+    // Time a fixed count of nets, so that every run does the same work
+    auto time_per_net = [&](const kept::net::Net& net, int segments, int repetitions, double& worst) {
+        auto started = std::chrono::steady_clock::now();
+        for (int count = 0; count < repetitions; ++count) {
+            auto figures = kept::poles::net_figures(net, model, segments, level, delay_model, levels);
+            worst = 0;
+            for (const auto& figure : figures)
+                worst = std::max(worst, figure.delay ? figure.delay->value : figure.core);
+        }
+        return std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count() / repetitions;
+    };
+
+    using kept::units::format;
+    std::printf("time per net of KEPT's figures (b1, b2, delay and transition at every sink, with the whole-network "
+                "column), pi segments, threshold %.3g, one thread\n", level);
+    std::printf("the thresholds and the tables are loaded once, and no Liberty is read because the loads are "
+                "capacitors\n");
+    std::printf("%-6s %6s %9s %6s %12s %14s %9s %12s\n", "net", "edges", "segments", "sinks", "repetitions",
+                "time per net", "ratio", "worst delay");
+    const std::pair<int, int> sizes[] = {{8, 40000}, {64, 20000}, {512, 5000}, {4096, 1000}};
+    for (const auto& net : nets) {
+        double previous = 0;
+        for (const auto& [total, repetitions] : sizes) {
+            const int edges = static_cast<int>(net.edges.size());
+            double worst = 0;
+            double seconds = time_per_net(net, total / edges, repetitions, worst);
+            char ratio[16] = "";
+            if (previous > 0) std::snprintf(ratio, sizeof ratio, "%.2f", seconds / previous);
+            std::printf("%-6s %6d %9d %6zu %12d %14s %9s %12s\n", net.name.c_str(), edges, total, net.sinks.size(),
+                        repetitions, format(seconds, "s").c_str(), ratio, format(worst, "s").c_str());
+            previous = seconds;
+        }
+    }
+
+    // Hold a 60-segment net to the goal, as a note
+    for (const auto& net : nets) {
+        double worst = 0;
+        double seconds = time_per_net(net, 60 / static_cast<int>(net.edges.size()), 40000, worst);
+        std::printf("%s of 60 segments: %s a net, against a goal of 7 us (%s)\n", net.name.c_str(),
+                    format(seconds, "s").c_str(), seconds <= 7e-6 ? "met" : "not met");
+    }
     return 0;
 }
 
@@ -861,6 +936,7 @@ int main(int argc, char** argv) {
         if (command == "line") return line(arguments);
         if (command == "paper") return paper(arguments);
         if (command == "net") return net_command(arguments);
+        if (command == "bench") return bench_command(arguments);
         if (command == "stage") return stage_command(arguments);
         if (command == "fit") return fit_command(arguments, false);
         if (command == "check" && !arguments.empty() && arguments[0] == "fit")

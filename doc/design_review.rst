@@ -225,7 +225,7 @@ The four-pole rule was reviewed by a reviewer who had no part in it, with the re
      - Lumping off-path subtrees corrupts b3 and b4, which the study's lumped tree reference could not see. On Table 4 at N4 the four-pole core is 24.0%, 9.0%, 10.3% and 31.2% off on rows 1 to 4, where the two-pole core is 11.2%, 4.2%, 3.7% and 5.0% off.
      - high
      - The model stays on b1 and b2, which lumping leaves exact for b1 and close for b2.
-     - built: KEPT stays on b1 and b2; lumping's share of b2 bounds the domain at 5% (``TreeLumping.TwoBranchesAgainstHandAndStateSpace``)
+     - built: KEPT stays on b1 and b2; lumping's share of b2 bounds the domain at 5% (``TreeLumping.TwoBranchesAgainstHandAndWholeNetwork``)
    * - S3
      - A step has no ramp time, so every paper case with inductance lies outside a domain in flight times, and excluding them would leave the paper-case gate with one member.
      - high

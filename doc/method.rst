@@ -383,13 +383,36 @@ A pi or T ladder gives the closed-form b1 of a line exactly, and its b2 error fa
 Whole-network moments
 ---------------------
 
-As a second computation, KEPT takes the same sink from the whole RLC network, every edge cut into n segments of the model and the off-path resistance and inductance kept. The unknowns are the node voltages and the current of every series element, the source branch included, and the network satisfies (G + sC) x = b. A branch with R = 0 and L = 0 acts as a zero-volt source, so G stays regular. Expanding the solution in s gives m_k = e^T (-G^-1 C)^k G^-1 b, where e selects the sink, and b1 = -m1 and b2 = m1^2 - m2, with m0 = 1 checked to 1e-9. G is factored once with Eigen's dense LU, so this computation is meant for small trees, and ``kept net`` runs it when the net has at most 2,000 segments.
+As a second computation, KEPT takes every sink from the whole RLC network, with every edge cut into n segments of the model exactly as on the main path and the off-path resistance and inductance kept. Each circuit node k holds its shunt capacitance C_k and is fed by one series element R_k + sL_k, the first of which is the source's R_S + sL_S. For a unit source the node voltages expand as V_k(s) = 1 + m1_k s + m2_k s^2 + ..., and the drop across the element into k is (R_k + sL_k) s times the sum of C_j V_j over the nodes j at and below k. Equating the powers of s gives
 
-Lumping an off-path subtree never changes b1, and it changes neither coefficient when the off-path edges have no resistance, because an off-path inductance first appears in the admittance at s^3. Otherwise b2 is overstated by the sum, over the branch nodes k, of the resistance from the source to k times the subtree's sum of R_e (C_e^down)^2. On a tree whose off-path edges have no resistance the two computations agree within 8e-14 (``TreeStateSpace`` tests). ``kept net`` prints, for every sink, the delay from the whole network's b1 and b2 beside KEPT's, and the difference is what lumping costs.
+.. code-block:: text
 
-The whole network's b2 can be negative. A sink close to the source, behind a branch with a long sibling, has zeros in its transfer function, and m1^2 - m2 is then below zero. On the met3 tree of ``tests/cases/nets/good/met3_near_sink.json`` (R_S = 500 ohm, 400 um to n1, then 150 um to n2 with 25 fF and 800 um to n3 with 40 fF) the main path gives 6.46e-22 s^2 at n2 and the whole network -6.07e-22 s^2. The lumped main path always has a positive b2, so KEPT's own figures never depend on the whole-network computation. At such a sink ``kept net`` writes ``b2 <= 0`` in the whole-net column and ``none`` in the lumping column, and a note names the sink and its b2. The net still gets every row and the command exits 0. ``TreeStateSpace.NegativeB2AtASinkNearTheSource`` holds the whole-network b1 and b2 of a three-node RC tree to its Elmore delays T_k and second moments M_k = sum of R_shared C_j T_j, with b2 = T^2 - M negative at the near sink, and ``Program.NetGivesEverySinkWhenTheWholeNetworkB2IsNegative`` runs the met3 tree.
+   m1_k = m1_p - R_k D_k              D_k = sum of C_j over j at and below k
+   m2_k = m2_p - R_k Q_k - L_k D_k    Q_k = sum of C_j m1_j over j at and below k
+
+where p is the node that feeds k, and m1 = m2 = 0 at the ideal source. KEPT totals D from the leaves, takes m1 from the source, totals Q from the leaves and takes m2 from the source. These four walks give every node's b1 = -m1 and b2 = m1^2 - m2 in time linear in the segments, so ``kept net`` runs them on every net, whatever its size.
+
+The tests hold the walk to a dense solve of the same circuit in ``tests/unit/dense_moments.cpp``. There the node voltages and the current of every series element satisfy (G + sC) x = b, a branch with R = 0 and L = 0 acts as a zero-volt source so that G stays regular, and m_k = e^T (-G^-1 C)^k G^-1 b, where e selects the node, with G factored once by Eigen's full-pivoting LU and m0 = 1 checked to 1e-9. The walk must agree with it within 1e-10 relative, for L, T and pi segments at 1, 2 and 5 an edge, on the Figure 5 tree, on ``tests/cases/nets/good/met3_near_sink.json`` and ``two_at_source.json``, on a tree with inductance in the source and in every edge, with sinks on inner nodes, and with every edge written from its far node towards the source. The largest difference is 6.9e-12, on the negative b2 of met3_near_sink. A net with no capacitance, a loop, a node that the source cannot reach and a bad value are refused by both with the same message (``TreeWholeNetwork`` tests).
+
+Lumping an off-path subtree never changes b1, and it changes neither coefficient when the off-path edges have no resistance, because an off-path inductance first appears in the admittance at s^3. Otherwise b2 is overstated by the sum, over the branch nodes k, of the resistance from the source to k times the subtree's sum of R_e (C_e^down)^2. On a tree whose off-path edges have no resistance the two computations agree within 1e-15 (``TreeWholeNetwork`` tests). ``kept net`` prints, for every sink, the delay from the whole network's b1 and b2 beside KEPT's, and the difference is what lumping costs.
+
+The whole network's b2 can be negative. A sink close to the source, behind a branch with a long sibling, has zeros in its transfer function, and m1^2 - m2 is then below zero. On the met3 tree of ``tests/cases/nets/good/met3_near_sink.json`` (R_S = 500 ohm, 400 um to n1, then 150 um to n2 with 25 fF and 800 um to n3 with 40 fF) the main path gives 6.46e-22 s^2 at n2 and the whole network -6.07e-22 s^2. The lumped main path always has a positive b2, so KEPT's own figures never depend on the whole-network computation. At such a sink ``kept net`` writes ``b2 <= 0`` in the whole-net column and ``none`` in the lumping column, and a note names the sink and its b2. The net still gets every row and the command exits 0. ``TreeWholeNetwork.NegativeB2AtASinkNearTheSource`` holds the whole-network b1 and b2 of a three-node RC tree to its Elmore delays T_k and second moments M_k = sum of R_shared C_j T_j, with b2 = T^2 - M negative at the near sink, and ``Program.NetGivesEverySinkWhenTheWholeNetworkB2IsNegative`` runs the met3 tree.
 
 ``kept net`` builds its whole table before it prints any of it, so a net that fails gives its error message and no part of a table.
+
+Benchmark
+---------
+
+``kept bench`` times the figures that ``kept net`` gives every sink: the main path's b1 and b2, KEPT's delay and transition from the delay tables, and the whole network's b1, b2 and delay. It builds its nets in process and loads the kit's thresholds and the tables once. It reads no Liberty, because the loads are capacitors and KEPT reads the Liberty only for pin loads. The nets are met3 (0.1567 ohm/um, 0.246 pH/um and 0.215 fF/um) behind R_S = 100 ohm with a 100 ps ramp, and every sink is 10 fF:
+
+* a line of 1,000 um
+* a tree of 1,000 um from the source to a branch node, then 500 um and 700 um to its two sinks, with the trunk drawn as two edges of 500 um so that the four edges share each total evenly
+
+Each net is timed at 8, 64, 512 and 4,096 segments in all, pi segments at the library's delay threshold, over a fixed count of runs (40,000, 20,000, 5,000 and 1,000). The bench prints the time per net and its ratio to the size before, so that growth linear in the segments shows as a ratio near 8 once the segments dominate. It then times each net at 60 segments against the goal of 7 us a net on one core, as a note. ``make test`` runs the bench in a stage of its own, which fails only when the bench cannot run.
+
+@BENCH@
+
+With the dense solve, ``kept net --segments 400`` on the met3 tree above, with its trunk as one edge (1,200 segments), took 17.8 s and about 140 MB on one core at commit 821ad24 (``/usr/bin/time`` under ``taskset``). With the walk it takes under 0.01 s and prints the same figures. Every drawn net, probe net and test net at 2 and 8 segments an edge also prints the same figures as at 821ad24, apart from the sign of a lumping of 0.00% on a single line.
 
 Figure 5 and Table 4
 --------------------

@@ -301,7 +301,7 @@ std::vector<TreeRow> run_trees(const Settings& settings) {
         // KEPT's main path, the document's two-L path and the whole network
         row.coefficients = moments::main_path(row.net, settings.tree_sink, settings.model, settings.model_segments);
         row.document_path = moments::main_path(row.net, settings.tree_sink, moments::Segment::l, 2);
-        row.full = moments::state_space(row.net, settings.tree_sink, settings.model, settings.model_segments);
+        row.full = moments::whole_network(row.net, settings.tree_sink, settings.model, settings.model_segments);
         double b1 = row.coefficients.b1, b2 = row.coefficients.b2;
         row.zeta = poles::damping(b1, b2);
         row.pole_class = poles::classify(b1, b2);

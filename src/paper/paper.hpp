@@ -52,7 +52,7 @@ struct TreeRow {
     net::Net net;
     moments::Coefficients coefficients;        // KEPT: main path, pi segments
     moments::Coefficients document_path;       // the document's two L segments an edge
-    moments::Coefficients full;                // whole network from the state-space matrices
+    moments::Coefficients full;                // whole network, off-path R and L kept
     poles::PoleClass pole_class = poles::PoleClass::real;
     double zeta = 0;
     double exact = 0;          // the exact two-pole core on the main path

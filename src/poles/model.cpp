@@ -3,7 +3,6 @@
 
 #include "common/files.hpp"
 #include "common/strings.hpp"
-#include "net/netfile.hpp"
 #include "poles/poles.hpp"
 
 #include <cmath>
@@ -18,6 +17,16 @@ namespace {
 
 constexpr double pi = 3.14159265358979323846;
 const Output outputs[] = {Output::delay, Output::delay90, Output::transition};
+
+Path path_of(const moments::PathMoments& moments) {
+    Path path;
+    path.b1 = moments.coefficients.b1;
+    path.b2 = moments.coefficients.b2;
+    path.flight_time = moments.flight_time;
+    path.inductive_b2 = moments.coefficients.b2 - moments.resistive_b2;
+    path.lumped_b2 = moments.lumped_b2;
+    return path;
+}
 
 }  // namespace
 
@@ -77,19 +86,15 @@ Path line_path(const moments::Line& line) {
 }
 
 Path tree_path(const net::Net& net, const std::string& sink_node, moments::Segment model, int segments) {
-    auto full = moments::main_path(net, sink_node, model, segments);
-    net::Net resistive = net;
-    resistive.source.ls = 0;
-    for (auto& edge : resistive.edges) edge.l = 0;
-    Path path;
-    path.b1 = full.b1;
-    path.b2 = full.b2;
-    path.inductive_b2 = full.b2 - moments::main_path(resistive, sink_node, model, segments).b2;
-    path.lumped_b2 = moments::lumping_b2(net, sink_node);
-    for (const auto& name : net::path_to(net, sink_node))
-        for (const auto& edge : net.edges)
-            if (edge.name == name) path.flight_time += std::sqrt(edge.l * edge.c);
-    return path;
+    return path_of(moments::main_paths(net, {sink_node}, model, segments).front());
+}
+
+std::vector<Path> tree_paths(const net::Net& net, moments::Segment model, int segments) {
+    std::vector<std::string> nodes;
+    for (const auto& sink : net.sinks) nodes.push_back(sink.node);
+    std::vector<Path> paths;
+    for (const auto& moments : moments::main_paths(net, nodes, model, segments)) paths.push_back(path_of(moments));
+    return paths;
 }
 
 double document_constant(PoleClass pole_class) {

@@ -48,6 +48,7 @@ struct Path {
 // The path of a line, and of a sink of a tree on its main path
 Path line_path(const moments::Line& line);
 Path tree_path(const net::Net& net, const std::string& sink_node, moments::Segment model, int segments);
+std::vector<Path> tree_paths(const net::Net& net, moments::Segment model, int segments);   // every sink in order
 
 // The document's constant of a class: delay = K tau, with its step values at 90%
 double document_constant(PoleClass pole_class);

@@ -154,6 +154,39 @@ TEST(Program, NetPrintsNoPartOfATableOnAnError) {
     EXPECT_EQ(run.output.find("sink "), std::string::npos) << run.output;
 }
 
+// 1,000 segments an edge make 3,000 in all, past the 2,000 that the dense solve was once held to
+TEST(Program, NetGivesTheWholeNetworkOfALargeNet) {
+    auto run = run_kept("net " + kept::test::source("tests/cases/nets/good/met3_near_sink.json") + " --segments 1000");
+    EXPECT_EQ(run.status, 0) << run.output;
+    std::istringstream lines(run.output);
+    std::string line, n2, n3;
+    while (std::getline(lines, line)) {
+        if (line.rfind("n2 ", 0) == 0) n2 = line;
+        if (line.rfind("n3 ", 0) == 0) n3 = line;
+    }
+    ASSERT_FALSE(n2.empty()) << run.output;
+    ASSERT_FALSE(n3.empty()) << run.output;
+    EXPECT_NE(run.output.find("whole net"), std::string::npos) << run.output;
+    EXPECT_NE(n2.find("b2 <= 0"), std::string::npos) << n2;
+    EXPECT_EQ(n3.back(), '%') << n3;
+
+    // The limit's option is gone
+    auto limit =
+        run_kept("net " + kept::test::source("tests/cases/nets/good/met3_near_sink.json") + " --whole-limit 10");
+    EXPECT_EQ(limit.status, 1) << limit.output;
+    EXPECT_NE(limit.output.find("whole-limit"), std::string::npos) << limit.output;
+}
+
+TEST(Program, BenchFailsWhenItCannotRun) {
+    auto missing = run_kept("bench --models /nonexistent/models");
+    EXPECT_EQ(missing.status, 1) << missing.output;
+    EXPECT_NE(missing.output.find("/nonexistent/models"), std::string::npos) << missing.output;
+    EXPECT_EQ(missing.output.find("time per net"), std::string::npos) << missing.output;
+    auto garbled = run_kept("bench --repetitions 5");
+    EXPECT_EQ(garbled.status, 1) << garbled.output;
+    EXPECT_EQ(garbled.output.find("time per net"), std::string::npos) << garbled.output;
+}
+
 // Every drawn net, 40 of whose trees have a sink with a negative whole-network b2, gets its table
 TEST(Program, NetGivesEveryDrawnNetItsTable) {
     std::size_t nets = 0, negative = 0;

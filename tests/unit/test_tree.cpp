@@ -1,13 +1,17 @@
 // Tree moment tests
+#include "dense_moments.hpp"
 #include "moments/line.hpp"
 #include "moments/tree.hpp"
 #include "net/net.hpp"
+#include "net/netfile.hpp"
 #include "nets.hpp"
+#include "support.hpp"
 
 #include <gtest/gtest.h>
 
 #include <algorithm>
 #include <cmath>
+#include <functional>
 #include <iostream>
 #include <limits>
 #include <stdexcept>
@@ -91,6 +95,104 @@ void expect_invalid(const std::string& what, Call call) {
     }
 }
 
+// A coefficient function at one node of a net
+using Method = std::function<Coefficients(const net::Net&, const std::string&, Segment, int)>;
+
+Coefficients walk_at(const net::Net& net, const std::string& node, Segment model, int segments) {
+    return moments::whole_network(net, node, model, segments);
+}
+
+// Nets that every method must refuse, with the node asked for
+struct Broken {
+    std::string what;
+    net::Net net;
+    std::string node;
+};
+
+std::vector<Broken> broken_nets() {
+    const net::Net good = hand_tree(true);
+    net::Net island = good;
+    add_node(island, "N8");
+    add_sink(island, "N8", 2 * femto);
+    net::Net loop = good;
+    add_edge(loop, "E8", "N3", "N6", 10, 0, 5 * femto);
+    net::Net twice = good;
+    twice.nodes.push_back("N3");
+    net::Net self = good;
+    add_edge(self, "E8", "N3", "N3", 10, 0, 5 * femto);
+    net::Net negative = good;
+    negative.edges[2].r = -40;
+    net::Net negative_inductance = good;
+    negative_inductance.edges[5].l = -1 * pico;
+    net::Net infinite = good;
+    infinite.edges[1].c = std::numeric_limits<double>::infinity();
+    net::Net no_load = good;
+    no_load.sinks[1].load = std::numeric_limits<double>::quiet_NaN();
+    net::Net no_source = good;
+    no_source.source.node = "X";
+    net::Net off_net_sink = good;
+    add_sink(off_net_sink, "X", 1 * femto);
+    net::Net empty = make_net("empty", 10, 0);
+    add_edge(empty, "E1", "S", "N1", 20, 0, 0);
+    add_sink(empty, "N1", 0);
+    return {{"an unreachable sink", island, "N8"},
+            {"a node off the source's tree", island, "N4"},
+            {"a loop", loop, "N4"},
+            {"a node listed twice", twice, "N4"},
+            {"an edge from a node to itself", self, "N4"},
+            {"a negative resistance", negative, "N4"},
+            {"a negative inductance", negative_inductance, "N4"},
+            {"an infinite capacitance", infinite, "N4"},
+            {"a NaN load", no_load, "N4"},
+            {"a source node off the net", no_source, "N4"},
+            {"a sink off the net", off_net_sink, "N4"},
+            {"a net with no capacitance", empty, "N1"}};
+}
+
+// Relative difference, against the larger magnitude
+double apart(double actual, double expected) {
+    return std::abs(actual - expected) / std::max(std::abs(actual), std::abs(expected));
+}
+
+// Hold the walk to the dense solve at every sink and at the given inner nodes, for every model and a few counts
+void expect_walk_matches_dense(const net::Net& net, const std::vector<std::string>& inner = {}) {
+    for (Segment model : {Segment::l, Segment::t, Segment::pi}) {
+        double worst = 0;
+        for (int n : {1, 2, 5}) {
+            const std::vector<Coefficients> walked = moments::whole_network(net, model, n);
+            ASSERT_EQ(walked.size(), net.sinks.size());
+            std::vector<std::pair<std::string, Coefficients>> nodes;
+            for (std::size_t index = 0; index < net.sinks.size(); ++index)
+                nodes.emplace_back(net.sinks[index].node, walked[index]);
+            for (const std::string& node : inner) nodes.emplace_back(node, walk_at(net, node, model, n));
+            for (const auto& [node, walk] : nodes) {
+                const Coefficients dense = test::state_space(net, node, model, n);
+                EXPECT_LE(apart(walk.b1, dense.b1), 1e-10) << net.name << " " << node << " " << model_name(model)
+                                                           << " n = " << n << ": b1 " << walk.b1 << " against "
+                                                           << dense.b1;
+                EXPECT_LE(apart(walk.b2, dense.b2), 1e-10) << net.name << " " << node << " " << model_name(model)
+                                                           << " n = " << n << ": b2 " << walk.b2 << " against "
+                                                           << dense.b2;
+                worst = std::max({worst, apart(walk.b1, dense.b1), apart(walk.b2, dense.b2)});
+            }
+        }
+        std::cout << "[ tree     ] " << net.name << ", " << model_name(model) << " segments: walk against the dense "
+                  << "solve, largest relative difference " << worst << std::endl;
+    }
+}
+
+// The hand tree with inductance in the source and in every edge
+net::Net inductive_tree() {
+    net::Net net = hand_tree(true);
+    net.name = "inductive";
+    double henry = 0.04 * nano;
+    for (auto& edge : net.edges) {
+        edge.l = henry;
+        henry += 0.03 * nano;
+    }
+    return net;
+}
+
 }  // namespace
 
 TEST(TreeLadder, PiAndTMatchLineClosedForm) {
@@ -170,7 +272,7 @@ TEST(TreeHand, ElmoreAtN4) {
     }
 }
 
-TEST(TreeStateSpace, MatchesMainPathWithoutOffPathResistance) {
+TEST(TreeWholeNetwork, MatchesMainPathWithoutOffPathResistance) {
     // A subtree with no resistance has the input admittance s C_total + O(s^3), because its inductance
     // first shows at s^3 (as in sC / (1 + s^2 LC)). b1 and b2 see only the s and s^2 terms of each
     // shunt admittance, so lumping such a subtree as its total capacitance changes neither.
@@ -179,9 +281,9 @@ TEST(TreeStateSpace, MatchesMainPathWithoutOffPathResistance) {
     for (Segment model : {Segment::l, Segment::t, Segment::pi}) {
         for (int n : {1, 2, 4}) {
             const Coefficients path = moments::main_path(net, "N4", model, n);
-            const Coefficients full = moments::state_space(net, "N4", model, n);
+            const Coefficients full = moments::whole_network(net, "N4", model, n);
             std::cout << "[ tree     ] " << model_name(model) << " n = " << n << ": main path b1 = " << path.b1
-                      << " s, b2 = " << path.b2 << " s^2; state space differs by " << relative(full.b1, path.b1)
+                      << " s, b2 = " << path.b2 << " s^2; whole network differs by " << relative(full.b1, path.b1)
                       << " and " << relative(full.b2, path.b2) << std::endl;
             EXPECT_NEAR(full.b1, path.b1, 1e-9 * path.b1) << model_name(model) << " n = " << n;
             EXPECT_NEAR(full.b2, path.b2, 1e-9 * path.b2) << model_name(model) << " n = " << n;
@@ -189,7 +291,7 @@ TEST(TreeStateSpace, MatchesMainPathWithoutOffPathResistance) {
     }
 }
 
-TEST(TreeStateSpace, ShortedSourceAndZeroInductance) {
+TEST(TreeWholeNetwork, ShortedSourceAndZeroInductance) {
     // Drive the line with R_S = 0 and L_S = 0, and give it no inductance
     moments::Line line = single_line;
     line.rs = 0;
@@ -201,7 +303,7 @@ TEST(TreeStateSpace, ShortedSourceAndZeroInductance) {
     // Start at n = 2 to avoid comparing near zero, because one pi section on an ideal source is a
     // single RC and its b2 of 0 comes back from m1^2 - m2 as rounding
     for (int n : {2, 4}) {
-        const Coefficients full = moments::state_space(net, "N1", Segment::pi, n);
+        const Coefficients full = moments::whole_network(net, "N1", Segment::pi, n);
         const Coefficients path = moments::main_path(net, "N1", Segment::pi, n);
         std::cout << "[ tree     ] RC line from an ideal source, pi n = " << n << ": b1 = " << full.b1
                   << " s, b2 = " << full.b2 << " s^2" << std::endl;
@@ -210,7 +312,7 @@ TEST(TreeStateSpace, ShortedSourceAndZeroInductance) {
     }
 }
 
-TEST(TreeStateSpace, ResistiveOffPathShieldsCapacitance) {
+TEST(TreeWholeNetwork, ResistiveOffPathShieldsCapacitance) {
     const net::Net net = hand_tree(true);
 
     // Compare b1 with the Elmore sum of the distributed tree, 14630 ohm fF (see TreeHand.ElmoreAtN4).
@@ -218,9 +320,9 @@ TEST(TreeStateSpace, ResistiveOffPathShieldsCapacitance) {
     // capacitance shares only the path up to its branch node, so b1 carries no discretisation error.
     const double distributed = 14630 * femto;
     for (int n : {1, 2, 4}) {
-        const Coefficients full = moments::state_space(net, "N4", Segment::pi, n);
+        const Coefficients full = moments::whole_network(net, "N4", Segment::pi, n);
         const Coefficients path = moments::main_path(net, "N4", Segment::pi, n);
-        std::cout << "[ tree     ] pi n = " << n << ": state space b1 = " << full.b1 / pico << " ps, main path "
+        std::cout << "[ tree     ] pi n = " << n << ": whole network b1 = " << full.b1 / pico << " ps, main path "
                   << path.b1 / pico << " ps, b2 " << full.b2 << " s^2 against " << path.b2 << " s^2" << std::endl;
         EXPECT_NEAR(full.b1, distributed, 1.0 / (n * n) * distributed);
         EXPECT_NEAR(full.b1, distributed, 1e-12 * distributed);
@@ -236,7 +338,7 @@ TEST(TreeStateSpace, ResistiveOffPathShieldsCapacitance) {
     const double expected = -(at_n1 + at_n2 + at_n4) * femto * femto;
     std::vector<double> errors;
     for (int n : {8, 16, 32}) {
-        const double lost = moments::state_space(net, "N4", Segment::pi, n).b2 -
+        const double lost = moments::whole_network(net, "N4", Segment::pi, n).b2 -
                             moments::main_path(net, "N4", Segment::pi, n).b2;
         const double error = relative(lost, expected);
         errors.push_back(error);
@@ -263,43 +365,29 @@ TEST(TreeInput, ParseSegment) {
 
 TEST(TreeInput, BadInputsThrow) {
     const net::Net good = hand_tree(true);
+    const std::pair<const char*, Method> methods[] = {
+        {"main path", moments::main_path}, {"walk", walk_at}, {"dense solve", test::state_space}};
 
     // Bad names and counts
     expect_invalid("segment name X", [] { moments::parse_segment("X"); });
     expect_invalid("segment name pie", [] { moments::parse_segment("pie"); });
     expect_invalid("an empty segment name", [] { moments::parse_segment(""); });
-    for (auto method : {moments::main_path, moments::state_space}) {
+    for (const auto& [name, method] : methods) {
+        std::cout << "[ tree     ] " << name << std::endl;
         expect_invalid("unknown sink node N9", [&] { method(good, "N9", Segment::pi, 2); });
         expect_invalid("n = 0", [&] { method(good, "N4", Segment::pi, 0); });
         expect_invalid("n = -1", [&] { method(good, "N4", Segment::l, -1); });
     }
 
     // Broken nets
-    net::Net island = good;
-    add_node(island, "N8");
-    add_sink(island, "N8", 2 * femto);
-    net::Net loop = good;
-    add_edge(loop, "E8", "N3", "N6", 10, 0, 5 * femto);
-    net::Net negative = good;
-    negative.edges[2].r = -40;
-    net::Net no_load = good;
-    no_load.sinks[1].load = std::numeric_limits<double>::quiet_NaN();
-    net::Net no_source = good;
-    no_source.source.node = "X";
-    net::Net empty = make_net("empty", 10, 0);
-    add_edge(empty, "E1", "S", "N1", 20, 0, 0);
-    for (auto method : {moments::main_path, moments::state_space}) {
-        expect_invalid("an unreachable sink", [&] { method(island, "N8", Segment::pi, 2); });
-        expect_invalid("a node off the source's tree", [&] { method(island, "N4", Segment::pi, 2); });
-        expect_invalid("a loop", [&] { method(loop, "N4", Segment::t, 2); });
-        expect_invalid("a negative resistance", [&] { method(negative, "N4", Segment::pi, 2); });
-        expect_invalid("a NaN load", [&] { method(no_load, "N4", Segment::pi, 2); });
-        expect_invalid("a source node off the net", [&] { method(no_source, "N4", Segment::pi, 2); });
-        expect_invalid("a net with no capacitance", [&] { method(empty, "N1", Segment::pi, 2); });
+    for (const auto& [name, method] : methods) {
+        std::cout << "[ tree     ] " << name << std::endl;
+        for (const auto& [what, net, node] : broken_nets())
+            expect_invalid(what, [&, net = net, node = node] { method(net, node, Segment::pi, 2); });
     }
 }
 
-TEST(TreeLumping, TwoBranchesAgainstHandAndStateSpace) {
+TEST(TreeLumping, TwoBranchesAgainstHandAndWholeNetwork) {
     // Build a trunk that splits into two branches, with no inductance anywhere
     //
     //   S --T1-- A --B1-- X
@@ -322,7 +410,7 @@ TEST(TreeLumping, TwoBranchesAgainstHandAndStateSpace) {
     for (const auto& [sink, by_hand] : cases) {
         const double closed = moments::lumping_b2(net, sink);
         const double lost = moments::main_path(net, sink, Segment::pi, 64).b2 -
-                            moments::state_space(net, sink, Segment::pi, 64).b2;
+                            moments::whole_network(net, sink, Segment::pi, 64).b2;
         std::cout << "[ tree     ] lumping at " << sink << ": closed form " << closed << " s^2, by hand " << by_hand
                   << " s^2, ladders at 64 pi segments " << lost << " s^2" << std::endl;
         EXPECT_NEAR(closed, by_hand, 1e-12 * by_hand) << sink;
@@ -341,7 +429,7 @@ TEST(TreeLumping, TwoBranchesAgainstHandAndStateSpace) {
 //   source --R_S-- S --R_B-- B (C_B)
 //                  |
 //                  +--R_C-- C (C_C)
-TEST(TreeStateSpace, NegativeB2AtASinkNearTheSource) {
+TEST(TreeWholeNetwork, NegativeB2AtASinkNearTheSource) {
     const double rs = 500, rb = 20, rc = 1000, cb = 25 * femto, cc = 200 * femto;
     net::Net net = make_net("near_sink", rs, 0);
     add_edge(net, "SB", "S", "B", rb, 0, 0);
@@ -361,8 +449,8 @@ TEST(TreeStateSpace, NegativeB2AtASinkNearTheSource) {
     ASSERT_GT(b2_c, 0);
 
     for (int segments : {1, 3}) {
-        auto at_b = moments::state_space(net, "B", Segment::pi, segments);
-        auto at_c = moments::state_space(net, "C", Segment::pi, segments);
+        auto at_b = moments::whole_network(net, "B", Segment::pi, segments);
+        auto at_c = moments::whole_network(net, "C", Segment::pi, segments);
         std::cout << "[ tree     ] whole network, " << segments << " segments: b2 at B " << at_b.b2 << " s^2 (formula "
                   << b2_b << "), at C " << at_c.b2 << " s^2 (formula " << b2_c << ")" << std::endl;
         EXPECT_NEAR(at_b.b1, tb, 1e-12 * tb);
@@ -400,4 +488,124 @@ TEST(TreeLumping, SubtreeOnTheSourceNode) {
 
     // b1 of a pi ladder does not depend on the segment count
     EXPECT_NEAR(moments::main_path(net, "A", Segment::pi, 8).b1, b1, 1e-12 * b1);
+}
+
+TEST(TreeWholeNetwork, WalkMatchesTheDenseSolve) {
+    expect_walk_matches_dense(net::read_net(test::source("tests/cases/figure5_tree.json")), {"N2", "N3", "N6"});
+    expect_walk_matches_dense(net::read_net(test::source("tests/cases/nets/good/two_at_source.json")), {"src"});
+    expect_walk_matches_dense(inductive_tree(), {"N1", "N5"});
+    expect_walk_matches_dense(hand_tree(false), {"N1", "N5"});
+}
+
+TEST(TreeWholeNetwork, WalkKeepsANegativeB2) {
+    const net::Net net = net::read_net(test::source("tests/cases/nets/good/met3_near_sink.json"));
+    expect_walk_matches_dense(net, {"n1"});
+
+    // The near sink's transfer function has zeros, so its b2 is below zero on every model and count
+    for (Segment model : {Segment::l, Segment::t, Segment::pi})
+        for (int n : {1, 2, 5, 32}) {
+            const std::vector<Coefficients> walked = moments::whole_network(net, model, n);
+            std::cout << "[ tree     ] met3_near_sink, " << n << " " << model_name(model) << " segments: b2 at n2 "
+                      << walked[0].b2 << " s^2, at n3 " << walked[1].b2 << " s^2" << std::endl;
+            EXPECT_LT(walked[0].b2, 0) << model_name(model) << " n = " << n;
+            EXPECT_GT(walked[1].b2, 0) << model_name(model) << " n = " << n;
+        }
+    const Coefficients dense = test::state_space(net, "n2", Segment::pi, 32);
+    const Coefficients walk = walk_at(net, "n2", Segment::pi, 32);
+    EXPECT_LE(apart(walk.b2, dense.b2), 1e-10) << walk.b2 << " against " << dense.b2;
+}
+
+TEST(TreeWholeNetwork, SinksOnInnerNodes) {
+    // N2 and N4 are sinks with edges leaving them, and the last sink sits on N1 behind the first edge
+    net::Net net = inductive_tree();
+    add_sink(net, "N1", 2 * femto);
+    expect_walk_matches_dense(net, {"N5"});
+
+    // Every sink on N1 sees the same figures, and its load moves b1 at N4 by its share
+    const std::vector<Coefficients> walked = moments::whole_network(net, Segment::pi, 3);
+    const Coefficients without = moments::whole_network(inductive_tree(), "N4", Segment::pi, 3);
+    const double shared = 10 + 20;
+    std::cout << "[ tree     ] 2 fF on N1 moves b1 at N4 from " << without.b1 << " s to " << walked[0].b1 << " s"
+              << std::endl;
+    EXPECT_NEAR(walked[0].b1 - without.b1, shared * 2 * femto, 1e-9 * shared * 2 * femto);
+}
+
+TEST(TreeWholeNetwork, EdgesWrittenLeafToSource) {
+    // Write every edge from its far node back towards the source, in the opposite order
+    const net::Net forward = inductive_tree();
+    net::Net backward = make_net("backward", forward.source.rs, forward.source.ls);
+    for (auto edge = forward.edges.rbegin(); edge != forward.edges.rend(); ++edge) {
+        const bool away = edge->name != "E5";
+        add_edge(backward, edge->name, away ? edge->to : edge->from, away ? edge->from : edge->to, edge->r, edge->l,
+                 edge->c);
+    }
+    backward.sinks = forward.sinks;
+    expect_walk_matches_dense(backward, {"N1", "N5"});
+
+    // The direction of an edge does not change the network
+    for (Segment model : {Segment::l, Segment::t, Segment::pi}) {
+        const std::vector<Coefficients> one = moments::whole_network(forward, model, 4);
+        const std::vector<Coefficients> other = moments::whole_network(backward, model, 4);
+        for (std::size_t index = 0; index < one.size(); ++index) {
+            EXPECT_LE(apart(one[index].b1, other[index].b1), 1e-12) << forward.sinks[index].node;
+            EXPECT_LE(apart(one[index].b2, other[index].b2), 1e-12) << forward.sinks[index].node;
+        }
+    }
+}
+
+TEST(TreeWholeNetwork, RefusesWhatTheDenseSolveRefuses) {
+    // Refuse every broken net with the same message, asked at one node or at every sink
+    for (const auto& [what, net, node] : broken_nets()) {
+        std::string walk_error, dense_error, sinks_error;
+        try {
+            walk_at(net, node, Segment::pi, 2);
+        } catch (const std::invalid_argument& error) {
+            walk_error = error.what();
+        }
+        try {
+            test::state_space(net, node, Segment::pi, 2);
+        } catch (const std::invalid_argument& error) {
+            dense_error = error.what();
+        }
+        try {
+            moments::whole_network(net, Segment::pi, 2);
+        } catch (const std::invalid_argument& error) {
+            sinks_error = error.what();
+        }
+        std::cout << "[ tree     ] " << what << ": " << walk_error << std::endl;
+        EXPECT_FALSE(walk_error.empty()) << what;
+        EXPECT_EQ(walk_error, dense_error) << what;
+        EXPECT_EQ(sinks_error, walk_error) << what;
+    }
+
+    // Refuse a node off the net alike
+    const net::Net good = hand_tree(true);
+    std::string walk_error, dense_error;
+    try {
+        walk_at(good, "N9", Segment::pi, 2);
+    } catch (const std::invalid_argument& error) {
+        walk_error = error.what();
+    }
+    try {
+        test::state_space(good, "N9", Segment::pi, 2);
+    } catch (const std::invalid_argument& error) {
+        dense_error = error.what();
+    }
+    std::cout << "[ tree     ] a node off the net: " << walk_error << std::endl;
+    EXPECT_FALSE(walk_error.empty());
+    EXPECT_EQ(walk_error, dense_error);
+
+    // Take one segment an edge, and a net whose only capacitance is a tiny sink load
+    const Coefficients one = walk_at(good, "N4", Segment::pi, 1);
+    const Coefficients dense = test::state_space(good, "N4", Segment::pi, 1);
+    EXPECT_LE(apart(one.b1, dense.b1), 1e-10);
+    EXPECT_LE(apart(one.b2, dense.b2), 1e-10);
+    net::Net tiny = make_net("tiny", 10, 0);
+    add_edge(tiny, "E1", "S", "N1", 20, 0, 0);
+    add_sink(tiny, "N1", 1e-30);
+    const Coefficients small = walk_at(tiny, "N1", Segment::pi, 2);
+    std::cout << "[ tree     ] 1e-30 F behind 30 ohm: b1 = " << small.b1 << " s, b2 = " << small.b2 << " s^2"
+              << std::endl;
+    EXPECT_NEAR(small.b1, 30e-30, 1e-12 * 30e-30);
+    EXPECT_NEAR(small.b1, test::state_space(tiny, "N1", Segment::pi, 2).b1, 1e-12 * 30e-30);
 }

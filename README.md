@@ -20,10 +20,10 @@ This release characterises six sky130_fd_sc_hd cells (inv_1, nor2_2, a22o_1, mux
 
 ```
 make run     # install what is missing, build, characterise, run the paper cases, refit and judge the delay tables
-make test    # make run, then the generated files, the unit tests, the Yosys check, the pending list and signoff run signoff/kept_hd.toml
+make test    # make run, then the generated files, the unit tests, the bench, the Yosys check, the pending list and signoff run signoff/kept_hd.toml
 ```
 
-`make test` is what CI runs (`.ci/run`). It fails when a unit test fails, when a generated file differs from what its generator writes, when a paper case misses its bound without standing on the pending list, when the refitted delay tables differ from the committed ones or a judged net misses its bound, when Yosys cannot map the test design on the library or prove the result, when a row of `signoff/pending` names an accuracy gate, or when the last line of `signoff` is `SIGNOFF FAIL` or `SIGNOFF ERROR`. `JOBS=N` sets the number of ngspice workers (default: one a core).
+`make test` is what CI runs (`.ci/run`). Its bench stage prints the time per net into the log and fails only when the bench cannot run. It fails when a unit test fails, when a generated file differs from what its generator writes, when a paper case misses its bound without standing on the pending list, when the refitted delay tables differ from the committed ones or a judged net misses its bound, when Yosys cannot map the test design on the library or prove the result, when a row of `signoff/pending` names an accuracy gate, or when the last line of `signoff` is `SIGNOFF FAIL` or `SIGNOFF ERROR`. `JOBS=N` sets the number of ngspice workers (default: one a core).
 
 ## One line
 
@@ -57,7 +57,7 @@ A missing value, a negative one or a unit that does not fit its field is an erro
 
 ## Nets
 
-`kept net FILE` gives every sink of a net file its b1, b2, zeta, pole class, KEPT's delay and transition and the classic delays, and names the worst sink, which is the one with the largest KEPT delay (the first in file order among equal ones). Each edge on a sink's path from the source is cut into `--segments` pieces (default 2, as in the document's tree study) of the `--model` (`pi` by default, `T` or `L`), and each subtree off the path is lumped at the node where it leaves it. For nets of up to 2,000 segments it also gives the delay from the whole network's b1 and b2, with the off-path resistance and inductance kept, and prints what the lumping costs. The whole network's b2 can be negative at a sink near the source with a long sibling branch, because the sink's transfer function has zeros. That sink keeps KEPT's figures, its whole-net column reads `b2 <= 0` and its lumping column `none`, and a note gives the value (`tests/cases/nets/good/met3_near_sink.json` shows it). The table is printed only once every row is ready, so an error leaves no part of it.
+`kept net FILE` gives every sink of a net file its b1, b2, zeta, pole class, KEPT's delay and transition and the classic delays, and names the worst sink, which is the one with the largest KEPT delay (the first in file order among equal ones). Each edge on a sink's path from the source is cut into `--segments` pieces (default 2, as in the document's tree study) of the `--model` (`pi` by default, `T` or `L`), and each subtree off the path is lumped at the node where it leaves it. It also gives the delay from the whole network's b1 and b2, with the off-path resistance and inductance kept and every edge cut the same way, and prints what the lumping costs. The whole network's b2 can be negative at a sink near the source with a long sibling branch, because the sink's transfer function has zeros. That sink keeps KEPT's figures, its whole-net column reads `b2 <= 0` and its lumping column `none`, and a note gives the value (`tests/cases/nets/good/met3_near_sink.json` shows it). The table is printed only once every row is ready, so an error leaves no part of it.
 
 ```
 $ build/cmake/kept net tests/cases/figure5_tree.json
@@ -71,7 +71,9 @@ N4: delay outside the domain, a step is held at 90% only; the core's figure, wor
 ...
 ```
 
-Two segments an edge misstate b2 of a line whose own RC dominates: on the drawn net `tests/cases/fit/draw/d112.json` (a 739 um line at 1.5 ohm/um) b2 comes out 23% low, against 0.09% low at 32 segments. The recursion stays linear in the segments, so give `--segments 32` where accuracy matters; the delay-table gate judges drawn nets at 32. A note under the table gives, for every sink outside the domain, the reason and the worst error measured outside it. `--threshold` sets the output threshold (default 0.5). A sink whose load is a cell pin takes the pin's capacitance from KEPT's Liberty (`--liberty`, default `build/lib/kept_hd__tt_025C_1v80.lib`).
+Two segments an edge misstate b2 of a line whose own RC dominates: on the drawn net `tests/cases/fit/draw/d112.json` (a 739 um line at 1.5 ohm/um) b2 comes out 23% low, against 0.09% low at 32 segments. The main path and the whole network both take time linear in the segments, so give `--segments 32` where accuracy matters; the delay-table gate judges drawn nets at 32. A note under the table gives, for every sink outside the domain, the reason and the worst error measured outside it. `--threshold` sets the output threshold (default 0.5). A sink whose load is a cell pin takes the pin's capacitance from KEPT's Liberty (`--liberty`, default `build/lib/kept_hd__tt_025C_1v80.lib`).
+
+`kept bench` times the figures that `kept net` gives, in process and with the thresholds and the delay tables loaded once, for a met3 line and a two-branch met3 tree at 8, 64, 512 and 4,096 segments in all. It prints the time per net, its ratio to the size before, and the time of a 60-segment net against the goal of 7 us. `make test` runs it in a stage of its own, and `doc/method.rst` (Benchmark) gives the figures of a CI run.
 
 ### Net files
 
@@ -173,7 +175,7 @@ Two more faults are caught by unit tests. Their command is `make unit-cases`, wh
 
 | Fault | Patch | Caught by |
 | --- | --- | --- |
-| A subtree that leaves the path at the source node is not lumped | `tests/mutants/source_subtree_dropped.patch` | `TreeLumping.SubtreeOnTheSourceNode`, `TreeStateSpace.NegativeB2AtASinkNearTheSource`, `Program.NetLumpsTheSiblingOnTheSourceNode` |
+| A subtree that leaves the path at the source node is not lumped | `tests/mutants/source_subtree_dropped.patch` | `TreeLumping.SubtreeOnTheSourceNode`, `TreeWholeNetwork.NegativeB2AtASinkNearTheSource`, `Program.NetLumpsTheSiblingOnTheSourceNode` |
 | A value of exactly one unit prints as 0 | `tests/mutants/one_unit_as_zero.patch` | `UnitsFormat.OneZeroAndNegativeZero`, `Program.LinePrintsAOneOhmSource` |
 
 ## Characterisation
