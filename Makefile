@@ -18,7 +18,7 @@ export CCACHE_DIR ?= $(CURDIR)/$(BUILD)/ccache
 export CCACHE_BASEDIR := $(CURDIR)
 export CCACHE_NOHASHDIR := 1
 
-.PHONY: run test deps build characterize paper fit generated unit bench yosys pending fault-cases unit-cases signoff convergence
+.PHONY: run test deps build characterize paper fit generated unit bench yosys pending fault-cases unit-cases signoff convergence drive-convergence
 
 run: characterize paper fit
 	@echo "== summary"
@@ -80,6 +80,15 @@ signoff: characterize paper
 	@$(STAGE) signoff sh -c 'signoff run signoff/kept_hd.toml | tee $(BUILD)/signoff.out; \
 	    last=$$(tail -n 1 $(BUILD)/signoff.out); \
 	    case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit 0;; *) echo "signoff did not pass: $$last" >&2; exit 1;; esac'
+
+# Doubling the steps of the drive runs must move every curve's delay and transition, and each fitted C_out, by less
+# than 0.2%; the sweeps come from the cache
+drive-convergence: characterize
+	@$(STAGE) drive-convergence sh -c '$(KEPT) characterize --corner $(CORNER) --cells $(CELLS) -j $(JOBS) \
+	    --steps $(STEPS) --drive-steps 1000 --build $(BUILD) --out $(BUILD)/convergence/drive.lib \
+	    --drive-out $(BUILD)/convergence/kept_hd__$(CORNER).drive && \
+	    $(KEPT) compare $(LIBERTY) $(BUILD)/convergence/drive.lib --bound 0.2 \
+	    --drive $(BUILD)/drive/kept_hd__$(CORNER).drive,$(BUILD)/convergence/kept_hd__$(CORNER).drive'
 
 # Doubling the step count must move every table entry by less than 0.2%, on the same index values
 convergence: characterize

@@ -112,6 +112,8 @@ int characterize(const std::vector<std::string>& arguments) {
         ("grids-from", po::value(&settings.grids_from), "simulate the index values of this KEPT library, adding none")
         ("no-drive", "leave out the driver current tables")
         ("drive-out", po::value(&drive_output), "driver current tables (default build/drive/kept_hd__CORNER.drive)")
+        ("drive-steps", po::value(&settings.drive_steps)->default_value(settings.drive_steps),
+         "transient steps a drive run, from its convergence run")
         ("pending", po::value(&pending), "list of open items that must name every edge that misses between points")
         ("no-cache", "simulate every shard again");
     po::variables_map values;
@@ -237,16 +239,35 @@ int check_pending(const std::vector<std::string>& arguments) {
 int compare(const std::vector<std::string>& arguments) {
     std::vector<std::string> files;
     double bound = -1;
+    std::string drive_files;
     po::options_description options("kept compare REFERENCE.lib OTHER.lib");
     options.add_options()
         ("help", "list the options")
         ("bound", po::value(&bound), "fail when a difference exceeds this percentage")
+        ("drive", po::value(&drive_files), "also compare two driver current table files, REFERENCE,OTHER")
         ("files", po::value(&files), "the two libraries");
     po::positional_options_description positional;
     positional.add("files", 2);
     po::variables_map values;
     if (parse_options(arguments, options, values, &positional)) return 0;
     if (files.size() != 2) throw std::runtime_error("compare needs two Liberty files");
+    bool drive_within = true;
+    if (!drive_files.empty()) {
+        auto names = split_list(drive_files);
+        if (names.size() != 2) throw std::runtime_error("--drive needs two files, REFERENCE,OTHER");
+        auto header = kept::liberty::read_library_file(files[0]).header;
+        auto drive = kept::check::compare_drive(
+            kept::stage::read_drive(kept::files::read_text(names[0]), names[0]),
+            kept::stage::read_drive(kept::files::read_text(names[1]), names[1]),
+            kept::stage::output_levels(header, true), kept::stage::output_levels(header, false));
+        std::printf("%zu drive curves compared, %s against %s\n", drive.curves, names[1].c_str(), names[0].c_str());
+        for (const auto& [kind, worst] : {std::pair{"delay", drive.delay}, std::pair{"transition", drive.transition},
+                                          std::pair{"C_out", drive.c_out}})
+            std::printf("largest drive %s difference: %.4f%% at %s (%.6g against %.6g)\n", kind, 100 * worst.relative,
+                        worst.where.c_str(), worst.value, worst.reference);
+        drive_within = 100 * drive.delay.relative < bound && 100 * drive.transition.relative < bound &&
+                       100 * drive.c_out.relative < bound;
+    }
     auto reference = kept::liberty::read_library_file(files[0]);
     auto other = kept::liberty::read_library_file(files[1]);
     auto result = kept::check::compare(reference, other);
@@ -258,7 +279,7 @@ int compare(const std::vector<std::string>& arguments) {
     line("delay", result.delay);
     line("transition", result.transition);
     if (bound < 0) return 0;
-    bool within = 100 * result.delay.relative < bound && 100 * result.transition.relative < bound;
+    bool within = 100 * result.delay.relative < bound && 100 * result.transition.relative < bound && drive_within;
     std::printf("%s: every entry moved by less than %g%%\n", within ? "PASS" : "FAIL", bound);
     return within ? 0 : 1;
 }

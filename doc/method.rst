@@ -587,7 +587,35 @@ pi load
    ``src/stage/pi_load.cpp`` takes the driving-point admittance moments y1, y2 and y3 at the driver pin in one sweep from the leaves, over the same pi segments as the wire moments and from R and C only, because with inductance y3 turns negative on most met5 and short met3 nets. A shunt C adds C to y1, and a series R in front of a subtree with moments (a1, a2, a3) gives (a1, a2 - R a1^2, a3 - 2 R a1 a2 + R^2 a1^3). Then C2 = y2^2 / y3, R = -y3^2 / y2^3 and C1 = y1 - C2 (O'Brien and Savarino). A net without resistance (y2 = y3 = 0) is the lumped limit C1 = y1, R = 0, C2 = 0. With resistance present, y3 <= 0, y2 >= 0 or C2 > y1 is an error that names the stage. A uniform RC line converges to C1 = C/6, R = 12R/25 and C2 = 5C/6 as 1/n^2 in its segments (``PiLoadLine`` tests).
 
 Driver current tables
-   ``spice/cell_drive.sp.in`` places 22 instances of the driver on the same inputs, each with its own load capacitor: the 8 table loads of the first grid (0.5 fF to ``max_capacitance``) with every interval cut into three geometric parts. One transient covers all 22 loads, for every timing group, input edge and index transition of that group's grid (415 transients for the six cells). Each load's pin is timed at 0.2%, 0.5%, 1% and every 2% from 2% to 98% of its swing, at the last crossing of each level in the direction of the edge, because the input couples a kick onto the pin at the start of the ramp (buf_8 rising reaches 0.5% within 1.4 ps of the ramp's start and falls back before the edge). Times are taken from the input's delay threshold. The transient is capped at 500 steps; ngspice's own error control places the steps on the fast edges of the light loads, and on a buf_8 run the crossings at 250 to 2,000 steps agree with a 50,000-step run within 0.2 ps up to 80% of the swing. ``spice/cell_cout.sp.in`` holds the output at 25%, 50% and 75% of the supply in the settled input state of each edge, and the mean of the three imaginary admittances at 1 GHz is the small-signal C_out (buf_8: 5.86 fF rising, 11.05 fF falling).
+   ``spice/cell_drive.sp.in`` places 22 instances of the driver on the same inputs, each with its own load capacitor: the 8 table loads of the first grid (0.5 fF to ``max_capacitance``) with every interval cut into three geometric parts. One transient covers all 22 loads, for every timing group, input edge and index transition of that group's grid (415 transients for the six cells). Each load's pin is timed at 0.2%, 0.5%, 1% and every 2% from 2% to 98% of its swing, at the last crossing of each level in the direction of the edge, because the input couples a kick onto the pin at the start of the ramp (buf_8 rising reaches 0.5% within 1.4 ps of the ramp's start and falls back before the edge). Times are taken from the input's delay threshold. The transient is capped at 500 steps; ngspice's own error control places the steps on the fast edges of the light loads, and on a buf_8 run the crossings at 250 to 2,000 steps agree with a 50,000-step run within 0.2 ps up to 80% of the swing. ``make drive-convergence`` runs the drive transients again at 1,000 steps and compares each curve's delay, its transition between the slew thresholds and each fitted C_out with ``kept compare --drive``. The 0.2% rule is not met, so the step count stays at 500 and the miss stands on ``signoff/pending`` as ``kept:drive:convergence``:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Steps against doubled
+        - Delays over 0.2%
+        - Transitions over 0.2%
+        - Largest change
+        - ngspice time
+      * - 500 against 1,000
+        - 38 of 9,130
+        - 19 of 9,130
+        - 0.07 ps on a -0.37 ps delay (nor2_2 A falling at 1.5 ns), 0.37 ps on a 112 ps transition (inv_1 falling at 1.31 ns into the second load)
+        - 1,285 s and 1,465 s
+      * - 1,000 against 2,000
+        - 22 of 9,130
+        - 15 of 9,130
+        - 0.01 ps on a -0.30 ps delay, 0.18 ps on a 57 ps transition (inv_1 falling at 546 ps into 0.5 fF)
+        - 2,534 s at 2,000
+      * - 2,000 against 4,000
+        - 7 of 9,130
+        - 38 of 9,130
+        - 0.04 ps on a -0.29 ps delay, 0.10 ps on a 33 ps transition (a22o_1 B2 rising at 358 ps)
+        - 3,614 s at 4,000
+
+   The delays that move lie within 3.6 ps of zero, and the transitions that move are those of light loads, by 0.37 ps at most. The fitted C_out moves by up to 3.0% between step counts, because the calibration load fixes it only loosely. The runs are ``make drive-convergence JOBS=6`` and ``kept characterize --drive-steps 2000`` and ``4000`` on the working tree of commit 80fda72, each with its own build folder.
+
+   ``spice/cell_cout.sp.in`` holds the output at 25%, 50% and 75% of the supply in the settled input state of each edge, and the mean of the three imaginary admittances at 1 GHz is the small-signal C_out (buf_8: 5.86 fF rising, 11.05 fF falling).
 
    The small-signal value made the stage fast where a small C1 stands before a resistor (design review E2: mux2_4 A0 falling into 0.5 fF, 3 kohm and 50 fF came out 12.8% fast in transition). So each transient carries a 23rd instance of the driver on a calibration load, 0.5 fF at the pin and 2 kohm into the fifth table load, timed at the same levels, and C_out is fitted for each group and edge: 30 golden-section steps between 0 and twice the small-signal value minimise the squares of the stage's delay and transition errors on the calibration load, each over 5% or 2 ps, summed over the index transitions (``fit_output_capacitance`` in ``src/stage/calibrate.cpp``, with ``StageCalibration.FitRecoversTheOutputCapacitance``). The fitted value is 0.33 to 1.10 times the small-signal one, lowest on the falling edges of mux2_4 and buf_8, and ``kept characterize`` prints each ratio. This departs from the plan, which takes C_out from the ``.ac`` run alone; that run now bounds the fit. The tables are written to ``build/drive/kept_hd__CORNER.drive`` with the library and are not part of the Liberty. ``kept characterize`` prints the count of transients and their ngspice time for each cell.
 

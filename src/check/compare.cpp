@@ -1,6 +1,7 @@
 // Liberty table comparison
 #include "check/compare.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <stdexcept>
 
@@ -39,7 +40,61 @@ void compare_table(const std::string& where, const liberty::Table& reference, co
         }
 }
 
+// Crossing time of a level, linear between recorded levels
+double crossing(const std::vector<double>& levels, const std::vector<double>& times, double level, const std::string& where) {
+    auto above = std::upper_bound(levels.begin(), levels.end(), level);
+    if (above == levels.begin() || above == levels.end())
+        throw std::runtime_error(where + ": a threshold lies outside the recorded levels");
+    std::size_t high = static_cast<std::size_t>(above - levels.begin());
+    double fraction = (level - levels[high - 1]) / (levels[high] - levels[high - 1]);
+    return times[high - 1] + fraction * (times[high] - times[high - 1]);
+}
+
+void compare_value(const std::string& where, double reference, double value, Difference& worst) {
+    if (!std::isfinite(reference) || !std::isfinite(value) || reference == 0)
+        throw std::runtime_error(where + " cannot be compared relatively");
+    double relative = std::abs(value - reference) / std::abs(reference);
+    if (relative > worst.relative || worst.where.empty()) worst = {where, reference, value, relative};
+}
+
 }  // namespace
+
+DriveComparison compare_drive(const std::vector<stage::DriveTable>& reference, const std::vector<stage::DriveTable>& other,
+                              const stage::Levels& rising, const stage::Levels& falling) {
+    DriveComparison result;
+    if (reference.size() != other.size()) throw std::runtime_error("the drive files hold different numbers of tables");
+    for (std::size_t index = 0; index < reference.size(); ++index) {
+        const auto& a = reference[index];
+        const auto& b = other[index];
+        std::string name = a.cell + " " + a.related_pin + (a.when.empty() ? "" : "[" + a.when + "]") +
+                           (a.output_rises ? " rise" : " fall");
+        if (a.cell != b.cell || a.related_pin != b.related_pin || a.when != b.when || a.output_rises != b.output_rises ||
+            a.transitions.size() != b.transitions.size())
+            throw std::runtime_error(name + ": the tables differ in group, edge or transitions");
+        compare_value(name + " C_out", a.c_out, b.c_out, result.c_out);
+        const stage::Levels& levels = a.output_rises ? rising : falling;
+        for (std::size_t run = 0; run < a.transitions.size(); ++run) {
+            const auto& x = a.transitions[run];
+            const auto& y = b.transitions[run];
+            if (!same_index(x.loads, y.loads) || !same_index(x.levels, y.levels) || x.transition != y.transition ||
+                x.times.size() != y.times.size())
+                throw std::runtime_error(name + ": the curves differ in transition, loads or levels");
+            for (std::size_t load = 0; load < x.times.size(); ++load) {
+                std::string where = name + " at " + std::to_string(x.transition * 1e12) + " ps into load " +
+                                    std::to_string(load + 1);
+                compare_value(where + " delay", crossing(x.levels, x.times[load], levels.delay, where),
+                              crossing(y.levels, y.times[load], levels.delay, where), result.delay);
+                double slew_a = crossing(x.levels, x.times[load], levels.second, where) -
+                                crossing(x.levels, x.times[load], levels.first, where);
+                double slew_b = crossing(y.levels, y.times[load], levels.second, where) -
+                                crossing(y.levels, y.times[load], levels.first, where);
+                compare_value(where + " transition", slew_a, slew_b, result.transition);
+                ++result.curves;
+            }
+        }
+    }
+    return result;
+}
 
 Comparison compare(const liberty::Library& reference, const liberty::Library& other) {
     Comparison result;

@@ -2,6 +2,7 @@
 #pragma once
 
 #include "liberty/model.hpp"
+#include "stage/stage.hpp"
 
 #include <string>
 
@@ -22,5 +23,16 @@ struct Comparison {
 
 // Both libraries must hold the same cells, arcs and indices
 Comparison compare(const liberty::Library& reference, const liberty::Library& other);
+
+// Driver current tables with the same groups, transitions, loads and levels: each curve's crossing of the delay
+// level and its time between the slew levels, and each group's fitted C_out
+struct DriveComparison {
+    std::size_t curves = 0;
+    Difference delay;
+    Difference transition;
+    Difference c_out;
+};
+DriveComparison compare_drive(const std::vector<stage::DriveTable>& reference, const std::vector<stage::DriveTable>& other,
+                              const stage::Levels& rising, const stage::Levels& falling);
 
 }  // namespace kept::check
