@@ -429,7 +429,7 @@ Each net is timed at 8, 64, 512 and 4,096 segments in all, pi segments at the li
      - 22.0 us (x2.03)
      - 161 us (x7.34)
 
-These are ``taskset -c 7 kept bench`` at commit 4b69667 on one core of this machine, while other runs shared its other cores. At 60 segments the line takes 6.26 us a net and meets the goal of 7 us, and the tree takes 10.72 us and does not: about four crossing searches a sink, each near 0.9 us, take most of it. The miss stands on ``signoff/pending`` as ``kept:bench:tree-60``. CI prints the same table in its ``bench`` stage.
+These are ``taskset -c 7 kept bench`` at commit 4b69667 on one core of this machine, while other runs shared its other cores. At 60 segments the line takes 6.26 us a net and meets the goal of 7 us, and the tree takes 10.72 us and does not: about four crossing searches a sink, each near 0.9 us, take most of it. CI prints the same table in its ``bench`` stage, and in the clean-clone CI run of commit fcee23b the line took 7.63 us and the tree 15.08 us, so neither meets the goal reliably. The miss stands on ``signoff/pending`` as ``kept:bench:60-segments``.
 
 With the dense solve, ``kept net --segments 400`` on the met3 tree above, with its trunk as one edge (1,200 segments), took 17.8 s and about 140 MB on one core at commit 821ad24 (``/usr/bin/time`` under ``taskset``). With the walk it takes under 0.01 s and prints the same figures. Every drawn net, probe net and test net at 2 and 8 segments an edge also prints the same figures as at 821ad24, apart from the sign of a lumping of 0.00% on a single line.
 
@@ -629,7 +629,7 @@ The stage against transistor level
    ``StageSpice.Buf8LumpedLoadsAndThePiLoadOfCaseR2`` runs ``tests/cases/spice/buf_8_stage.sp`` (gear at ``reltol=1e-4``, a 0.1 ps step cap) with buf_8 A rising. At the index transition of 85.6 ps into the table load of 41.3 fF the stage gives 113.22 ps against 113.24 ps and a pin transition of 61.93 ps against 61.86 ps, and into 71.6 fF, between two drive loads, 141.91 ps against 141.88 ps and 101.55 ps against 101.43 ps, each within the test's 0.5%. At 86 ps into C1 = 30 fF, R = 447 ohm and C2 = 150 fF (1 mm of met1, case R2) it gives 193.33 ps against 195.31 ps (-1.01%) and 264.43 ps against 265.38 ps (-0.36%), where the total capacitance gives 242.48 ps (+24.2%) and the effective capacitance 181.46 ps (-7.1%) with a pin transition of 157.0 ps (-40.8%). ``StageSelf.EveryTableFollowsItsOwnCurves`` runs a lumped load at five drive loads of every table and transition (2,075 stages) and holds each to its own curve within 0.5% or 0.5 ps; the worst is 0.50 of that. ``StageProbe`` runs the 83 cases of ``tests/cases/stage/probe.csv`` at transistor level (the six drivers in eight groups at 52 and 410 ps into two pi loads, lumped and shielded loads, and the cases of the design review) and holds each to 5% or 2 ps. With the small-signal C_out seven missed, all with a small C1 before a resistor; with the fitted C_out one misses and stands on ``signoff/pending``: buf_8 rising at 85.6 ps into 1 fF, 1 kohm and 200 fF is 6.87 ps early (-7.2%). These figures are the unit-test runs on the tables that ``kept characterize`` wrote from the working tree that became commit a76ca4f.
 
 Cost
-   The 415 transients with their calibration instances took 1,285 s of ngspice in a ``kept characterize -j 6`` run, the output capacitance 19 s and the fits of C_out 32 s, against a plan of about 370 transients in 4 minutes on 2 cores. a22o_1 (204 transients, 548 s) and mux2_4 (101 transients, 455 s) take most of it. Each buf_8 transient costs about 1.5 s of simulation and up to 2 s of measures on top of the shard's model load. In the clean-clone CI run of commit 821ad24 on 2 cores, before the calibration instance was added, the drive runs took 1,215 s of ngspice and the whole characterisation stage 1,315 s, against 810 s without them at commit 1f7b702.
+   The 415 transients with their calibration instances took 1,285 s of ngspice in a ``kept characterize -j 6`` run, the output capacitance 19 s and the fits of C_out 32 s, against a plan of about 370 transients in 4 minutes on 2 cores. a22o_1 (204 transients, 548 s) and mux2_4 (101 transients, 455 s) take most of it. Each buf_8 transient costs about 1.5 s of simulation and up to 2 s of measures on top of the shard's model load. In the clean-clone CI run of commit fcee23b on 2 cores the drive runs with their calibration instances took 1,317 s of ngspice, and the whole characterisation stage took 1,392 s (2,726 s of ngspice), against 810 s without the drive runs at commit 1f7b702.
 
 Planned rules
 -------------
