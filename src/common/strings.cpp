@@ -2,9 +2,11 @@
 #include "common/strings.hpp"
 
 #include <cctype>
+#include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <sstream>
+#include <stdexcept>
 
 namespace kept::strings {
 
@@ -29,6 +31,16 @@ std::string shortest(double number) {
         if (std::strtod(text, nullptr) == number) break;
     }
     return text;
+}
+
+bool parse_number(const std::string& word, double& value) {
+    std::size_t used = 0;
+    try {
+        value = std::stod(word, &used);
+    } catch (const std::exception&) {
+        return false;
+    }
+    return used == word.size() && std::isfinite(value);
 }
 
 }  // namespace kept::strings

@@ -14,4 +14,7 @@ std::vector<std::string> split_words(const std::string& line);
 // Shortest decimal text that reads back as the same double
 std::string shortest(double number);
 
+// A whole word read as a finite number; false for anything else
+bool parse_number(const std::string& word, double& value);
+
 }  // namespace kept::strings

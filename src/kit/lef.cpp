@@ -36,14 +36,8 @@ std::vector<std::string> lef_tokens(const std::string& text)
 
 double positive_number(const std::string& word, const std::string& cell, const std::string& path)
 {
-    std::size_t used = 0;
     double value = 0;
-    try {
-        value = std::stod(word, &used);
-    } catch (const std::exception&) {
-        used = 0;
-    }
-    if (used != word.size() || !(value > 0))
+    if (!strings::parse_number(word, value) || !(value > 0))
         throw std::runtime_error("MACRO " + cell + " in '" + path + "' has a bad SIZE value '" + word + "'");
     return value;
 }

@@ -23,14 +23,8 @@ std::vector<double> numbers(std::istringstream& words, const std::string& where)
     std::vector<double> values;
     std::string word;
     while (words >> word) {
-        std::size_t used = 0;
         double value = 0;
-        try {
-            value = std::stod(word, &used);
-        } catch (const std::exception&) {
-            used = 0;
-        }
-        if (used != word.size() || !std::isfinite(value)) throw std::runtime_error(where + ": '" + word + "' is not a number");
+        if (!strings::parse_number(word, value)) throw std::runtime_error(where + ": '" + word + "' is not a number");
         values.push_back(value);
     }
     return values;
@@ -120,7 +114,9 @@ std::vector<DriveTable> read_drive(const std::string& text, const std::string& s
             auto& list = tables.back().transitions;
             if (!list.empty() && !(values[0] > list.back().transition))
                 throw std::runtime_error(where + ": transitions must increase");
-            list.push_back({values[0], {}, {}, {}});
+            DriveCurves curves;
+            curves.transition = values[0];
+            list.push_back(curves);
         } else if (keyword == "levels" || keyword == "loads" || keyword == "times" || keyword == "calibrated") {
             auto& list = tables.back().transitions;
             if (list.empty()) throw std::runtime_error(where + ": '" + keyword + "' comes before any transition");

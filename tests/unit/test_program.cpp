@@ -15,6 +15,15 @@ namespace {
 
 using kept::test::Run;
 
+// The table row of a sink in kept net's output, or nothing
+std::string sink_line(const std::string& output, const std::string& sink) {
+    std::istringstream lines(output);
+    std::string line, found;
+    while (std::getline(lines, line))
+        if (line.rfind(sink + " ", 0) == 0) found = line;
+    return found;
+}
+
 Run run_kept(const std::string& arguments, const std::string& folder = "") {
     std::string command = std::string(kept::test::program) + " " + arguments;
     if (!folder.empty()) command = "cd '" + folder + "' && " + command;
@@ -117,12 +126,7 @@ TEST(Program, LinePrintsAOneOhmSource) {
 TEST(Program, NetGivesEverySinkWhenTheWholeNetworkB2IsNegative) {
     auto run = run_kept("net " + kept::test::source("tests/cases/nets/good/met3_near_sink.json"));
     EXPECT_EQ(run.status, 0) << run.output;
-    std::istringstream lines(run.output);
-    std::string line, n2, n3;
-    while (std::getline(lines, line)) {
-        if (line.rfind("n2 ", 0) == 0) n2 = line;
-        if (line.rfind("n3 ", 0) == 0) n3 = line;
-    }
+    std::string n2 = sink_line(run.output, "n2"), n3 = sink_line(run.output, "n3");
     ASSERT_FALSE(n2.empty()) << run.output;
     ASSERT_FALSE(n3.empty()) << run.output;
     EXPECT_NE(n2.find("198.2 ps"), std::string::npos) << n2;
@@ -138,10 +142,7 @@ TEST(Program, NetGivesEverySinkWhenTheWholeNetworkB2IsNegative) {
 TEST(Program, NetLumpsTheSiblingOnTheSourceNode) {
     auto run = run_kept("net " + kept::test::source("tests/cases/nets/good/two_at_source.json") + " --segments 1");
     EXPECT_EQ(run.status, 0) << run.output;
-    std::istringstream lines(run.output);
-    std::string line, a;
-    while (std::getline(lines, line))
-        if (line.rfind("a ", 0) == 0) a = line;
+    std::string a = sink_line(run.output, "a");
     ASSERT_FALSE(a.empty()) << run.output;
     EXPECT_NE(a.find(" 61.5 ps"), std::string::npos) << a;
     EXPECT_NE(a.find(" 9.78e-23"), std::string::npos) << a;
@@ -158,12 +159,7 @@ TEST(Program, NetPrintsNoPartOfATableOnAnError) {
 TEST(Program, NetGivesTheWholeNetworkOfALargeNet) {
     auto run = run_kept("net " + kept::test::source("tests/cases/nets/good/met3_near_sink.json") + " --segments 1000");
     EXPECT_EQ(run.status, 0) << run.output;
-    std::istringstream lines(run.output);
-    std::string line, n2, n3;
-    while (std::getline(lines, line)) {
-        if (line.rfind("n2 ", 0) == 0) n2 = line;
-        if (line.rfind("n3 ", 0) == 0) n3 = line;
-    }
+    std::string n2 = sink_line(run.output, "n2"), n3 = sink_line(run.output, "n3");
     ASSERT_FALSE(n2.empty()) << run.output;
     ASSERT_FALSE(n3.empty()) << run.output;
     EXPECT_NE(run.output.find("whole net"), std::string::npos) << run.output;

@@ -1,4 +1,5 @@
 // Stage queries against a library and current tables of the test's own
+#include "common/strings.hpp"
 #include "stage/calibrate.hpp"
 #include "stage/drive_file.hpp"
 #include "stage/evaluate.hpp"
@@ -228,4 +229,16 @@ TEST(StageCalibration, FitRecoversTheOutputCapacitance) {
     DriveTable no_value = table;
     no_value.c_out_ac = 0;
     EXPECT_THROW(fit_output_capacitance(no_value, levels, "calibration"), std::runtime_error);
+}
+
+TEST(StageEvaluate, NumbersAreWholeFiniteWords) {
+    double value = 0;
+    EXPECT_TRUE(kept::strings::parse_number("1.5e-12", value));
+    EXPECT_DOUBLE_EQ(value, 1.5e-12);
+    EXPECT_TRUE(kept::strings::parse_number("-3", value));
+    EXPECT_FALSE(kept::strings::parse_number("1.5x", value));
+    EXPECT_FALSE(kept::strings::parse_number("", value));
+    EXPECT_FALSE(kept::strings::parse_number("nan", value));
+    EXPECT_FALSE(kept::strings::parse_number("inf", value));
+    EXPECT_FALSE(kept::strings::parse_number("1e999", value));
 }
