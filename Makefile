@@ -8,6 +8,10 @@ KEPT := $(BUILD)/cmake/kept
 LIBERTY := $(BUILD)/lib/kept_hd__$(CORNER).lib
 STAGE := tools/stage.sh
 STEPS ?= 2000
+# pi segments an edge and steps a run of the driven-net decks, from their convergence run
+NET_SEGMENTS ?= 32
+NET_STEPS ?= 2000
+NET_RUN = --reference-segments $(NET_SEGMENTS) --steps $(NET_STEPS)
 
 PYTHON := /usr/bin/python3
 FAULT_CASES := table2-19,table1-2,table2-5,table4-5
@@ -18,13 +22,15 @@ export CCACHE_DIR ?= $(CURDIR)/$(BUILD)/ccache
 export CCACHE_BASEDIR := $(CURDIR)
 export CCACHE_NOHASHDIR := 1
 
-.PHONY: run test deps build characterize paper fit generated unit bench yosys pending fault-cases unit-cases signoff convergence drive-convergence
+.PHONY: run test deps build characterize paper fit nets generated unit bench yosys pending fault-cases unit-cases signoff \
+    convergence drive-convergence net-convergence
 
-run: characterize paper fit
+run: characterize paper fit nets
 	@echo "== summary"
 	@grep -c '^ *cell (' $(LIBERTY) | xargs echo "cells in $(LIBERTY):"
 	@tail -n 1 $(BUILD)/paper.out
 	@tail -n 1 $(BUILD)/fit.out
+	@tail -n 1 $(BUILD)/nets.out
 
 test: run generated unit bench yosys pending fault-cases signoff
 
@@ -45,8 +51,18 @@ paper: build
 fit: build
 	@$(STAGE) fit bash -o pipefail -c '$(KEPT) check fit -j $(JOBS) --build $(BUILD) | grep -v ": shard " | tee $(BUILD)/fit.out'
 
+# Run the driven nets of case R2 and the net of the fF fault at transistor level, and judge KEPT on them
+nets: characterize
+	@$(STAGE) nets bash -o pipefail -c '{ $(KEPT) check nets --cases tests/cases/nets/r2 -j $(JOBS) --build $(BUILD) \
+	    $(NET_RUN) --report $(BUILD)/reports/nets.md --title "Case R2" --pending signoff/pending && \
+	    $(KEPT) check nets --cases tests/cases/nets/fault -j $(JOBS) --build $(BUILD) $(NET_RUN) \
+	    --pending signoff/pending; } | \
+	    grep -v ": shard " | tee $(BUILD)/nets.out'
+
 generated: deps
-	@$(STAGE) generated sh -c '$(PYTHON) tools/derive_line_coefficients.py --check && $(PYTHON) tools/read_paper_tables.py --check && $(PYTHON) tools/draw_nets.py --check'
+	@$(STAGE) generated sh -c '$(PYTHON) tools/derive_line_coefficients.py --check && \
+	    $(PYTHON) tools/read_paper_tables.py --check && $(PYTHON) tools/draw_nets.py --check && \
+	    $(PYTHON) tools/r2_nets.py --check'
 
 unit: build
 	@$(STAGE) unit sh -c 'cd $(BUILD)/cmake && ctest --output-on-failure -j $(JOBS)'
@@ -66,10 +82,11 @@ pending: build
 fault_build = rm -rf $(BUILD)/$(1) && cmake -S . -B $(BUILD)/$(1) -DCMAKE_BUILD_TYPE=RelWithDebInfo >/dev/null && \
     cmake --build $(BUILD)/$(1) --target $(2) -j $(JOBS) >/dev/null
 
-# The command of the paper-case faults
+# The command of the paper-case faults and the driven-net fault
 fault-cases:
 	@$(STAGE) fault-cases sh -c '$(call fault_build,fault,kept) && \
-	    $(BUILD)/fault/kept paper --no-ltra --build $(BUILD) -j $(JOBS) --only $(FAULT_CASES)'
+	    $(BUILD)/fault/kept paper --no-ltra --build $(BUILD) -j $(JOBS) --only $(FAULT_CASES) && \
+	    $(BUILD)/fault/kept check nets --cases tests/cases/nets/fault --build $(BUILD) -j $(JOBS) $(NET_RUN)'
 
 # The command of the unit-test faults: the tests that guard the net moments, the printed numbers and the fit reports
 unit-cases:
@@ -89,6 +106,15 @@ drive-convergence: characterize
 	    --drive-out $(BUILD)/convergence/kept_hd__$(CORNER).drive && \
 	    $(KEPT) compare $(LIBERTY) $(BUILD)/convergence/drive.lib --bound 0.2 \
 	    --drive $(BUILD)/drive/kept_hd__$(CORNER).drive,$(BUILD)/convergence/kept_hd__$(CORNER).drive'
+
+# Doubling the segments or the steps of the driven-net runs must move every figure by less than 0.2%
+net-convergence: nets
+	@$(STAGE) net-convergence sh -c 'for run in $$(( $(NET_SEGMENTS) * 2 )),$(NET_STEPS) $(NET_SEGMENTS),$$(( $(NET_STEPS) * 2 )); do \
+	        $(KEPT) check nets --cases tests/cases/nets/r2 -j $(JOBS) --build $(BUILD)/convergence/nets-$${run%,*}-$${run#*,} \
+	            --reference-segments $${run%,*} --steps $${run#*,} | tail -n 1; \
+	        $(KEPT) compare --nets $(BUILD)/nets/r2/figures.csv,$(BUILD)/convergence/nets-$${run%,*}-$${run#*,}/nets/r2/figures.csv \
+	            --bound 0.2 || status=1; \
+	    done; exit $${status:-0}'
 
 # Doubling the step count must move every table entry by less than 0.2%, on the same index values
 convergence: characterize

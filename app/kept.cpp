@@ -6,10 +6,13 @@
 #include "fit/report.hpp"
 #include "kit/corner.hpp"
 #include "kit/paths.hpp"
+#include "spice/cell_net.hpp"
 #include "liberty/header.hpp"
 #include "check/compare.hpp"
+#include "check/nets.hpp"
 #include "check/pending.hpp"
 #include "stage/drive_file.hpp"
+#include "stage/driven.hpp"
 #include "stage/evaluate.hpp"
 #include "stage/pi_load.hpp"
 #include "liberty/parser.hpp"
@@ -62,6 +65,7 @@ const char* const usage =
     "commands:\n"
     "  bench          time per net of KEPT's figures for a line and a tree of growing size\n"
     "  characterize   simulate cells in ngspice and write KEPT's Liberty\n"
+    "  check nets     run driven nets at transistor level and judge KEPT's stage and wire against them\n"
     "  check pending  read signoff/pending and fail on a row that names an accuracy gate\n"
     "  compare        largest relative table difference between two KEPT libraries\n"
     "  check fit      run the grid and the draw, refit, and judge the committed delay tables\n"
@@ -239,17 +243,35 @@ int check_pending(const std::vector<std::string>& arguments) {
 int compare(const std::vector<std::string>& arguments) {
     std::vector<std::string> files;
     double bound = -1;
-    std::string drive_files;
+    std::string drive_files, net_files;
     po::options_description options("kept compare REFERENCE.lib OTHER.lib");
     options.add_options()
         ("help", "list the options")
         ("bound", po::value(&bound), "fail when a difference exceeds this percentage")
         ("drive", po::value(&drive_files), "also compare two driver current table files, REFERENCE,OTHER")
+        ("nets", po::value(&net_files), "compare the ngspice figures of two kept check nets runs instead, "
+                                        "REFERENCE,OTHER figures.csv")
         ("files", po::value(&files), "the two libraries");
     po::positional_options_description positional;
     positional.add("files", 2);
     po::variables_map values;
     if (parse_options(arguments, options, values, &positional)) return 0;
+    if (!net_files.empty()) {
+        auto names = split_list(net_files);
+        if (names.size() != 2 || !files.empty()) throw std::runtime_error("--nets needs two figure files and no library");
+        auto reference = kept::check::read_net_figures(kept::files::read_text(names[0]), names[0]);
+        auto other = kept::check::read_net_figures(kept::files::read_text(names[1]), names[1]);
+        bool within = true;
+        std::printf("%zu figures compared, %s against %s\n", reference.size(), names[1].c_str(), names[0].c_str());
+        for (const auto& [kind, worst] : kept::check::compare_net_figures(reference, other)) {
+            std::printf("largest %s difference: %.4f%% at %s (%.6g ps against %.6g ps)\n", kind.c_str(),
+                        100 * worst.relative, worst.where.c_str(), worst.value * 1e12, worst.reference * 1e12);
+            within = within && 100 * worst.relative < bound;
+        }
+        if (bound < 0) return 0;
+        std::printf("%s: every figure moved by less than %g%%\n", within ? "PASS" : "FAIL", bound);
+        return within ? 0 : 1;
+    }
     if (files.size() != 2) throw std::runtime_error("compare needs two Liberty files");
     bool drive_within = true;
     if (!drive_files.empty()) {
@@ -418,18 +440,87 @@ double pin_load(const kept::liberty::Library& library, const std::string& path, 
     throw std::runtime_error("cell " + cell + " is not in " + path);
 }
 
+// A driven net: the stage with both baselines, then every sink's wire, arrival and transition
+int driven_net(const kept::net::Net& net, const std::string& file, const kept::liberty::Library& library,
+               const std::string& drive_path, const std::string& models, int segments) {
+    auto tables = kept::stage::read_drive(kept::files::read_text(drive_path), drive_path);
+    auto delay_model = kept::poles::DelayModel::load(models);
+    auto result = kept::stage::evaluate_net(library, tables, delay_model, net, segments);
+
+    // Build the whole text first, so that an error leaves no part of it
+    using kept::units::format;
+    auto si = [](double value, const char* unit) { return format(value, unit); };
+    const auto& driver = *net.driver;
+    const auto& stage = result.stage;
+    const auto& load = result.load;
+    std::ostringstream out;
+    char text[400];
+    std::snprintf(text, sizeof text, "net %s from %s: driver %s %s%s, input %s at %s, output %s; %zu edges, %zu sinks, "
+                  "pi segments (%d an edge)\n", net.name.c_str(), file.c_str(), driver.cell.c_str(), driver.pin.c_str(),
+                  driver.when.empty() ? "" : (" when " + driver.when).c_str(), driver.input_rises ? "rise" : "fall",
+                  si(driver.transition, "s").c_str(), stage.output_rises ? "rise" : "fall", net.edges.size(),
+                  net.sinks.size(), segments);
+    out << text;
+    out << "pi load: C1 " << si(load.c1, "F") << ", R " << si(load.r, "ohm") << ", C2 " << si(load.c2, "F") << " (total "
+        << si(load.c1 + load.c2, "F") << "); C_out " << si(stage.c_out, "F") << "\n";
+    std::snprintf(text, sizeof text, "%-22s %12s %15s %15s\n", "stage", "delay", "pin transition", "load looked up");
+    out << text;
+    std::snprintf(text, sizeof text, "%-22s %12s %15s %15s\n", "current source", si(stage.model.delay, "s").c_str(),
+                  si(stage.model.transition, "s").c_str(), "");
+    out << text;
+    std::snprintf(text, sizeof text, "%-22s %12s %15s %15s\n", "total capacitance", si(stage.lumped.delay, "s").c_str(),
+                  si(stage.lumped.transition, "s").c_str(), si(stage.lumped.capacitance, "F").c_str());
+    out << text;
+    std::snprintf(text, sizeof text, "%-22s %12s %15s %15s\n", "effective capacitance",
+                  si(stage.effective.delay, "s").c_str(), si(stage.effective.transition, "s").c_str(),
+                  si(stage.effective.capacitance, "F").c_str());
+    out << text;
+
+    // One row a sink: KEPT's wire, then each baseline's
+    std::snprintf(text, sizeof text, "%-8s %12s %14s %8s %-8s %12s %12s %12s %-8s %12s %12s %12s %12s %12s %12s\n",
+                  "sink", "b1", "b2 (s^2)", "zeta", "class", "wire", "arrival", "transition", "domain", "total: wire",
+                  "arrival", "transition", "eff.: wire", "arrival", "transition");
+    out << text;
+    std::vector<std::string> notes;
+    for (const auto& sink : result.sinks) {
+        double b1 = sink.path.b1, b2 = sink.path.b2;
+        bool inside = sink.delay_domain.inside && sink.transition_domain.inside;
+        std::snprintf(text, sizeof text, "%-8s %12s %14.6g %8.4f %-8s %12s %12s %12s %-8s %12s %12s %12s %12s %12s %12s\n",
+                      sink.node.c_str(), si(b1, "s").c_str(), b2, kept::poles::damping(b1, b2),
+                      kept::poles::class_name(kept::poles::classify(b1, b2)).c_str(), si(sink.wire_delay, "s").c_str(),
+                      si(sink.arrival, "s").c_str(), si(sink.transition, "s").c_str(), inside ? "inside" : "outside",
+                      si(sink.lumped.wire_delay, "s").c_str(), si(sink.lumped.arrival, "s").c_str(),
+                      si(sink.lumped.transition, "s").c_str(), si(sink.effective.wire_delay, "s").c_str(),
+                      si(sink.effective.arrival, "s").c_str(), si(sink.effective.transition, "s").c_str());
+        out << text;
+        if (!sink.delay_domain.inside) notes.push_back(sink.node + ": delay outside the domain, " + sink.delay_domain.reason);
+        if (!sink.transition_domain.inside)
+            notes.push_back(sink.node + ": transition outside the domain, " + sink.transition_domain.reason);
+    }
+    const auto& worst = result.sinks[result.worst];
+    out << "worst sink: " << worst.node << ", arrival " << si(worst.arrival, "s") << "\n";
+    for (const auto& note : notes) out << note << "\n";
+    out << "the wire is the pin waveform through each sink's two-pole response at R_S = 0; the domain is the delay "
+           "tables' with the pin transition as the ramp; each baseline drives the wire with its own transition as a "
+           "ramp through the delay tables\n";
+    std::cout << out.str() << std::flush;
+    return 0;
+}
+
 int net_command(const std::vector<std::string>& arguments) {
     std::string file, model_name = "pi", liberty_path = "build/lib/kept_hd__tt_025C_1v80.lib";
+    std::string drive_path = "build/drive/kept_hd__tt_025C_1v80.drive";
     std::string models = default_models, corner = "tt_025C_1v80";
     int segments = 2;
     double level = 0.5;
     po::options_description options("kept net FILE");
     options.add_options()
         ("help", "list the options")
-        ("segments", po::value(&segments)->default_value(segments), "segments an edge")
+        ("segments", po::value(&segments), "segments an edge (2 for a net with a source, 32 for a driven net)")
         ("model", po::value(&model_name)->default_value(model_name), "segment model: L, T or pi")
         ("threshold", po::value(&level)->default_value(level), "output threshold as a fraction of the swing")
-        ("liberty", po::value(&liberty_path)->default_value(liberty_path), "KEPT's Liberty, for cell pin loads")
+        ("liberty", po::value(&liberty_path)->default_value(liberty_path), "KEPT's Liberty, for drivers and pin loads")
+        ("drive", po::value(&drive_path)->default_value(drive_path), "KEPT's driver current tables, for a driven net")
         ("models", po::value(&models)->default_value(models), "folder of the fitted tables")
         ("corner", po::value(&corner)->default_value(corner), "kit corner whose thresholds the tables use")
         ("file", po::value(&file), "the net file");
@@ -441,13 +532,24 @@ int net_command(const std::vector<std::string>& arguments) {
     if (!(level > 0 && level < 1)) throw std::runtime_error("field threshold: must lie between 0 and 1");
     auto model = kept::moments::parse_segment(model_name);
 
-    // Pin loads come from KEPT's own Liberty, read only when a sink names a pin
+    // Drivers and pin loads come from KEPT's own Liberty, read only when the net names a cell
     std::optional<kept::liberty::Library> library;
-    auto pin_capacitance = [&](const std::string& cell, const std::string& pin) {
+    auto cells_of = [&]() {
         if (!library) library = kept::liberty::read_library_file(liberty_path);
-        return pin_load(*library, liberty_path, cell, pin);
+        return kept::stage::library_cells(*library);
     };
-    auto net = kept::net::read_net(file, pin_capacitance);
+    kept::net::CellLookup cells;
+    cells.pin_capacitance = [&](const std::string& cell, const std::string& pin, std::optional<bool> rising) {
+        return cells_of().pin_capacitance(cell, pin, rising);
+    };
+    cells.output_rises = [&](kept::net::Driver& driver) { return cells_of().output_rises(driver); };
+    auto net = kept::net::read_net(file, cells);
+    if (net.driver) {
+        if (model_name != "pi") throw std::runtime_error("a driven net is cut into pi segments, not " + model_name);
+        if (!values["threshold"].defaulted())
+            throw std::runtime_error("a driven net is timed at the library's thresholds; --threshold does not apply");
+        return driven_net(net, file, *library, drive_path, models, values.count("segments") ? segments : 32);
+    }
     double ramp = net.source.ramp;
     auto levels = kit_levels(corner);
     auto delay_model = kept::poles::DelayModel::load(models);
@@ -943,6 +1045,145 @@ int paper(const std::vector<std::string>& arguments) {
 
 }  // namespace
 
+// Run driven nets at transistor level, compute KEPT's figures and judge them
+int check_nets(const std::vector<std::string>& arguments) {
+    kept::spice::CellNetSettings reference;
+    std::string cases, only, report_path, pending_path, corner = "tt_025C_1v80", models = default_models;
+    std::string liberty_path = "build/lib/kept_hd__tt_025C_1v80.lib";
+    std::string drive_path = "build/drive/kept_hd__tt_025C_1v80.drive";
+    std::string title = "Driven nets";
+    int segments = 32;
+    po::options_description options("kept check nets");
+    options.add_options()
+        ("help", "list the options")
+        ("cases", po::value(&cases), "folder of driven net files")
+        ("only", po::value(&only), "judge only these nets, comma separated; the whole folder is still simulated")
+        ("jobs,j", po::value(&reference.run.jobs)->default_value(0), "ngspice workers (0: one a core)")
+        ("build", po::value(&reference.run.build_dir)->default_value("build"), "build folder")
+        ("liberty", po::value(&liberty_path)->default_value(liberty_path), "KEPT's Liberty")
+        ("drive", po::value(&drive_path)->default_value(drive_path), "KEPT's driver current tables")
+        ("models", po::value(&models)->default_value(models), "folder of the fitted tables")
+        ("corner", po::value(&corner)->default_value(corner), "kit corner")
+        ("segments", po::value(&segments)->default_value(segments), "KEPT's pi segments an edge")
+        ("reference-segments", po::value(&reference.segments)->default_value(reference.segments),
+         "pi segments an edge of the transistor-level ladder")
+        ("steps", po::value(&reference.steps)->default_value(reference.steps), "most transient steps of a shard's run")
+        ("shard-nets", po::value(&reference.shard_nets)->default_value(reference.shard_nets), "nets a shard")
+        ("report", po::value(&report_path), "write the Markdown report here")
+        ("title", po::value(&title)->default_value(title), "title of the report")
+        ("pending", po::value(&pending_path), "pending list: every miss must stand on it as kept:net:ID");
+    po::variables_map values;
+    if (parse_options(arguments, options, values)) return 0;
+    if (cases.empty()) throw std::runtime_error("check nets needs --cases");
+    if (!fs::is_directory(cases)) throw std::runtime_error(cases + " is not a folder");
+    reference.run.progress = [](const std::string& line) { std::cout << line << std::endl; };
+
+    // Read the library, the tables and every net of the folder
+    auto library = kept::liberty::read_library_file(liberty_path);
+    auto delay_model = kept::poles::DelayModel::load(models);
+    const char* pdk_root = std::getenv("PDK_ROOT");
+    if (!pdk_root) throw std::runtime_error("PDK_ROOT is not set");
+    auto kit = kept::kit::locate(pdk_root);
+    auto kit_corner = kept::kit::parse_corner(corner);
+    std::vector<std::string> paths;
+    for (const auto& entry : fs::directory_iterator(cases))
+        if (entry.path().extension() == ".json") paths.push_back(entry.path().string());
+    std::sort(paths.begin(), paths.end());
+    if (paths.empty()) throw std::runtime_error(cases + " holds no net file");
+    auto cells = kept::stage::library_cells(library);
+    std::vector<kept::net::Net> nets;
+    for (const auto& path : paths) {
+        nets.push_back(kept::net::read_net(path, cells));
+        if (!nets.back().driver) throw std::runtime_error(path + ": net " + nets.back().name + " has no driver");
+    }
+    std::set<std::string> chosen;
+    for (const auto& name : split_list(only)) chosen.insert(name);
+    for (const auto& name : chosen)
+        if (std::none_of(nets.begin(), nets.end(), [&](const auto& net) { return net.name == name; }))
+            throw std::runtime_error("--only names " + name + ", which is not a net of " + cases);
+
+    // Simulate the whole folder, so that its shards are the same whatever is judged
+    std::string folder_name = fs::path(cases).lexically_normal().filename().string();
+    if (folder_name.empty()) folder_name = fs::path(cases).lexically_normal().parent_path().filename().string();
+    auto run = kept::spice::run_cell_nets("nets-" + folder_name, nets, library, kit, kit_corner, reference);
+    std::printf("%zu nets in %zu shards (%zu from the cache), %.1f s of ngspice in %.1f s\n", nets.size(),
+                run.outcome.shards, run.outcome.cached_shards, run.outcome.ngspice_seconds, run.outcome.seconds);
+
+    // Compute KEPT's figures and judge them
+    auto tables = kept::stage::read_drive(kept::files::read_text(drive_path), drive_path);
+    std::vector<kept::check::NetCase> judged;
+    std::vector<kept::check::NetFigure> figures;
+    int status = 0;
+    fs::path keep = fs::path(reference.run.build_dir) / "nets" / folder_name;
+    fs::create_directories(keep);
+    for (std::size_t index = 0; index < nets.size(); ++index) {
+        if (!chosen.empty() && !chosen.count(nets[index].name)) continue;
+        kept::check::NetCase item{nets[index], run.nets[index], {}, ""};
+        try {
+            item.model = kept::stage::evaluate_net(library, tables, delay_model, item.net, segments);
+        } catch (const std::exception& error) {
+            item.failure = error.what();
+        }
+        if (!item.measured.ok) {
+            std::printf("%s: no ngspice figures: %s\n", item.net.name.c_str(), item.measured.reason.c_str());
+            status = 1;
+        } else {
+            fs::copy_file(item.measured.waveforms, keep / (item.net.name + ".csv"), fs::copy_options::overwrite_existing);
+        }
+        if (!item.failure.empty()) {
+            std::printf("%s: no KEPT figures: %s\n", item.net.name.c_str(), item.failure.c_str());
+            status = 1;
+        }
+        auto net_figures = kept::check::net_figures(item);
+        for (const auto& figure : net_figures) {
+            std::printf("%-34s %-15s %-4s ngspice %9.2f ps  KEPT %9.2f ps %+7.2f%%  total C %+7.2f%%  effective C "
+                        "%+7.2f%%%s\n", item.net.name.c_str(), figure.figure.c_str(), figure.sink.c_str(),
+                        figure.ngspice * 1e12, figure.kept * 1e12, 100 * figure.error(),
+                        100 * (figure.lumped - figure.ngspice) / std::abs(figure.ngspice),
+                        100 * (figure.effective - figure.ngspice) / std::abs(figure.ngspice),
+                        figure.judged ? (figure.pass ? "" : "  miss") : "  (not judged)");
+        }
+        figures.insert(figures.end(), net_figures.begin(), net_figures.end());
+        judged.push_back(item);
+    }
+
+    // Name every miss, and hold the misses to the pending list when one is given
+    for (const auto& figure : figures)
+        if (!figure.pass)
+            std::printf("%s %s%s outside tolerance: KEPT %.2f ps against ngspice %.2f ps (%+.2f%%, bound %.2f ps)\n",
+                        figure.net.c_str(), figure.figure.c_str(), figure.sink.empty() ? "" : (" " + figure.sink).c_str(),
+                        figure.kept * 1e12, figure.ngspice * 1e12, 100 * figure.error(), figure.bound * 1e12);
+    auto verdicts = kept::check::net_verdicts(figures);
+    if (!pending_path.empty()) {
+        if (!fs::exists(pending_path)) throw std::runtime_error(pending_path + " is missing");
+        // Hold only the rows of the nets judged here
+        auto rows = kept::check::read_pending(kept::files::read_text(pending_path), pending_path);
+        std::vector<kept::check::PendingRow> own;
+        for (const auto& row : rows)
+            for (const auto& item : judged)
+                if (row.key.rfind("kept:net:" + item.net.name + "/", 0) == 0) own.push_back(row);
+        auto messages = kept::check::unlisted_misses(verdicts, own, "kept:net:", pending_path);
+        for (const auto& message : messages) std::printf("%s\n", message.c_str());
+        if (!messages.empty()) status = 1;
+    } else if (std::any_of(verdicts.begin(), verdicts.end(), [](const auto& verdict) { return !verdict.pass; })) {
+        status = 1;
+    }
+
+    // Write the figures and the report
+    kept::files::write_atomically((keep / "figures.csv").string(), kept::check::nets_csv(figures));
+    if (!report_path.empty()) {
+        std::string made_by = "Made by `kept check nets --cases " + cases + "` at commit " + git_commit() + ", with " +
+                              std::to_string(reference.segments) + " pi segments an edge and at most " +
+                              std::to_string(reference.steps) + " steps a run at transistor level, and KEPT at " +
+                              std::to_string(segments) + " pi segments an edge.";
+        kept::files::write_atomically(report_path, kept::check::nets_report(title, judged, figures, made_by));
+    }
+    std::size_t misses = std::count_if(verdicts.begin(), verdicts.end(), [](const auto& verdict) { return !verdict.pass; });
+    std::printf("nets of %s: %zu judged figures, %zu outside the bound: %s\n", cases.c_str(), verdicts.size(), misses,
+                status == 0 ? "pass" : "FAIL");
+    return status;
+}
+
 int main(int argc, char** argv) {
     std::vector<std::string> arguments(argv + 1, argv + argc);
     if (arguments.empty() || arguments[0] == "--help" || arguments[0] == "help") {
@@ -962,6 +1203,8 @@ int main(int argc, char** argv) {
         if (command == "fit") return fit_command(arguments, false);
         if (command == "check" && !arguments.empty() && arguments[0] == "fit")
             return fit_command({arguments.begin() + 1, arguments.end()}, true);
+        if (command == "check" && !arguments.empty() && arguments[0] == "nets")
+            return check_nets({arguments.begin() + 1, arguments.end()});
         if (command == "check" && !arguments.empty() && arguments[0] == "pending")
             return check_pending({arguments.begin() + 1, arguments.end()});
         std::cerr << "kept: unknown command '" << command << "'\n" << usage;

@@ -114,7 +114,7 @@ The five cases below were filed from a reading of the plan. Each was then run as
      - buf_8 into met1 (0.893 ohm/um, 0.172 fF/um) with two inv_1, 100 ps input: total-capacitance coupling is 6.3% and 6.5% slow at 0.5 mm, 14.1% and 15.1% at 1 mm, 22.7% and 19.1% at 2 mm. The cell part alone is 7.7% to 77% slow and the wire part partly cancels it. Under the plan these nets become pending rows that can never clear, so the first release could never be cut, and the 10% class bound is a widened tolerance.
      - high
      - Effective capacitance with a pi-model load moves into step 6, and resistive nets are held to the normal 5% or 2 ps.
-     - not built yet (step 6)
+     - built in step 6b with the current-source stage of V2 in place of the effective capacitance, which stays a baseline: all 24 stages of case R2 meet 5% or 2 ps in stage delay, wire delay and sink transition (``reports/nets.md``), where the total capacitance misses 14 stage delays by up to 80%; there is no resistive class
    * - R3
      - A wire stage with R_S = 0: 50 um of met1 into 2 fF has b1 = 0.281 ps, so a 50 ps transition gives S/(S + b1) = 0.9944. 50 um of met5 has zeta = 0.0082 with 0.246 pH/um. Over 50 um to 2 mm, 10 ps to 1.5 ns and one to four sinks, 24% to 28% of met1 stages, 52% of met3 and 86% of met5 lie outside the planned axes.
      - high
@@ -159,7 +159,7 @@ The rules that the second review added for steps 4 and 6 (``doc/method.rst``, Pl
      - buf_8 into 0.5, 1 and 2 mm of met1 with two inv_1: a pi-model effective capacitance followed by the ramp-driven wire stage with R_S = 0 gives stage delays 1.2% to 20.2% short and sink transitions 19% to 43% short. A driver with resistance carried into the wire gets stage delays within 0.9% to 10.5% and transitions within 4.6% to 33%.
      - high
      - The cell-driven stage carries a driver resistance into the wire moments as R_S, with effective capacitance for the cell delay, and step 6 shows that it meets 5% or 2 ps on the nets of case R2 before the net sample is frozen.
-     - not built yet (step 6)
+     - built in step 6b with another fix (V2, V3): the pin waveform of the current-source stage holds the driver's resistance, and the wire takes b1 and b2 at R_S = 0; case R2 meets 5% or 2 ps on every figure (worst 0.92 of the bound, on inv_1 into 0.75 mm falling)
    * - F4
      - On 6 by 6 by 5 node intervals (1,440 samples), 12 of 200 random halves are rank-deficient, and of the full-rank ones 39 give a worst judged error above 5% and 8 above 10% on a function that the full sample fits to 0.48%. The verdict would depend on the seed.
      - medium
@@ -352,7 +352,7 @@ A reviewer with no part in the build got the requirements and the method's secti
 Fourth reading: driver coupling and the views
 ---------------------------------------------
 
-One reviewer read the plan's driver coupling, net sample, views, timed paths and playback against the requirements and worked sky130 nets through them in ngspice 45 and OpenSTA 3.1.0. A second run tried stronger driver models on the nets of case R2. Each finding changed the plan. Step 6a built the stage, and steps 6b and 6c stand on ``signoff/pending`` as ``kept:step:driver-coupling``.
+One reviewer read the plan's driver coupling, net sample, views, timed paths and playback against the requirements and worked sky130 nets through them in ngspice 45 and OpenSTA 3.1.0. A second run tried stronger driver models on the nets of case R2. Each finding changed the plan. Step 6a built the stage and step 6b the driven nets with case R2, and step 6c stands on ``signoff/pending`` as ``kept:step:driver-coupling``.
 
 .. list-table::
    :header-rows: 1
@@ -372,12 +372,12 @@ One reviewer read the plan's driver coupling, net sample, views, timed paths and
      - buf_8 into 1 mm of met1 with two inv_1 (86 ps, rise): one effective capacitance misses the sink transition by 37.6%, and one per output level still puts the stage 7.2% early at 2 mm.
      - high
      - A current-source driver from KEPT's own lumped-load runs, with both baselines printed beside it.
-     - built in step 6a: at 86 ps into the 1 mm pi load the stage is -0.80% in delay and -0.19% in pin transition against ngspice, where the effective capacitance gives -7.1% and -40.8% (``StageSpice.Buf8LumpedLoadsAndThePiLoadOfCaseR2``); the twelve R2 cases with their wires are step 6b
+     - built in step 6a: at 86 ps into the 1 mm pi load the stage is -0.80% in delay and -0.19% in pin transition against ngspice, where the effective capacitance gives -7.1% and -40.8% (``StageSpice.Buf8LumpedLoadsAndThePiLoadOfCaseR2``); built in step 6b on the nets of case R2 with their wires, at 85.6 ps and 120 ps: 24 stages within 5% or 2 ps (``reports/nets.md``)
    * - V3
      - Playing the pin waveform back through b1 and b2 taken with R_S = R_d counts the driver twice: a wire delay of 239.0 ps against 88.3 ps at transistor level.
      - medium
      - The wire uses b1 and b2 at R_S = 0, driven by the pin waveform.
-     - open: step 6b
+     - built in step 6b: a driven net's pin is its source with R_S = 0 and L_S = 0, and ``DrivenWire.NgspicePinWaveformGivesTheSinksOfTheSameRun`` drives the wire with the pin voltage of one R2 run and meets both sinks of that run within 0.3%; the playback is step 7
    * - V4
      - R2's inv_1 nets carried 180 and 352 fF against a ``max_capacitance`` of 141 fF, where the tables extrapolate 10.5% off.
      - medium
@@ -387,7 +387,7 @@ One reviewer read the plan's driver coupling, net sample, views, timed paths and
      - A second ``source`` in one ngspice process loads the models again, so 200 nets would take 17 to 22 minutes on 2 cores.
      - medium
      - A shard's nets stand side by side in one circuit.
-     - open: steps 6b and 6c
+     - built in step 6b: up to 12 nets a shard, so the 24 nets of case R2 took 53 s of ngspice in 29 s on 2 workers; the sample's cost is step 6c
 
 Review of step 6a
 -----------------

@@ -631,10 +631,61 @@ The stage against transistor level
 Cost
    The 415 transients with their calibration instances took 1,285 s of ngspice in a ``kept characterize -j 6`` run, the output capacitance 19 s and the fits of C_out 32 s, against a plan of about 370 transients in 4 minutes on 2 cores. a22o_1 (204 transients, 548 s) and mux2_4 (101 transients, 455 s) take most of it. Each buf_8 transient costs about 1.5 s of simulation and up to 2 s of measures on top of the shard's model load. In the clean-clone CI run of commit fcee23b on 2 cores the drive runs with their calibration instances took 1,317 s of ngspice, and the whole characterisation stage took 1,392 s (2,726 s of ngspice), against 810 s without the drive runs at commit 1f7b702.
 
+Driven nets
+-----------
+
+A driven net is a net file whose ``driver`` names a cell, its switching input, the timing group's ``when``, the input edge and the Liberty transition at the input. The net reader checks the driver against KEPT's Liberty and takes the output edge from the group's sense, so a pin sink gets the capacitance of the edge that reaches it. The driver's pin is the net's source, with R_S = 0 and L_S = 0, because the pin waveform already holds the driver's resistance (design review V3).
+
+Stage and wire
+   The net is reduced to its pi load over 32 pi segments an edge, and the driver's current source is integrated into it as in Driver stage. The stage's 52 level crossings make the pin waveform, begun at the rail along the line through its first two crossings. Past the last crossing (98%) the pin settles along the exponential of its last stretch, at the rate that stretch has in -ln(1 - x), through 40 points that each take the distance to the rail down by sqrt(2). Every sink's main path, taken with R_S = 0 and its off-path subtrees lumped, gives b1 and b2 over the same 32 segments an edge. The sink's waveform is the pin waveform through 1 / (1 + b1 s + b2 s^2), a sum of the exact ramp responses of its stretches (``src/stage/wire.cpp``). The wire delay is the sink's first crossing of the delay threshold less the pin's, the arrival is the stage delay plus the wire delay, and the sink transition is the time between the first crossings of the slew thresholds over the derate.
+
+   The first crossing is found by stepping from the waveform's start by the distance to the level over a bound on the response's slope: the input's steepest stretch times the integral of the impulse response's magnitude, which is 1 for real and double poles and (1 + r) / (1 - r) for a ringing one, with r = exp(-alpha pi / beta) the ratio of its lobes. No step can pass over a crossing, so a ringing response is timed at its first crossing and never at a later one. Within a millionth of the swing the last step is bracketed and solved with TOMS 748. ``WireResponse`` tests hold the sum to the exact ramp response for one ramp, to a superposition of two ramp responses worked out in the test, and the first crossing of a response of zeta 0.1 to a walk in 1 fs steps.
+
+   Each sink gets the delay tables' domain verdict with the pin transition as the ramp's. The two baselines are those of the stage (the driver's tables at the total capacitance y1 and at one effective capacitance), each followed by the wire with R_S = 0 driven by its own table transition as a ramp through KEPT's delay tables.
+
+Reference deck
+   ``spice/cell_net.sp.in`` places each net with the kit's netlist of its driver, its side inputs tied to the rails of the group's state, and a rail-to-rail ramp of the Liberty transition from 20 ps. Every edge is a ladder of 32 pi segments with R, L and C, written from the net file's own texts (``{0.8929*1000/32}``) so that ngspice multiplies them itself. A capacitance sink is a capacitor. A pin sink is the kit's netlist of the receiver, with its other inputs tied to the first side state that sensitises the pin, so that the receiver switches as it would on a path, and its output loaded by 2 fF. Up to 12 nets stand side by side in one circuit under one ``.lib`` and share one transient, because a second ``source`` in one process loads the models again (design review V5). The nets are taken in order of input transition and then of name, so the two transitions of case R2 make two shards.
+
+   A shard's run lasts as long as its slowest net needs: the ramp, twice the driver's delay and transition from KEPT's Liberty at the net's total capacitance, three times the total line resistance into that capacitance, and 100 ps. These quantities are read from the texts that ngspice gets, the capacitance sinks included, so that a fault in the net reader's values cannot move the reference deck or its cache key. The step is the run over the step count. After the transient one ``wrdata`` writes the input, the pin and every sink of every net, and KEPT finds the crossings in that file, linear between time points as ``meas`` interpolates: the input's first crossing of its delay threshold after the ramp starts, and the first crossings of the output's delay and slew thresholds at the pin and at each sink. A net that does not cross a threshold within its run is failed by name. Each net's voltages are kept with the shard in the cache and copied to ``build/nets/FOLDER/NET.csv``.
+
+   Two tests check the deck's figures against a second simulation. ``CellNetDeck.FaultNetAgainstADeckOfTheTestsOwn`` runs ``tests/cases/spice/buf_8_met3_net.sp``, the fault's net written by hand with ``meas`` at ``reltol=1e-4`` and a 0.1 ps step cap, and holds the stage delay, the pin transition, the sink's arrival and its transition to the check's within 0.5%; they agree within 0.001%. ``DrivenWire.NgspicePinWaveformGivesTheSinksOfTheSameRun`` drives KEPT's wire with the pin voltage of the transistor run of ``r2_buf_8_1000um_rise_85.6ps`` and holds both sinks to the same run within 1%: 88.26 ps against 88.33 ps in wire delay and 287.26 ps against 288.02 ps in transition at the near sink.
+
+Convergence of the deck
+   Doubling the segments or the steps must move every figure of case R2 (stage delay, pin transition, wire delay and sink transition) by less than 0.2%. ``make net-convergence`` runs case R2 with each count doubled into ``build/convergence`` and compares the ngspice figures with ``kept compare --nets``.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run against doubled
+        - Largest change
+        - ngspice time of the 24 nets
+      * - 16 against 32 segments, 2,000 steps
+        - 0.165% (r2_buf_8_2000um_fall_85.6ps, pin transition)
+        - 100 s
+      * - 32 against 64 segments, 2,000 steps
+        - 0.042% (r2_buf_8_2000um_fall_85.6ps, pin transition)
+        - 131 s at 64
+      * - 1,000 against 2,000 steps, 32 segments
+        - 0.056% (r2_inv_1_250um_fall_85.6ps, wire delay at the far sink)
+        - 103 s at 1,000
+      * - 2,000 against 4,000 steps, 32 segments
+        - 0.065% (r2_buf_8_500um_fall_120ps, wire delay at the near sink)
+        - 133 s at 4,000
+
+   Every pair passes, so the deck takes 32 segments an edge and 2,000 steps, a step above the smallest counts that pass; the ngspice time hardly depends on either, because the model load and the edges' own error control dominate. The runs are ``kept check nets --reference-segments N --steps M -j 2`` on the working tree of this step, each with a build folder of its own, run side by side with other work on this machine.
+
+Case R2
+   ``tests/cases/nets/r2/`` holds the 24 stages of case R2, written by ``tools/r2_nets.py``: buf_8 into 0.5, 1 and 2 mm of met1 and inv_1 into 0.25, 0.5 and 0.75 mm (so that inv_1 stays below its ``max_capacitance`` of 141 fF, design review V4), each line ending in a 20 um branch so that two inv_1 sinks stand 20 um apart, both input edges, at 85.6 ps (an index transition of both cells) and 120 ps (between two). ``make run`` judges them with ``kept check nets --pending signoff/pending``, and a figure that misses must stand on the list as ``kept:net:NET/FIGURE[/SINK]`` while a listed figure that passes fails the command. Every one of the 120 judged figures meets 5% or 2 ps and every sink lies inside the domain and is overdamped. The largest errors against the bound are 0.80 in stage delay (buf_8 into 2 mm rising at 120 ps, -4.02%), 0.92 in wire delay (inv_1 into 0.75 mm falling, far sink, -2.36 ps on 51.06 ps) and 0.29 in sink transition. The total-capacitance baseline misses 14 stage delays (up to +80%), 20 wire delays and 24 sink transitions, and the effective capacitance misses 5, 20 and 32. KEPT's pin transition, which the bound does not hold, is 11.3% fast on buf_8 into 2 mm falling, where the pin sits behind a load that the line shields; the sinks of those nets are within 0.85%. ``reports/nets.md`` gives every figure and names its run.
+
+   The nets of case R2 took 53 s of ngspice in 29 s on 2 workers (``make nets JOBS=2`` on the working tree of this step), and KEPT's figures for all of them take under a second.
+
+The fF fault
+   ``tests/faults/femto_as_pico.patch`` makes the net reader take a sink's ``c_ff`` as picofarads. Its case is ``tests/cases/nets/fault/fault_buf_8_met3_300um.json``, buf_8 rising at 85.6 ps into 300 um of met3 with a 0.5 fF sink, which stays inside buf_8's tables when misread as 500 fF (design review W4). ``make fault-cases`` judges it with ``kept check nets`` against its cached run, because the deck and its window come from the net file's texts and do not change under the fault. On a clean copy its three figures pass; patched, the stage delay is 574.70 ps against 134.84 ps and the command prints ``fault_buf_8_met3_300um stage_delay outside tolerance``.
+
 Planned rules
 -------------
 
-The steps after 6a are built to these rules, from the second review and the fourth reading of the plan (``doc/design_review.rst``).
+The steps after 6b are built to these rules, from the second review and the fourth reading of the plan (``doc/design_review.rst``).
 
-Driven nets (steps 6b and 6c)
-   Every sink path is taken with R_S = 0 and L_S = 0 and driven by the stage's pin waveform through the sink's exact two-pole response. Resistive nets are held to the normal net bound of 5% or 2 ps, and there is no resistive class with a bound of its own. The nets of case R2 must meet that bound before the net sample is frozen, and the sample keeps every net's total capacitance at or below its driver's ``max_capacitance``.
+Driven nets (step 6c)
+   The frozen sample is held to the bound of case R2, 5% or 2 ps (10% or 2 ps on underdamped paths), and there is no resistive class with a bound of its own. The sample keeps every net's total capacitance at or below its driver's ``max_capacitance``.

@@ -135,33 +135,37 @@ def check(folder, expected):
     return not (missing or extra or differing)
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--output", type=Path, default=OUTPUT)
-    parser.add_argument("--check", action="store_true", help="fail if the committed folder differs from a fresh draw")
-    arguments = parser.parse_args()
+def publish(arguments, expected, origin, description, stale=NAME):
+    """Check the folder against the expected files, or write them in place of the stale ones."""
     folder = arguments.output.resolve()
     shown = folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
 
-    nets = draw()
-    expected = {f"{net['net']}.json": render(net) for net in nets}
-
     if arguments.check:
         if not check(folder, expected):
-            sys.exit(f"{shown} differs from a fresh draw with seed {SEED}")
-        print(f"{shown} is up to date: {len(nets)} nets with seed {SEED}, {summary(nets)}")
+            sys.exit(f"{shown} differs from {origin}")
+        print(f"{shown} is up to date: {description}")
         return
 
     # Clear stale nets
     folder.mkdir(parents=True, exist_ok=True)
     for path in folder.glob("*.json"):
-        if NAME.fullmatch(path.name):
+        if stale.fullmatch(path.name):
             path.unlink()
 
     # Write the nets
     for name, text in expected.items():
         (folder / name).write_text(text, encoding="utf-8")
-    print(f"wrote {len(nets)} nets to {shown} with seed {SEED}: {summary(nets)}")
+    print(f"wrote {shown}: {description}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--output", type=Path, default=OUTPUT)
+    parser.add_argument("--check", action="store_true", help="fail if the committed folder differs from a fresh draw")
+    arguments = parser.parse_args()
+    nets = draw()
+    expected = {f"{net['net']}.json": render(net) for net in nets}
+    publish(arguments, expected, f"a fresh draw with seed {SEED}", f"{len(nets)} nets with seed {SEED}, {summary(nets)}")
 
 
 if __name__ == "__main__":

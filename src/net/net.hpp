@@ -1,6 +1,7 @@
 // Nets: trees of distributed RLC lines
 #pragma once
 
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -38,11 +39,25 @@ struct Source {
     double ramp = 0;          // full ramp time in s, 0 for a step
 };
 
+// A driver cell in one timing group, with its input edge and transition. A driven net's source is its pin, with
+// R_S = 0 and L_S = 0, because the pin waveform already holds the driver's resistance.
+struct Driver {
+    std::string node;
+    std::string cell;             // full name
+    std::string pin;              // the switching input
+    std::string when;             // the timing group's when, empty for an arc of one group
+    bool input_rises = true;
+    bool output_rises = true;     // by the timing group's sense
+    double transition = 0;        // Liberty transition at the input, s
+    std::string transition_text;  // for ngspice
+};
+
 struct Net {
     std::string file;
     std::string name;
     std::string note;
     Source source;
+    std::optional<Driver> driver;
     std::vector<std::string> nodes;   // in order of first appearance, source first
     std::vector<Edge> edges;          // in file order
     std::vector<Sink> sinks;          // in file order

@@ -323,9 +323,48 @@ void check_duplicate_keys(const Context& context, const std::string& text) {
     if (!duplicate.empty()) context.fail(duplicate, "given more than once");
 }
 
+// Read a driver and check it against the library, naming the field of any fault
+Driver read_driver(const Context& context, const json::value& value, const CellLookup& cells) {
+    if (value.is_array()) context.fail("driver", "is an array, and a net has exactly one driver");
+    Entry entry(context, value, "driver");
+    entry.allow({"node", "cell", "pin", "when", "edge", "transition_ps"});
+    Driver driver;
+    driver.node = entry.text("node");
+    driver.cell = entry.text("cell");
+    driver.pin = entry.text("pin");
+    if (const json::value* when = entry.find("when")) {
+        if (!when->is_string())
+            context.fail(entry.field("when"), "is " + kind_of(*when) + ", where a string is expected");
+        driver.when = text_of(when->get_string());
+    }
+    std::string edge = entry.text("edge");
+    if (edge != "rise" && edge != "fall") context.fail(entry.field("edge"), "'" + edge + "' is neither rise nor fall");
+    driver.input_rises = edge == "rise";
+    Quantity transition = entry.quantity("transition_ps", ps);
+    driver.transition = transition.si;
+    driver.transition_text = transition.spice;
+
+    if (!cells.output_rises) context.fail("driver", "cannot be checked, because no cell library was given");
+    try {
+        driver.output_rises = cells.output_rises(driver);
+    } catch (const FieldError& error) {
+        context.fail(entry.field(error.field().c_str()), error.what());
+    }
+    return driver;
+}
+
 }  // namespace
 
 Net read_net(const std::string& path, const PinCapacitance& pin_capacitance) {
+    CellLookup cells;
+    if (pin_capacitance)
+        cells.pin_capacitance = [pin_capacitance](const std::string& cell, const std::string& pin, std::optional<bool>) {
+            return pin_capacitance(cell, pin);
+        };
+    return read_net(path, cells);
+}
+
+Net read_net(const std::string& path, const CellLookup& cells) {
     Context context{path};
     std::string text = load(context);
     json::value document = parse(context, text);
@@ -336,7 +375,7 @@ Net read_net(const std::string& path, const PinCapacitance& pin_capacitance) {
     Entry top(context, document, "");
     context.net = top.text("net");
     check_duplicate_keys(context, text);
-    top.allow({"net", "note", "source", "edges", "sinks"});
+    top.allow({"net", "note", "source", "driver", "edges", "sinks"});
 
     Net net;
     net.file = path;
@@ -346,19 +385,30 @@ Net read_net(const std::string& path, const PinCapacitance& pin_capacitance) {
         net.note = text_of(note->get_string());
     }
 
-    // Read the source
-    const json::value& source_value = top.get("source");
-    if (source_value.is_array()) context.fail("source", "is an array, and a net has exactly one source");
-    Entry source(context, source_value, "source");
-    source.allow({"node", "r_ohm", "l_ph", "ramp_ps"});
-    net.source.node = source.text("node");
-    Quantity rs = source.quantity("r_ohm", ohm);
-    Quantity ls = source.quantity("l_ph", ph);
-    net.source.rs = rs.si;
-    net.source.rs_text = rs.spice;
-    net.source.ls = ls.si;
-    net.source.ls_text = ls.spice;
-    if (source.find("ramp_ps")) net.source.ramp = source.quantity("ramp_ps", ps).si;
+    // Read the source or the driver, never both
+    bool has_source = top.find("source") != nullptr;
+    bool has_driver = top.find("driver") != nullptr;
+    if (has_source && has_driver) context.fail("driver", "given with a source, where a net has either one");
+    if (!has_source && !has_driver) context.fail("source", "missing, and no driver is given instead");
+    if (!has_driver) {
+        const json::value& source_value = top.get("source");
+        if (source_value.is_array()) context.fail("source", "is an array, and a net has exactly one source");
+        Entry source(context, source_value, "source");
+        source.allow({"node", "r_ohm", "l_ph", "ramp_ps"});
+        net.source.node = source.text("node");
+        Quantity rs = source.quantity("r_ohm", ohm);
+        Quantity ls = source.quantity("l_ph", ph);
+        net.source.rs = rs.si;
+        net.source.rs_text = rs.spice;
+        net.source.ls = ls.si;
+        net.source.ls_text = ls.spice;
+        if (source.find("ramp_ps")) net.source.ramp = source.quantity("ramp_ps", ps).si;
+    } else {
+        net.driver = read_driver(context, top.get("driver"), cells);
+        net.source.node = net.driver->node;
+        net.source.rs_text = "0";
+        net.source.ls_text = "0";
+    }
 
     // Read the edges as written
     const json::array& edges = top.array("edges");
@@ -503,12 +553,14 @@ Net read_net(const std::string& path, const PinCapacitance& pin_capacitance) {
         Sink& sink = net.sinks[index];
         if (sink.pin.empty()) continue;
         std::string field = member(element("sinks", index), "pin");
-        if (!pin_capacitance)
+        if (!cells.pin_capacitance)
             context.fail(field, "no capacitance for " + sink.pin + ", because no cell library was given");
         std::size_t slash = sink.pin.find('/');
         double load = 0;
+        std::optional<bool> rising;
+        if (net.driver) rising = net.driver->output_rises;
         try {
-            load = pin_capacitance(sink.pin.substr(0, slash), sink.pin.substr(slash + 1));
+            load = cells.pin_capacitance(sink.pin.substr(0, slash), sink.pin.substr(slash + 1), rising);
         } catch (const std::exception& error) {
             context.fail(field, "no capacitance for " + sink.pin + ": " + error.what());
         } catch (...) {

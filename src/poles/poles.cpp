@@ -211,6 +211,27 @@ double response(double b1, double b2, double ramp, double time) {
     return value;
 }
 
+TwoPoleResponse::TwoPoleResponse(double b1, double b2) {
+    TwoPole system = make_two_pole(b1, b2);
+    pole_class_ = system.pole_class;
+    rate_ = system.rate;
+    fast_rate_ = system.fast_rate;
+    spread_ = system.spread;
+    ratio_ = system.ratio;
+}
+
+double TwoPoleResponse::ramp(double ramp, double time) const {
+    return ramp_response({pole_class_, rate_, fast_rate_, spread_, ratio_}, ramp, time);
+}
+
+double TwoPoleResponse::slope_gain() const {
+    // Real and double poles never ring, so the impulse response keeps its sign. A ringing one alternates in
+    // lobes that shrink by r = exp(-alpha pi / beta), and its integral of 1 makes the magnitudes sum to (1 + r) / (1 - r).
+    if (pole_class_ != PoleClass::complex) return 1;
+    double shrink = std::exp(-rate_ * pi / spread_);
+    return (1 + shrink) / (1 - shrink);
+}
+
 double crossing_time(double b1, double b2, double ramp, double level) {
     check_level(level, "level");
     check_ramp(ramp);

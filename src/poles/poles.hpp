@@ -19,6 +19,27 @@ std::string class_name(PoleClass pole_class);
 // t = 0 and reaches 1 after `ramp` seconds (0 is a step), by the class's branch
 double response(double b1, double b2, double ramp, double time);
 
+// The response of one b1 and b2, set up once for many evaluations
+class TwoPoleResponse {
+public:
+    TwoPoleResponse(double b1, double b2);
+
+    // Response to a rise from 0 to 1 over [0, ramp], 0 being a step; the time is not checked
+    double ramp(double ramp, double time) const;
+
+    // Integral of the impulse response's magnitude, which bounds the output's slope by the input's
+    double slope_gain() const;
+
+    PoleClass pole_class() const { return pole_class_; }
+
+private:
+    PoleClass pole_class_;
+    double rate_;
+    double fast_rate_;
+    double spread_;
+    double ratio_;
+};
+
 // First time the response reaches `level` (0 < level < 1)
 double crossing_time(double b1, double b2, double ramp, double level);
 

@@ -103,6 +103,7 @@ struct ShardRun {
     std::string deck;
     std::string key;
     fs::path cache_file;
+    fs::path kept_files;
     bool cached = false;
 };
 
@@ -152,6 +153,18 @@ std::string format_seconds(double seconds) {
     char text[32];
     std::snprintf(text, sizeof text, "%.1f s", seconds);
     return text;
+}
+
+// Fail a point that lacks a measure, naming what is missing
+void require_measures(const Sweep& sweep, Result& result) {
+    if (!result.ok) return;
+    std::string missing;
+    for (const auto& measure : sweep.measures)
+        if (!result.values.count(measure)) missing += (missing.empty() ? "" : ", ") + measure;
+    if (missing.empty()) return;
+    result.ok = false;
+    result.values.clear();
+    result.reason = "measure failed: " + missing;
 }
 
 }  // namespace
@@ -209,6 +222,8 @@ std::string shard_deck(const Sweep& sweep, const std::vector<std::size_t>& membe
     for (std::size_t index = 1; index <= members.size(); ++index) indices << (index > 1 ? " " : "") << index;
 
     auto fields = sweep.fields;
+    if (sweep.shard_fields)
+        for (const auto& [name, value] : sweep.shard_fields(members)) fields[name] = value;
     fields["lists"] = lists.str();
     fields["indices"] = indices.str();
     return fill(sweep.deck_template, fields);
@@ -242,24 +257,30 @@ std::vector<Result> parse_output(const std::string& output, const Sweep& sweep,
             raw[tokens[token].substr(0, equals)] = tokens[token].substr(equals + 1);
         }
         // Keep a point only when every measure came back as a finite number
-        std::string missing;
-        for (const auto& measure : sweep.measures) {
+        for (const auto& [name, text] : raw) {
             double value = 0;
-            auto found = raw.find(measure);
-            if (found != raw.end() && parse_number(found->second, value))
-                result.values[measure] = value;
-            else
-                missing += (missing.empty() ? "" : ", ") + measure;
+            if (parse_number(text, value)) result.values[name] = value;
         }
-        result.ok = missing.empty();
-        if (!result.ok) {
-            result.values.clear();
-            result.reason = "measure failed: " + missing;
-        }
+        result.ok = true;
+        if (!sweep.read_files) require_measures(sweep, result);
     }
     for (std::size_t index = 0; index < members.size(); ++index)
         if (!seen[index]) results[index].reason = "no result line";
     return results;
+}
+
+std::string result_lines(const std::vector<Result>& results) {
+    std::ostringstream out;
+    char number[40];
+    for (std::size_t index = 0; index < results.size(); ++index) {
+        out << "KEPT_POINT " << index + 1;
+        for (const auto& [name, value] : results[index].values) {
+            std::snprintf(number, sizeof number, "%.17g", value);
+            out << ' ' << name << '=' << number;
+        }
+        out << '\n';
+    }
+    return out.str();
 }
 
 std::string ngspice_version(const std::string& ngspice) {
@@ -328,13 +349,17 @@ Outcome run(const Sweep& sweep, const Options& options) {
 
     // Plan shards and look each up in the cache
     std::vector<ShardRun> shards;
-    for (auto& members : shard_plan(sweep.points.size(), sweep.shard_points, sweep.group_points)) {
+    auto plan = sweep.shards.empty() ? shard_plan(sweep.points.size(), sweep.shard_points, sweep.group_points)
+                                     : sweep.shards;
+    for (auto& members : plan) {
         ShardRun shard;
         shard.members = members;
         shard.deck = shard_deck(sweep, members);
         shard.key = cache_key(shard.deck, version);
         shard.cache_file = cache_folder / (shard.key + ".out");
+        shard.kept_files = cache_folder / (shard.key + ".keep");
         shard.cached = options.use_cache && fs::exists(shard.cache_file);
+        if (shard.cached && sweep.read_files && !fs::is_directory(shard.kept_files)) shard.cached = false;
         shards.push_back(std::move(shard));
     }
     outcome.shards = shards.size();
@@ -364,8 +389,13 @@ Outcome run(const Sweep& sweep, const Options& options) {
     for (std::size_t index = 0; index < shards.size(); ++index) {
         if (shards[index].cached) {
             ++outcome.cached_shards;
-            record(shards[index], parse_output(files::read_text(shards[index].cache_file.string()), sweep, shards[index].members),
-                   "from the cache", 0);
+            auto results = parse_output(files::read_text(shards[index].cache_file.string()), sweep, shards[index].members);
+            if (sweep.read_files)
+                for (auto& result : results) {
+                    result.files = shards[index].kept_files.string();
+                    require_measures(sweep, result);
+                }
+            record(shards[index], std::move(results), "from the cache", 0);
         } else {
             pending.push_back(index);
         }
@@ -406,13 +436,41 @@ Outcome run(const Sweep& sweep, const Options& options) {
                                          (folder / "ngspice.log").string();
                     all_ok = all_ok && result.ok;
                 }
+
+                // Read the files of a shard whose every point came back
+                if (all_ok && sweep.read_files) {
+                    fs::create_directories(folder / "keep");
+                    try {
+                        sweep.read_files(folder, shard.members, results);
+                    } catch (const std::exception& error) {
+                        for (auto& result : results) {
+                            result.ok = false;
+                            result.values.clear();
+                            result.reason = error.what();
+                        }
+                    }
+                    for (auto& result : results) {
+                        require_measures(sweep, result);
+                        all_ok = all_ok && result.ok;
+                        result.files = (folder / "keep").string();
+                    }
+                }
+
                 // Cache only a shard that ran to the end with every point measured
                 if (all_ok && options.use_cache) {
                     std::string kept_lines;
-                    std::istringstream in(log);
-                    std::string line;
-                    while (std::getline(in, line))
-                        if (line.rfind("KEPT_POINT ", 0) == 0) kept_lines += line + "\n";
+                    if (sweep.read_files) {
+                        fs::remove_all(shard.kept_files);
+                        fs::create_directories(shard.kept_files.parent_path());
+                        fs::rename(folder / "keep", shard.kept_files);
+                        for (auto& result : results) result.files = shard.kept_files.string();
+                        kept_lines = result_lines(results);
+                    } else {
+                        std::istringstream in(log);
+                        std::string line;
+                        while (std::getline(in, line))
+                            if (line.rfind("KEPT_POINT ", 0) == 0) kept_lines += line + "\n";
+                    }
                     files::write_atomically(shard.cache_file.string(), kept_lines);
                 }
                 {

@@ -1,6 +1,7 @@
 // ngspice sweep runner
 #pragma once
 
+#include <filesystem>
 #include <functional>
 #include <map>
 #include <string>
@@ -15,6 +16,20 @@ struct Point {
     std::vector<std::string> values;
 };
 
+struct Result {
+    std::string key;
+    bool ok = false;
+    std::map<std::string, double> values;   // every measure, and any further value of its line
+    std::string reason;
+    std::string files;                       // folder of the files kept from its shard's run, if any
+};
+
+// Read the files that a shard's run wrote into its folder, adding values to the results of its points in order.
+// A point whose file is missing or garbled is failed with a reason. Files that must outlive the run go into the
+// folder's keep/, which is cached with the shard.
+using FileReader = std::function<void(const std::filesystem::path& folder, const std::vector<std::size_t>& members,
+                                      std::vector<Result>& results)>;
+
 // A deck template and its points. The template holds {{NAME}} fields, a
 // {{lists}} field that becomes one `set` line per column, and {{indices}},
 // the words of the `foreach` loop. The loop must echo one line per point:
@@ -26,15 +41,15 @@ struct Sweep {
     std::vector<std::string> columns;
     std::vector<Point> points;
     std::vector<std::string> measures;
+    FileReader read_files;           // values read from files after the run, as well as from the echo lines
     std::size_t shard_points = 100;
     std::size_t group_points = 1;    // consecutive points that share one transient
-};
 
-struct Result {
-    std::string key;
-    bool ok = false;
-    std::map<std::string, double> values;
-    std::string reason;
+    // Shards as lists of points, in place of the cut by count
+    std::vector<std::vector<std::size_t>> shards;
+
+    // Fields of one shard's deck, added to the sweep's own, for circuits that differ from shard to shard
+    std::function<std::map<std::string, std::string>(const std::vector<std::size_t>& members)> shard_fields;
 };
 
 struct Options {
@@ -64,6 +79,8 @@ std::vector<std::vector<std::size_t>> shard_plan(std::size_t points, std::size_t
 std::string shard_deck(const Sweep& sweep, const std::vector<std::size_t>& members);
 std::vector<Result> parse_output(const std::string& output, const Sweep& sweep,
                                  const std::vector<std::size_t>& members);
+// Result lines of the points as parse_output reads them, every value at full precision
+std::string result_lines(const std::vector<Result>& results);
 std::string ngspice_version(const std::string& ngspice);
 std::vector<std::string> included_files(const std::string& deck_text);
 std::string cache_key(const std::string& deck_text, const std::string& version);

@@ -2,6 +2,7 @@
 #include "stage/evaluate.hpp"
 
 #include "kit/paths.hpp"
+#include "net/netfile.hpp"
 #include "stage/drive_file.hpp"
 #include "stage/stage_run.hpp"
 
@@ -24,38 +25,45 @@ Levels output_levels(const liberty::Header& header, bool output_rises) {
     return levels;
 }
 
+Group find_group(const liberty::Library& library, const std::string& cell, const std::string& pin,
+                 const std::string& when) {
+    std::string cell_name = kit::full_name(cell);
+    Group group;
+    for (const auto& candidate : library.cells)
+        if (candidate.name == cell_name) group.cell = &candidate;
+    if (!group.cell) throw net::FieldError("cell", "the library " + library.name + " has no cell " + cell);
+    const liberty::Pin* input = nullptr;
+    for (const auto& candidate : group.cell->pins) {
+        if (candidate.name == pin) input = &candidate;
+        if (candidate.direction == "output") group.output = &candidate;
+    }
+    if (!input || input->direction != "input") throw net::FieldError("pin", pin + " is not an input of " + cell_name);
+    if (!group.output) throw net::FieldError("cell", cell_name + " has no output pin");
+    std::string whens;
+    for (const auto& timing : group.output->timing) {
+        if (timing.related_pin != pin) continue;
+        whens += (whens.empty() ? "" : ", ") + (timing.when.empty() ? std::string("none") : "'" + timing.when + "'");
+        if (timing.when == when) group.timing = &timing;
+    }
+    if (!group.timing)
+        throw net::FieldError("when", "no timing group of " + cell_name + " " + pin + " has when '" + when +
+                                          "' (its groups: " + (whens.empty() ? "none" : whens) + ")");
+    group.inverting = group.timing->timing_sense == "negative_unate";
+    if (!group.inverting && group.timing->timing_sense != "positive_unate")
+        throw net::FieldError("when", cell_name + " " + pin + ": a " + group.timing->timing_sense +
+                                          " group has no single sense");
+    return group;
+}
+
 StageFigures evaluate(const liberty::Library& library, const std::vector<DriveTable>& tables, const StageQuery& query) {
     // Find the cell, its input and the timing group
-    std::string cell_name = kit::full_name(query.cell);
-    const liberty::Cell* cell = nullptr;
-    for (const auto& candidate : library.cells)
-        if (candidate.name == cell_name) cell = &candidate;
-    if (!cell) throw std::runtime_error("the library " + library.name + " has no cell " + query.cell);
-    const liberty::Pin* input = nullptr;
-    const liberty::Pin* output = nullptr;
-    for (const auto& pin : cell->pins) {
-        if (pin.name == query.pin) input = &pin;
-        if (pin.direction == "output") output = &pin;
-    }
-    if (!input || input->direction != "input")
-        throw std::runtime_error(query.pin + " is not an input of " + cell_name);
-    if (!output) throw std::runtime_error(cell_name + " has no output pin");
-    const liberty::TimingArc* group = nullptr;
-    std::string whens;
-    for (const auto& timing : output->timing) {
-        if (timing.related_pin != query.pin) continue;
-        whens += (whens.empty() ? "" : ", ") + (timing.when.empty() ? std::string("none") : "'" + timing.when + "'");
-        if (timing.when == query.when) group = &timing;
-    }
-    if (!group)
-        throw std::runtime_error("no timing group of " + cell_name + " " + query.pin + " has when '" + query.when +
-                                 "' (its groups: " + (whens.empty() ? "none" : whens) + ")");
+    Group found = find_group(library, query.cell, query.pin, query.when);
+    const std::string& cell_name = found.cell->name;
+    const liberty::TimingArc* group = found.timing;
+    bool inverting = found.inverting;
 
     // Run the stage on the current tables of the group's output edge
     StageFigures figures;
-    bool inverting = group->timing_sense == "negative_unate";
-    if (!inverting && group->timing_sense != "positive_unate")
-        throw std::runtime_error(cell_name + " " + query.pin + ": a " + group->timing_sense + " group has no single sense");
     figures.output_rises = query.input_rises != inverting;
     figures.name = cell_name + " " + query.pin + (query.when.empty() ? "" : " when " + query.when) + " " +
                    (query.input_rises ? "rise" : "fall");

@@ -30,6 +30,19 @@ struct StageFigures {
     TableFigures effective;      // the tables at one effective capacitance
 };
 
+// A timing group of a cell's input in one side state
+struct Group {
+    const liberty::Cell* cell = nullptr;
+    const liberty::Pin* output = nullptr;
+    const liberty::TimingArc* timing = nullptr;
+    bool inverting = false;
+};
+
+// Find the group; a cell the library lacks, a pin that is not an input, a when that no group of the arc has and a
+// group without a single sense each throw net::FieldError naming cell, pin or when
+Group find_group(const liberty::Library& library, const std::string& cell, const std::string& pin,
+                 const std::string& when);
+
 // Output thresholds of an edge as shares of the swing moved
 Levels output_levels(const liberty::Header& header, bool output_rises);
 

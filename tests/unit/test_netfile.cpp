@@ -6,9 +6,11 @@
 
 #include <cmath>
 #include <filesystem>
+#include <fstream>
 #include <iostream>
 #include <iterator>
 #include <limits>
+#include <optional>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -318,3 +320,106 @@ INSTANTIATE_TEST_SUITE_P(
                     BadFile{"pin_form", "pin_form", "sinks[0].pin"},
                     BadFile{"edge_name_twice", "edge_name_twice", "edges[1].name"}),
     [](const testing::TestParamInfo<BadFile>& info) { return std::string(info.param.file); });
+
+namespace {
+
+// A library of inv_1 and a22o_1 for the reader: inv_1 A inverts, a22o_1 A1 has one group in A2&!B1&!B2, and the
+// inputs are 2 fF rising and 3 fF falling so that the edge shows
+CellLookup stub_cells(std::vector<std::string>* asked = nullptr) {
+    CellLookup cells;
+    cells.pin_capacitance = [asked](const std::string& cell, const std::string& pin, std::optional<bool> rising) {
+        if (asked) asked->push_back(cell + "/" + pin + (rising ? (*rising ? " rise" : " fall") : " either"));
+        if (cell != "sky130_fd_sc_hd__inv_1" || pin != "A") throw std::runtime_error("no input " + pin + " of " + cell);
+        return !rising ? 3e-15 : *rising ? 2e-15 : 3e-15;
+    };
+    cells.output_rises = [](Driver& driver) {
+        std::string cell = driver.cell.find("__") == std::string::npos ? "sky130_fd_sc_hd__" + driver.cell : driver.cell;
+        if (cell != "sky130_fd_sc_hd__inv_1" && cell != "sky130_fd_sc_hd__a22o_1")
+            throw FieldError("cell", "the library has no cell " + driver.cell);
+        bool inverter = cell == "sky130_fd_sc_hd__inv_1";
+        if (driver.pin != (inverter ? "A" : "A1")) throw FieldError("pin", driver.pin + " is not an input of " + cell);
+        if (driver.when != (inverter ? "" : "A2&!B1&!B2"))
+            throw FieldError("when", "no timing group of " + cell + " " + driver.pin + " has when '" + driver.when + "'");
+        driver.cell = cell;
+        return inverter ? !driver.input_rises : driver.input_rises;
+    };
+    return cells;
+}
+
+// Read a file that must fail, with the stub library
+std::string driven_failure(const std::string& path) {
+    try {
+        Net net = read_net(path, stub_cells());
+        ADD_FAILURE() << path << " was read as net " << net.name;
+    } catch (const std::runtime_error& error) {
+        return error.what();
+    }
+    return "";
+}
+
+}  // namespace
+
+TEST(NetFileDriven, DriverAndPinLoadsOfTheOutputEdge) {
+    std::string path = bad("driver_edge_word.json");
+    std::string text = kept::test::read_text(path);
+    auto folder = kept::test::scratch("driven");
+
+    // A rising input into inv_1 gives a falling output, so the sink takes its fall capacitance
+    for (const char* edge : {"rise", "fall"}) {
+        std::string written = text;
+        written.replace(written.find("\"up\""), 4, std::string("\"") + edge + "\"");
+        std::string file = (folder / (std::string(edge) + ".json")).string();
+        std::ofstream(file) << written;
+        std::vector<std::string> asked;
+        Net net = read_net(file, stub_cells(&asked));
+        std::cout << "[ netfile  ] input " << edge << ": driver " << net.driver->cell << " " << net.driver->pin
+                  << ", sink load " << net.sinks[0].load << " F" << std::endl;
+        ASSERT_TRUE(net.driver.has_value());
+        bool input_rises = std::string(edge) == "rise";
+        EXPECT_EQ(net.driver->cell, "sky130_fd_sc_hd__inv_1");
+        EXPECT_EQ(net.driver->input_rises, input_rises);
+        EXPECT_EQ(net.driver->output_rises, !input_rises);
+        EXPECT_DOUBLE_EQ(net.driver->transition, 85.6e-12);
+        EXPECT_EQ(net.driver->transition_text, "85.6p");
+        EXPECT_EQ(net.source.node, "pin");
+        EXPECT_EQ(net.source.rs, 0);
+        EXPECT_EQ(net.source.ls, 0);
+        EXPECT_EQ(asked, std::vector<std::string>{std::string("sky130_fd_sc_hd__inv_1/A") + (input_rises ? " fall" : " rise")});
+        EXPECT_DOUBLE_EQ(net.sinks[0].load, input_rises ? 3e-15 : 2e-15);
+    }
+
+    // A net with a source asks for either edge
+    std::vector<std::string> asked;
+    read_net(good("pin_load.json"), stub_cells(&asked));
+    EXPECT_EQ(asked, std::vector<std::string>{"sky130_fd_sc_hd__inv_1/A either"});
+
+    // A driver cannot be read without a library to check it against
+    std::string rising = (folder / "rise.json").string();
+    std::string message = failure(rising);
+    expect_names(message, rising, "driven", "driver");
+    EXPECT_NE(message.find("no cell library"), std::string::npos) << message;
+}
+
+TEST(NetFileDriven, EveryFaultIsRefusedByField) {
+    struct Case {
+        const char* file;
+        const char* field;
+        const char* text;
+    };
+    const Case cases[] = {{"driver_and_source", "driver", "either"},
+                          {"driver_missing", "source", "no driver"},
+                          {"driver_unknown_cell", "driver.cell", "nokit_inv_1"},
+                          {"driver_output_pin", "driver.pin", "Y is not an input"},
+                          {"driver_unknown_when", "driver.when", "A2&B1&B2"},
+                          {"driver_edge_word", "driver.edge", "'up' is neither rise nor fall"},
+                          {"driver_negative_transition", "driver.transition_ps", "must not be negative"},
+                          {"driver_missing_transition", "driver.transition_ps", "missing"}};
+    for (const auto& item : cases) {
+        std::string path = bad(std::string(item.file) + ".json");
+        ASSERT_TRUE(std::filesystem::exists(path)) << path;
+        std::string message = driven_failure(path);
+        std::cout << "[ netfile  ] " << item.file << ": " << message << std::endl;
+        expect_names(message, path, "driven", item.field);
+        EXPECT_NE(message.find(item.text), std::string::npos) << message;
+    }
+}

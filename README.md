@@ -2,7 +2,7 @@
 
 KEPT is a net delay calculator for people who write timing engines. It gives the delay and slew of RLC lines and trees from the first two moments of their transfer function, with the two-pole model of "An Analytical Delay Model for RLC Interconnects" (Kahng and Muddu), and drives the nets from sky130_fd_sc_hd cells that it characterises itself in ngspice. Every number that KEPT writes comes from its own ngspice runs, and every figure is held against ngspice and OpenSTA.
 
-This release characterises six sky130_fd_sc_hd cells (inv_1, nor2_2, a22o_1, mux2_4, clkbuf_4 and buf_8) at tt_025C_1v80, with one timing group for each sensitising side state, and writes them as Liberty that Yosys maps a design on. It gives b1, b2, the pole class, the delay and the transition of RLC lines and trees at the library's thresholds, from the exact two-pole response corrected by delay tables that are fitted on half of the project's grid of nets and judged on the other half and on a fixed draw of 200 nets. The cell-driven nets and the SDF, SPEF and Verilog views are still open, and `signoff/pending` lists each of them.
+This release characterises six sky130_fd_sc_hd cells (inv_1, nor2_2, a22o_1, mux2_4, clkbuf_4 and buf_8) at tt_025C_1v80, with one timing group for each sensitising side state, and writes them as Liberty that Yosys maps a design on. It gives b1, b2, the pole class, the delay and the transition of RLC lines and trees at the library's thresholds, from the exact two-pole response corrected by delay tables that are fitted on half of the project's grid of nets and judged on the other half and on a fixed draw of 200 nets. It drives nets from those cells: a current source built from KEPT's own runs of the driver into lumped loads gives the pin waveform on the net's pi load, and that waveform through each sink's two-pole response gives the wire. The frozen sample of cell-driven nets and the SDF, SPEF and Verilog views are still open, and `signoff/pending` lists each of them.
 
 ## What you need
 
@@ -19,11 +19,11 @@ This release characterises six sky130_fd_sc_hd cells (inv_1, nor2_2, a22o_1, mux
 ## Two commands
 
 ```
-make run     # install what is missing, build, characterise, run the paper cases, refit and judge the delay tables
+make run     # install what is missing, build, characterise, run the paper cases, refit and judge the delay tables, run the driven nets
 make test    # make run, then the generated files, the unit tests, the bench, the Yosys check, the pending list and signoff run signoff/kept_hd.toml
 ```
 
-`make test` is what CI runs (`.ci/run`). Its bench stage prints the time per net into the log and fails only when the bench cannot run. It fails when a unit test fails, when a generated file differs from what its generator writes, when a paper case misses its bound without standing on the pending list, when the refitted delay tables differ from the committed ones or a judged net misses its bound, when Yosys cannot map the test design on the library or prove the result, when a row of `signoff/pending` names an accuracy gate, or when the last line of `signoff` is `SIGNOFF FAIL` or `SIGNOFF ERROR`. `JOBS=N` sets the number of ngspice workers (default: one a core).
+`make test` is what CI runs (`.ci/run`). Its bench stage prints the time per net into the log and fails only when the bench cannot run. It fails when a unit test fails, when a generated file differs from what its generator writes, when a paper case misses its bound without standing on the pending list, when the refitted delay tables differ from the committed ones or a judged net misses its bound, when a driven net of case R2 misses its bound without standing on the pending list or a listed one passes, when Yosys cannot map the test design on the library or prove the result, when a row of `signoff/pending` names an accuracy gate, or when the last line of `signoff` is `SIGNOFF FAIL` or `SIGNOFF ERROR`. `JOBS=N` sets the number of ngspice workers (default: one a core).
 
 ## One line
 
@@ -103,6 +103,11 @@ A net file describes one net as a JSON object. It holds an ideal source at one n
 | `source.r_ohm` | ohm | yes | source resistance R_S (write 0 for none) |
 | `source.l_ph` | pH | yes | source inductance L_S (write 0 for none) |
 | `source.ramp_ps` | ps | no | full ramp time of the input (0 or absent for a step) |
+| `driver.node` | | instead of `source` | node of the driver's output pin |
+| `driver.cell`, `driver.pin` | | with `driver` | the driver cell (short or full name) and its switching input |
+| `driver.when` | | no | the Liberty `when` of the timing group, absent or empty for an arc of one group |
+| `driver.edge` | | with `driver` | the input edge, `rise` or `fall` |
+| `driver.transition_ps` | ps | with `driver` | the Liberty transition at the driver's input |
 | `edges[].name` | | no | name of the edge (by default FROM-TO, after the edge is turned away from the source) |
 | `edges[].from`, `edges[].to` | | yes | the two end nodes |
 | `edges[].length_um` | um | yes | length of the line, above zero |
@@ -134,6 +139,9 @@ KEPT refuses a faulty file as a whole and writes nothing. The message begins wit
 | A sink is on a node that no edge touches, or two sinks share a node | `sinks[i].node` |
 | A sink has both `c_ff` and `pin`, or neither | `sinks[i]` or `sinks[i].c_ff` |
 | A pin is not written as CELL/PIN, or the library has no positive capacitance for it | `sinks[i].pin` |
+| Both `source` and `driver` are given, or neither | `driver` or `source` |
+| The library has no such driver cell, the pin is not one of its inputs, or no timing group of the arc has the `when` | `driver.cell`, `driver.pin` or `driver.when` |
+| The edge is not `rise` or `fall`, or the transition is missing or negative | `driver.edge` or `driver.transition_ps` |
 | Two edges have the same name | `edges[i].name` |
 
 ## Delay tables
@@ -163,13 +171,14 @@ build/cmake/kept fit --write       # replace models/ with the refit (then commit
 
 ## Faults
 
-`signoff` plants each fault of `signoff/kept_hd.toml` in a copy of the tree and runs `make fault-cases`, which builds `build/fault` through ccache and judges the fault cases against the cached ladder runs. The command must pass on a clean copy and fail on a patched one.
+`signoff` plants each fault of `signoff/kept_hd.toml` in a copy of the tree and runs `make fault-cases`, which builds `build/fault` through ccache and judges the fault cases against the cached ladder and transistor runs. The command must pass on a clean copy and fail on a patched one.
 
 | Fault | Patch | Caught on |
 | --- | --- | --- |
 | L_S dropped from b2 | `tests/faults/ls_dropped.patch` | Table 2 row 19 (R_S = 10 ohm, L_S = 24.6 pH, C_T = 0.176 pF), -18.4% |
 | Real and complex branches exchanged | `tests/faults/classes_swapped.patch` | Table 1 row 2 (real) and Table 2 row 5 (complex), no finite delay |
 | Off-path subtree capacitance omitted at one node | `tests/faults/offpath_cap_dropped.patch` | Table 4 row 5 at N4 of the Figure 5 tree |
+| fF read as pF | `tests/faults/femto_as_pico.patch` | the driven net `tests/cases/nets/fault/fault_buf_8_met3_300um.json` (buf_8 into 300 um of met3 and a 0.5 fF sink, read as 500 fF), against its cached transistor run |
 
 Two more faults are caught by unit tests. Their command is `make unit-cases`, which builds `build/unit-fault` through ccache and runs the tests that guard the net moments and the printed numbers.
 
@@ -219,6 +228,43 @@ build/cmake/kept stage --cell buf_8 --pin A --edge rise --transition-ps 86 --c1-
 
 A transition outside the index range of the timing group is refused, not extrapolated. A cell or pin that the library does not have, a `when` that no group of the arc has, a net whose pi load does not exist, and a pin that does not reach its last level within the steps are each refused with a message that names them, and the command exits 1. `doc/method.rst` (Driver stage) gives the model and its measured errors.
 
+## Driven nets
+
+A net file with a `driver` in place of a `source` is driven by a cell of the library in one timing group. Its pin sinks take the capacitance of the edge that reaches them, so an inverting driver loads its sinks with their fall capacitance on a rising input.
+
+```json
+{
+  "net": "r2_buf_8_1000um_rise_85.6ps",
+  "driver": {"node": "pin", "cell": "buf_8", "pin": "A", "when": "", "edge": "rise", "transition_ps": 85.6},
+  "edges": [
+    {"name": "line", "from": "pin", "to": "near", "length_um": 1000, "r_ohm_per_um": 0.8929, "l_ph_per_um": 0.246, "c_ff_per_um": 0.1724},
+    {"name": "branch", "from": "near", "to": "far", "length_um": 20, "r_ohm_per_um": 0.8929, "l_ph_per_um": 0.246, "c_ff_per_um": 0.1724}
+  ],
+  "sinks": [{"node": "near", "pin": "sky130_fd_sc_hd__inv_1/A"}, {"node": "far", "pin": "sky130_fd_sc_hd__inv_1/A"}]
+}
+```
+
+`kept net` on such a file reduces the net to its pi load (R and C only), runs the driver's current source into it as `kept stage` does, and drives every sink's path, taken with R_S = 0 and L_S = 0, by the pin waveform through the sink's exact two-pole response. The wire delay is the sink's crossing of the delay threshold less the pin's, the arrival is the stage delay plus the wire delay, and the sink transition runs between the slew thresholds over the derate. Each sink gets the delay tables' domain verdict with the pin transition as the ramp. The two baselines look the driver's tables up at the total capacitance and at one effective capacitance, and drive the wire with the table's transition as a ramp through the delay tables. The worst sink is the one with the latest arrival. A driven net is cut into 32 pi segments an edge unless `--segments` says otherwise, and `--drive` names the current tables (default `build/drive/kept_hd__tt_025C_1v80.drive`).
+
+```
+$ build/cmake/kept net tests/cases/nets/r2/r2_buf_8_1000um_rise_85.6ps.json
+net r2_buf_8_1000um_rise_85.6ps from tests/cases/nets/r2/r2_buf_8_1000um_rise_85.6ps.json: driver sky130_fd_sc_hd__buf_8 A, input rise at 85.6 ps, output rise; 2 edges, 2 sinks, pi segments (32 an edge)
+pi load: C1 30.06 fF, R 447.7 ohm, C2 149.9 fF (total 180 fF); C_out 6.44 fF
+stage                         delay  pin transition  load looked up
+current source             193.2 ps        264.3 ps
+total capacitance          242.3 ps        243.4 ps          180 fF
+effective capacitance      181.3 ps        156.9 ps          114 fF
+sink               b1       b2 (s^2)     zeta class            wire      arrival   transition domain    total: wire      arrival   transition   eff.: wire      arrival   transition
+near         83.72 ps    1.18248e-21   1.2173 real         88.36 ps     281.5 ps       287 ps inside       82.44 ps     324.8 ps     251.5 ps     79.83 ps     261.1 ps     172.4 ps
+far          83.79 ps    1.18791e-21   1.2155 real         88.43 ps     281.6 ps       287 ps inside        82.5 ps     324.8 ps     251.5 ps      79.9 ps     261.2 ps     172.4 ps
+worst sink: far, arrival 281.6 ps
+...
+```
+
+`kept check nets --cases DIR` simulates every driven net of a folder at transistor level on `spice/cell_net.sp.in` and judges KEPT's stage delay, wire delay and sink transition against it, at 5% or 2 ps, whichever is larger (10% or 2 ps on an underdamped path). The deck holds the kit's netlist of the driver with its side inputs tied to the state's rails, the Liberty ramp at its input, a ladder of 32 pi segments with R, L and C for each edge, and at each pin sink the kit's netlist of the receiver with its other inputs tied in a state that passes the edge and its output loaded by 2 fF. Up to 12 nets stand side by side in one circuit under one `.lib`, and the crossings come from one `wrdata` file a run. With `--pending` every miss must stand on the list as `kept:net:NET/FIGURE[/SINK]` and every listed figure must still miss; `--report` writes the tables with both baselines. The ngspice figures and every net's input, pin and sink voltages stay under `build/nets/FOLDER/`.
+
+`make run` runs the 24 nets of case R2 (`tests/cases/nets/r2/`, written by `tools/r2_nets.py`): buf_8 into 0.5, 1 and 2 mm of met1 and inv_1 into 0.25, 0.5 and 0.75 mm, each line ending in a 20 um branch so that two inv_1 sinks stand 20 um apart, both input edges, at 85.6 ps (an index transition) and 120 ps (between two). `reports/nets.md` gives every figure with both baselines and the run that made it. `doc/method.rst` (Driven nets) gives the wire model, the deck and the convergence run that sets its segments and steps.
+
 ## Yosys
 
 `make yosys` maps `tests/cases/yosys/adder_mux.v` (a 4-bit adder with carry and a 4-bit 4-to-1 multiplexer) on the library just written and proves the mapped netlist equal to the RTL.
@@ -236,7 +282,9 @@ The script reads the library with its cell functions, maps the design with `synt
 | `build/lib/kept_hd__tt_025C_1v80.lib` | the library just built |
 | `lib/kept_hd__tt_025C_1v80.lib` | the committed sample, which `signoff` holds equal to the rebuilt one |
 | `build/results/*.csv` | every point of every sweep with its measured values |
-| `build/drive/kept_hd__tt_025C_1v80.drive` | the driver current tables and each group's output capacitance, for `kept stage` |
+| `build/drive/kept_hd__tt_025C_1v80.drive` | the driver current tables and each group's output capacitance, for `kept stage` and driven nets |
+| `build/nets/r2/figures.csv`, `build/nets/r2/NET.csv` | the figures of case R2 from ngspice, KEPT and both baselines, and each net's input, pin and sink voltages |
+| `build/reports/nets.md` | case R2, from `kept check nets`; `reports/` holds a committed copy |
 | `models/*.table`, `models/outside.txt` | the fitted delay tables and the worst errors outside the domain, written by `kept fit --write` |
 | `build/reports/fit.md`, `build/reports/truncation.md` | the delay-table gate and the two-pole truncation, from `kept check fit`; `reports/` holds committed copies |
 | `build/signoff/kept_hd/` | signoff's report, decks and logs |
