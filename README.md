@@ -320,6 +320,16 @@ The delay tables are judged by `kept check fit` at commit bebdaac (`reports/fit.
 
 Most drawn tree sinks lie outside the domain because lumping their off-path subtrees adds more than 5% to b2. Outside the domain KEPT's figure is the core's, with the worst error measured there printed beside it (186% on the delay of an underdamped line with a 10 ps input, 199% on a tree sink).
 
+Case R2 is judged by `kept check nets` at commit 74876f7 (`reports/nets.md`), on 24 stages of buf_8 and inv_1 into met1 with two inv_1 sinks each, at transistor level.
+
+| Figure | Judged | KEPT's largest error | Share of the bound | Total capacitance outside the bound | Effective capacitance outside the bound |
+| --- | --- | --- | --- | --- | --- |
+| Stage delay | 24 | -4.02% (buf_8 into 2 mm, rising at 120 ps) | 0.80 | 14 | 5 |
+| Wire delay | 48 | -4.62% (inv_1 into 0.75 mm, falling, far sink) | 0.92 | 20 | 20 |
+| Sink transition | 48 | +1.45% (buf_8 into 0.5 mm, falling at 120 ps) | 0.29 | 24 | 32 |
+
+The bound is 5% or 2 ps, whichever is larger. Every sink of case R2 lies inside the domain and is overdamped.
+
 The kit median is the distance to the kit's own tables of the same corner, which KEPT never reads for its values. Its bound is 25% because KEPT simulates the plain netlists without wiring parasitics. The convergence of the step count is in `doc/method.rst`.
 
 ## Open items
