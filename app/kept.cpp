@@ -189,10 +189,10 @@ int characterize(const std::vector<std::string>& arguments) {
     // Print what the driver current tables cost
     if (settings.drive) {
         std::cout << "\ndriver current tables: one transient for each kept group, output edge and index transition\n";
-        std::printf("%-26s %12s %14s %16s %12s   %s\n", "cell", "transients", "ngspice time", "C_out runs time",
-                    "C_out fit", "fitted C_out over the small-signal value");
+        std::printf("%-26s %12s %14s %12s %16s %12s   %s\n", "cell", "transients", "ngspice time", "wall time",
+                    "C_out runs time", "C_out fit", "fitted C_out over the small-signal value");
         std::size_t runs = 0;
-        double drive_seconds = 0, capacitance_seconds = 0;
+        double drive_seconds = 0, capacitance_seconds = 0, began = 0, ended = 0;
         for (const auto& cell : report.cells) {
             std::string ratios;
             for (const auto& table : cell.drive) {
@@ -201,15 +201,19 @@ int characterize(const std::vector<std::string>& arguments) {
                               table.output_rises ? "rise" : "fall", table.c_out / table.c_out_ac);
                 ratios += text;
             }
-            std::printf("%-26s %12zu %12.1f s %14.1f s %10.1f s   %s\n", cell.cell.c_str(), cell.drive_runs,
-                        cell.drive_seconds, cell.capacitance_seconds, cell.calibration_seconds, ratios.c_str());
+            std::printf("%-26s %12zu %12.1f s %10.1f s %14.1f s %10.1f s   %s\n", cell.cell.c_str(), cell.drive_runs,
+                        cell.drive_seconds, cell.drive_ended - cell.drive_began, cell.capacitance_seconds,
+                        cell.calibration_seconds, ratios.c_str());
+            if (began == 0 || cell.drive_began < began) began = cell.drive_began;
+            ended = std::max(ended, cell.drive_ended);
             runs += cell.drive_runs;
             drive_seconds += cell.drive_seconds;
             capacitance_seconds += cell.capacitance_seconds;
         }
-        std::printf("driver current tables: %zu transients of %zu loads in %.1f s of ngspice, output capacitance in %.1f s\n",
-                    runs, (settings.load_points - 1) * settings.drive_loads_between + 1,
-                    drive_seconds, capacitance_seconds);
+        std::printf("driver current tables: %zu transients of %zu loads in %.1f s of ngspice, from the first drive sweep's "
+                    "start to the last one's end %.1f s, output capacitance in %.1f s\n",
+                    runs, (settings.load_points - 1) * settings.drive_loads_between + 1, drive_seconds, ended - began,
+                    capacitance_seconds);
     }
 
     // Leave failed cells out of the library, and fail the command
@@ -287,6 +291,8 @@ int compare(const std::vector<std::string>& arguments) {
                                           std::pair{"C_out", drive.c_out}})
             std::printf("largest drive %s difference: %.4f%% at %s (%.6g against %.6g)\n", kind, 100 * worst.relative,
                         worst.where.c_str(), worst.value, worst.reference);
+        std::printf("largest absolute drive difference: %.4g ps in a delay, %.4g ps in a transition\n",
+                    drive.delay_absolute * 1e12, drive.transition_absolute * 1e12);
         drive_within = 100 * drive.delay.relative < bound && 100 * drive.transition.relative < bound &&
                        100 * drive.c_out.relative < bound;
     }

@@ -587,7 +587,7 @@ pi load
    ``src/stage/pi_load.cpp`` takes the driving-point admittance moments y1, y2 and y3 at the driver pin in one sweep from the leaves, over the same pi segments as the wire moments and from R and C only, because with inductance y3 turns negative on most met5 and short met3 nets. A shunt C adds C to y1, and a series R in front of a subtree with moments (a1, a2, a3) gives (a1, a2 - R a1^2, a3 - 2 R a1 a2 + R^2 a1^3). Then C2 = y2^2 / y3, R = -y3^2 / y2^3 and C1 = y1 - C2 (O'Brien and Savarino). A net without resistance (y2 = y3 = 0) is the lumped limit C1 = y1, R = 0, C2 = 0. With resistance present, y3 <= 0, y2 >= 0 or C2 > y1 is an error that names the stage. A uniform RC line converges to C1 = C/6, R = 12R/25 and C2 = 5C/6 as 1/n^2 in its segments (``PiLoadLine`` tests).
 
 Driver current tables
-   ``spice/cell_drive.sp.in`` places 22 instances of the driver on the same inputs, each with its own load capacitor: the 8 table loads of the first grid (0.5 fF to ``max_capacitance``) with every interval cut into three geometric parts. One transient covers all 22 loads, for every timing group, input edge and index transition of that group's grid (415 transients for the six cells). Each load's pin is timed at 0.2%, 0.5%, 1% and every 2% from 2% to 98% of its swing, at the last crossing of each level in the direction of the edge, because the input couples a kick onto the pin at the start of the ramp (buf_8 rising reaches 0.5% within 1.4 ps of the ramp's start and falls back before the edge). Times are taken from the input's delay threshold. The transient is capped at 500 steps; ngspice's own error control places the steps on the fast edges of the light loads, and on a buf_8 run the crossings at 250 to 2,000 steps agree with a 50,000-step run within 0.2 ps up to 80% of the swing. ``make drive-convergence`` runs the drive transients again at 1,000 steps and compares each curve's delay, its transition between the slew thresholds and each fitted C_out with ``kept compare --drive``. The 0.2% rule is not met, so the step count stays at 500 and the miss stands on ``signoff/pending`` as ``kept:drive:convergence``:
+   ``spice/cell_drive.sp.in`` places 22 instances of the driver on the same inputs, each with its own load capacitor: the 8 table loads of the first grid (0.5 fF to ``max_capacitance``) with every interval cut into three geometric parts. One transient covers all 22 loads, for every timing group, input edge and index transition of that group's grid (415 transients for the six cells). Each load's pin is timed at 0.2%, 0.5%, 1% and every 2% from 2% to 98% of its swing, at the last crossing of each level in the direction of the edge after the ramp starts, because the input couples a kick onto the pin at the start of the ramp (buf_8 rising reaches 0.5% within 1.4 ps of the ramp's start and falls back before the edge). Times are taken from the input's delay threshold. The deck measures only the input's crossing with ``meas``; after each transient one ``wrdata`` writes the time and the 23 pin voltages into the shard's run folder, and KEPT finds the 1,196 crossings in that file by the rule of ``meas ... when ... rise=last td=``, linear between time points, then deletes it (``read_drive_vectors``). A file that is missing, garbled or cut short, or a level that the pin never crosses, fails the point by name. The cache keeps the crossings. The transient is capped at 500 steps; ngspice's own error control places the steps on the fast edges of the light loads, and on a buf_8 run the crossings at 250 to 2,000 steps agree with a 50,000-step run within 0.2 ps up to 80% of the swing. ``make drive-convergence`` runs the drive transients again at 1,000 steps and compares each curve's delay, its transition between the slew thresholds and each fitted C_out with ``kept compare --drive``. The 0.2% rule is not met, so the step count stays at 500 and the miss stands on ``signoff/pending`` as ``kept:drive:convergence``:
 
    .. list-table::
       :header-rows: 1
@@ -627,6 +627,13 @@ Baselines
 
 The stage against transistor level
    ``StageSpice.Buf8LumpedLoadsAndThePiLoadOfCaseR2`` runs ``tests/cases/spice/buf_8_stage.sp`` (gear at ``reltol=1e-4``, a 0.1 ps step cap) with buf_8 A rising. At the index transition of 85.6 ps into the table load of 41.3 fF the stage gives 113.22 ps against 113.24 ps and a pin transition of 61.93 ps against 61.86 ps, and into 71.6 fF, between two drive loads, 141.91 ps against 141.88 ps and 101.55 ps against 101.43 ps, each within the test's 0.5%. At 86 ps into C1 = 30 fF, R = 447 ohm and C2 = 150 fF (1 mm of met1, case R2) it gives 193.33 ps against 195.31 ps (-1.01%) and 264.43 ps against 265.38 ps (-0.36%), where the total capacitance gives 242.48 ps (+24.2%) and the effective capacitance 181.46 ps (-7.1%) with a pin transition of 157.0 ps (-40.8%). ``StageSelf.EveryTableFollowsItsOwnCurves`` runs a lumped load at five drive loads of every table and transition (2,075 stages) and holds each to its own curve within 0.5% or 0.5 ps; the worst is 0.50 of that. ``StageProbe`` runs the 83 cases of ``tests/cases/stage/probe.csv`` at transistor level (the six drivers in eight groups at 52 and 410 ps into two pi loads, lumped and shielded loads, and the cases of the design review) and holds each to 5% or 2 ps. With the small-signal C_out seven missed, all with a small C1 before a resistor; with the fitted C_out one misses and stands on ``signoff/pending``: buf_8 rising at 85.6 ps into 1 fF, 1 kohm and 200 fF is 6.87 ps early (-7.2%). These figures are the unit-test runs on the tables that ``kept characterize`` wrote from the working tree that became commit a76ca4f.
+
+Crossings from the written vectors
+   The deck used to time the 52 levels of each of the 23 pins with a ``meas`` each, 1,196 statements a transient, and each of them scans the whole vector inside ngspice's control interpreter. One mux2_4 shard of nine transients, run alone on one core of this machine, took 116 s with those statements and 59 s with the pins written once and timed by KEPT, the model load of about 10 s included in both. ``DriveVectors.OneTransientOfInv1AndBuf8BothWays`` runs one transient of inv_1 and one of buf_8 both ways, the earlier deck kept as ``tests/cases/spice/cell_drive_meas.sp.in``, and holds all 2,392 crossings to ``meas`` within 1e-15 s; the largest difference is 5.0e-16 s, half the last of the 7 digits that ``meas`` keeps. ``DriveVectors.MissingGarbledOrUncrossedFilesFailThePoint`` fails a shard's points on a missing file, a garbled number, a file cut short and a level never crossed, and the ``Vectors`` tests hold the finder to ngspice's own rule on a kick, an exact level, a level past the last sample and a start time.
+
+   ``kept compare --drive`` between the tables of the ``meas`` deck (``make run`` at commit be3538b) and those of the written vectors, on all six cells, finds the Liberty unchanged and 24 of 9,130 curve delays and 219 transitions that move by more than 0.01%, by at most 0.0055 ps and 0.0102 ps. That is the resolution of the earlier tables and not a change of the curves: the ``meas`` deck echoed each absolute crossing time with six digits, 0.01 ps at 1 to 10 ns, and the moved delays lie within 0.4 ps of zero or move by under 0.006 ps. The fitted C_out moves by up to 0.17%, because its fit follows the curves' noise. The 0.01% comparison cannot be met against those tables, and ``signoff/pending`` says so (``kept:drive:meas-comparison``).
+
+   A shard holds 20 transients, so that each loads the models once for about 20 runs, and no shard can exceed the 998 values that ngspice's ``set`` takes in a list (a shard of 47 nor2_2 transients, 1,081 points, was refused by ngspice; the runner now refuses such a shard itself, ``SpiceShards.NgspiceSetTakesTheLongestList``).
 
 Cost
    The 415 transients with their calibration instances took 1,285 s of ngspice in a ``kept characterize -j 6`` run, the output capacitance 19 s and the fits of C_out 32 s, against a plan of about 370 transients in 4 minutes on 2 cores. a22o_1 (204 transients, 548 s) and mux2_4 (101 transients, 455 s) take most of it. Each buf_8 transient costs about 1.5 s of simulation and up to 2 s of measures on top of the shard's model load. In the clean-clone CI run of commit fcee23b on 2 cores the drive runs with their calibration instances took 1,317 s of ngspice, and the whole characterisation stage took 1,392 s (2,726 s of ngspice), against 810 s without the drive runs at commit 1f7b702.

@@ -13,6 +13,7 @@
 #include "kit/verilog.hpp"
 #include "liberty/header.hpp"
 #include "liberty/reader.hpp"
+#include "spice/vectors.hpp"
 #include "stage/calibrate.hpp"
 #include "stage/evaluate.hpp"
 
@@ -319,11 +320,11 @@ std::vector<double> drive_loads(const std::vector<double>& table_loads, std::siz
     return loads;
 }
 
-// Run a sweep of a cell on another deck template, with the cell's fields
-static spice::Outcome run_sweep(const Bench& bench, const std::string& stage, const std::string& deck_template,
-                                const std::map<std::string, std::string>& fields, const std::vector<std::string>& columns,
-                                const std::vector<std::string>& measures, std::vector<spice::Point> points,
-                                std::size_t shard_points, std::size_t group_points, CellReport& report) {
+// A sweep of a cell on another deck template, with the cell's fields
+static spice::Sweep make_sweep(const Bench& bench, const std::string& stage, const std::string& deck_template,
+                               const std::map<std::string, std::string>& fields, const std::vector<std::string>& columns,
+                               const std::vector<std::string>& measures, std::vector<spice::Point> points,
+                               std::size_t shard_points, std::size_t group_points) {
     spice::Sweep sweep;
     auto prefix = bench.cell.rfind("__");
     std::string short_name = prefix == std::string::npos ? bench.cell : bench.cell.substr(prefix + 2);
@@ -336,6 +337,12 @@ static spice::Outcome run_sweep(const Bench& bench, const std::string& stage, co
     sweep.shard_points = shard_points;
     sweep.group_points = group_points;
     sweep.points = std::move(points);
+    return sweep;
+}
+
+// Run a sweep and count its points, time and failures into the cell's report
+static spice::Outcome run_counted(const Bench& bench, const std::string& stage, const spice::Sweep& sweep,
+                                  CellReport& report) {
     auto outcome = spice::run(sweep, bench.settings->run);
     report.points += sweep.points.size();
     report.simulated += outcome.simulated;
@@ -343,6 +350,16 @@ static spice::Outcome run_sweep(const Bench& bench, const std::string& stage, co
     for (const auto& result : outcome.results)
         if (!result.ok) report.failures.push_back(stage + " " + result.key + ": " + result.reason);
     return outcome;
+}
+
+// Run a sweep of a cell on another deck template, with the cell's fields
+static spice::Outcome run_sweep(const Bench& bench, const std::string& stage, const std::string& deck_template,
+                                const std::map<std::string, std::string>& fields, const std::vector<std::string>& columns,
+                                const std::vector<std::string>& measures, std::vector<spice::Point> points,
+                                std::size_t shard_points, std::size_t group_points, CellReport& report) {
+    auto sweep = make_sweep(bench, stage, deck_template, fields, columns, measures, std::move(points), shard_points,
+                            group_points);
+    return run_counted(bench, stage, sweep, report);
 }
 
 // Start and end level of each input: the switching input ramps, or holds its final level once settled
@@ -362,29 +379,30 @@ static std::vector<std::string> input_levels(const Bench& bench, const ArcState&
     return values;
 }
 
-// Driver current tables and output capacitance of every kept timing group and edge
-static bool drive_cell(const Bench& bench, const KitCell& kit_cell, const std::vector<Grid>& grids,
+DriveSweep drive_sweep(const Bench& bench, const std::vector<std::string>& ports, const std::vector<Grid>& grids,
                        const std::vector<bool>& group_passes, double max_capacitance,
-                       const std::function<double(const Sample&)>& estimate_stop, CellReport& report) {
+                       const std::function<double(const Sample&)>& estimate_stop) {
     const Settings& settings = *bench.settings;
     const auto& header = bench.header;
+    DriveSweep drive;
     auto table_loads = geometric(settings.min_load, max_capacitance, settings.load_points);
-    auto loads = drive_loads(table_loads, settings.drive_loads_between);
-    stage::PiLoad calibration{settings.min_load, settings.calibration_resistance, table_loads.at(4)};
+    drive.loads = drive_loads(table_loads, settings.drive_loads_between);
+    drive.calibration = {settings.min_load, settings.calibration_resistance, table_loads.at(4)};
+    const auto& loads = drive.loads;
+    const auto& calibration = drive.calibration;
     std::size_t runs_per_transient = loads.size() + 1;
-    auto levels = drive_levels();
     std::string output = strings::lower(bench.output);
 
     // Place one instance and one load for each drive load, and one more on the calibration load
-    std::string instances, measures_text, echo;
+    std::string instances, pins;
     for (std::size_t load = 0; load < runs_per_transient; ++load) {
         std::string index = std::to_string(load + 1), node = "y" + index;
-        std::string ports;
-        for (const auto& port : kit_cell.ports) {
+        std::string port_nodes;
+        for (const auto& port : ports) {
             std::string name = strings::lower(port);
-            ports += (ports.empty() ? "" : " ") + (name == output ? node : name);
+            port_nodes += (port_nodes.empty() ? "" : " ") + (name == output ? node : name);
         }
-        instances += "x" + index + " " + ports + " " + bench.cell + "\n";
+        instances += "x" + index + " " + port_nodes + " " + bench.cell + "\n";
         if (load < loads.size()) {
             instances += "c" + index + " " + node + " 0 " + number(loads[load]) + "\n";
         } else {
@@ -392,17 +410,7 @@ static bool drive_cell(const Bench& bench, const KitCell& kit_cell, const std::v
             instances += "r" + index + " " + node + " far" + index + " " + number(calibration.r) + "\n";
             instances += "cfar" + index + " far" + index + " 0 " + number(calibration.c2) + "\n";
         }
-    }
-    std::string names;
-    for (std::size_t level = 0; level < levels.size(); ++level) names += " x" + std::to_string(level + 1);
-    measures_text = "  unlet" + names + "\n";
-    std::vector<std::string> measure_names{"tin"};
-    for (std::size_t level = 0; level < levels.size(); ++level) {
-        std::string name = "x" + std::to_string(level + 1);
-        measures_text += "  let level = $vstart[$i] + $vswing[$i] * " + number(levels[level]) + "\n";
-        measures_text += "  meas tran " + name + " when v($pinnode)=$&level $edge[$i]=last td=" + number(start_time) + "\n";
-        echo += (echo.empty() ? "" : " ") + name + "=$&" + name;
-        measure_names.push_back(name);
+        pins += " v(" + node + ")";
     }
 
     // One transient for each kept group, input edge and index transition, its loads as consecutive points
@@ -411,11 +419,6 @@ static bool drive_cell(const Bench& bench, const KitCell& kit_cell, const std::v
         columns.push_back("start_" + strings::lower(pin));
         columns.push_back("end_" + strings::lower(pin));
     }
-    struct Run {
-        std::size_t grid;
-        double transition;
-    };
-    std::vector<Run> runs;
     std::vector<spice::Point> points;
     for (std::size_t index = 0; index < grids.size(); ++index) {
         const ArcState& arc = bench.arcs[index / 2];
@@ -426,11 +429,13 @@ static bool drive_cell(const Bench& bench, const KitCell& kit_cell, const std::v
             Sample heaviest{index / 2, input_rises, transition, loads.back()};
             double stop = estimate_stop(heaviest) + ramp_time(header, transition, input_rises);
             double vin = bench.vdd * percent(input_rises ? header.input_threshold_pct_rise : header.input_threshold_pct_fall);
-            runs.push_back({index, transition});
+            drive.runs.push_back({index, transition});
             for (std::size_t load = 0; load < runs_per_transient; ++load) {
                 spice::Point point;
                 point.key = arc_name(arc) + "/" + edge_name(input_rises) + "/" + number(transition) + "s/" +
                             (load < loads.size() ? "load" + std::to_string(load + 1) : std::string("calibration"));
+                double start = output_rises ? 0 : bench.vdd;
+                double swing = output_rises ? bench.vdd : -bench.vdd;
                 point.values = {number(ramp_time(header, transition, input_rises)),
                                 number(stop / settings.drive_steps),
                                 number(stop),
@@ -438,19 +443,92 @@ static bool drive_cell(const Bench& bench, const KitCell& kit_cell, const std::v
                                 number(vin),
                                 load == 0 ? "1" : "0",
                                 std::to_string(load + 1),
-                                number(output_rises ? 0 : bench.vdd),
-                                number(output_rises ? bench.vdd : -bench.vdd),
+                                number(start),
+                                number(swing),
                                 output_rises ? "rise" : "fall"};
                 for (const auto& value : input_levels(bench, arc, input_rises, false)) point.values.push_back(value);
                 points.push_back(point);
+                drive.pins.push_back({load == 0, load + 1, start, swing});
             }
         }
     }
+    drive.sweep = make_sweep(bench, "drive", files::read_text(settings.drive_template),
+                             {{"instances", instances}, {"pins", pins}}, columns, {"tin"}, std::move(points),
+                             settings.drive_shard_runs * runs_per_transient, runs_per_transient);
+    return drive;
+}
+
+void read_drive_vectors(const std::filesystem::path& folder, const std::vector<DrivePin>& pins,
+                        const std::vector<std::size_t>& members, std::vector<spice::Result>& results) {
+    const auto levels = drive_levels();
+    std::optional<spice::Vectors> vectors;
+    std::string failure;
+    for (std::size_t place = 0; place < members.size(); ++place) {
+        const DrivePin& pin = pins.at(members[place]);
+        spice::Result& result = results[place];
+
+        // Read the file that the group's transient wrote, then let it go
+        if (pin.first) {
+            auto path = folder / ("vectors-" + std::to_string(place + 1) + ".txt");
+            vectors.reset();
+            failure.clear();
+            try {
+                vectors = spice::read_vectors(path.string());
+            } catch (const std::exception& error) {
+                failure = error.what();
+            }
+            std::filesystem::remove(path);
+        }
+        auto fail = [&result](const std::string& reason) {
+            result.ok = false;
+            result.values.clear();
+            result.reason = reason;
+        };
+        if (!vectors) {
+            fail(failure.empty() ? "no vector file of its transient before it" : failure);
+            continue;
+        }
+
+        // Time the last crossing of every level in the edge's direction, past the input's start
+        try {
+            const auto& volts = vectors->column("v(y" + std::to_string(pin.node) + ")");
+            auto direction = pin.swing > 0 ? spice::Direction::rising : spice::Direction::falling;
+            for (std::size_t level = 0; level < levels.size(); ++level) {
+                double value = pin.start + pin.swing * levels[level];
+                auto time = spice::crossing(vectors->time, volts, value, direction, spice::Which::last, start_time);
+                if (!time) {
+                    fail("the pin never crosses level " + number(levels[level]) + " (" + number(value) + " V)");
+                    break;
+                }
+                result.values["x" + std::to_string(level + 1)] = *time;
+            }
+        } catch (const std::exception& error) {
+            fail(error.what());
+        }
+    }
+}
+
+// Driver current tables and output capacitance of every kept timing group and edge
+static bool drive_cell(const Bench& bench, const KitCell& kit_cell, const std::vector<Grid>& grids,
+                       const std::vector<bool>& group_passes, double max_capacitance,
+                       const std::function<double(const Sample&)>& estimate_stop, CellReport& report) {
+    const Settings& settings = *bench.settings;
+    const auto& header = bench.header;
+    auto drive = drive_sweep(bench, kit_cell.ports, grids, group_passes, max_capacitance, estimate_stop);
+    drive.sweep.read_files = [&drive](const std::filesystem::path& folder, const std::vector<std::size_t>& members,
+                                      std::vector<spice::Result>& results) {
+        read_drive_vectors(folder, drive.pins, members, results);
+    };
+    const auto& loads = drive.loads;
+    const auto& calibration = drive.calibration;
+    const auto& runs = drive.runs;
+    std::size_t runs_per_transient = loads.size() + 1;
+    auto levels = drive_levels();
     double before = report.ngspice_seconds;
-    auto outcome = run_sweep(bench, "drive", files::read_text(settings.drive_template),
-                             {{"instances", instances}, {"level_measures", measures_text}, {"level_echo", echo}},
-                             columns, measure_names, points, settings.drive_shard_runs * runs_per_transient,
-                             runs_per_transient, report);
+    auto clock = [] { return std::chrono::duration<double>(std::chrono::steady_clock::now().time_since_epoch()).count(); };
+    report.drive_began = clock();
+    auto outcome = run_counted(bench, "drive", drive.sweep, report);
+    report.drive_ended = clock();
     report.drive_runs = runs.size();
     report.drive_seconds = report.ngspice_seconds - before;
     if (outcome.failed > 0) return false;
@@ -489,7 +567,7 @@ static bool drive_cell(const Bench& bench, const KitCell& kit_cell, const std::v
     // Gather the tables, with times after the input's delay threshold
     std::map<std::size_t, stage::DriveTable> tables;
     for (std::size_t run = 0; run < runs.size(); ++run) {
-        std::size_t index = runs[run].grid;
+        std::size_t index = runs[run].first;
         const ArcState& arc = bench.arcs[index / 2];
         auto& table = tables[index];
         if (table.cell.empty()) {
@@ -504,7 +582,7 @@ static bool drive_cell(const Bench& bench, const KitCell& kit_cell, const std::v
             table.calibration_load = calibration;
         }
         stage::DriveCurves curves;
-        curves.transition = runs[run].transition;
+        curves.transition = runs[run].second;
         curves.loads = loads;
         curves.levels = levels;
         for (std::size_t load = 0; load < runs_per_transient; ++load) {

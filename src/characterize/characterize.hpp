@@ -9,6 +9,8 @@
 #include "spice/runner.hpp"
 #include "stage/stage.hpp"
 
+#include <filesystem>
+#include <functional>
 #include <map>
 #include <string>
 #include <vector>
@@ -37,7 +39,7 @@ struct Settings {
     std::string capacitance_template = "spice/cell_cout.sp.in";
     int drive_steps = 500;                     // transient steps a drive run, from its convergence run
     std::size_t drive_loads_between = 3;       // drive loads in each interval of the first grid's loads
-    std::size_t drive_shard_runs = 9;          // drive transients a shard
+    std::size_t drive_shard_runs = 20;         // drive transients a shard, each shard loading the models once
     std::vector<double> capacitance_levels{0.25, 0.5, 0.75};   // output held at these shares of the supply
     double calibration_resistance = 2000;      // ohm, from 0.5 fF at the pin to the fifth table load
     std::size_t shard_points = 200;            // each shard loads the models once, about 5 s
@@ -108,6 +110,8 @@ struct CellReport {
     std::vector<EdgeVerdict> verdicts;
     std::size_t drive_runs = 0;          // transients of the driver current tables
     double drive_seconds = 0;
+    double drive_began = 0;              // steady clock seconds at the start and end of the drive sweep
+    double drive_ended = 0;
     double capacitance_seconds = 0;
     double calibration_seconds = 0;      // fitting C_out, not ngspice
     std::vector<stage::DriveTable> drive;
@@ -123,6 +127,24 @@ struct Report {
     double seconds = 0;
 };
 
+// One point of a drive sweep as its transient's vector file is read
+struct DrivePin {
+    bool first = false;        // the point whose transient writes the group's vectors
+    std::size_t node = 0;      // instance, 1 on
+    double start = 0;          // pin voltage before the edge, V
+    double swing = 0;          // V, negative on a falling edge
+};
+
+// The drive sweep of a cell: one transient for each kept timing group, input edge and index transition, with the
+// drive loads and the calibration load as consecutive points
+struct DriveSweep {
+    spice::Sweep sweep;
+    std::vector<DrivePin> pins;                          // a point each
+    std::vector<std::pair<std::size_t, double>> runs;    // grid and input transition of each transient
+    std::vector<double> loads;
+    stage::PiLoad calibration;
+};
+
 std::vector<ArcState> arc_states(const kit::CellView& view);
 Bench make_bench(const Settings& settings, const liberty::Header& header, const kit::Corner& corner,
                  const std::string& cell, const kit::CellView& view, const std::vector<std::string>& ports,
@@ -134,6 +156,14 @@ double ramp_time(const liberty::Header& header, double transition, bool rising);
 std::vector<double> geometric(double first, double last, std::size_t count);
 // Shares of the swing at which a drive run times the pin
 std::vector<double> drive_levels();
+DriveSweep drive_sweep(const Bench& bench, const std::vector<std::string>& ports, const std::vector<Grid>& grids,
+                       const std::vector<bool>& group_passes, double max_capacitance,
+                       const std::function<double(const Sample&)>& estimate_stop);
+// Every level's last crossing in the edge's direction after the input starts, as x1 on, for the points of a drive
+// shard, from the vector files that their transients wrote; each file is deleted once read, and a missing or
+// garbled file or a level never crossed fails the point by name
+void read_drive_vectors(const std::filesystem::path& folder, const std::vector<DrivePin>& pins,
+                        const std::vector<std::size_t>& members, std::vector<spice::Result>& results);
 // The first grid's loads with each interval cut geometrically into equal ratios
 std::vector<double> drive_loads(const std::vector<double>& table_loads, std::size_t between);
 // Log-log interpolation in load, with the end segments extended

@@ -82,13 +82,16 @@ DriveComparison compare_drive(const std::vector<stage::DriveTable>& reference, c
             for (std::size_t load = 0; load < x.times.size(); ++load) {
                 std::string where = name + " at " + std::to_string(x.transition * 1e12) + " ps into load " +
                                     std::to_string(load + 1);
-                compare_value(where + " delay", crossing(x.levels, x.times[load], levels.delay, where),
-                              crossing(y.levels, y.times[load], levels.delay, where), result.delay);
+                double delay_a = crossing(x.levels, x.times[load], levels.delay, where);
+                double delay_b = crossing(y.levels, y.times[load], levels.delay, where);
+                compare_value(where + " delay", delay_a, delay_b, result.delay);
                 double slew_a = crossing(x.levels, x.times[load], levels.second, where) -
                                 crossing(x.levels, x.times[load], levels.first, where);
                 double slew_b = crossing(y.levels, y.times[load], levels.second, where) -
                                 crossing(y.levels, y.times[load], levels.first, where);
                 compare_value(where + " transition", slew_a, slew_b, result.transition);
+                result.delay_absolute = std::max(result.delay_absolute, std::abs(delay_b - delay_a));
+                result.transition_absolute = std::max(result.transition_absolute, std::abs(slew_b - slew_a));
                 ++result.curves;
             }
         }

@@ -31,6 +31,8 @@ struct DriveComparison {
     Difference delay;
     Difference transition;
     Difference c_out;
+    double delay_absolute = 0;        // largest change of a delay, s
+    double transition_absolute = 0;   // and of a transition
 };
 DriveComparison compare_drive(const std::vector<stage::DriveTable>& reference, const std::vector<stage::DriveTable>& other,
                               const stage::Levels& rising, const stage::Levels& falling);

@@ -203,6 +203,9 @@ std::vector<std::vector<std::size_t>> shard_plan(std::size_t points, std::size_t
 }
 
 std::string shard_deck(const Sweep& sweep, const std::vector<std::size_t>& members) {
+    if (members.size() > max_shard_points)
+        throw std::runtime_error(sweep.name + ": a shard of " + std::to_string(members.size()) + " points, where ngspice's " +
+                                 "set takes lists of at most " + std::to_string(max_shard_points) + " values");
     std::ostringstream lists;
     for (std::size_t column = 0; column < sweep.columns.size(); ++column) {
         lists << "set " << sweep.columns[column] << " = (";

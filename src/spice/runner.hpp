@@ -70,6 +70,9 @@ struct Outcome {
     double ngspice_seconds = 0;    // summed over the shards simulated now
 };
 
+// Most points a shard may hold: ngspice's set takes no list of more values
+constexpr std::size_t max_shard_points = 998;
+
 // Lines of the .spiceinit that every run folder gets
 extern const char* const spiceinit_text;
 

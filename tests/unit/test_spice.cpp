@@ -91,6 +91,33 @@ TEST(SpiceShards, RejectValuesThatNgspiceWouldSplit) {
     EXPECT_THROW(shard_deck(sweep, {0}), std::runtime_error);
 }
 
+TEST(SpiceShards, HoldNoMoreValuesThanNgspiceSetTakes) {
+    std::vector<std::pair<std::string, std::string>> values(max_shard_points + 1, {"1p", "0.5"});
+    auto sweep = rc_sweep(values);
+    std::vector<std::size_t> members(max_shard_points);
+    for (std::size_t index = 0; index < members.size(); ++index) members[index] = index;
+    EXPECT_NO_THROW(shard_deck(sweep, members));
+    members.push_back(max_shard_points);
+    EXPECT_THROW(shard_deck(sweep, members), std::runtime_error);
+}
+
+// ngspice's set refuses a list one value longer than a shard may hold
+TEST(SpiceShards, NgspiceSetTakesTheLongestList) {
+    auto folder = scratch("set-limit");
+    for (std::size_t count : {max_shard_points, max_shard_points + 1}) {
+        std::string list;
+        for (std::size_t index = 0; index < count; ++index) list += " 7";
+        std::ofstream(folder / "deck.sp") << "* set limit\n.control\nset values = (" << list
+                                           << " )\necho \"last $values[" << count << "]\"\nquit\n.endc\n.end\n";
+        std::ofstream(folder / ".spiceinit") << spiceinit_text;
+        auto run = kept::test::run_shell("cd '" + folder.string() + "' && HOME='" + folder.string() +
+                                         "' ngspice -b deck.sp");
+        bool read = run.output.find("last 7") != std::string::npos;
+        std::cout << "  a list of " << count << " values: " << (read ? "read" : "refused") << std::endl;
+        EXPECT_EQ(read, count == max_shard_points) << run.output;
+    }
+}
+
 TEST(SpiceCache, SameDeckInTwoFoldersGivesTheSameKey) {
     auto sweep = rc_sweep({{"1p", "0.5"}, {"2p", "0.5"}});
     std::string deck = shard_deck(sweep, {0, 1});

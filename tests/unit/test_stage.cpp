@@ -1,4 +1,5 @@
 // Driver stage tests
+#include "common/strings.hpp"
 #include "stage/baselines.hpp"
 #include "stage/stage_run.hpp"
 
@@ -347,6 +348,22 @@ TEST(StageErrors, PinThatCannotReachTheLastLevel) {
     EXPECT_NO_THROW(run_stage(curves, c_out, slow, thresholds, 100000, "slow tail"));
     expect_error<std::runtime_error>([&] { run_stage(curves, c_out, slow, thresholds, 3000, "slow tail"); },
                                      {"stage slow tail", "not level", "3000 steps"});
+}
+
+TEST(StageErrors, TooFewStepsNameTheEndOfTheirRun) {
+    // A lumped load at the lightest drive load starts at that curve's first crossing, and each step is a 10,000th of
+    // its swing, so 10 steps end at the first crossing plus a thousandth of the swing
+    const double c_out = 3 * femto;
+    DriveCurves curves = make_curves(50 * pico, resistor(2000, c_out, 5 * pico));
+    const std::vector<double>& lightest = curves.times.front();
+    const int count = 10;
+    const double step = (lightest.back() - lightest.front()) / kept::stage::steps_per_swing;
+    const double end = lightest.front() + count * step;
+    std::cout << "  10 steps of " << step / pico << " ps from " << lightest.front() / pico << " ps end at " << end / pico
+              << " ps" << std::endl;
+    expect_error<std::runtime_error>(
+        [&] { run_stage(curves, c_out, {curves.loads.front(), 0, 0}, thresholds, count, "short"); },
+        {"stage short", "by " + kept::strings::shortest(end) + " s, the end of its 10 steps"});
 }
 
 TEST(StageErrors, BadInputNamesTheStage) {

@@ -180,12 +180,17 @@ build/cmake/kept fit --write       # replace models/ with the refit (then commit
 | Off-path subtree capacitance omitted at one node | `tests/faults/offpath_cap_dropped.patch` | Table 4 row 5 at N4 of the Figure 5 tree |
 | fF read as pF | `tests/faults/femto_as_pico.patch` | the driven net `tests/cases/nets/fault/fault_buf_8_met3_300um.json` (buf_8 into 300 um of met3 and a 0.5 fF sink, read as 500 fF), against its cached transistor run |
 
-Two more faults are caught by unit tests. Their command is `make unit-cases`, which builds `build/unit-fault` through ccache and runs the tests that guard the net moments and the printed numbers.
+Seven more faults are caught by unit tests. Their command is `make unit-cases`, which builds `build/unit-fault` through ccache and runs the tests that guard the net moments, the printed numbers, the fit reports and the stage's errors.
 
 | Fault | Patch | Caught by |
 | --- | --- | --- |
 | A subtree that leaves the path at the source node is not lumped | `tests/mutants/source_subtree_dropped.patch` | `TreeLumping.SubtreeOnTheSourceNode`, `TreeWholeNetwork.NegativeB2AtASinkNearTheSource`, `Program.NetLumpsTheSiblingOnTheSourceNode` |
 | A value of exactly one unit prints as 0 | `tests/mutants/one_unit_as_zero.patch` | `UnitsFormat.OneZeroAndNegativeZero`, `Program.LinePrintsAOneOhmSource` |
+| The truncation report subtracts its rows over 10% | `tests/mutants/over10_subtracted.patch` | `FitTruncation.ReportCountsRowsOverEachLimitAndTheWorstInEitherOrder` |
+| The error histogram drops its last bins | `tests/mutants/histogram_bins_short.patch` | `FitHistogram.EveryBinEdgeExactlyAndJustBelow` |
+| A row at exactly 5% counts as over 5% | `tests/mutants/over5_at_limit.patch` | `FitTruncation.RowsOverEachLimitOnlyPastIt` |
+| Equal slew levels are accepted | `tests/mutants/equal_levels_accepted.patch` | `PolesExact.TransitionRefusesEqualOrSwappedLevels` |
+| The end of a stage's steps is the start plus the count over the step | `tests/mutants/stage_end_divided.patch` | `StageErrors.TooFewStepsNameTheEndOfTheirRun` |
 
 ## Characterisation
 
@@ -208,7 +213,7 @@ A sweep is cut into shards of about 200 points, and each shard is one ngspice pr
 build/cmake/kept characterize --corner tt_025C_1v80 --cells inv_1,nor2_2,a22o_1,mux2_4,clkbuf_4,buf_8 -j 8
 ```
 
-The same command writes the driver current tables to `build/drive/kept_hd__tt_025C_1v80.drive`: every kept timing group and output edge is run, at each index transition, into 22 lumped loads side by side in one transient, and the pin is timed at 52 levels of its swing. A 23rd instance on an R-shielded calibration load fits each group's output capacitance. The tables feed `kept stage` and are not part of the Liberty. `--no-drive` leaves them out.
+The same command writes the driver current tables to `build/drive/kept_hd__tt_025C_1v80.drive`: every kept timing group and output edge is run, at each index transition, into 22 lumped loads side by side in one transient, which writes every pin's voltage once, and KEPT times each pin at 52 levels of its swing from that file. A 23rd instance on an R-shielded calibration load fits each group's output capacitance. The tables feed `kept stage` and are not part of the Liberty. `--no-drive` leaves them out.
 
 ## Driver stages
 
