@@ -15,8 +15,9 @@ NET_RUN = --reference-segments $(NET_SEGMENTS) --steps $(NET_STEPS)
 
 PYTHON := /usr/bin/python3
 FAULT_CASES := table2-19,table1-2,table2-5,table4-5
-UNIT_CASES := TreeLumping.*:TreeWholeNetwork.*:UnitsFormat.*:Program.Line*:Program.Net*:FitTruncation.*:FitHistogram.*:\
-    PolesExact.TransitionRefusesEqualOrSwappedLevels:StageErrors.*
+# The tests that guard the unit-test faults, as one gtest filter with no space in it
+UNIT_CASES := TreeLumping.*:TreeWholeNetwork.*:UnitsFormat.*:Program.Line*:Program.Net*:FitTruncation.*
+UNIT_CASES := $(UNIT_CASES):FitHistogram.*:PolesExact.TransitionRefusesEqualOrSwappedLevels:StageErrors.*
 
 # Paths under the tree are hashed relative to it, so that a copy of the tree hits the same entries
 export CCACHE_DIR ?= $(CURDIR)/$(BUILD)/ccache

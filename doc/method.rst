@@ -684,6 +684,8 @@ Convergence of the deck
 Case R2
    ``tests/cases/nets/r2/`` holds the 24 stages of case R2, written by ``tools/r2_nets.py``: buf_8 into 0.5, 1 and 2 mm of met1 and inv_1 into 0.25, 0.5 and 0.75 mm (so that inv_1 stays below its ``max_capacitance`` of 141 fF, design review V4), each line ending in a 20 um branch so that two inv_1 sinks stand 20 um apart, both input edges, at 85.6 ps (an index transition of both cells) and 120 ps (between two). ``make run`` judges them with ``kept check nets --pending signoff/pending``, and a figure that misses must stand on the list as ``kept:net:NET/FIGURE[/SINK]`` while a listed figure that passes fails the command. Every one of the 120 judged figures meets 5% or 2 ps and every sink lies inside the domain and is overdamped. The largest errors against the bound are 0.80 in stage delay (buf_8 into 2 mm rising at 120 ps, -4.02%), 0.92 in wire delay (inv_1 into 0.75 mm falling, far sink, -2.36 ps on 51.06 ps) and 0.29 in sink transition. The total-capacitance baseline misses 14 stage delays (up to +80%), 20 wire delays and 24 sink transitions, and the effective capacitance misses 5, 20 and 32. KEPT's pin transition, which the bound does not hold, is 11.3% fast on buf_8 into 2 mm falling, where the pin sits behind a load that the line shields; the sinks of those nets are within 0.85%. ``reports/nets.md`` gives every figure and names its run.
 
+   Every wire delay of inv_1 with a falling input, whose sinks rise, is 4.5% to 5.0% short, against +0.4% to +1.1% with a rising input. The receivers cause it, not the stage or the two-pole wire. The same two-pole response driven by the transistor run's own pin voltage, as ``DrivenWire`` drives it, is as short (-4.5% at 0.75 mm, a probe run apart from CI on the R2 waveforms), and a second probe (inv_1 into 750 um and 20 um of met1 at ``reltol=1e-4``, with the two receivers and then with capacitors of their Liberty value, 2.0565 fF) gives a wire delay of 50.96 ps with the receivers and 48.58 ps with the capacitors on the rising sink, and 48.45 ps and 48.63 ps on the falling one. KEPT takes the Liberty value, the charge over the whole swing, for both edges. A study apart from CI drove each of the twelve input pins of the six cells, two receivers a net with their outputs on 2 fF, through a resistor into 500 um and 20 um of met1, against capacitors of their Liberty value. With edges of about 160 ps at the receivers (1 kohm) the receivers move the far delay by -2.8% to +2.4%. With edges of about 1.4 ns (10 kohm) the rising delays grow by +0.9% (mux2_4 A0) to +17.1% (nor2_2 B), with +6.7% on inv_1 A, +8.7% on mux2_4 S and +10.6% on buf_8 A, while the falling ones stay within 1.1%. The charge that a pin draws before its delay threshold stays within 0.75 to 1.06 times the Liberty value at every ramp, but on a slow rising edge the pin's incremental capacitance at the threshold reaches 1.7 to 1.9 times it (inv_1 A and nor2_2 B), because the receiver switches there and its output couples back onto its input. A slow rising sink whose wire delay rests on its receivers therefore reads short, which the net sample's domain or a receiver model must answer.
+
    The nets of case R2 took 53 s of ngspice in 29 s on 2 workers (``make nets JOBS=2`` on the working tree of this step), and KEPT's figures for all of them take under a second.
 
 The fF fault
