@@ -425,3 +425,48 @@ A reviewer with no part in the build got the requirements and the plan as built,
      - kept as designed: a transition outside the index range is refused, as the README says
 
 The reviewer also found that the stage moves by 0.1% to 0.9% between R = 0 and a vanishing R, always early, because the start rule begins on C1's curve with the far node at the rail. That is within the bound and stays as it is. It found the start rule sound with a tiny C1 before a large C2 behind a small R (-0.30% to -0.93% in delay), the interpolation in time against the interpolation in v on 25 pi loads (the same delays, transitions better by 1 to 2.5 points), loads at and past ``max_capacitance`` (-1.3 ps), the interpolation across the last transition interval (-1.3% at most), the last crossing of each level (no overshoot or second crossing on nine groups) and the history of a22o_1 and mux2_4 (a side input switched 300 ps before the edge moves the delay by 1.2 ps at most).
+
+Receivers before step 6c
+------------------------
+
+Case R2 passes, but every wire delay of inv_1 with a falling input, whose sinks rise, is 4.5% to 5.0% short (``doc/method.rst``, Driven nets). A study apart from CI drove each of the twelve input pins of the six cells through a resistor into met1, and a draw of 200 driven nets with seed 7, apart from the frozen sample, which is not drawn yet, was run through ``kept check nets``. Three of its nets miss in wire delay by -5.9% to -6.1% inside the delay tables' domain, each a weak driver into 720 to 780 um of met1 with one nor2_2 B receiver and a rising sink of 1.4 to 1.5 ns, and three more with one buf_8 A receiver come within 0.80 of the bound. A reviewer with no part in the build then got the requirements and a plan, one delay capacitance a pin and edge tabulated against the pin's transition from a resistor-driven probe and used for the pi load, the wire and the transition, and worked it through ngspice. The plan was not built; the findings below stand open for step 6c, which stands on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Finding
+     - Case
+     - Severity
+     - Fix
+     - State
+   * - Q1
+     - One capacitance a pin cannot serve the stage, the wire and the transition. The wire delay needs 1.8 to 2.1 times the Liberty value on slow rising sinks, the stage and the transition 1.03 to 1.1 times; one delay capacitance in the pi load and the transition puts them +7% to +9% off on 10 kohm nets and up to +13.6% and +16.2% on short nets.
+     - high
+     - Carry the receiver's charge curve Q(v) per pin, edge and transition: the charge before the delay threshold for the stage (within 0.6% in the reviewer's runs), the slope dQ/dv at the threshold for the wire's b1, and the curve itself for the transition.
+     - open: step 6c
+   * - Q2
+     - Short nets whose receivers carry most of the load already miss with the Liberty values: inv_1 or nor2_2 into 50 or 300 um of met1 with four nor2_2 B or four buf_8 A receivers give stage delays +7.3% to +11.1% on falling sinks and transitions -5.6% to -7.7% on rising ones.
+     - high
+     - As Q1, or a domain that bounds the receivers' share of the load, stated before the sample is first run.
+     - open: step 6c
+   * - Q3
+     - The receiver's delay capacitance falls by 33% to 46% when its output carries 10 or 50 fF instead of the sample's 2 fF, which moves a wire delay by +6% to +14%.
+     - medium
+     - The output load as an axis of any receiver table; the sample's 2 fF holds until designs drive real nets.
+     - open: steps 6c and 7
+   * - Q4
+     - A capacitance looked up at the sink's own transition feeds back: a larger capacitance slows the edge and raises the capacitance (4.11, 6.92 and 7.33 fF over two rounds against a transition 16% long).
+     - medium
+     - Evaluate the receiver on the waveform that the model computes, with a convergence test, or take Q(v), which leaves the transition out of the loop.
+     - open: step 6c
+   * - Q5
+     - A delay capacitance from a resistor-driven probe moves by 7% to 23% at 100 ps and 2% to 10% at 1.2 ns between 1, 3 and 10 kohm.
+     - medium
+     - Measure the receiver from an ideal ramp on its pin, with no resistor.
+     - open: step 6c
+   * - Q6
+     - The first side state of a pin stands for all (mux2_4 S states differ by 4.2% to 9.5% rising), the tables dip between 200 and 500 ps, and holding the last transition past 1.5 ns costs up to 0.5 points of wire delay.
+     - low
+     - Tables per side state or a stated margin; transitions dense enough for the dip.
+     - open: step 6c

@@ -679,17 +679,24 @@ Convergence of the deck
         - 0.065% (r2_buf_8_500um_fall_120ps, wire delay at the near sink)
         - 133 s at 4,000
 
-   Every pair passes, so the deck takes 32 segments an edge and 2,000 steps, a step above the smallest counts that pass; the ngspice time hardly depends on either, because the model load and the edges' own error control dominate. The runs are ``kept check nets --reference-segments N --steps M -j 2`` on the working tree of this step, each with a build folder of its own, run side by side with other work on this machine.
+   Every pair passes, so the deck takes 32 segments an edge and 2,000 steps, a step above the smallest counts that pass; the ngspice time hardly depends on either, because the model load and the edges' own error control dominate. The runs are ``kept check nets --reference-segments N --steps M -j 2`` on the working tree that became commit 74876f7, each with a build folder of its own, run side by side with other work on this machine.
 
 Case R2
    ``tests/cases/nets/r2/`` holds the 24 stages of case R2, written by ``tools/r2_nets.py``: buf_8 into 0.5, 1 and 2 mm of met1 and inv_1 into 0.25, 0.5 and 0.75 mm (so that inv_1 stays below its ``max_capacitance`` of 141 fF, design review V4), each line ending in a 20 um branch so that two inv_1 sinks stand 20 um apart, both input edges, at 85.6 ps (an index transition of both cells) and 120 ps (between two). ``make run`` judges them with ``kept check nets --pending signoff/pending``, and a figure that misses must stand on the list as ``kept:net:NET/FIGURE[/SINK]`` while a listed figure that passes fails the command. Every one of the 120 judged figures meets 5% or 2 ps and every sink lies inside the domain and is overdamped. The largest errors against the bound are 0.80 in stage delay (buf_8 into 2 mm rising at 120 ps, -4.02%), 0.92 in wire delay (inv_1 into 0.75 mm falling, far sink, -2.36 ps on 51.06 ps) and 0.29 in sink transition. The total-capacitance baseline misses 14 stage delays (up to +80%), 20 wire delays and 24 sink transitions, and the effective capacitance misses 5, 20 and 32. KEPT's pin transition, which the bound does not hold, is 11.3% fast on buf_8 into 2 mm falling, where the pin sits behind a load that the line shields; the sinks of those nets are within 0.85%. ``reports/nets.md`` gives every figure and names its run.
 
-   Every wire delay of inv_1 with a falling input, whose sinks rise, is 4.5% to 5.0% short, against +0.4% to +1.1% with a rising input. The receivers cause it, not the stage or the two-pole wire. The same two-pole response driven by the transistor run's own pin voltage, as ``DrivenWire`` drives it, is as short (-4.5% at 0.75 mm, a probe run apart from CI on the R2 waveforms), and a second probe (inv_1 into 750 um and 20 um of met1 at ``reltol=1e-4``, with the two receivers and then with capacitors of their Liberty value, 2.0565 fF) gives a wire delay of 50.96 ps with the receivers and 48.58 ps with the capacitors on the rising sink, and 48.45 ps and 48.63 ps on the falling one. KEPT takes the Liberty value, the charge over the whole swing, for both edges. A study apart from CI drove each of the twelve input pins of the six cells, two receivers a net with their outputs on 2 fF, through a resistor into 500 um and 20 um of met1, against capacitors of their Liberty value. With edges of about 160 ps at the receivers (1 kohm) the receivers move the far delay by -2.8% to +2.4%. With edges of about 1.4 ns (10 kohm) the rising delays grow by +0.9% (mux2_4 A0) to +17.1% (nor2_2 B), with +6.7% on inv_1 A, +8.7% on mux2_4 S and +10.6% on buf_8 A, while the falling ones stay within 1.1%. The charge that a pin draws before its delay threshold stays within 0.75 to 1.06 times the Liberty value at every ramp, but on a slow rising edge the pin's incremental capacitance at the threshold reaches 1.7 to 1.9 times it (inv_1 A and nor2_2 B), because the receiver switches there and its output couples back onto its input. A slow rising sink whose wire delay rests on its receivers therefore reads short, which the net sample's domain or a receiver model must answer.
+   Every wire delay of inv_1 with a falling input, whose sinks rise, is 4.5% to 5.0% short, against +0.4% to +1.1% with a rising input. The receivers cause it, not the stage or the two-pole wire. The same two-pole response driven by the transistor run's own pin voltage, as ``DrivenWire`` drives it, is as short (-4.5% at 0.75 mm, a probe run apart from CI on the R2 waveforms), and a second probe (inv_1 into 750 um and 20 um of met1 at ``reltol=1e-4``, with the two receivers and then with capacitors of their Liberty value, 2.0565 fF) gives a wire delay of 50.96 ps with the receivers and 48.58 ps with the capacitors on the rising sink, and 48.45 ps and 48.63 ps on the falling one. KEPT takes the Liberty value, the charge over the whole swing, for both edges. A study apart from CI drove each of the twelve input pins of the six cells, two receivers a net with their outputs on 2 fF, through a resistor into 500 um and 20 um of met1, against capacitors of their Liberty value. With edges of about 160 ps at the receivers (1 kohm) the receivers move the far delay by -2.8% to +2.4%. With edges of about 1.4 ns (10 kohm) the rising delays grow by +0.9% (mux2_4 A0) to +17.1% (nor2_2 B), with +6.7% on inv_1 A, +8.7% on mux2_4 S and +10.6% on buf_8 A, while the falling ones stay within 1.1%. The charge that a pin draws before its delay threshold stays within 0.75 to 1.06 times the Liberty value at every ramp, but on a slow rising edge the pin's incremental capacitance at the threshold reaches 1.7 to 1.9 times it (inv_1 A and nor2_2 B), because the receiver switches there and its output couples back onto its input. A slow rising sink whose wire delay rests on its receivers therefore reads short, which the net sample's domain or a receiver model must answer (design review Q1 to Q6, ``kept:review:receivers``).
 
-   The nets of case R2 took 53 s of ngspice in 29 s on 2 workers (``make nets JOBS=2`` on the working tree of this step), and KEPT's figures for all of them take under a second.
+   The nets of case R2 took 53 s of ngspice in 29 s on 2 workers (``make nets JOBS=2`` on the working tree that became commit 74876f7), and KEPT's figures for all of them take under a second.
 
 The fF fault
    ``tests/faults/femto_as_pico.patch`` makes the net reader take a sink's ``c_ff`` as picofarads. Its case is ``tests/cases/nets/fault/fault_buf_8_met3_300um.json``, buf_8 rising at 85.6 ps into 300 um of met3 with a 0.5 fF sink, which stays inside buf_8's tables when misread as 500 fF (design review W4). ``make fault-cases`` judges it with ``kept check nets`` against its cached run, because the deck and its window come from the net file's texts and do not change under the fault. On a clean copy its three figures pass; patched, the stage delay is 574.70 ps against 134.84 ps and the command prints ``fault_buf_8_met3_300um stage_delay outside tolerance``.
+
+Budgets
+-------
+
+The specification gives the clean-clone CI run 60 minutes, and the plan holds the slowest such run on 2 cores under 45 so that a slower machine still ends within 60; the drive runs have a goal of 400 s of ngspice and the whole run a goal of 36 minutes there. The clean-clone CI run of commit 9c17f81 on 2 cores of this machine (``taskset -c 0,1``, an empty HOME) printed these stage times: build 504 s, characterisation 3,828 s (7,496 s of ngspice in all, of which the drive runs took 2,574 s, 1,974 s from the first drive sweep's start to the last one's end), paper 155 s, fit 688 s, nets 57 s, unit tests 368 s, benchmark 6 s and fault cases 8 s, 5,617 s before ``signoff``. The session that ran it ended while ``signoff`` was checking its faults, after its lock, rebuilt, liberty, reference, logic and arcs checks had passed, so that run has no total. Both goals are missed there and stand on ``signoff/pending`` (``kept:budget:drive``, ``kept:budget:ci``).
+
+The machine ran slow that day. The same characterisation points without the drive runs took 4,922 s of ngspice, against 1,409 s in the clean-clone CI run of commit fcee23b, and one ngspice that loads the sky130 models and quits took 35 s on 2026-12-20, against 5 to 10 s measured before. Scaled by 1,409 over 4,922, the drive runs would take about 740 s of ngspice, against 1,317 s at commit fcee23b with the ``meas`` deck and the goal of 400 s; that figure is an estimate from the two runs, not a measurement.
 
 Planned rules
 -------------
