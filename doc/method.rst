@@ -694,9 +694,42 @@ The fF fault
 Budgets
 -------
 
-The specification gives the clean-clone CI run 60 minutes, and the plan holds the slowest such run on 2 cores under 45 so that a slower machine still ends within 60; the drive runs have a goal of 400 s of ngspice and the whole run a goal of 36 minutes there. The clean-clone CI run of commit 9c17f81 on 2 cores of this machine (``taskset -c 0,1``, an empty HOME) printed these stage times: build 504 s, characterisation 3,828 s (7,496 s of ngspice in all, of which the drive runs took 2,574 s, 1,974 s from the first drive sweep's start to the last one's end), paper 155 s, fit 688 s, nets 57 s, unit tests 368 s, benchmark 6 s and fault cases 8 s, 5,617 s before ``signoff``. The session that ran it ended while ``signoff`` was checking its faults, after its lock, rebuilt, liberty, reference, logic and arcs checks had passed, so that run has no total. Both goals are missed there and stand on ``signoff/pending`` (``kept:budget:drive``, ``kept:budget:ci``).
+The specification gives the clean-clone CI run 60 minutes, and the plan holds the slowest such run on 2 cores under 45 so that a slower machine still ends within 60; the drive runs have a goal of 400 s of ngspice and the whole run a goal of 36 minutes there. The clean-clone CI run of commit 60ccdab on 2 cores of this machine (``taskset -c 0,1``, an empty HOME) ended with SIGNOFF PASS in 4,336 s and printed these stage times:
 
-The machine ran slow that day. The same characterisation points without the drive runs took 4,922 s of ngspice, against 1,409 s in the clean-clone CI run of commit fcee23b, and one ngspice that loads the sky130 models and quits took 35 s on 2026-12-20, against 5 to 10 s measured before. Scaled by 1,409 over 4,922, the drive runs would take about 740 s of ngspice, against 1,317 s at commit fcee23b with the ``meas`` deck and the goal of 400 s; that figure is an estimate from the two runs, not a measurement.
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Time
+     - Of which
+   * - build
+     - 353 s
+     -
+   * - characterisation
+     - 2,024 s
+     - 3,978 s of ngspice on 2 workers; the drive runs 1,141 s of ngspice, 932 s from the first drive sweep's start to the last one's end
+   * - paper
+     - 84 s
+     -
+   * - fit
+     - 555 s
+     -
+   * - nets
+     - 51 s
+     - case R2 and the fault net
+   * - unit tests
+     - 308 s
+     -
+   * - benchmark, Yosys, pending list, fault cases, generated files
+     - 13 s
+     -
+   * - signoff
+     - 948 s
+     - its faults check 936 s, of which its two clean copies of the tree 350 s and 455 s
+
+Both goals are missed there and stand on ``signoff/pending`` (``kept:budget:drive``, ``kept:budget:ci``). The two clean copies of the faults check compiled the whole tree again, because the compiler cache lay in each tree's own build folder, which a copy does not share. The cache now lies under HOME (``$HOME/.cache/kept/ccache``, or the tree's build folder where HOME is not set), and a copy of the tree under the same HOME and environment hits the main build's entries (one compile, with ccache's debug log, on a second clone of the same commit).
+
+The machine ran slow those days. The characterisation runs other than the drive runs took 2,837 s of ngspice in that run and 4,922 s in the clean-clone CI run of commit 9c17f81, against 1,409 s in the clean-clone CI run of commit fcee23b with the same points. ``kept bench`` gave 14.01 us for its line of 60 segments, against 7.63 us at commit fcee23b, and one ngspice that loads the sky130 models and quits took 35 s on 2026-12-20, against 5 to 10 s measured before. Scaled by 1,409 over 2,837, the drive runs would take about 570 s of ngspice, against 1,317 s at commit fcee23b with the ``meas`` deck and the goal of 400 s; that figure is an estimate from two runs, not a measurement.
 
 Planned rules
 -------------
