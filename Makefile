@@ -19,9 +19,8 @@ FAULT_CASES := table2-19,table1-2,table2-5,table4-5
 UNIT_CASES := TreeLumping.*:TreeWholeNetwork.*:UnitsFormat.*:Program.Line*:Program.Net*:FitTruncation.*
 UNIT_CASES := $(UNIT_CASES):FitHistogram.*:PolesExact.TransitionRefusesEqualOrSwappedLevels:StageErrors.*
 
-# Paths under the tree are hashed relative to it, and the cache lies outside the tree, so that a copy of the tree
-# (signoff's faults) hits the entries of the main build
-export CCACHE_DIR ?= $(if $(HOME),$(HOME)/.cache/kept/ccache,$(CURDIR)/$(BUILD)/ccache)
+# Paths under the tree are hashed relative to it, so that a copy of the tree hits the same entries
+export CCACHE_DIR ?= $(CURDIR)/$(BUILD)/ccache
 export CCACHE_BASEDIR := $(CURDIR)
 export CCACHE_NOHASHDIR := 1
 

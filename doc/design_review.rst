@@ -74,7 +74,7 @@ First review
      - Each fault rebuilt the C++ from scratch, about 3 to 5 core-minutes a build.
      - high
      - ccache with ``CCACHE_BASEDIR`` at the copy's root, so that only the patched file recompiles.
-     - ``make fault-cases`` builds in ``build/fault`` through ccache with ``CCACHE_BASEDIR`` at the tree's root and ``CCACHE_NOHASHDIR`` set, so that a copy of the tree hits the entries of the main build. The faults check's time shows in the CI log. Built. In the clean-clone CI run of commit 60ccdab the cache still lay in each tree's own build folder, which a copy does not share, and the faults check took 936 s, 350 s and 455 s of it in its two clean copies; the cache now lies under HOME (``$HOME/.cache/kept/ccache``), which the copies share.
+     - ``make fault-cases`` builds in ``build/fault`` through ccache with ``CCACHE_BASEDIR`` at the tree's root and ``CCACHE_NOHASHDIR`` set, so that a copy of the tree hits the entries of the main build. The faults check's time shows in the CI log. Built. The clean copies do not hit the main build's entries: in the clean-clone CI runs of commits 60ccdab and 63157be the faults check took 936 s and 794 s, of which its two clean copies of the tree took 350 s and 455 s, then 340 s and 342 s, each compiling the whole tree; only the patched copies after them recompile little. Commit 63157be moved the cache from the tree's build folder to ``$HOME/.cache/kept/ccache``, and the copies did not reach it either (it counted only the main tree's 969 compiles), so the cache is back in the tree's build folder. The clean copies' time stands in ``kept:budget:ci``.
    * - B3
      - With exact wire figures, buf_8 at 0.5, 1 and 2 mm of met1 is 6.4%, 14.3% and 23.0% slow in stage delay, and inv_1 at 1 mm 7.2%.
      - high

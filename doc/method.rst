@@ -727,9 +727,9 @@ The specification gives the clean-clone CI run 60 minutes, and the plan holds th
      - 948 s
      - its faults check 936 s, of which its two clean copies of the tree 350 s and 455 s
 
-Both goals are missed there and stand on ``signoff/pending`` (``kept:budget:drive``, ``kept:budget:ci``). The two clean copies of the faults check compiled the whole tree again, because the compiler cache lay in each tree's own build folder, which a copy does not share. The cache now lies under HOME (``$HOME/.cache/kept/ccache``, or the tree's build folder where HOME is not set), and a copy of the tree under the same HOME and environment hits the main build's entries (one compile, with ccache's debug log, on a second clone of the same commit).
+Both goals are missed there and stand on ``signoff/pending`` (``kept:budget:drive``, ``kept:budget:ci``). The clean-clone CI run of commit 63157be, on the same terms, ended with SIGNOFF PASS in 4,735 s: characterisation 2,529 s (4,933 s of ngspice, the drive runs 1,636 s of it and 1,492 s from the first drive sweep's start to the last one's end), fit 543 s, unit tests 316 s and signoff 806 s, its faults check 794 s. The two clean copies of the faults check compile the whole tree (350 s and 455 s in the first run, 340 s and 342 s in the second); commit 63157be moved the compiler cache under HOME to share it with them, the copies did not reach it, and the cache is back in the tree's build folder (design review B2).
 
-The machine ran slow those days. The characterisation runs other than the drive runs took 2,837 s of ngspice in that run and 4,922 s in the clean-clone CI run of commit 9c17f81, against 1,409 s in the clean-clone CI run of commit fcee23b with the same points. ``kept bench`` gave 14.01 us for its line of 60 segments, against 7.63 us at commit fcee23b, and one ngspice that loads the sky130 models and quits took 35 s on 2026-12-20, against 5 to 10 s measured before. Scaled by 1,409 over 2,837, the drive runs would take about 570 s of ngspice, against 1,317 s at commit fcee23b with the ``meas`` deck and the goal of 400 s; that figure is an estimate from two runs, not a measurement.
+The machine ran slow those days. The characterisation runs other than the drive runs took 2,837 s of ngspice in the run of commit 60ccdab, 3,297 s in that of commit 63157be and 4,922 s in the clean-clone CI run of commit 9c17f81, against 1,409 s in the clean-clone CI run of commit fcee23b with the same points. ``kept bench`` gave 14.01 us for its line of 60 segments, against 7.63 us at commit fcee23b, and one ngspice that loads the sky130 models and quits took 35 s on 2026-12-20, against 5 to 10 s measured before. Scaled by 1,409 over 2,837, the drive runs would take about 570 s of ngspice, against 1,317 s at commit fcee23b with the ``meas`` deck and the goal of 400 s; that figure is an estimate from two runs, not a measurement.
 
 Planned rules
 -------------

@@ -171,7 +171,7 @@ build/cmake/kept fit --write       # replace models/ with the refit (then commit
 
 ## Faults
 
-`signoff` plants each fault of `signoff/kept_hd.toml` in a copy of the tree and runs `make fault-cases`, which builds `build/fault` through ccache (its cache lies in `$HOME/.cache/kept/ccache`, so that a copy of the tree hits the main build's entries) and judges the fault cases against the cached ladder and transistor runs. The command must pass on a clean copy and fail on a patched one.
+`signoff` plants each fault of `signoff/kept_hd.toml` in a copy of the tree and runs `make fault-cases`, which builds `build/fault` through ccache and judges the fault cases against the cached ladder and transistor runs. The command must pass on a clean copy and fail on a patched one.
 
 | Fault | Patch | Caught on |
 | --- | --- | --- |
