@@ -14,6 +14,10 @@ NET_STEPS ?= 2000
 NET_RUN = --reference-segments $(NET_SEGMENTS) --steps $(NET_STEPS)
 
 PYTHON := /usr/bin/python3
+DRIVE := $(BUILD)/drive/kept_hd__$(CORNER).drive
+# The committed design's seed, and its cell-driven net of the largest wire capacitance, which ngspice runs again
+DESIGN_SEED := 20261221
+DESIGN_NET := n51
 FAULT_CASES := table2-19,table1-2,table2-5,table4-5
 # The tests that guard the unit-test faults, as one gtest filter with no space in it
 UNIT_CASES := TreeLumping.*:TreeWholeNetwork.*:UnitsFormat.*:Program.Line*:Program.Net*:FitTruncation.*
@@ -24,15 +28,16 @@ export CCACHE_DIR ?= $(CURDIR)/$(BUILD)/ccache
 export CCACHE_BASEDIR := $(CURDIR)
 export CCACHE_NOHASHDIR := 1
 
-.PHONY: run test deps build characterize paper fit nets generated unit bench yosys pending fault-cases unit-cases signoff \
+.PHONY: run test deps build characterize paper fit nets design generated unit bench yosys pending fault-cases unit-cases signoff \
     convergence drive-convergence net-convergence
 
-run: characterize paper fit nets
+run: characterize paper fit nets design
 	@echo "== summary"
 	@grep -c '^ *cell (' $(LIBERTY) | xargs echo "cells in $(LIBERTY):"
 	@tail -n 1 $(BUILD)/paper.out
 	@tail -n 1 $(BUILD)/fit.out
 	@tail -n 1 $(BUILD)/nets.out
+	@grep "timed in" $(BUILD)/design.out
 
 test: run generated unit bench yosys pending fault-cases signoff
 
@@ -61,10 +66,30 @@ nets: characterize
 	    --pending signoff/pending; } | \
 	    grep -v ": shard " | tee $(BUILD)/nets.out'
 
+# Redraw the committed design, time every design, write its SDF and Verilog and read them in OpenSTA and Yosys, then
+# hold one net's SDF figures to its transistor-level run
+design: characterize
+	@$(STAGE) design bash -o pipefail -c '{ $(PYTHON) tools/design_from_yosys.py --yosys-json tests/cases/yosys/adder_mux.mapped.json \
+	        --top adder_mux --seed $(DESIGN_SEED) --out tests/cases/designs/adder_mux.json --kept $(KEPT) --liberty $(LIBERTY) \
+	        --drive $(DRIVE) --check && \
+	    for file in tests/cases/designs/*.json; do \
+	        name=$$(basename $$file .json); \
+	        $(KEPT) design $$file --out $(BUILD)/design/$$name --liberty $(LIBERTY) --drive $(DRIVE) && \
+	        sta/read_views.sh $(LIBERTY) $(BUILD)/design/$$name/$$name.v $(BUILD)/design/$$name/$$name.sdf $$name | \
+	            grep "^read_views: " && \
+	        tools/yosys_read.sh $(LIBERTY) $(BUILD)/design/$$name/$$name.v $$name || exit 1; \
+	    done && \
+	    $(KEPT) design tests/cases/designs/adder_mux.json --liberty $(LIBERTY) --drive $(DRIVE) \
+	        --driven-net $(DESIGN_NET) --driven-out $(BUILD)/design/adder_mux_net | tail -n 1 && \
+	    $(KEPT) check nets --cases $(BUILD)/design/adder_mux_net -j $(JOBS) --build $(BUILD) $(NET_RUN) \
+	        --pending signoff/pending | grep -v ": shard " && \
+	    $(KEPT) check sdf --sdf $(BUILD)/design/adder_mux/adder_mux.sdf --map $(BUILD)/design/adder_mux_net/sdf_figures.csv \
+	        --figures $(BUILD)/nets/adder_mux_net/figures.csv; } | tee $(BUILD)/design.out'
+
 generated: deps
 	@$(STAGE) generated sh -c '$(PYTHON) tools/derive_line_coefficients.py --check && \
 	    $(PYTHON) tools/read_paper_tables.py --check && $(PYTHON) tools/draw_nets.py --check && \
-	    $(PYTHON) tools/r2_nets.py --check'
+	    $(PYTHON) tools/r2_nets.py --check && $(PYTHON) -m unittest discover -s tests/tools'
 
 unit: build
 	@$(STAGE) unit sh -c 'cd $(BUILD)/cmake && ctest --output-on-failure -j $(JOBS)'

@@ -11,6 +11,9 @@
 #include "check/compare.hpp"
 #include "check/nets.hpp"
 #include "check/pending.hpp"
+#include "design/design.hpp"
+#include "design/timing.hpp"
+#include "design/views.hpp"
 #include "stage/drive_file.hpp"
 #include "stage/driven.hpp"
 #include "stage/evaluate.hpp"
@@ -67,7 +70,9 @@ const char* const usage =
     "  characterize   simulate cells in ngspice and write KEPT's Liberty\n"
     "  check nets     run driven nets at transistor level and judge KEPT's stage and wire against them\n"
     "  check pending  read signoff/pending and fail on a row that names an accuracy gate\n"
+    "  check sdf      hold an SDF's figures of a design net to its transistor-level run\n"
     "  compare        largest relative table difference between two KEPT libraries\n"
+    "  design FILE    time a design's stages and wires, check its design rules, and write its SDF and Verilog\n"
     "  check fit      run the grid and the draw, refit, and judge the committed delay tables\n"
     "  fit            run the grid and the draw and fit the delay tables (--write to replace them)\n"
     "  line           b1, b2, pole class and delays of one line\n"
@@ -1049,6 +1054,163 @@ int paper(const std::vector<std::string>& arguments) {
     return status;
 }
 
+// Write a file whole, or fail naming it
+void write_file(const fs::path& path, const std::string& text) {
+    std::ofstream out(path, std::ios::binary);
+    out << text;
+    out.close();
+    if (!out) throw std::runtime_error("cannot write " + path.string());
+}
+
+int design_command(const std::vector<std::string>& arguments) {
+    std::string file, out_dir, driven_net, driven_dir;
+    std::string liberty_path = "build/lib/kept_hd__tt_025C_1v80.lib";
+    std::string drive_path = "build/drive/kept_hd__tt_025C_1v80.drive";
+    std::string models = default_models;
+    kept::design::TimingSettings settings;
+    po::options_description options("kept design FILE");
+    options.add_options()
+        ("help", "list the options")
+        ("out", po::value(&out_dir), "write NAME.sdf and NAME.v here")
+        ("driven-net", po::value(&driven_net), "also write this net as driven-net files, one an output edge")
+        ("driven-out", po::value(&driven_dir), "folder of the driven-net files and their SDF figures")
+        ("segments", po::value(&settings.segments)->default_value(settings.segments), "pi segments an edge")
+        ("liberty", po::value(&liberty_path)->default_value(liberty_path), "KEPT's Liberty")
+        ("drive", po::value(&drive_path)->default_value(drive_path), "KEPT's driver current tables")
+        ("models", po::value(&models)->default_value(models), "folder of the fitted tables")
+        ("file", po::value(&file), "the design file");
+    po::positional_options_description positional;
+    positional.add("file", 1);
+    po::variables_map values;
+    if (parse_options(arguments, options, values, &positional)) return 0;
+    if (file.empty()) throw std::runtime_error("design needs a design file");
+    if (driven_net.empty() != driven_dir.empty())
+        throw std::runtime_error("--driven-net and --driven-out go together");
+
+    // Load the library and the tables, then time the design in process
+    auto library = kept::liberty::read_library_file(liberty_path);
+    auto tables = kept::stage::read_drive(kept::files::read_text(drive_path), drive_path);
+    auto delay_model = kept::poles::DelayModel::load(models);
+    auto start = std::chrono::steady_clock::now();
+    auto design = kept::design::read_design(file, library);
+    auto timing = kept::design::time_design(design, library, tables, delay_model, settings);
+    double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+
+    // Refuse a design that breaks a rule, naming every break found
+    if (!timing.breaks.empty()) {
+        for (const auto& item : timing.breaks) std::cout << "design rule: net " << item.net << ": " << item.text << "\n";
+        std::cout << design.name << ": " << timing.breaks.size() << " design rule breaks; " << timing.skipped.size()
+                  << " nets behind them were not timed; nothing written" << std::endl;
+        return 1;
+    }
+
+    // Build every text before anything is written
+    using kept::units::format;
+    std::ostringstream out;
+    char text[400];
+    std::snprintf(text, sizeof text, "%-12s %-22s %-5s %-22s %12s %12s %12s\n", "net", "driver", "edge", "worst sink",
+                  "stage", "wire", "transition");
+    out << text;
+    for (const auto& net : design.nets) {
+        const kept::design::NetTiming* found = nullptr;
+        for (const auto& item : timing.nets)
+            if (item.net == &net) found = &item;
+        if (!found) throw std::logic_error("net " + net.name + " was not timed");
+        bool rises = true;
+        std::size_t worst = 0;
+        double latest = 0;
+        for (bool edge_rises : {true, false}) {
+            const auto& edge = found->edge(edge_rises);
+            for (std::size_t index = 0; index < edge.sinks.size(); ++index)
+                if ((index == 0 && edge_rises) || edge.sinks[index].arrival > latest) {
+                    latest = edge.sinks[index].arrival;
+                    rises = edge_rises;
+                    worst = index;
+                }
+        }
+        const auto& edge = found->edge(rises);
+        std::string driver = net.driver.name();
+        std::string stage = "input";
+        if (!net.driver.port()) stage = format(edge.groups.at(edge.worst).delay, "s");
+        std::snprintf(text, sizeof text, "%-12s %-22s %-5s %-22s %12s %12s %12s\n", net.name.c_str(), driver.c_str(),
+                      rises ? "rise" : "fall", net.sinks[worst].name().c_str(), stage.c_str(),
+                      format(edge.sinks[worst].wire_delay, "s").c_str(),
+                      format(edge.sinks[worst].transition, "s").c_str());
+        out << text;
+    }
+    std::snprintf(text, sizeof text, "%s: %zu instances, %zu nets timed in %.3f s in process\n", design.name.c_str(),
+                  design.instances.size(), design.nets.size(), seconds);
+    out << text;
+    std::string sdf = kept::design::sdf_text(design, timing);
+    std::string verilog = kept::design::verilog_text(design, library);
+    kept::design::DrivenFiles driven;
+    if (!driven_net.empty()) driven = kept::design::driven_files(design, timing, driven_net);
+
+    // Write the views
+    if (!out_dir.empty()) {
+        fs::create_directories(out_dir);
+        write_file(fs::path(out_dir) / (design.name + ".sdf"), sdf);
+        write_file(fs::path(out_dir) / (design.name + ".v"), verilog);
+        out << "wrote " << (fs::path(out_dir) / (design.name + ".sdf")).string() << " and "
+            << (fs::path(out_dir) / (design.name + ".v")).string() << "\n";
+    }
+    if (!driven_net.empty()) {
+        fs::remove_all(driven_dir);
+        fs::create_directories(driven_dir);
+        for (const auto& [name, body] : driven.nets) write_file(fs::path(driven_dir) / name, body);
+        write_file(fs::path(driven_dir) / "sdf_figures.csv", kept::design::figures_csv(driven.figures));
+        out << "wrote net " << driven_net << " as " << driven.nets.size() << " driven-net files in " << driven_dir << "\n";
+    }
+    std::cout << out.str() << std::flush;
+    return 0;
+}
+
+// The SDF's figures of a design net against the transistor-level run of its driven-net files
+int check_sdf(const std::vector<std::string>& arguments) {
+    std::string sdf_path, map_path, figures_path;
+    po::options_description options("kept check sdf");
+    options.add_options()
+        ("help", "list the options")
+        ("sdf", po::value(&sdf_path), "the design's SDF")
+        ("map", po::value(&map_path), "sdf_figures.csv that kept design --driven-out wrote")
+        ("figures", po::value(&figures_path), "figures.csv that kept check nets wrote for the driven-net files");
+    po::variables_map values;
+    if (parse_options(arguments, options, values)) return 0;
+    if (sdf_path.empty() || map_path.empty() || figures_path.empty())
+        throw std::runtime_error("check sdf needs --sdf, --map and --figures");
+    auto delays = kept::design::read_sdf(kept::files::read_text(sdf_path), sdf_path);
+    auto wanted = kept::design::read_figures_csv(kept::files::read_text(map_path), map_path);
+    auto measured = kept::check::read_net_figures(kept::files::read_text(figures_path), figures_path);
+
+    int misses = 0;
+    std::printf("%-28s %-10s %-12s %-5s %12s %12s %9s  %s\n", "net", "sink", "figure", "edge", "SDF", "ngspice",
+                "error", "SDF entry");
+    for (const auto& figure : wanted) {
+        const auto& table = figure.figure == "stage_delay" ? delays.iopaths : delays.interconnects;
+        auto entry = table.find(figure.key);
+        if (entry == table.end()) throw std::runtime_error(sdf_path + " has no entry " + figure.key);
+        double value = figure.rises ? entry->second.first : entry->second.second;
+        kept::check::NetFigure id;
+        id.net = figure.net;
+        id.sink = figure.sink;
+        id.figure = figure.figure;
+        auto reference = measured.find(id.id());
+        if (reference == measured.end())
+            throw std::runtime_error(figures_path + " has no ngspice " + figure.figure + " of " + figure.net +
+                                     (figure.sink.empty() ? "" : " sink " + figure.sink));
+        double ngspice = reference->second;
+        double error = value - ngspice;
+        bool pass = std::fabs(error) <= kept::check::net_bound(ngspice, false);
+        misses += !pass;
+        std::printf("%-28s %-10s %-12s %-5s %12s %12s %+8.2f%%  %s%s\n", figure.net.c_str(), figure.sink.c_str(),
+                    figure.figure.c_str(), figure.rises ? "rise" : "fall",
+                    kept::units::format(value, "s").c_str(), kept::units::format(ngspice, "s").c_str(),
+                    100 * error / ngspice, figure.key.c_str(), pass ? "" : "  outside 5% and 2 ps");
+    }
+    std::printf("%zu SDF figures against ngspice, %d outside 5%% and 2 ps\n", wanted.size(), misses);
+    return misses ? 1 : 0;
+}
+
 }  // namespace
 
 // Run driven nets at transistor level, compute KEPT's figures and judge them
@@ -1211,6 +1373,9 @@ int main(int argc, char** argv) {
             return fit_command({arguments.begin() + 1, arguments.end()}, true);
         if (command == "check" && !arguments.empty() && arguments[0] == "nets")
             return check_nets({arguments.begin() + 1, arguments.end()});
+        if (command == "design") return design_command(arguments);
+        if (command == "check" && !arguments.empty() && arguments[0] == "sdf")
+            return check_sdf({arguments.begin() + 1, arguments.end()});
         if (command == "check" && !arguments.empty() && arguments[0] == "pending")
             return check_pending({arguments.begin() + 1, arguments.end()});
         std::cerr << "kept: unknown command '" << command << "'\n" << usage;

@@ -470,3 +470,42 @@ Case R2 passes, but every wire delay of inv_1 with a falling input, whose sinks 
      - low
      - Tables per side state or a stated margin; transitions dense enough for the dip.
      - open: step 6c
+
+Fifth reading: the views
+------------------------
+
+The fifth reading of the plan (the views, the timed paths, OpenSTA's calculators, playback and the budget) was done before step 7. Its findings and where each stands are below. Step 7a built the design files, ``kept design``, the SDF and the Verilog, and the rest of step 7 stands on ``signoff/pending`` as ``kept:step:views``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ID
+     - Fault
+     - Severity
+     - Fix
+     - State
+   * - W1
+     - OpenSTA stops on a SPEF header without ``*L_UNIT``, even when the file holds no inductance.
+     - medium
+     - The SPEF header carries all four units.
+     - open: the SPEF is step 7b, and its read test comes with it
+   * - W2
+     - A SPEF whose resistance is halved or written in kilohms is read with no warning.
+     - medium
+     - ``sta/read_views.tcl`` holds OpenSTA's Elmore delay at one sink of every net to KEPT's b1 at R_S = 0 within 1%.
+     - open: step 7b; ``sta/read_views.sh`` already fails when it is given a SPEF, rather than read it unchecked
+   * - W3
+     - Propagated transitions leave the characterised range, as inv_1 into 1 mm of met1 and two inv_1 gives its receivers about 1.55 ns.
+     - medium
+     - ``kept design`` checks every pin against its ``max_transition`` and every net against its driver's ``max_capacitance``, and refuses a break.
+     - built in step 7a: ``DesignRules.PinTransitionJustUnderAndJustPastItsLimit`` (inv_1 into 802 um of met1 gives 1.4997 ns and passes, into 803 um gives 1.5016 ns and is refused), with the rules at the capacitance and input limits; the committed design was drawn inside the rules, 13 of its nets drawn again
+   * - W4
+     - The fF fault would be caught by an error, not by a delay.
+     - medium
+     - The fault net is buf_8 with a sink of 0.5 fF or less.
+     - built in step 6b: the ``femto_as_pico`` fault of signoff's faults check on ``tests/cases/nets/fault/fault_buf_8_met3_300um.json``
+   * - W5
+     - The driver model was never played back.
+     - medium
+     - The playback deck also drives the net's ladder from the current tables through an XSPICE ``table2d`` source.
+     - open: playback is step 7d

@@ -691,6 +691,56 @@ Case R2
 The fF fault
    ``tests/faults/femto_as_pico.patch`` makes the net reader take a sink's ``c_ff`` as picofarads. Its case is ``tests/cases/nets/fault/fault_buf_8_met3_300um.json``, buf_8 rising at 85.6 ps into 300 um of met3 with a 0.5 fF sink, which stays inside buf_8's tables when misread as 500 fF (design review W4). ``make fault-cases`` judges it with ``kept check nets`` against its cached run, because the deck and its window come from the net file's texts and do not change under the fault. On a clean copy its three figures pass; patched, the stage delay is 574.70 ps against 134.84 ps and the command prints ``fault_buf_8_met3_300um stage_delay outside tolerance``.
 
+Designs and views
+-----------------
+
+``kept design`` reads a design file (README, Designs) and checks it against KEPT's Liberty before anything is timed. The nets are read through the net reader, so a tree gets the same checks as a net file, and the node that names the driver is the source. The instances are ordered by Kahn's algorithm from the inputs. An instance that is left over lies on or behind a loop, and the command walks back from it through inputs that are left over too until the walk meets itself, so the message names the instances of the loop alone (``tests/cases/designs/bad/loop.json`` gives "a combinational loop through u2, u3, u1").
+
+Each edge of a net is timed on its own tree, whose pin sinks take the capacitance of that edge. An input port drives its net with its Liberty ramp, through every sink's two-pole response at R_S = 0. A cell output runs every timing group of its output pin's arcs, at the transition that reaches the group's related pin on the input edge that the group's sense gives, with ``stage::evaluate_net``, which is the code of a driven net in ``kept net``. The group of the largest pin transition (the first of equal ones) drives the wire, and its sink transitions are propagated. The SDF takes each group's own stage delay and the wire delays of that worst group.
+
+The rules are checked while the transitions are propagated. A net's capacitance is checked on both edges before its stage runs, a sink pin's transition when its wire is done, and an input's transition against every pin that it drives. A break stops the stages behind the pin or net, so a design with a break prints every break that can be reached and no figure. The limits are compared with a relative allowance of 1e-12, which only absorbs the rounding of a total summed to meet a limit that the Liberty writes with three digits. ``DesignRules`` holds a capacitance of exactly 141 fF (inv_1's ``max_capacitance``) as kept and 141.0001 fF as refused, an input of 1,500 ps as kept and 1,500.001 ps as refused, and design review W3: inv_1 at 400 ps into 802 um of met1 and an inv_1 (about 140 fF) gives its receiver 1.4997 ns and passes, and into 803 um gives 1.5016 ns and is refused naming ``u2/A``.
+
+The SDF is written in ps with three decimals, so a figure carries 1 fs of rounding. ``DesignViews.SdfPairsEqualTheStageRunAlone`` reads it back and holds the pair of inv_1 A and both states of mux2_4 S to ``stage::evaluate`` run alone on the same pi load and transition, with the edge mapping written out in the test (inv_1's rise from A falling; S when ``!A0&A1`` rising with S, when ``A0&!A1`` rising as S falls). ``DesignViews.DrivenNetFilesCarryTheSdfFigures`` runs the driven-net files of a design net through ``kept net``'s code and finds the SDF's figures again.
+
+``sta/read_views.tcl`` calls ``report_annotated_delay -cell -net -from_in_ports -to_out_ports -report_unannotated`` in OpenSTA 3.1.0 (whose option for the list is ``-report_unannotated``). OpenSTA counts one cell arc a timing group. An IOPATH without COND matches every group of its arc, so the check also requires as many IOPATHs as cell arcs and as many INTERCONNECTs as net arcs. Its tests (``ViewsRead``, on the hand-written ``tests/cases/views/chain``) run copies of the scripts on planted SDFs: with one IOPATH removed, OpenSTA lists ``u3/A1 -> u3/X A2&!B1&B2`` as not annotated; with a COND that is no group's ``sdf_cond``, it warns that the IOPATH is not found; an SDF cut in half gives a syntax error. Bus bits stand unescaped in the SDF (``a[0]``), because OpenSTA does not find ``a\[0\]``.
+
+The committed design ``tests/cases/designs/adder_mux.json`` is the adder and multiplexer of ``make yosys`` mapped on the library of commit f937556 (63 cells: 1 a22o_1, 20 inv_1, 11 mux2_4 and 31 nor2_2; 27 inputs, 9 outputs, 90 nets). With seed 20261221, ``tools/design_from_yosys.py`` drew 13 of its nets again, 25 draws in 6 rounds, before every rule held (its run on the working tree of this step). Its SDF holds 160 IOPATHs and 128 INTERCONNECTs, which OpenSTA reads with all 160 cell arcs and 128 net arcs annotated and no warning, and Yosys links its Verilog with 63 cells.
+
+Net n51 (mux2_4 u57 into 1,154 um of met3 and u58 A0) is the cell-driven net of the largest wire capacitance, 248 fF, and was chosen by that rule before it was simulated. ``make design JOBS=2`` on the working tree of this step ran its two driven-net files on the ``cell_net`` deck of step 6b and ``kept check sdf`` held the SDF to them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - SDF entry
+     - Edge
+     - SDF
+     - ngspice
+     - Error
+   * - u57 ``(!A0&A1)`` S to X
+     - rise
+     - 723.8 ps
+     - 726.4 ps
+     - -0.36%
+   * - u57/X to u58/A0
+     - rise
+     - 22.91 ps
+     - 22.93 ps
+     - -0.07%
+   * - u57 ``(!A1&!S)`` A0 to X
+     - fall
+     - 599.3 ps
+     - 599.1 ps
+     - +0.04%
+   * - u57/X to u58/A0
+     - fall
+     - 22.82 ps
+     - 22.78 ps
+     - +0.20%
+
+The groups named are those of the largest pin transition on each edge, so each row checks a different arc of the instance. ``DesignSdf.CheckHoldsTheSdfToTheTransistorRun`` makes the check fail on a stage delay half the simulated one, on swapped rise and fall values, on a missing SDF entry and on a garbled map.
+
+The design stage of ``make test`` took 14 s with the two nets' ngspice run cached (``make design JOBS=2`` on the working tree of this step), and the ngspice shard of the two nets took 14.7 s when it ran (``kept check nets`` on the same tree). Timing the design in process took 1.9 to 3.3 s over the runs of that day, for about 300 stage runs, and the redraw check runs ``kept design`` once, in about 4 s.
+
 Budgets
 -------
 

@@ -33,6 +33,7 @@ opt_clean -purge
 select -assert-none t:\$* t:\$scopeinfo %d
 tee -o $work/cells.txt stat -liberty $liberty
 write_verilog -noattr -noexpr $work/mapped.v
+write_json $work/mapped.json
 SCRIPT
 if ! yosys -q -e '.*' -l "$work/map.log" -s "$work/map.ys" >/dev/null; then
     echo "yosys check: mapping failed, see $work/map.log" >&2

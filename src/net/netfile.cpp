@@ -372,9 +372,23 @@ Net read_net(const std::string& path, const CellLookup& cells) {
         context.fail("", "the file holds " + kind_of(document) + ", where one net object is expected");
 
     // Name the net first, so that every later message carries it
+    context.net = Entry(context, document, "").text("net");
+    check_duplicate_keys(context, text);
+    return read_net_json(path, document, cells);
+}
+
+std::string duplicate_key(const std::string& text) {
+    json::basic_parser<KeyCheck> parser{json::parse_options{}};
+    json::error_code error;
+    parser.write_some(false, text.data(), text.size(), error);
+    if (error) return "";
+    return parser.handler().duplicate;
+}
+
+Net read_net_json(const std::string& path, const json::value& document, const CellLookup& cells) {
+    Context context{path};
     Entry top(context, document, "");
     context.net = top.text("net");
-    check_duplicate_keys(context, text);
     top.allow({"net", "note", "source", "driver", "edges", "sinks"});
 
     Net net;

@@ -3,6 +3,8 @@
 
 #include "net/net.hpp"
 
+#include <boost/json/value.hpp>
+
 #include <functional>
 #include <optional>
 #include <stdexcept>
@@ -38,6 +40,12 @@ struct CellLookup {
 // Any fault throws std::runtime_error naming the file, the net and the field.
 Net read_net(const std::string& path, const CellLookup& cells);
 Net read_net(const std::string& path, const PinCapacitance& pin_capacitance = {});
+
+// A net from an object of the net-file form that is already parsed, named as if it were in the given file
+Net read_net_json(const std::string& path, const boost::json::value& document, const CellLookup& cells);
+
+// Field of the first key given twice in one object of a JSON text, empty when there is none or the text is not JSON
+std::string duplicate_key(const std::string& text);
 
 // Edge names from the source to node, source end first
 std::vector<std::string> path_to(const Net& net, const std::string& node);

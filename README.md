@@ -19,11 +19,11 @@ This release characterises six sky130_fd_sc_hd cells (inv_1, nor2_2, a22o_1, mux
 ## Two commands
 
 ```
-make run     # install what is missing, build, characterise, run the paper cases, refit and judge the delay tables, run the driven nets
+make run     # install what is missing, build, characterise, run the paper cases, refit and judge the delay tables, run the driven nets, time the designs and write their SDF and Verilog
 make test    # make run, then the generated files, the unit tests, the bench, the Yosys check, the pending list and signoff run signoff/kept_hd.toml
 ```
 
-`make test` is what CI runs (`.ci/run`). Its bench stage prints the time per net into the log and fails only when the bench cannot run. It fails when a unit test fails, when a generated file differs from what its generator writes, when a paper case misses its bound without standing on the pending list, when the refitted delay tables differ from the committed ones or a judged net misses its bound, when a driven net of case R2 misses its bound without standing on the pending list or a listed one passes, when Yosys cannot map the test design on the library or prove the result, when a row of `signoff/pending` names an accuracy gate, or when the last line of `signoff` is `SIGNOFF FAIL` or `SIGNOFF ERROR`. `JOBS=N` sets the number of ngspice workers (default: one a core).
+`make test` is what CI runs (`.ci/run`). Its bench stage prints the time per net into the log and fails only when the bench cannot run. It fails when a unit test fails, when a generated file differs from what its generator writes, when a paper case misses its bound without standing on the pending list, when the refitted delay tables differ from the committed ones or a judged net misses its bound, when a driven net of case R2 misses its bound without standing on the pending list or a listed one passes, when Yosys cannot map the test design on the library or prove the result, when the committed design differs from a fresh draw, breaks a design rule, or has a view that OpenSTA or Yosys does not read cleanly with every arc and net annotated, when the SDF figures of net n51 miss its transistor-level run, when a row of `signoff/pending` names an accuracy gate, or when the last line of `signoff` is `SIGNOFF FAIL` or `SIGNOFF ERROR`. `JOBS=N` sets the number of ngspice workers (default: one a core).
 
 ## One line
 
@@ -270,6 +270,73 @@ worst sink: far, arrival 281.6 ps
 
 `make run` runs the 24 nets of case R2 (`tests/cases/nets/r2/`, written by `tools/r2_nets.py`): buf_8 into 0.5, 1 and 2 mm of met1 and inv_1 into 0.25, 0.5 and 0.75 mm, each line ending in a 20 um branch so that two inv_1 sinks stand 20 um apart, both input edges, at 85.6 ps (an index transition) and 120 ps (between two). `reports/nets.md` gives every figure with both baselines and the run that made it. `doc/method.rst` (Driven nets) gives the wire model, the deck and the convergence run that sets its segments and steps.
 
+## Designs
+
+A design file (`tests/cases/designs/NAME.json`) holds a flat netlist of KEPT's cells together with the wiring of every net. `kept design` times it and writes the SDF and Verilog that OpenSTA and Yosys read.
+
+```json
+{
+  "design": "small",
+  "inputs": [{"port": "a[0]", "rise_ps": 100, "fall_ps": 80}, {"port": "s", "rise_ps": 60, "fall_ps": 70}],
+  "constants": [{"port": "s", "value": 0}],
+  "outputs": [{"port": "y", "c_ff": 5}],
+  "instances": [
+    {"name": "u1", "cell": "inv_1", "pins": {"A": "a[0]", "Y": "n1"}},
+    {"name": "u2", "cell": "sky130_fd_sc_hd__mux2_4", "pins": {"A0": "n1", "A1": "a[1]", "S": "s", "X": "y"}}
+  ],
+  "nets": [
+    {"net": "n1", "edges": [
+      {"layer": "met1", "from": "u1/Y", "to": "u2/A0", "length_um": 200, "r_ohm_per_um": 0.8929, "l_ph_per_um": 0.246, "c_ff_per_um": 0.1724}]},
+    {"net": "y", "edges": [
+      {"name": "trunk", "layer": "met5", "from": "u2/X", "to": "t", "length_um": 500, "r_ohm_per_um": 0.01781, "l_ph_per_um": 0.246, "c_ff_per_um": 0.1541},
+      {"layer": "met5", "from": "t", "to": "y", "length_um": 30, "r_ohm_per_um": 0.01781, "l_ph_per_um": 0.246, "c_ff_per_um": 0.1541}]}
+  ]
+}
+```
+
+(The full file, with a tree for every net, is `tests/cases/designs/unit/small.json`.)
+
+| Field | Contents |
+| --- | --- |
+| `design` | the module name, written into the Verilog and the SDF |
+| `inputs` | every primary input with its Liberty transition in ps for each edge; a bus is given bit by bit (`a[0]`) |
+| `constants` | the inputs that are held at 0 or 1; each is also listed under `inputs`, and its transitions still time its net |
+| `outputs` | every primary output with its load in fF |
+| `instances` | a name, a cell (short or full name) and a net for every pin of the cell |
+| `nets` | one tree of lines for each net, with the fields of net-file edges and a `layer` name beside them |
+
+A net that is a port carries the port's name. In a tree, a node named `INSTANCE/PIN` is that pin and a node named after a port is the port. The driver (a cell output or an input port) is the root, and every other pin and port of the net must be a node of the tree. Any other node is a branch point, and its name must hold no `/`. A branch that ends in no pin is refused. `kept design` refuses, naming the entry and the field, a cell that the library lacks, a pin that the cell lacks, a cell pin on no net, a net with two drivers or with no sink, a combinational loop (with the instances on it), and a missing or bad field. Nothing is written then.
+
+```
+build/cmake/kept design tests/cases/designs/adder_mux.json --out build/design/adder_mux
+```
+
+The command orders the instances from the inputs and propagates a rise and a fall transition to every pin. At each cell output it runs every timing group of every arc into it, in every `when` state and not only the state that the constants select, at the transition that reaches the group's input, exactly as `kept net` runs a driven net. The largest pin transition of those groups sets the output's transition for that edge, and the pin waveform of that group drives the wire to every sink, which gives the sink's transition and the INTERCONNECT delay. An input port drives its net with the Liberty ramp of its transition. The command prints one line a net (the driver, the sink of the latest arrival, the edge, the stage delay, the wire delay and the sink transition) and the time that the whole design took in process.
+
+Design rules are checked as the transitions are propagated, as an STA's design-rule check would. Every input transition and every transition at a cell input pin must be no larger than that pin's `max_transition` in KEPT's Liberty (1.5 ns, the last index), and no smaller than the first index of the receiving cell's tables (10 ps). Every net's total capacitance on each edge must be no larger than its driver's `max_capacitance`. A value that equals its limit is kept. A break prints `design rule: net NET: ...` with the pin or net, its figure and the limit, the nets behind it are not timed, nothing is written, and the command exits 1. The stage is therefore never extrapolated past the tables inside a design.
+
+With `--out DIR` the command writes two views.
+
+| File | Contents |
+| --- | --- |
+| `DIR/NAME.sdf` | SDF 3.0 in `TIMESCALE 1ps`: for every instance one `(COND expr (IOPATH in out (rise) (fall)))` per timing group, with `expr` the group's `sdf_cond` exactly (a group without `when` has no COND), and one `INTERCONNECT` from each net's driver to each of its sinks |
+| `DIR/NAME.v` | the structural netlist, with buses grouped and the constants as primary inputs |
+
+IOPATH rise and fall are the output's edges, so a negative unate arc's rise comes from its input's fall, and each state of mux2_4 S carries the pair of its own sense. A negative stage delay is written as computed. `--driven-net NET --driven-out DIR` also writes that net as two driven-net files, one an output edge with the driver of its largest pin transition, and `sdf_figures.csv`, which names the SDF entry behind each of their figures.
+
+`tools/design_from_yosys.py` makes a design file from a netlist that Yosys mapped on KEPT's library (its `write_json` output; `tools/yosys_check.sh` writes it as `mapped.json`). It renames the instances u1, u2 and the inner nets n1, n2, turns a constant bit into a held input (`tie_lo` or `tie_hi`), and draws each net's wiring from a fixed seed: one layer of met1, met3 or met5, a trunk from the driver to a branch point and a branch to each sink, each 20 um to 1 mm. Input transitions are drawn from 20 to 400 ps and output loads from 2 to 20 fF. It then runs `kept design` on the draw, draws every net that breaks a design rule again, and stops after 40 runs at most. The committed `tests/cases/designs/adder_mux.json` came from `tests/cases/yosys/adder_mux.mapped.json` with seed 20261221, and its note names the script, the seed and the Yosys version. `make test` draws it again with `--check` and fails if it differs.
+
+Two checks read every committed design's views.
+
+```
+sta/read_views.sh build/lib/kept_hd__tt_025C_1v80.lib build/design/adder_mux/adder_mux.v build/design/adder_mux/adder_mux.sdf adder_mux
+tools/yosys_read.sh build/lib/kept_hd__tt_025C_1v80.lib build/design/adder_mux/adder_mux.v adder_mux
+```
+
+`sta/read_views.tcl` reads the Liberty, links the Verilog and reads the SDF in OpenSTA. It fails on any warning or error, on any cell or net arc that `report_annotated_delay` reports as not annotated, on an SDF whose IOPATH or INTERCONNECT count differs from the arc counts, and on a report that it cannot parse. OpenSTA matches COND by its text, so a COND that is no group's `sdf_cond` leaves a warning and an arc without a delay, and the check fails on both. `tools/yosys_read.sh` reads the Liberty with `read_liberty -lib` and the Verilog, and requires `hierarchy -check` and `check -assert` to pass with no warning.
+
+`make test` also runs one net of the committed design at transistor level. The net is n51 of `adder_mux.json`, its cell-driven net of the largest wire capacitance (1,154 um of met3 from mux2_4 u57 to u58). `kept check sdf` holds its IOPATH and INTERCONNECT values in the SDF, for both output edges, to the `cell_net` deck's stage delay and wire delay within 5% or 2 ps.
+
 ## Yosys
 
 `make yosys` maps `tests/cases/yosys/adder_mux.v` (a 4-bit adder with carry and a 4-bit 4-to-1 multiplexer) on the library just written and proves the mapped netlist equal to the RTL.
@@ -292,6 +359,8 @@ The script reads the library with its cell functions, maps the design with `synt
 | `build/reports/nets.md` | case R2, from `kept check nets`; `reports/` holds a committed copy |
 | `models/*.table`, `models/outside.txt` | the fitted delay tables and the worst errors outside the domain, written by `kept fit --write` |
 | `build/reports/fit.md`, `build/reports/truncation.md` | the delay-table gate and the two-pole truncation, from `kept check fit`; `reports/` holds committed copies |
+| `build/design/NAME/NAME.sdf`, `build/design/NAME/NAME.v` | each committed design's SDF and Verilog, from `kept design` |
+| `build/design/adder_mux_net/`, `build/nets/adder_mux_net/` | the driven-net files of net n51 and their transistor-level figures |
 | `build/signoff/kept_hd/` | signoff's report, decks and logs |
 
 ## Accuracy
