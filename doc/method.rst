@@ -704,9 +704,9 @@ The SDF is written in ps with three decimals, so a figure carries 1 fs of roundi
 
 ``sta/read_views.tcl`` calls ``report_annotated_delay -cell -net -from_in_ports -to_out_ports -report_unannotated`` in OpenSTA 3.1.0 (whose option for the list is ``-report_unannotated``). OpenSTA counts one cell arc a timing group. An IOPATH without COND matches every group of its arc, so the check also requires as many IOPATHs as cell arcs and as many INTERCONNECTs as net arcs. Its tests (``ViewsRead``, on the hand-written ``tests/cases/views/chain``) run copies of the scripts on planted SDFs: with one IOPATH removed, OpenSTA lists ``u3/A1 -> u3/X A2&!B1&B2`` as not annotated; with a COND that is no group's ``sdf_cond``, it warns that the IOPATH is not found; an SDF cut in half gives a syntax error. Bus bits stand unescaped in the SDF (``a[0]``), because OpenSTA does not find ``a\[0\]``.
 
-The committed design ``tests/cases/designs/adder_mux.json`` is the adder and multiplexer of ``make yosys`` mapped on the library of commit f937556 (63 cells: 1 a22o_1, 20 inv_1, 11 mux2_4 and 31 nor2_2; 27 inputs, 9 outputs, 90 nets). With seed 20261221, ``tools/design_from_yosys.py`` drew 13 of its nets again, 25 draws in 6 rounds, before every rule held (its run on the working tree of this step). Its SDF holds 160 IOPATHs and 128 INTERCONNECTs, which OpenSTA reads with all 160 cell arcs and 128 net arcs annotated and no warning, and Yosys links its Verilog with 63 cells.
+The committed design ``tests/cases/designs/adder_mux.json`` is the adder and multiplexer of ``make yosys`` mapped on the library that the working tree of commit f937556 built (63 cells: 1 a22o_1, 20 inv_1, 11 mux2_4 and 31 nor2_2; 27 inputs, 9 outputs, 90 nets). With seed 20261221, ``tools/design_from_yosys.py`` drew 13 of its nets again, 25 draws in 6 rounds, before every rule held (its run on the working tree that became commit 9bbb755). Its SDF holds 160 IOPATHs and 128 INTERCONNECTs, which OpenSTA reads with all 160 cell arcs and 128 net arcs annotated and no warning, and Yosys links its Verilog with 63 cells.
 
-Net n51 (mux2_4 u57 into 1,154 um of met3 and u58 A0) is the cell-driven net of the largest wire capacitance, 248 fF, and was chosen by that rule before it was simulated. ``make design JOBS=2`` on the working tree of this step ran its two driven-net files on the ``cell_net`` deck of step 6b and ``kept check sdf`` held the SDF to them:
+Net n51 (mux2_4 u57 into 1,154 um of met3 and u58 A0) is the cell-driven net of the largest wire capacitance, 248 fF, and was chosen by that rule before it was simulated. ``make design JOBS=2`` on the working tree that became commit 9bbb755 ran its two driven-net files on the ``cell_net`` deck of step 6b and ``kept check sdf`` held the SDF to them:
 
 .. list-table::
    :header-rows: 1
@@ -739,7 +739,7 @@ Net n51 (mux2_4 u57 into 1,154 um of met3 and u58 A0) is the cell-driven net of 
 
 The groups named are those of the largest pin transition on each edge, so each row checks a different arc of the instance. ``DesignSdf.CheckHoldsTheSdfToTheTransistorRun`` makes the check fail on a stage delay half the simulated one, on swapped rise and fall values, on a missing SDF entry and on a garbled map.
 
-The design stage of ``make test`` took 14 s with the two nets' ngspice run cached (``make design JOBS=2`` on the working tree of this step), and the ngspice shard of the two nets took 14.7 s when it ran (``kept check nets`` on the same tree). Timing the design in process took 1.9 to 3.3 s over the runs of that day, for about 300 stage runs, and the redraw check runs ``kept design`` once, in about 4 s.
+The design stage of ``make test`` took 14 s with the two nets' ngspice run cached (``make design JOBS=2`` on the working tree that became commit 9bbb755), and the ngspice shard of the two nets took 14.7 s when it ran (``kept check nets`` on the same tree). Timing the design in process took 1.9 to 3.3 s over the runs of that day, for about 300 stage runs, and the redraw check runs ``kept design`` once, in about 4 s.
 
 Budgets
 -------
