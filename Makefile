@@ -28,10 +28,10 @@ export CCACHE_DIR ?= $(CURDIR)/$(BUILD)/ccache
 export CCACHE_BASEDIR := $(CURDIR)
 export CCACHE_NOHASHDIR := 1
 
-.PHONY: run test deps build characterize paper fit nets design generated unit bench yosys pending fault-cases unit-cases signoff \
+.PHONY: run test deps build characterize paper fit nets design dcalc generated unit bench yosys pending fault-cases unit-cases signoff \
     convergence drive-convergence net-convergence
 
-run: characterize paper fit nets design
+run: characterize paper fit nets design dcalc
 	@echo "== summary"
 	@grep -c '^ *cell (' $(LIBERTY) | xargs echo "cells in $(LIBERTY):"
 	@tail -n 1 $(BUILD)/paper.out
@@ -75,7 +75,8 @@ design: characterize
 	    for file in tests/cases/designs/*.json; do \
 	        name=$$(basename $$file .json); \
 	        $(KEPT) design $$file --out $(BUILD)/design/$$name --liberty $(LIBERTY) --drive $(DRIVE) && \
-	        sta/read_views.sh $(LIBERTY) $(BUILD)/design/$$name/$$name.v $(BUILD)/design/$$name/$$name.sdf $$name | \
+	        sta/read_views.sh $(LIBERTY) $(BUILD)/design/$$name/$$name.v $(BUILD)/design/$$name/$$name.sdf $$name \
+	            $(BUILD)/design/$$name/$$name.spef $(BUILD)/design/$$name/$$name.wires.csv | \
 	            grep "^read_views: " && \
 	        tools/yosys_read.sh $(LIBERTY) $(BUILD)/design/$$name/$$name.v $$name || exit 1; \
 	    done && \
@@ -85,6 +86,12 @@ design: characterize
 	        --pending signoff/pending | grep -v ": shard " && \
 	    $(KEPT) check sdf --sdf $(BUILD)/design/adder_mux/adder_mux.sdf --map $(BUILD)/design/adder_mux_net/sdf_figures.csv \
 	        --figures $(BUILD)/nets/adder_mux_net/figures.csv; } | tee $(BUILD)/design.out'
+
+# Set OpenSTA's delay calculators beside KEPT and ngspice on the nets of case R2
+dcalc: nets
+	@$(STAGE) dcalc bash -o pipefail -c '$(KEPT) check dcalc --cases tests/cases/nets/r2 --figures $(BUILD)/nets/r2/figures.csv \
+	    --work $(BUILD)/dcalc --report $(BUILD)/reports/dcalc.md --liberty $(LIBERTY) --drive $(DRIVE) \
+	    --title "Case R2, from kept check dcalc in make test." | grep -v "^compare_dcalc: r2_" | tee $(BUILD)/dcalc.out'
 
 generated: deps
 	@$(STAGE) generated sh -c '$(PYTHON) tools/derive_line_coefficients.py --check && \

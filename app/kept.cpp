@@ -1,6 +1,7 @@
 // kept command line
 #include "characterize/characterize.hpp"
 #include "common/files.hpp"
+#include "common/strings.hpp"
 #include "fit/fitting.hpp"
 #include "fit/grid.hpp"
 #include "fit/report.hpp"
@@ -9,6 +10,7 @@
 #include "spice/cell_net.hpp"
 #include "liberty/header.hpp"
 #include "check/compare.hpp"
+#include "check/dcalc.hpp"
 #include "check/nets.hpp"
 #include "check/pending.hpp"
 #include "design/design.hpp"
@@ -39,6 +41,7 @@
 #include <iostream>
 #include <mutex>
 #include <chrono>
+#include <ctime>
 #include <optional>
 #include <set>
 #include <algorithm>
@@ -71,6 +74,7 @@ const char* const usage =
     "  check nets     run driven nets at transistor level and judge KEPT's stage and wire against them\n"
     "  check pending  read signoff/pending and fail on a row that names an accuracy gate\n"
     "  check sdf      hold an SDF's figures of a design net to its transistor-level run\n"
+    "  check dcalc    set OpenSTA's delay calculators beside KEPT and ngspice on driven nets\n"
     "  compare        largest relative table difference between two KEPT libraries\n"
     "  design FILE    time a design's stages and wires, check its design rules, and write its SDF and Verilog\n"
     "  check fit      run the grid and the draw, refit, and judge the committed delay tables\n"
@@ -1071,7 +1075,7 @@ int design_command(const std::vector<std::string>& arguments) {
     po::options_description options("kept design FILE");
     options.add_options()
         ("help", "list the options")
-        ("out", po::value(&out_dir), "write NAME.sdf and NAME.v here")
+        ("out", po::value(&out_dir), "write NAME.sdf, NAME.v, NAME.spef and NAME.wires.csv here")
         ("driven-net", po::value(&driven_net), "also write this net as driven-net files, one an output edge")
         ("driven-out", po::value(&driven_dir), "folder of the driven-net files and their SDF figures")
         ("segments", po::value(&settings.segments)->default_value(settings.segments), "pi segments an edge")
@@ -1143,6 +1147,11 @@ int design_command(const std::vector<std::string>& arguments) {
     out << text;
     std::string sdf = kept::design::sdf_text(design, timing);
     std::string verilog = kept::design::verilog_text(design, library);
+    std::time_t now = std::time(nullptr);
+    char date[40];
+    std::strftime(date, sizeof date, "%Y-%m-%d %H:%M:%S UTC", std::gmtime(&now));
+    std::string spef = kept::design::spef_text(design, settings.segments, date);
+    std::string spef_figures = kept::design::spef_figures_csv(design, timing, settings.segments);
     kept::design::DrivenFiles driven;
     if (!driven_net.empty()) driven = kept::design::driven_files(design, timing, driven_net);
 
@@ -1151,8 +1160,9 @@ int design_command(const std::vector<std::string>& arguments) {
         fs::create_directories(out_dir);
         write_file(fs::path(out_dir) / (design.name + ".sdf"), sdf);
         write_file(fs::path(out_dir) / (design.name + ".v"), verilog);
-        out << "wrote " << (fs::path(out_dir) / (design.name + ".sdf")).string() << " and "
-            << (fs::path(out_dir) / (design.name + ".v")).string() << "\n";
+        write_file(fs::path(out_dir) / (design.name + ".spef"), spef);
+        write_file(fs::path(out_dir) / (design.name + ".wires.csv"), spef_figures);
+        out << "wrote " << design.name << ".sdf, .v, .spef and .wires.csv in " << out_dir << "\n";
     }
     if (!driven_net.empty()) {
         fs::remove_all(driven_dir);
@@ -1209,6 +1219,121 @@ int check_sdf(const std::vector<std::string>& arguments) {
     }
     std::printf("%zu SDF figures against ngspice, %d outside 5%% and 2 ps\n", wanted.size(), misses);
     return misses ? 1 : 0;
+}
+
+// OpenSTA's calculators and KEPT against the transistor runs of a folder of driven nets
+int check_dcalc(const std::vector<std::string>& arguments) {
+    std::string cases, figures_path, work = "build/dcalc", report_path, script = "sta/compare_dcalc.sh";
+    std::string liberty_path = "build/lib/kept_hd__tt_025C_1v80.lib";
+    std::string drive_path = "build/drive/kept_hd__tt_025C_1v80.drive";
+    std::string models = default_models, title;
+    int segments = 32, repeats = 20;
+    po::options_description options("kept check dcalc");
+    options.add_options()
+        ("help", "list the options")
+        ("cases", po::value(&cases), "folder of driven net files")
+        ("figures", po::value(&figures_path), "figures.csv that kept check nets wrote for the folder")
+        ("work", po::value(&work)->default_value(work), "folder of the one-stage designs and OpenSTA's output")
+        ("report", po::value(&report_path), "write the Markdown report here")
+        ("title", po::value(&title), "the report's line on the run that made it")
+        ("script", po::value(&script)->default_value(script), "the OpenSTA compare script")
+        ("segments", po::value(&segments)->default_value(segments), "pi segments an edge, for KEPT and the SPEF")
+        ("repeats", po::value(&repeats)->default_value(repeats), "delay calculations a net that each time is taken over")
+        ("liberty", po::value(&liberty_path)->default_value(liberty_path), "KEPT's Liberty")
+        ("drive", po::value(&drive_path)->default_value(drive_path), "KEPT's driver current tables")
+        ("models", po::value(&models)->default_value(models), "folder of the fitted tables");
+    po::variables_map values;
+    if (parse_options(arguments, options, values)) return 0;
+    if (cases.empty() || figures_path.empty()) throw std::runtime_error("check dcalc needs --cases and --figures");
+    if (repeats < 1) throw std::runtime_error("--repeats must be 1 or more");
+
+    // Read the nets and write each as a one-stage design
+    auto library = kept::liberty::read_library_file(liberty_path);
+    auto cells = kept::stage::library_cells(library);
+    std::vector<std::string> paths;
+    for (const auto& entry : fs::directory_iterator(cases))
+        if (entry.path().extension() == ".json") paths.push_back(entry.path().string());
+    std::sort(paths.begin(), paths.end());
+    if (paths.empty()) throw std::runtime_error(cases + " holds no net file");
+    fs::remove_all(work);
+    fs::create_directories(work);
+    std::vector<kept::net::Net> nets;
+    std::map<std::string, kept::check::StageDesign> designs;
+    std::ostringstream manifest;
+    for (const auto& path : paths) {
+        nets.push_back(kept::net::read_net(path, cells));
+        const auto& net = nets.back();
+        auto stage = kept::check::stage_design(net, library);
+        fs::path verilog = fs::path(work) / (stage.design.name + ".v");
+        fs::path spef = fs::path(work) / (stage.design.name + ".spef");
+        write_file(verilog, kept::design::verilog_text(stage.design, library));
+        write_file(spef, kept::design::spef_text(stage.design, segments, "kept check dcalc"));
+        manifest << net.name << "\t" << stage.design.name << "\t" << fs::absolute(verilog).string() << "\t"
+                 << fs::absolute(spef).string() << "\t" << (net.driver->input_rises ? "rise" : "fall") << "\t"
+                 << kept::strings::shortest(net.driver->transition * 1e12) << "\t" << stage.constants << "\t"
+                 << stage.manifest_sinks << "\n";
+        designs.emplace(net.name, std::move(stage));
+    }
+    fs::path manifest_path = fs::path(work) / "manifest.tsv";
+    fs::path output_path = fs::path(work) / "calculators.tsv";
+    write_file(manifest_path, manifest.str());
+
+    // Run every calculator in one OpenSTA process
+    std::string command = script + " '" + manifest_path.string() + "' '" + liberty_path + "' '" + output_path.string() +
+                          "' " + std::to_string(repeats);
+    std::cout << "running " << command << std::endl;
+    int status = std::system(command.c_str());
+    if (status != 0) throw std::runtime_error(script + " failed with status " + std::to_string(status));
+    auto calculated = kept::check::read_dcalc_output(kept::files::read_text(output_path), output_path.string(), designs, 1);
+
+    // KEPT's figures and its time a net, and ngspice's figures
+    auto tables = kept::stage::read_drive(kept::files::read_text(drive_path), drive_path);
+    auto delay_model = kept::poles::DelayModel::load(models);
+    auto measured = kept::check::read_net_figures(kept::files::read_text(figures_path), figures_path);
+    auto ngspice = [&](const std::string& net, const std::string& figure, const std::string& sink) {
+        kept::check::NetFigure id;
+        id.net = net;
+        id.figure = figure;
+        id.sink = sink;
+        auto found = measured.find(id.id());
+        if (found == measured.end()) throw std::runtime_error(figures_path + " has no figure " + id.id());
+        return found->second;
+    };
+    std::vector<kept::check::DcalcNet> rows;
+    for (const auto& net : nets) {
+        kept::check::DcalcNet row;
+        row.net = net.name;
+        row.driver = net.driver->cell.substr(net.driver->cell.find("__") == std::string::npos ? 0 : net.driver->cell.find("__") + 2);
+        auto start = std::chrono::steady_clock::now();
+        kept::stage::DrivenNet model;
+        for (int k = 0; k < repeats; ++k) model = kept::stage::evaluate_net(library, tables, delay_model, net, segments);
+        double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count() / repeats;
+        kept::check::CalculatorNet kept_figures;
+        kept_figures.stage_delay = model.stage.model.delay;
+        kept_figures.seconds = seconds;
+        row.stage_delay = ngspice(net.name, "stage_delay", "");
+        for (const auto& sink : model.sinks) {
+            row.sinks.push_back(sink.node);
+            row.classes.push_back(kept::poles::class_name(kept::poles::classify(sink.path.b1, sink.path.b2)));
+            row.wire_delays.push_back(ngspice(net.name, "wire_delay", sink.node));
+            row.transitions.push_back(ngspice(net.name, "transition", sink.node));
+            kept_figures.wire_delays.push_back(sink.wire_delay);
+            kept_figures.transitions.push_back(sink.transition);
+        }
+        row.models = calculated.at(net.name);
+        row.models["KEPT"] = kept_figures;
+        rows.push_back(row);
+    }
+    std::vector<std::string> models_shown = kept::check::calculators;
+    models_shown.insert(models_shown.begin(), "KEPT");
+    if (title.empty()) title = "Run of kept check dcalc on " + cases + ".";
+    std::string report = kept::check::dcalc_report(rows, models_shown, title);
+    std::cout << report << std::flush;
+    if (!report_path.empty()) {
+        fs::create_directories(fs::path(report_path).parent_path());
+        write_file(report_path, report);
+    }
+    return 0;
 }
 
 }  // namespace
@@ -1374,6 +1499,8 @@ int main(int argc, char** argv) {
         if (command == "check" && !arguments.empty() && arguments[0] == "nets")
             return check_nets({arguments.begin() + 1, arguments.end()});
         if (command == "design") return design_command(arguments);
+        if (command == "check" && !arguments.empty() && arguments[0] == "dcalc")
+            return check_dcalc({arguments.begin() + 1, arguments.end()});
         if (command == "check" && !arguments.empty() && arguments[0] == "sdf")
             return check_sdf({arguments.begin() + 1, arguments.end()});
         if (command == "check" && !arguments.empty() && arguments[0] == "pending")

@@ -474,7 +474,7 @@ Case R2 passes, but every wire delay of inv_1 with a falling input, whose sinks 
 Fifth reading: the views
 ------------------------
 
-The fifth reading of the plan (the views, the timed paths, OpenSTA's calculators, playback and the budget) was done before step 7. Its findings and where each stands are below. Step 7a built the design files, ``kept design``, the SDF and the Verilog, and the rest of step 7 stands on ``signoff/pending`` as ``kept:step:views``.
+The fifth reading of the plan (the views, the timed paths, OpenSTA's calculators, playback and the budget) was done before step 7. Its findings and where each stands are below. Step 7a built the design files, ``kept design``, the SDF and the Verilog, step 7b the SPEF with its checks and OpenSTA's calculators on case R2, and the rest of step 7 stands on ``signoff/pending`` as ``kept:step:views``.
 
 .. list-table::
    :header-rows: 1
@@ -488,12 +488,12 @@ The fifth reading of the plan (the views, the timed paths, OpenSTA's calculators
      - OpenSTA stops on a SPEF header without ``*L_UNIT``, even when the file holds no inductance.
      - medium
      - The SPEF header carries all four units.
-     - open: the SPEF is step 7b, and its read test comes with it
+     - built in step 7b: ``kept design`` writes all four units, ``DesignSpef.TwoSegmentLaddersWithEveryValueAndTheNameMap`` holds the header, and ``ViewsSpef`` fails a copy without ``*L_UNIT``
    * - W2
      - A SPEF whose resistance is halved or written in kilohms is read with no warning.
      - medium
      - ``sta/read_views.tcl`` holds OpenSTA's Elmore delay at one sink of every net to KEPT's b1 at R_S = 0 within 1%.
-     - open: step 7b; ``sta/read_views.sh`` already fails when it is given a SPEF, rather than read it unchecked
+     - built in step 7b: ``sta/read_views.tcl`` checks every sink of every committed design, and ``ViewsSpef`` fails a copy of the check on a SPEF with every resistance halved
    * - W3
      - Propagated transitions leave the characterised range, as inv_1 into 1 mm of met1 and two inv_1 gives its receivers about 1.55 ns.
      - medium

@@ -741,6 +741,37 @@ The groups named are those of the largest pin transition on each edge, so each r
 
 The design stage of ``make test`` took 14 s with the two nets' ngspice run cached (``make design JOBS=2`` on the working tree that became commit 9bbb755), and the ngspice shard of the two nets took 14.7 s when it ran (``kept check nets`` on the same tree). Timing the design in process took 1.9 to 3.3 s over the runs of that day, for about 300 stage runs, and the redraw check runs ``kept design`` once, in about 4 s.
 
+SPEF
+----
+
+``kept design`` writes each net as a ladder of 32 pi segments an edge, the segment count of the driven-net convergence run, with C/2n at each end of a segment and R/n between them. The SPEF holds the wire alone (``*DESIGN_FLOW "PIN_CAP NONE"``), because OpenSTA takes the pins' capacitance from the Liberty. Inductance is left out, because OpenSTA reads none from SPEF, but the header still carries ``*L_UNIT 1 HENRY``, without which OpenSTA's reader stops (design review W1). ``DesignSpef.TwoSegmentLaddersWithEveryValueAndTheNameMap`` holds the whole text of a two-net design at two segments to values worked out by hand.
+
+The read check compares OpenSTA with ``NAME.wires.csv``. OpenSTA's ``find_elmore`` gives nothing until ``find_delays`` has run, and at a cell pin it includes that pin's Liberty capacitance for the edge: on ``tests/cases/designs/unit/small.json`` it gives 0.28423 ps and 0.28422 ps at u1/A for rise and fall, against KEPT's b1 of 0.28423 ps and 0.28422 ps with the loads and 0.19242 ps for the wire alone. At an output port it includes only a ``set_load``, which the check does not set, so ports are compared with the wire alone. On ``adder_mux`` the largest differences are 1.6e-5% in wire capacitance and 1.3e-5% in Elmore delay. ``ViewsSpef`` runs copies of the check on planted files: every resistance halved gives ten Elmore delays 50% short (for example 1.723 ps against 3.446 ps at u2/A0 of ``small``), a capacitance 1% of the net's total added at one node fails the 0.1% rule, and a header without ``*L_UNIT`` stops ``read_spef`` with a syntax error.
+
+OpenSTA's calculators
+---------------------
+
+``kept check dcalc`` turns every driven net of a folder into a one-stage design (README, OpenSTA's calculators) and runs all of them in one ``sta`` process. The Verilog of each design is read again before it is linked, because OpenSTA's ``link_design`` consumes the modules read so far, and each link drops the previous design with its constraints and parasitics. The paths come from ``report_checks -unconstrained -format json``, whose times are in seconds with four significant digits whatever ``-digits`` says, so a wire delay of 80 ps taken as a difference of two arrivals near 300 ps carries up to 0.1 ps of rounding. ``prima`` gives exactly the figures of ``dmp_ceff_elmore``, because OpenSTA's prima simulates only cells with CCS ``output_current`` tables, and KEPT's Liberty has none. ``dmp_ceff_two_pole`` puts every sink on the driver pin's arrival and slew, so it gives no wire delay. ``DcalcStage.LumpedCapStageDelayIsTheLibertyTableAtTheTotalCapacitance`` holds OpenSTA's ``lumped_cap`` stage delay of inv_1 into 520 um of met1 and two inv_1 (93.76 fF, 120 ps rising) to KEPT's ``cell_fall`` interpolated by hand, 352.7 ps against 352.674 ps.
+
+The net sample of step 6c is not drawn, so ``make test`` runs the comparison on the 24 nets of case R2 (buf_8 and inv_1 only). In ``make dcalc JOBS=2`` on the working tree that became commit TBD, the stage took 6 s, and KEPT's errors were at or below the best calculator's on every row but two, both on the 12 inv_1 nets:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure on inv_1 nets
+     - KEPT, median and worst
+     - Best calculator, median and worst
+   * - Wire delay
+     - -2.09%, -4.97%
+     - arnoldi -1.51%, -5.03%
+   * - Sink transition
+     - -0.38%, -0.69%
+     - dmp_ceff_elmore -0.27%, -1.93%
+
+The wire delay's loss has a measured cause. Every inv_1 net of case R2 with a falling input has rising sinks, and their wire delays are 4.5% to 5.0% short, because a slow rising receiver draws up to 1.9 times its Liberty capacitance by its threshold, while KEPT loads it with the Liberty value (design review, Receivers before step 6c, Q1). The calculators load the same Liberty value, and why arnoldi comes nearer on these nets was not studied. The fix is the receiver model that step 6c needs, and both rows stand on ``signoff/pending`` (``kept:dcalc:inv_1-wire-delay``, ``kept:dcalc:inv_1-transition``); the transition's 0.11-point loss in median has not been studied. Over all 24 nets KEPT's medians are -0.25% in stage delay, +0.47% in wire delay and -0.27% in sink transition, with worst errors of -4.02%, -4.97% and +1.45%, against +6.38%, -12.36% and +25.23% at worst for ``dmp_ceff_elmore``.
+
+KEPT took about 8 ms a net in the same run, against 80 to 320 us for the calculators. Its time covers the stage, which runs the current source twice at a transition between index points, both baselines and every sink's wire; it was not broken down in this step.
+
 Budgets
 -------
 

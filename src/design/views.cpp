@@ -2,6 +2,7 @@
 #include "design/views.hpp"
 
 #include "common/strings.hpp"
+#include "poles/model.hpp"
 
 #include <boost/json.hpp>
 
@@ -14,6 +15,7 @@
 #include <memory>
 #include <sstream>
 #include <stdexcept>
+#include <tuple>
 
 namespace kept::design {
 
@@ -144,7 +146,7 @@ std::string verilog_text(const Design& design, const liberty::Library& library) 
     for (const auto& output : design.outputs) add(output.port, false);
 
     std::ostringstream out;
-    out << "// Structural netlist of " << design.name << ", written by kept design from " << design.file << "\n";
+    out << "// Structural netlist of " << design.name << ", written by kept from " << design.file << "\n";
     if (!design.constants.empty()) {
         out << "// Held constant:";
         for (const auto& constant : design.constants) out << " " << constant.port << "=" << constant.value;
@@ -162,6 +164,9 @@ std::string verilog_text(const Design& design, const liberty::Library& library) 
         if (!net.driver.port() && !std::any_of(design.outputs.begin(), design.outputs.end(),
                                                 [&](const Output& output) { return output.port == net.name; }))
             out << "  wire " << net.name << ";\n";
+    for (const auto& net : design.nets)
+        for (const auto& sink : net.sinks)
+            if (sink.port() && sink.pin != net.name) out << "  assign " << sink.pin << " = " << net.name << ";\n";
     for (const auto& instance : design.instances) {
         const liberty::Cell& cell = library_cell(library, instance.cell);
         out << "  " << instance.cell << " " << instance.name << " (";
@@ -173,6 +178,117 @@ std::string verilog_text(const Design& design, const liberty::Library& library) 
         out << ");\n";
     }
     out << "endmodule\n";
+    return out.str();
+}
+
+std::string spef_text(const Design& design, int segments, const std::string& date) {
+    if (segments < 1) throw std::invalid_argument("a SPEF ladder needs at least one segment an edge");
+
+    // Name every port, instance and net once
+    std::map<std::string, int> names;
+    std::ostringstream map;
+    auto name = [&](const std::string& item) {
+        auto [found, added] = names.emplace(item, static_cast<int>(names.size()) + 1);
+        if (added) map << "*" << found->second << " " << item << "\n";
+        return "*" + std::to_string(found->second);
+    };
+    std::ostringstream ports;
+    for (const auto& input : design.inputs) ports << name(input.port) << " I\n";
+    for (const auto& output : design.outputs) ports << name(output.port) << " O\n";
+    for (const auto& instance : design.instances) name(instance.name);
+
+    std::ostringstream nets;
+    char text[200];
+    for (const auto& net : design.nets) {
+        std::string net_name = name(net.name);
+
+        // Terminals by node, and a number for every other node of the ladder
+        std::map<std::string, std::string> node_names;
+        auto terminal = [&](const Terminal& item) {
+            return item.port() ? name(item.pin) : name(item.instance) + ":" + item.pin;
+        };
+        node_names[net.driver.name()] = terminal(net.driver);
+        for (const auto& sink : net.sinks) node_names[sink.name()] = terminal(sink);
+        int inner = 0;
+        auto node = [&](const std::string& tree_node) {
+            auto found = node_names.find(tree_node);
+            if (found != node_names.end()) return found->second;
+            return node_names[tree_node] = net_name + ":" + std::to_string(++inner);
+        };
+
+        // Cut every edge into pi segments
+        std::vector<std::pair<std::string, double>> caps;   // in order of first appearance
+        std::map<std::string, std::size_t> cap_index;
+        auto add_cap = [&](const std::string& at, double value) {
+            auto [found, added] = cap_index.emplace(at, caps.size());
+            if (added) caps.emplace_back(at, 0);
+            caps[found->second].second += value;
+        };
+        std::vector<std::tuple<std::string, std::string, double>> resistors;
+        double total = 0;
+        for (const auto& edge : net.tree.edges) {
+            std::string from = node(edge.from);
+            for (int k = 1; k <= segments; ++k) {
+                std::string to = k == segments ? node(edge.to) : net_name + ":" + std::to_string(++inner);
+                add_cap(from, edge.c / segments / 2);
+                add_cap(to, edge.c / segments / 2);
+                resistors.emplace_back(from, to, edge.r / segments);
+                from = to;
+            }
+            total += edge.c;
+        }
+
+        std::snprintf(text, sizeof text, "*D_NET %s %.9g\n", net_name.c_str(), total * 1e15);
+        nets << "\n" << text << "*CONN\n";
+        auto connection = [&](const Terminal& item, bool drives) {
+            nets << (item.port() ? "*P " : "*I ") << terminal(item) << " " << (drives == item.port() ? "I" : "O")
+                 << "\n";
+        };
+        connection(net.driver, true);
+        for (const auto& sink : net.sinks) connection(sink, false);
+        nets << "*CAP\n";
+        for (std::size_t index = 0; index < caps.size(); ++index) {
+            std::snprintf(text, sizeof text, "%zu %s %.9g\n", index + 1, caps[index].first.c_str(), caps[index].second * 1e15);
+            nets << text;
+        }
+        nets << "*RES\n";
+        for (std::size_t index = 0; index < resistors.size(); ++index) {
+            const auto& [from, to, value] = resistors[index];
+            std::snprintf(text, sizeof text, "%zu %s %s %.9g\n", index + 1, from.c_str(), to.c_str(), value);
+            nets << text;
+        }
+        nets << "*END\n";
+    }
+
+    std::ostringstream out;
+    out << "*SPEF \"IEEE 1481-1998\"\n*DESIGN \"" << design.name << "\"\n*DATE \"" << date << "\"\n*VENDOR \"KEPT\"\n"
+        << "*PROGRAM \"kept design\"\n*VERSION \"1\"\n*DESIGN_FLOW \"PIN_CAP NONE\" \"NAME_SCOPE LOCAL\"\n"
+        << "*DIVIDER /\n*DELIMITER :\n*BUS_DELIMITER [ ]\n*T_UNIT 1 PS\n*C_UNIT 1 FF\n*R_UNIT 1 OHM\n*L_UNIT 1 HENRY\n\n"
+        << "*NAME_MAP\n" << map.str() << "\n*PORTS\n" << ports.str() << nets.str();
+    return out.str();
+}
+
+std::string spef_figures_csv(const Design& design, const DesignTiming& timing, int segments) {
+    auto found = timing_by_net(timing);
+    std::ostringstream out;
+    out << "net,driver,sink,wire_capacitance_ff,b1_wire_ps,b1_rise_ps,b1_fall_ps\n";
+    char text[400];
+    for (const auto& net : design.nets) {
+        const NetTiming& figures = net_timing(found, net.name);
+        net::Net wire = figures.rise.tree;
+        for (auto& sink : wire.sinks) sink.load = 0;
+        auto bare = poles::tree_paths(wire, moments::Segment::pi, segments);
+        auto rise = poles::tree_paths(figures.rise.tree, moments::Segment::pi, segments);
+        auto fall = poles::tree_paths(figures.fall.tree, moments::Segment::pi, segments);
+        double capacitance = 0;
+        for (const auto& edge : net.tree.edges) capacitance += edge.c;
+        for (std::size_t index = 0; index < net.sinks.size(); ++index) {
+            std::snprintf(text, sizeof text, "%s,%s,%s,%.9g,%.9g,%.9g,%.9g\n", net.name.c_str(),
+                          net.driver.name().c_str(), net.sinks[index].name().c_str(), capacitance * 1e15,
+                          bare[index].b1 * 1e12, rise[index].b1 * 1e12, fall[index].b1 * 1e12);
+            out << text;
+        }
+    }
     return out.str();
 }
 

@@ -16,6 +16,14 @@ std::string sdf_text(const Design& design, const DesignTiming& timing);
 // Structural Verilog, with bus ports grouped and constants as primary inputs
 std::string verilog_text(const Design& design, const liberty::Library& library);
 
+// SPEF (IEEE 1481) of every net as a ladder of pi segments an edge, with R and C and no inductance; the pins take
+// their capacitance from the Liberty, so the SPEF holds the wire's alone
+std::string spef_text(const Design& design, int segments, const std::string& date);
+
+// For the SPEF read check: each net's wire capacitance, and each sink's b1 at R_S = 0 from the wire alone and with
+// the loads of either edge
+std::string spef_figures_csv(const Design& design, const DesignTiming& timing, int segments);
+
 // The delays of an SDF file, in s, as (rise, fall)
 struct SdfDelays {
     std::map<std::string, std::pair<double, double>> iopaths;         // iopath_key

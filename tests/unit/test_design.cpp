@@ -317,3 +317,34 @@ TEST(DesignSdf, CheckHoldsTheSdfToTheTransistorRun) {
     EXPECT_EQ(run.status, 1) << run.output;
     fs::remove_all(out);
 }
+
+// Two pi segments of 100 um of met1 (89.29 ohm, 17.24 fF) and 20 um (17.858 ohm, 3.448 fF), worked out by hand
+TEST(DesignSpef, TwoSegmentLaddersWithEveryValueAndTheNameMap) {
+    auto out = kept::test::scratch("design-spef");
+    std::ofstream(out / "pair.json") << R"({
+  "design": "pair",
+  "inputs": [{"port": "a", "rise_ps": 50, "fall_ps": 50}],
+  "outputs": [{"port": "y", "c_ff": 3}],
+  "instances": [{"name": "u1", "cell": "inv_1", "pins": {"A": "a", "Y": "y"}}],
+  "nets": [
+    {"net": "a", "edges": [{"from": "a", "to": "u1/A", "length_um": 20, "r_ohm_per_um": 0.8929, "l_ph_per_um": 0.246, "c_ff_per_um": 0.1724}]},
+    {"net": "y", "edges": [{"from": "u1/Y", "to": "y", "length_um": 100, "r_ohm_per_um": 0.8929, "l_ph_per_um": 0.246, "c_ff_per_um": 0.1724}]}
+  ]
+})";
+    auto library = kept::liberty::read_library_file(source("lib/kept_hd__tt_025C_1v80.lib"));
+    auto design = kept::design::read_design((out / "pair.json").string(), library);
+    std::string expected = "*SPEF \"IEEE 1481-1998\"\n*DESIGN \"pair\"\n*DATE \"today\"\n*VENDOR \"KEPT\"\n"
+                           "*PROGRAM \"kept design\"\n*VERSION \"1\"\n*DESIGN_FLOW \"PIN_CAP NONE\" \"NAME_SCOPE LOCAL\"\n"
+                           "*DIVIDER /\n*DELIMITER :\n*BUS_DELIMITER [ ]\n*T_UNIT 1 PS\n*C_UNIT 1 FF\n*R_UNIT 1 OHM\n"
+                           "*L_UNIT 1 HENRY\n\n"
+                           "*NAME_MAP\n*1 a\n*2 y\n*3 u1\n\n*PORTS\n*1 I\n*2 O\n\n"
+                           "*D_NET *1 3.448\n*CONN\n*P *1 I\n*I *3:A I\n"
+                           "*CAP\n1 *1 0.862\n2 *1:1 1.724\n3 *3:A 0.862\n"
+                           "*RES\n1 *1 *1:1 8.929\n2 *1:1 *3:A 8.929\n*END\n\n"
+                           "*D_NET *2 17.24\n*CONN\n*I *3:Y O\n*P *2 O\n"
+                           "*CAP\n1 *3:Y 4.31\n2 *2:1 8.62\n3 *2 4.31\n"
+                           "*RES\n1 *3:Y *2:1 44.645\n2 *2:1 *2 44.645\n*END\n";
+    EXPECT_EQ(kept::design::spef_text(design, 2, "today"), expected);
+    EXPECT_THROW(kept::design::spef_text(design, 0, "today"), std::invalid_argument);
+    fs::remove_all(out);
+}

@@ -2,7 +2,7 @@
 
 KEPT is a net delay calculator for people who write timing engines. It gives the delay and slew of RLC lines and trees from the first two moments of their transfer function, with the two-pole model of "An Analytical Delay Model for RLC Interconnects" (Kahng and Muddu), and drives the nets from sky130_fd_sc_hd cells that it characterises itself in ngspice. Every number that KEPT writes comes from its own ngspice runs, and every figure is held against ngspice and OpenSTA.
 
-This release characterises six sky130_fd_sc_hd cells (inv_1, nor2_2, a22o_1, mux2_4, clkbuf_4 and buf_8) at tt_025C_1v80, with one timing group for each sensitising side state, and writes them as Liberty that Yosys maps a design on. It gives b1, b2, the pole class, the delay and the transition of RLC lines and trees at the library's thresholds, from the exact two-pole response corrected by delay tables that are fitted on half of the project's grid of nets and judged on the other half and on a fixed draw of 200 nets. It drives nets from those cells: a current source built from KEPT's own runs of the driver into lumped loads gives the pin waveform on the net's pi load, and that waveform through each sink's two-pole response gives the wire. The frozen sample of cell-driven nets and the SDF, SPEF and Verilog views are still open, and `signoff/pending` lists each of them.
+This release characterises six sky130_fd_sc_hd cells (inv_1, nor2_2, a22o_1, mux2_4, clkbuf_4 and buf_8) at tt_025C_1v80, with one timing group for each sensitising side state, and writes them as Liberty that Yosys maps a design on. It gives b1, b2, the pole class, the delay and the transition of RLC lines and trees at the library's thresholds, from the exact two-pole response corrected by delay tables that are fitted on half of the project's grid of nets and judged on the other half and on a fixed draw of 200 nets. It drives nets from those cells: a current source built from KEPT's own runs of the driver into lumped loads gives the pin waveform on the net's pi load, and that waveform through each sink's two-pole response gives the wire. It times designs of those cells and writes their SDF, SPEF and Verilog, which OpenSTA and Yosys read, and sets OpenSTA's delay calculators beside KEPT and ngspice. The frozen sample of cell-driven nets, the timed paths and the playback are still open, and `signoff/pending` lists each of them.
 
 ## What you need
 
@@ -19,11 +19,11 @@ This release characterises six sky130_fd_sc_hd cells (inv_1, nor2_2, a22o_1, mux
 ## Two commands
 
 ```
-make run     # install what is missing, build, characterise, run the paper cases, refit and judge the delay tables, run the driven nets, time the designs and write their SDF and Verilog
+make run     # install what is missing, build, characterise, run the paper cases, refit and judge the delay tables, run the driven nets, time the designs and write their SDF, SPEF and Verilog, set OpenSTA's calculators beside KEPT
 make test    # make run, then the generated files, the unit tests, the bench, the Yosys check, the pending list and signoff run signoff/kept_hd.toml
 ```
 
-`make test` is what CI runs (`.ci/run`). Its bench stage prints the time per net into the log and fails only when the bench cannot run. It fails when a unit test fails, when a generated file differs from what its generator writes, when a paper case misses its bound without standing on the pending list, when the refitted delay tables differ from the committed ones or a judged net misses its bound, when a driven net of case R2 misses its bound without standing on the pending list or a listed one passes, when Yosys cannot map the test design on the library or prove the result, when the committed design differs from a fresh draw, breaks a design rule, or has a view that OpenSTA or Yosys does not read cleanly with every arc and net annotated, when the SDF figures of net n51 miss its transistor-level run, when a row of `signoff/pending` names an accuracy gate, or when the last line of `signoff` is `SIGNOFF FAIL` or `SIGNOFF ERROR`. `JOBS=N` sets the number of ngspice workers (default: one a core).
+`make test` is what CI runs (`.ci/run`). Its bench stage prints the time per net into the log and fails only when the bench cannot run. It fails when a unit test fails, when a generated file differs from what its generator writes, when a paper case misses its bound without standing on the pending list, when the refitted delay tables differ from the committed ones or a judged net misses its bound, when a driven net of case R2 misses its bound without standing on the pending list or a listed one passes, when Yosys cannot map the test design on the library or prove the result, when the committed design differs from a fresh draw, breaks a design rule, or has a view that OpenSTA or Yosys does not read cleanly with every arc and net annotated, when the SDF figures of net n51 miss its transistor-level run, when a SPEF is not read clean or misses its capacitance or Elmore check, when OpenSTA's calculators cannot be run on case R2, when a row of `signoff/pending` names an accuracy gate, or when the last line of `signoff` is `SIGNOFF FAIL` or `SIGNOFF ERROR`. `JOBS=N` sets the number of ngspice workers (default: one a core).
 
 ## One line
 
@@ -321,6 +321,8 @@ With `--out DIR` the command writes two views.
 | --- | --- |
 | `DIR/NAME.sdf` | SDF 3.0 in `TIMESCALE 1ps`: for every instance one `(COND expr (IOPATH in out (rise) (fall)))` per timing group, with `expr` the group's `sdf_cond` exactly (a group without `when` has no COND), and one `INTERCONNECT` from each net's driver to each of its sinks |
 | `DIR/NAME.v` | the structural netlist, with buses grouped and the constants as primary inputs |
+| `DIR/NAME.spef` | SPEF (IEEE 1481) of every net as a ladder of 32 pi segments an edge with R and C, no inductance, a name map, `*DESIGN_FLOW "PIN_CAP NONE"` and the units `*T_UNIT 1 PS`, `*C_UNIT 1 FF`, `*R_UNIT 1 OHM` and `*L_UNIT 1 HENRY` |
+| `DIR/NAME.wires.csv` | each net's wire capacitance and each sink's b1 at R_S = 0, for the wire alone and with either edge's loads, which the SPEF read check compares with OpenSTA |
 
 IOPATH rise and fall are the output's edges, so a negative unate arc's rise comes from its input's fall, and each state of mux2_4 S carries the pair of its own sense. A negative stage delay is written as computed. `--driven-net NET --driven-out DIR` also writes that net as two driven-net files, one an output edge with the driver of its largest pin transition, and `sdf_figures.csv`, which names the SDF entry behind each of their figures.
 
@@ -329,13 +331,26 @@ IOPATH rise and fall are the output's edges, so a negative unate arc's rise come
 Two checks read every committed design's views.
 
 ```
-sta/read_views.sh build/lib/kept_hd__tt_025C_1v80.lib build/design/adder_mux/adder_mux.v build/design/adder_mux/adder_mux.sdf adder_mux
+sta/read_views.sh build/lib/kept_hd__tt_025C_1v80.lib build/design/adder_mux/adder_mux.v build/design/adder_mux/adder_mux.sdf adder_mux \
+    build/design/adder_mux/adder_mux.spef build/design/adder_mux/adder_mux.wires.csv
 tools/yosys_read.sh build/lib/kept_hd__tt_025C_1v80.lib build/design/adder_mux/adder_mux.v adder_mux
 ```
 
-`sta/read_views.tcl` reads the Liberty, links the Verilog and reads the SDF in OpenSTA. It fails on any warning or error, on any cell or net arc that `report_annotated_delay` reports as not annotated, on an SDF whose IOPATH or INTERCONNECT count differs from the arc counts, and on a report that it cannot parse. OpenSTA matches COND by its text, so a COND that is no group's `sdf_cond` leaves a warning and an arc without a delay, and the check fails on both. `tools/yosys_read.sh` reads the Liberty with `read_liberty -lib` and the Verilog, and requires `hierarchy -check` and `check -assert` to pass with no warning.
+`sta/read_views.tcl` reads the Liberty, links the Verilog and reads the SDF in OpenSTA. It fails on any warning or error, on any cell or net arc that `report_annotated_delay` reports as not annotated, on an SDF whose IOPATH or INTERCONNECT count differs from the arc counts, and on a report that it cannot parse. OpenSTA matches COND by its text, so a COND that is no group's `sdf_cond` leaves a warning and an arc without a delay, and the check fails on both. Given the SPEF and its `wires.csv`, the check also reads the SPEF and fails on any warning, on a driver that the SPEF leaves unannotated, on a net whose wire capacitance in OpenSTA differs from the design file's by more than 0.1%, and on a sink where OpenSTA's Elmore delay from the SPEF (`sta::find_elmore`) differs from KEPT's b1 at R_S = 0 by more than 1%, so that a resistance written in the wrong unit fails. OpenSTA's Elmore delay at a cell pin holds that pin's Liberty capacitance, so it is compared with the b1 of the same edge's loads, and at an output port, which has no `set_load` in the check, with the b1 of the wire alone. `tools/yosys_read.sh` reads the Liberty with `read_liberty -lib` and the Verilog, and requires `hierarchy -check` and `check -assert` to pass with no warning.
 
 `make test` also runs one net of the committed design at transistor level. The net is n51 of `adder_mux.json`, its cell-driven net of the largest wire capacitance (1,154 um of met3 from mux2_4 u57 to u58). `kept check sdf` holds its IOPATH and INTERCONNECT values in the SDF, for both output edges, to the `cell_net` deck's stage delay and wire delay within 5% or 2 ps.
+
+## OpenSTA's calculators
+
+`kept check dcalc` sets OpenSTA's delay calculators beside KEPT and ngspice on a folder of driven nets that `kept check nets` has run.
+
+```
+build/cmake/kept check dcalc --cases tests/cases/nets/r2 --figures build/nets/r2/figures.csv --report build/reports/dcalc.md
+```
+
+Each net becomes a one-stage design under `--work` (default `build/dcalc`): an input port `in` on the driver `u0`, the net `w` in SPEF with 32 pi segments an edge, a receiver `uK` on every pin sink with its output on port `oK` and loaded by 2 fF, and the side inputs of the driver's state and of each receiver's first state on ports `tie0` and `tie1`, held by `set_case_analysis`. `sta/compare_dcalc.sh` runs `sta/compare_dcalc.tcl` once for the whole folder. For `dmp_ceff_elmore`, `dmp_ceff_two_pole`, `arnoldi` and `prima` it reports every sink's path with `report_checks -format json`, and times the calculator's `find_delays` after `delays_invalid` over `--repeats` runs (20 by default). It fails on any OpenSTA warning or error. KEPT's figures come from `kept net`'s code, timed over the same count in process.
+
+The report gives, for KEPT and for each calculator, the median and the worst error of the stage delay (the driver pin's arrival), the wire delay (the sink's arrival less the driver pin's) and the sink transition, over all nets, per driver and per pole class, and the time a net of each. A calculator that puts a sink's arrival on the driver pin's, as `dmp_ceff_two_pole` does, gives that sink no wire delay, and the sink is counted as none. OpenSTA reads no inductance from SPEF, and its JSON report gives times to four significant digits. `make test` runs it on the 24 nets of case R2 in place of the net sample of step 6c, which is not drawn yet, and `reports/dcalc.md` holds a copy with the run that made it.
 
 ## Yosys
 
@@ -361,6 +376,7 @@ The script reads the library with its cell functions, maps the design with `synt
 | `build/reports/fit.md`, `build/reports/truncation.md` | the delay-table gate and the two-pole truncation, from `kept check fit`; `reports/` holds committed copies |
 | `build/design/NAME/NAME.sdf`, `build/design/NAME/NAME.v` | each committed design's SDF and Verilog, from `kept design` |
 | `build/design/adder_mux_net/`, `build/nets/adder_mux_net/` | the driven-net files of net n51 and their transistor-level figures |
+| `build/dcalc/`, `build/reports/dcalc.md` | the one-stage designs of case R2, OpenSTA's output, and the calculators beside KEPT; `reports/` holds a copy |
 | `build/signoff/kept_hd/` | signoff's report, decks and logs |
 
 ## Accuracy
