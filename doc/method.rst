@@ -753,7 +753,7 @@ OpenSTA's calculators
 
 ``kept check dcalc`` turns every driven net of a folder into a one-stage design (README, OpenSTA's calculators) and runs all of them in one ``sta`` process. The Verilog of each design is read again before it is linked, because OpenSTA's ``link_design`` consumes the modules read so far, and each link drops the previous design with its constraints and parasitics. The paths come from ``report_checks -unconstrained -format json``, whose times are in seconds with four significant digits whatever ``-digits`` says, so a wire delay of 80 ps taken as a difference of two arrivals near 300 ps carries up to 0.1 ps of rounding. ``prima`` gives exactly the figures of ``dmp_ceff_elmore``, because OpenSTA's prima simulates only cells with CCS ``output_current`` tables, and KEPT's Liberty has none. ``dmp_ceff_two_pole`` puts every sink on the driver pin's arrival and slew, so it gives no wire delay. ``DcalcStage.LumpedCapStageDelayIsTheLibertyTableAtTheTotalCapacitance`` holds OpenSTA's ``lumped_cap`` stage delay of inv_1 into 520 um of met1 and two inv_1 (93.76 fF, 120 ps rising) to KEPT's ``cell_fall`` interpolated by hand, 352.7 ps against 352.674 ps.
 
-The net sample of step 6c is not drawn, so ``make test`` runs the comparison on the 24 nets of case R2 (buf_8 and inv_1 only). In ``make dcalc JOBS=2`` on the working tree that became commit TBD, the stage took 6 s, and KEPT's errors were at or below the best calculator's on every row but two, both on the 12 inv_1 nets:
+The net sample of step 6c is not drawn, so ``make test`` runs the comparison on the 24 nets of case R2 (buf_8 and inv_1 only). In ``make dcalc JOBS=2`` on the working tree that became commit 2b5390f, the stage took 6 s, and KEPT's errors were at or below the best calculator's on every row but two, both on the 12 inv_1 nets:
 
 .. list-table::
    :header-rows: 1
@@ -770,7 +770,7 @@ The net sample of step 6c is not drawn, so ``make test`` runs the comparison on 
 
 The wire delay's loss has a measured cause. Every inv_1 net of case R2 with a falling input has rising sinks, and their wire delays are 4.5% to 5.0% short, because a slow rising receiver draws up to 1.9 times its Liberty capacitance by its threshold, while KEPT loads it with the Liberty value (design review, Receivers before step 6c, Q1). The calculators load the same Liberty value, and why arnoldi comes nearer on these nets was not studied. The fix is the receiver model that step 6c needs, and both rows stand on ``signoff/pending`` (``kept:dcalc:inv_1-wire-delay``, ``kept:dcalc:inv_1-transition``); the transition's 0.11-point loss in median has not been studied. Over all 24 nets KEPT's medians are -0.25% in stage delay, +0.47% in wire delay and -0.27% in sink transition, with worst errors of -4.02%, -4.97% and +1.45%, against +6.38%, -12.36% and +25.23% at worst for ``dmp_ceff_elmore``.
 
-KEPT took about 8 ms a net in the same run, against 80 to 320 us for the calculators. Its time covers the stage, which runs the current source twice at a transition between index points, both baselines and every sink's wire; it was not broken down in this step.
+KEPT took 7.1 to 8.2 ms a net on average in four runs of that day, against 63 to 317 us for the calculators (``reports/dcalc.md`` gives one of them). Its time covers the stage, which runs the current source twice at a transition between index points, both baselines and every sink's wire; it was not broken down in this step.
 
 Budgets
 -------

@@ -360,7 +360,7 @@ std::string dcalc_report(const std::vector<DcalcNet>& nets, const std::vector<st
         }
 
     for (int figure : {stage, wire, transition}) {
-        out << "\n## " << titles[figure] << "\n\n| Nets |";
+        out << "\n## " << titles[figure] << "\n\n| Group (figures) |";
         for (const auto& model : models) out << " " << model << " |";
         out << "\n| --- |";
         for (std::size_t k = 0; k < models.size(); ++k) out << " --- |";
