@@ -18,6 +18,8 @@ DRIVE := $(BUILD)/drive/kept_hd__$(CORNER).drive
 # The committed design's seed, and its cell-driven net of the largest wire capacitance, which ngspice runs again
 DESIGN_SEED := 20261221
 DESIGN_NET := n51
+# most steps of the path run, from its convergence run
+PATH_STEPS ?= 2000
 FAULT_CASES := table2-19,table1-2,table2-5,table4-5
 # The tests that guard the unit-test faults, as one gtest filter with no space in it
 UNIT_CASES := TreeLumping.*:TreeWholeNetwork.*:UnitsFormat.*:Program.Line*:Program.Net*:FitTruncation.*
@@ -28,16 +30,17 @@ export CCACHE_DIR ?= $(CURDIR)/$(BUILD)/ccache
 export CCACHE_BASEDIR := $(CURDIR)
 export CCACHE_NOHASHDIR := 1
 
-.PHONY: run test deps build characterize paper fit nets design dcalc generated unit bench yosys pending fault-cases unit-cases signoff \
+.PHONY: run test deps build characterize paper fit nets design dcalc paths generated unit bench yosys pending fault-cases unit-cases signoff \
     convergence drive-convergence net-convergence
 
-run: characterize paper fit nets design dcalc
+run: characterize paper fit nets design dcalc paths
 	@echo "== summary"
 	@grep -c '^ *cell (' $(LIBERTY) | xargs echo "cells in $(LIBERTY):"
 	@tail -n 1 $(BUILD)/paper.out
 	@tail -n 1 $(BUILD)/fit.out
 	@tail -n 1 $(BUILD)/nets.out
 	@grep "timed in" $(BUILD)/design.out
+	@tail -n 1 $(BUILD)/paths.out
 
 test: run generated unit bench yosys pending fault-cases signoff
 
@@ -72,6 +75,7 @@ design: characterize
 	@$(STAGE) design bash -o pipefail -c '{ $(PYTHON) tools/design_from_yosys.py --yosys-json tests/cases/yosys/adder_mux.mapped.json \
 	        --top adder_mux --seed $(DESIGN_SEED) --out tests/cases/designs/adder_mux.json --kept $(KEPT) --liberty $(LIBERTY) \
 	        --drive $(DRIVE) --check && \
+	    $(PYTHON) tools/path_design.py --kept $(KEPT) --liberty $(LIBERTY) --drive $(DRIVE) --check && \
 	    for file in tests/cases/designs/*.json; do \
 	        name=$$(basename $$file .json); \
 	        $(KEPT) design $$file --out $(BUILD)/design/$$name --liberty $(LIBERTY) --drive $(DRIVE) && \
@@ -92,6 +96,13 @@ dcalc: nets
 	@$(STAGE) dcalc bash -o pipefail -c '$(KEPT) check dcalc --cases tests/cases/nets/r2 --figures $(BUILD)/nets/r2/figures.csv \
 	    --work $(BUILD)/dcalc --report $(BUILD)/reports/dcalc.md --liberty $(LIBERTY) --drive $(DRIVE) \
 	    --title "Case R2, from kept check dcalc in make test." | grep -v "^compare_dcalc: r2_" | tee $(BUILD)/dcalc.out'
+
+# Time the path sample in OpenSTA on KEPT's SDF and at transistor level, and hold every path to the path gate
+paths: design
+	@$(STAGE) paths bash -o pipefail -c '$(KEPT) check paths --design tests/cases/designs/path_sample.json \
+	    --paths tests/cases/paths/path_sample.json --views $(BUILD)/design/path_sample -j $(JOBS) --build $(BUILD) \
+	    --steps $(PATH_STEPS) --liberty $(LIBERTY) --drive $(DRIVE) --report $(BUILD)/reports/paths.md \
+	    --title "The path sample, from kept check paths in make test." | grep -v "^time_paths: [se]" | tee $(BUILD)/paths.out'
 
 generated: deps
 	@$(STAGE) generated sh -c '$(PYTHON) tools/derive_line_coefficients.py --check && \

@@ -11,6 +11,7 @@
 #include "liberty/header.hpp"
 #include "check/compare.hpp"
 #include "check/dcalc.hpp"
+#include "check/paths.hpp"
 #include "check/nets.hpp"
 #include "check/pending.hpp"
 #include "design/design.hpp"
@@ -75,6 +76,7 @@ const char* const usage =
     "  check pending  read signoff/pending and fail on a row that names an accuracy gate\n"
     "  check sdf      hold an SDF's figures of a design net to its transistor-level run\n"
     "  check dcalc    set OpenSTA's delay calculators beside KEPT and ngspice on driven nets\n"
+    "  check paths    time a design's paths in OpenSTA on KEPT's SDF and at transistor level, and judge them\n"
     "  compare        largest relative table difference between two KEPT libraries\n"
     "  design FILE    time a design's stages and wires, check its design rules, and write its SDF and Verilog\n"
     "  check fit      run the grid and the draw, refit, and judge the committed delay tables\n"
@@ -1336,6 +1338,158 @@ int check_dcalc(const std::vector<std::string>& arguments) {
     return 0;
 }
 
+// A design's paths: OpenSTA on KEPT's SDF and on the SPEF against the transistor run, and the path gate
+int check_paths(const std::vector<std::string>& arguments) {
+    std::string design_path, paths_path, views, work = "build/paths", report_path, script = "sta/time_paths.sh", title;
+    std::string liberty_path = "build/lib/kept_hd__tt_025C_1v80.lib";
+    std::string drive_path = "build/drive/kept_hd__tt_025C_1v80.drive";
+    std::string models = default_models, corner = "tt_025C_1v80";
+    kept::spice::PathSettings reference;
+    po::options_description options("kept check paths");
+    options.add_options()
+        ("help", "list the options")
+        ("design", po::value(&design_path), "the design file")
+        ("paths", po::value(&paths_path), "its path list")
+        ("views", po::value(&views), "folder of the design's Verilog, SDF and SPEF from kept design --out")
+        ("work", po::value(&work)->default_value(work), "folder of the path list for OpenSTA and its output")
+        ("report", po::value(&report_path), "write the Markdown report here")
+        ("title", po::value(&title), "the report's line on the run that made it")
+        ("script", po::value(&script)->default_value(script), "the OpenSTA path script")
+        ("jobs,j", po::value(&reference.run.jobs)->default_value(0), "ngspice workers (0: one a core)")
+        ("build", po::value(&reference.run.build_dir)->default_value("build"), "build folder")
+        ("steps", po::value(&reference.steps)->default_value(reference.steps), "most transient steps of the run")
+        ("liberty", po::value(&liberty_path)->default_value(liberty_path), "KEPT's Liberty")
+        ("drive", po::value(&drive_path)->default_value(drive_path), "KEPT's driver current tables")
+        ("models", po::value(&models)->default_value(models), "folder of the fitted tables")
+        ("corner", po::value(&corner)->default_value(corner), "kit corner");
+    po::variables_map values;
+    if (parse_options(arguments, options, values)) return 0;
+    if (design_path.empty() || paths_path.empty() || views.empty())
+        throw std::runtime_error("check paths needs --design, --paths and --views");
+    reference.run.progress = [](const std::string& line) { std::cout << line << std::endl; };
+
+    // Read and time the design as kept design does
+    auto library = kept::liberty::read_library_file(liberty_path);
+    auto tables = kept::stage::read_drive(kept::files::read_text(drive_path), drive_path);
+    auto delay_model = kept::poles::DelayModel::load(models);
+    auto design = kept::design::read_design(design_path, library);
+    auto timing = kept::design::time_design(design, library, tables, delay_model);
+    if (!timing.breaks.empty()) throw std::runtime_error(design_path + " breaks a design rule; run kept design on it");
+    auto list = kept::check::read_path_list(paths_path);
+    if (list.design != design.name) throw std::runtime_error(paths_path + " lists the paths of " + list.design);
+
+    // Hand every path and start edge to OpenSTA
+    std::string constants, loads;
+    for (const auto& constant : design.constants)
+        constants += (constants.empty() ? "" : ",") + constant.port + "=" + std::to_string(constant.value);
+    for (const auto& output : design.outputs)
+        loads += (loads.empty() ? "" : ",") + output.port + "=" + kept::strings::shortest(output.load * 1e15);
+    std::ostringstream lines;
+    for (const auto& path : list.paths) {
+        auto input = std::find_if(design.inputs.begin(), design.inputs.end(),
+                                  [&](const auto& item) { return item.port == path.from; });
+        if (input == design.inputs.end()) throw std::runtime_error(path.name + " starts at " + path.from + ", no input");
+        std::string through;
+        for (const auto& pin : path.through) through += (through.empty() ? "" : ",") + pin;
+        for (bool rises : {true, false})
+            lines << path.name << "\t" << (rises ? "rise" : "fall") << "\t" << path.from << "\t" << path.to << "\t"
+                  << through << "\t" << kept::strings::shortest((rises ? input->rise : input->fall) * 1e12) << "\t"
+                  << (constants.empty() ? "-" : constants) << "\t" << loads << "\n";
+    }
+    fs::remove_all(work);
+    fs::create_directories(work);
+    fs::path list_path = fs::path(work) / "paths.tsv";
+    fs::path output_path = fs::path(work) / "time_paths.tsv";
+    write_file(list_path, lines.str());
+    fs::path base = fs::path(views) / design.name;
+    std::string command = script + " '" + liberty_path + "' '" + base.string() + ".v' '" + base.string() + ".sdf' '" +
+                          base.string() + ".spef' " + design.name + " '" + list_path.string() + "' '" +
+                          output_path.string() + "'";
+    std::cout << "running " << command << std::endl;
+    int status = std::system(command.c_str());
+    if (status != 0) throw std::runtime_error(script + " failed with status " + std::to_string(status));
+    auto sta = kept::check::read_time_paths(kept::files::read_text(output_path), output_path.string(), list.paths);
+
+    // Simulate the design at transistor level, with a window of twice the longest path on the SDF
+    double longest = 0, slowest = 0;
+    for (const auto& [name, path] : sta.at("sdf")) longest = std::max(longest, path.delay);
+    for (const auto& input : design.inputs) slowest = std::max({slowest, input.rise, input.fall});
+    reference.stop = kept::spice::net_start_time + 2 * slowest + 2 * longest + 1e-9;
+    const char* pdk_root = std::getenv("PDK_ROOT");
+    if (!pdk_root) throw std::runtime_error("PDK_ROOT is not set");
+    auto kit = kept::kit::locate(pdk_root);
+    auto run = kept::spice::run_paths("paths-" + design.name, design, list.paths, library, kit,
+                                      kept::kit::parse_corner(corner), reference);
+    std::printf("%zu paths and edges in %zu shard (%zu from the cache), %.1f s of ngspice\n", run.paths.size(),
+                run.outcome.shards, run.outcome.cached_shards, run.outcome.ngspice_seconds);
+    std::map<std::string, double> ngspice;
+    for (std::size_t index = 0; index < run.paths.size(); ++index) {
+        const auto& measured = run.paths[index];
+        std::string name = list.paths[index / 2].name + (index % 2 ? " fall" : " rise");
+        if (!measured.ok) throw std::runtime_error("no ngspice figure of " + name + ": " + measured.reason);
+        ngspice[name] = measured.delay;
+    }
+
+    // Judge, and set the baseline and KEPT's selected-state delay beside
+    auto verdicts = kept::check::judge_paths(ngspice, sta.at("sdf"));
+    using kept::units::format;
+    std::ostringstream report;
+    report << "# Timed paths\n\n" << (title.empty() ? "Run of kept check paths on " + design_path + "." : title)
+           << "\n\nThe path gate holds OpenSTA's path delay on KEPT's SDF within 10% of the transistor-level run. The "
+              "baseline is OpenSTA's dmp_ceff_elmore on KEPT's Liberty and SPEF with no SDF. KEPT, selected states is "
+              "KEPT's own path delay with every stage in the group that the constants select, at the transitions "
+              "that those groups give, where the SDF was computed at the largest transition of all groups; the "
+              "difference is the pessimism of propagating the worst transition. OpenSTA's JSON report gives times "
+              "to four significant digits.\n\n"
+              "| Path | ngspice | OpenSTA on KEPT's SDF | Error | dmp_ceff_elmore | Error | KEPT, selected states | "
+              "SDF less selected |\n| --- | --- | --- | --- | --- | --- | --- | --- |\n";
+    char text[400];
+    int misses = 0;
+    for (std::size_t index = 0; index < list.paths.size() * 2; ++index) {
+        const auto& path = list.paths[index / 2];
+        bool rises = index % 2 == 0;
+        std::string name = path.name + (rises ? " rise" : " fall");
+        const auto& verdict = *std::find_if(verdicts.begin(), verdicts.end(), [&](const auto& item) { return item.path == name; });
+        double elmore = sta.at("elmore").at(name).delay;
+        auto selected = kept::design::selected_path(design, timing, library, tables, delay_model, path.from,
+                                                    path.through, path.to, rises);
+        misses += !verdict.pass;
+        std::snprintf(text, sizeof text, "| %s | %s | %s | %+.2f%%%s | %s | %+.2f%% | %s | %s |\n", name.c_str(),
+                      format(verdict.ngspice, "s").c_str(), format(verdict.sta, "s").c_str(), 100 * verdict.error,
+                      verdict.pass ? "" : " (miss)", format(elmore, "s").c_str(),
+                      100 * (elmore - verdict.ngspice) / verdict.ngspice, format(selected.delay, "s").c_str(),
+                      format(verdict.sta - selected.delay, "s").c_str());
+        report << text;
+    }
+    auto worst = verdicts[kept::check::worst_path(verdicts)];
+
+    // Every stage's arrival beside ngspice's
+    report << "\n## Arrivals along the paths\n\nEach pin's arrival from the path's start, ngspice against OpenSTA on "
+              "KEPT's SDF.\n";
+    for (std::size_t index = 0; index < list.paths.size() * 2; ++index) {
+        const auto& path = list.paths[index / 2];
+        std::string name = path.name + (index % 2 ? " fall" : " rise");
+        const auto& measured = run.paths[index];
+        const auto& annotated = sta.at("sdf").at(name);
+        report << "\n### " << name << "\n\n| Pin | ngspice | OpenSTA on KEPT's SDF | Difference |\n| --- | --- | --- | --- |\n";
+        for (std::size_t k = 0; k < path.through.size(); ++k) {
+            std::snprintf(text, sizeof text, "| %s | %s | %s | %s |\n", path.through[k].c_str(),
+                          format(measured.arrivals.at(k), "s").c_str(), format(annotated.arrivals.at(k), "s").c_str(),
+                          format(annotated.arrivals[k] - measured.arrivals[k], "s").c_str());
+            report << text;
+        }
+    }
+    std::snprintf(text, sizeof text, "%zu paths and edges judged, %d outside 10%%; the worst is %s at %+.2f%%\n",
+                  verdicts.size(), misses, worst.path.c_str(), 100 * worst.error);
+    report << "\n" << text;
+    std::cout << report.str() << std::flush;
+    if (!report_path.empty()) {
+        fs::create_directories(fs::path(report_path).parent_path());
+        write_file(report_path, report.str());
+    }
+    return misses ? 1 : 0;
+}
+
 }  // namespace
 
 // Run driven nets at transistor level, compute KEPT's figures and judge them
@@ -1499,6 +1653,8 @@ int main(int argc, char** argv) {
         if (command == "check" && !arguments.empty() && arguments[0] == "nets")
             return check_nets({arguments.begin() + 1, arguments.end()});
         if (command == "design") return design_command(arguments);
+        if (command == "check" && !arguments.empty() && arguments[0] == "paths")
+            return check_paths({arguments.begin() + 1, arguments.end()});
         if (command == "check" && !arguments.empty() && arguments[0] == "dcalc")
             return check_dcalc({arguments.begin() + 1, arguments.end()});
         if (command == "check" && !arguments.empty() && arguments[0] == "sdf")

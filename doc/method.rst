@@ -772,6 +772,63 @@ The wire delay's loss has a measured cause. Every inv_1 net of case R2 with a fa
 
 KEPT took 7.1 to 8.2 ms a net on average in four runs of that day, against 63 to 317 us for the calculators (``reports/dcalc.md`` gives one of them). Its time covers the stage, which runs the current source twice at a transition between index points, both baselines and every sink's wire; it was not broken down in this step.
 
+Timed paths
+-----------
+
+The path sample (README, Timed paths) was written by ``tools/path_design.py`` and committed before it was first run. The script rotates the layers met1, met3 and met5 along each path so that every path crosses all three, and draws only the lengths from its seed. Five nets broke a design rule on the first draws and were drawn again once each.
+
+``spice/path.sp.in`` holds the whole design, not only the cells of the paths, so every side load and every constant's wire is in the circuit as the design gives it. The rising and the falling starts are two decks that run side by side on two workers. In one circuit holding both copies the eight paths took 342 s of ngspice at 2,000 steps, because ngspice's step then follows the fastest net of either copy, and as two circuits they took 224.6 s. Each crossing is taken at the Liberty threshold in the direction in which the node moves over the run, and a node that does not switch fails the path by name. ``kept check paths`` gives the run a window of twice the longest path on KEPT's SDF, twice the slowest input ramp and 1 ns, so a path that KEPT times far too fast fails as a crossing missing from the run rather than as a short one.
+
+At 8,000 steps (``kept check paths --steps 8000``) and at 2,000 steps, on the working tree that became commit TBD, every ngspice path delay agrees to the four digits of the report, so ``make test`` runs 2,000 steps (``PATH_STEPS``).
+
+``make paths JOBS=2`` on the same tree gave these path delays, and ``reports/paths.md`` holds the arrivals at every pin:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - ngspice
+     - OpenSTA on KEPT's SDF
+     - dmp_ceff_elmore
+   * - p1 rise
+     - 1.789 ns
+     - -2.32%
+     - -1.65%
+   * - p1 fall
+     - 2.358 ns
+     - -1.14%
+     - -0.59%
+   * - p2 rise
+     - 2.206 ns
+     - -1.95%
+     - -1.63%
+   * - p2 fall
+     - 2.315 ns
+     - -3.34%
+     - -3.12%
+   * - p3 rise
+     - 1.858 ns
+     - -0.70%
+     - -1.08%
+   * - p3 fall
+     - 1.903 ns
+     - -4.59%
+     - -4.64%
+   * - p4 rise
+     - 3.223 ns
+     - -2.69%
+     - -2.60%
+   * - p4 fall
+     - 2.685 ns
+     - -2.53%
+     - -2.35%
+
+Every path passes the gate, and every one is early. The largest single losses are two stages: the nor2_2 B stage of p3 fall, 54.8 ps from its input pin to p3_u2/Y, and the inv_1 stage of p2 fall, 45.5 ps from p2_u3/A to p2_u3/Y. Their cause was not studied in this step. The largest transition over all groups, which the SDF was computed with, makes the paths from 0.13 ps faster to 5.1 ps slower than KEPT's own timing with the groups that the constants select, under 0.3% of every path.
+
+``PathGate.OpenStaPathIsTheSumOfItsSdfEntries`` times a hand-written chain of inv_1, nor2_2, mux2_4 and buf_8 (``tests/cases/paths/fixture/chain.json``) in OpenSTA on KEPT's SDF and holds it to the sum of its INTERCONNECT and IOPATH entries, each in the state of the constant and on the edge that leaves its cell: 1,088 ps against 1,087.64 ps rising and 996.6 ps against 996.606 ps falling, within the JSON's four digits. OpenSTA with the constant picks the COND entry of the state that it selects, and without case analysis it takes the larger of the two mux2_4 entries.
+
+The path stage of ``make paths JOBS=2`` took 123 s, of which 118 s was the longer of the two ngspice runs, while a CI run used the same two cores. That misses the budget of one minute, and it stands on ``signoff/pending`` as ``kept:budget:paths``.
+
 Budgets
 -------
 

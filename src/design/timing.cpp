@@ -9,6 +9,7 @@
 #include <algorithm>
 #include <map>
 #include <set>
+#include <sstream>
 #include <stdexcept>
 
 namespace kept::design {
@@ -321,6 +322,85 @@ DesignTiming time_design(const Design& design, const liberty::Library& library,
                          const std::vector<stage::DriveTable>& tables, const poles::DelayModel& delay_model,
                          const TimingSettings& settings) {
     return Timer(design, library, tables, delay_model, settings).run();
+}
+
+SelectedPath selected_path(const Design& design, const DesignTiming& timing, const liberty::Library& library,
+                           const std::vector<stage::DriveTable>& tables, const poles::DelayModel& delay_model,
+                           const std::string& from, const std::vector<std::string>& through, const std::string& to,
+                           bool start_rises, const TimingSettings& settings) {
+    if (through.empty() || through.size() % 2) throw std::invalid_argument("a path needs an input and output pin a cell");
+    std::map<std::string, const NetTiming*> nets;
+    for (const auto& item : timing.nets) nets[item.net->name] = &item;
+    std::map<std::string, int> held;
+    for (const auto& constant : design.constants) held[constant.port] = constant.value;
+    std::map<std::string, const Instance*> instances;
+    for (const auto& instance : design.instances) instances[instance.name] = &instance;
+
+    // Find a sink's index on its net
+    auto sink_index = [](const Net& net, const std::string& name) {
+        for (std::size_t index = 0; index < net.sinks.size(); ++index)
+            if (net.sinks[index].name() == name) return index;
+        throw std::runtime_error("net " + net.name + " has no sink " + name);
+    };
+
+    // Start with the input's own net, which no group drives
+    const NetTiming& start = *nets.at(from);
+    std::size_t first = sink_index(*start.net, through.front());
+    SelectedPath result;
+    result.delay = start.edge(start_rises).sinks.at(first).wire_delay;
+    double transition = start.edge(start_rises).sinks.at(first).transition;
+    bool rises = start_rises;
+
+    for (std::size_t k = 0; k < through.size(); k += 2) {
+        std::size_t slash = through[k].find('/');
+        const Instance& instance = *instances.at(through[k].substr(0, slash));
+        std::string pin = through[k].substr(slash + 1);
+        const liberty::Cell& cell = library_cell(library, instance.cell);
+        const liberty::Pin& output = library_pin(cell, instance.output);
+
+        // Pick the group whose state the constants give
+        const liberty::TimingArc* chosen = nullptr;
+        for (const auto& arc : output.timing) {
+            if (arc.related_pin != pin) continue;
+            bool matches = true;
+            std::istringstream terms(arc.when);
+            for (std::string term; std::getline(terms, term, '&');) {
+                bool low = !term.empty() && term.front() == '!';
+                std::string side = low ? term.substr(1) : term;
+                auto net = instance.pins.find(side);
+                auto value = net == instance.pins.end() ? held.end() : held.find(net->second);
+                if (value == held.end())
+                    throw std::runtime_error(instance.name + "/" + side + " is held by no constant, so no group of " +
+                                             instance.name + " " + pin + " is selected");
+                matches = matches && value->second == (low ? 0 : 1);
+            }
+            if (matches) chosen = &arc;
+        }
+        if (!chosen) throw std::runtime_error("no group of " + instance.name + " " + pin + " matches the constants");
+        stage::Group group = stage::find_group(library, cell.name, pin, chosen->when);
+        bool output_rises = rises != group.inverting;
+
+        // Run the stage into its net with this edge's loads, and the wire to the next pin of the path
+        const NetTiming& net = *nets.at(instance.pins.at(instance.output));
+        net::Net tree = net.edge(output_rises).tree;
+        net::Driver driver;
+        driver.node = tree.source.node;
+        driver.cell = cell.name;
+        driver.pin = pin;
+        driver.when = chosen->when;
+        driver.input_rises = rises;
+        driver.output_rises = output_rises;
+        driver.transition = transition;
+        driver.transition_text = strings::shortest(transition);
+        tree.driver = driver;
+        auto figures = stage::evaluate_net(library, tables, delay_model, tree, settings.segments, settings.steps);
+        std::size_t next = sink_index(*net.net, k + 2 < through.size() ? through[k + 2] : to);
+        result.delay += figures.stage.model.delay + figures.sinks.at(next).wire_delay;
+        transition = figures.sinks.at(next).transition;
+        rises = output_rises;
+        result.groups.push_back(chosen->when);
+    }
+    return result;
 }
 
 }  // namespace kept::design

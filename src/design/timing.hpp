@@ -80,4 +80,17 @@ DesignTiming time_design(const Design& design, const liberty::Library& library,
                          const std::vector<stage::DriveTable>& tables, const poles::DelayModel& delay_model,
                          const TimingSettings& settings = {});
 
+// KEPT's delay of a path whose every stage runs the group that the constants select, at the transition that the
+// previous stage of the same kind gives, where the design's figures propagate the largest transition of all groups.
+// A side input that no constant holds is an error.
+struct SelectedPath {
+    double delay = 0;
+    std::vector<std::string> groups;    // the when text of each stage's group
+};
+
+SelectedPath selected_path(const Design& design, const DesignTiming& timing, const liberty::Library& library,
+                           const std::vector<stage::DriveTable>& tables, const poles::DelayModel& delay_model,
+                           const std::string& from, const std::vector<std::string>& through, const std::string& to,
+                           bool start_rises, const TimingSettings& settings = {});
+
 }  // namespace kept::design

@@ -29,33 +29,6 @@ std::string number(double value) {
     return text;
 }
 
-// What the kit says of a cell: its ports in netlist order, and its arcs with their side states
-struct KitCell {
-    std::vector<std::string> ports;
-    kit::CellView view;
-    std::vector<kit::ArcStates> arcs;
-};
-
-class KitCells {
-public:
-    explicit KitCells(const kit::Kit& kit) : kit_(kit) {}
-
-    const KitCell& get(const std::string& cell) {
-        auto found = cells_.find(cell);
-        if (found != cells_.end()) return found->second;
-        KitCell item;
-        item.ports = kit::subckt_ports(kit_.spice_netlist(), cell);
-        item.view = kit::read_cell(kit_.verilog(), kit_.primitives(), cell);
-        item.arcs = kit::sensitize(item.view);
-        if (item.view.outputs.size() != 1) throw std::runtime_error(cell + ": a net's cells must have one output");
-        return cells_.emplace(cell, item).first->second;
-    }
-
-private:
-    const kit::Kit& kit_;
-    std::map<std::string, KitCell> cells_;
-};
-
 // Side state of an input's arc: the one whose when text is given, or the first that sensitises it
 const kit::SideState& side_state(const KitCell& cell, const std::string& cell_name, const std::string& pin,
                                  const std::string* when) {
@@ -94,13 +67,6 @@ double text_value(const std::string& text, const std::string& unit, const std::s
     return units::parse(text, unit, what).si;
 }
 
-// Liberty transition at the input as a full ramp in the input's own edge
-double ramp_share(const liberty::Header& header, bool input_rises) {
-    double span = input_rises ? header.slew_upper_threshold_pct_rise - header.slew_lower_threshold_pct_rise
-                              : header.slew_upper_threshold_pct_fall - header.slew_lower_threshold_pct_fall;
-    return header.slew_derate_from_library / (span / 100);
-}
-
 // The circuit of one net, its nodes prefixed by its place in the shard
 struct NetCircuit {
     std::string text;
@@ -134,28 +100,8 @@ NetCircuit net_circuit(const net::Net& net, std::size_t place, const liberty::Li
     // Cut every edge into pi segments, with the values as the net file wrote them
     for (std::size_t index = 0; index < net.edges.size(); ++index) {
         const net::Edge& edge = net.edges[index];
-        const std::string name = tag + "_" + std::to_string(index);
-        const std::string length = edge.length_um_text;
-        bool inductive = text_value(edge.l_per_um_text, "H", "l") > 0;
-        if (!(text_value(edge.r_per_um_text, "ohm", "r") > 0) && !inductive)
-            throw std::runtime_error(net.name + ": edge " + edge.name + " has neither resistance nor inductance");
-        std::string resistance = "{" + edge.r_per_um_text + "*" + length + "/" + std::to_string(segments) + "}";
-        std::string inductance = "{" + edge.l_per_um_text + "*" + length + "/" + std::to_string(segments) + "}";
-        std::string half = "{" + edge.c_per_um_text + "*" + length + "/" + std::to_string(2 * segments) + "}";
-        for (int segment = 0; segment < segments; ++segment) {
-            std::string near = segment == 0 ? nodes.at(edge.from) : "e" + name + "_" + std::to_string(segment);
-            std::string far = segment + 1 == segments ? nodes.at(edge.to) : "e" + name + "_" + std::to_string(segment + 1);
-            std::string element = name + "_" + std::to_string(segment);
-            out << "ca" << element << " " << near << " 0 " << half << "\n";
-            if (inductive) {
-                std::string middle = "m" + element;
-                out << "r" << element << " " << near << " " << middle << " " << resistance << "\n";
-                out << "l" << element << " " << middle << " " << far << " " << inductance << "\n";
-            } else {
-                out << "r" << element << " " << near << " " << far << " " << resistance << "\n";
-            }
-            out << "cb" << element << " " << far << " 0 " << half << "\n";
-        }
+        out << ladder_text(edge, tag + "_" + std::to_string(index), segments, nodes.at(edge.from), nodes.at(edge.to),
+                           net.name);
     }
 
     // Load each sink with its capacitor, or with its receiver cell in a state that passes the edge
@@ -282,6 +228,50 @@ void measure_net(const net::Net& net, std::size_t place, const liberty::Header& 
 }
 
 }  // namespace
+
+const KitCell& KitCells::get(const std::string& cell) {
+    auto found = cells_.find(cell);
+    if (found != cells_.end()) return found->second;
+    KitCell item;
+    item.ports = kit::subckt_ports(kit_.spice_netlist(), cell);
+    item.view = kit::read_cell(kit_.verilog(), kit_.primitives(), cell);
+    item.arcs = kit::sensitize(item.view);
+    if (item.view.outputs.size() != 1) throw std::runtime_error(cell + ": a net's cells must have one output");
+    return cells_.emplace(cell, item).first->second;
+}
+
+double ramp_share(const liberty::Header& header, bool input_rises) {
+    double span = input_rises ? header.slew_upper_threshold_pct_rise - header.slew_lower_threshold_pct_rise
+                              : header.slew_upper_threshold_pct_fall - header.slew_lower_threshold_pct_fall;
+    return header.slew_derate_from_library / (span / 100);
+}
+
+std::string ladder_text(const net::Edge& edge, const std::string& name, int segments, const std::string& from,
+                        const std::string& to, const std::string& net_name) {
+    std::ostringstream out;
+    const std::string length = edge.length_um_text;
+    bool inductive = units::parse(edge.l_per_um_text, "H", "l").si > 0;
+    if (!(units::parse(edge.r_per_um_text, "ohm", "r").si > 0) && !inductive)
+        throw std::runtime_error(net_name + ": edge " + edge.name + " has neither resistance nor inductance");
+    std::string resistance = "{" + edge.r_per_um_text + "*" + length + "/" + std::to_string(segments) + "}";
+    std::string inductance = "{" + edge.l_per_um_text + "*" + length + "/" + std::to_string(segments) + "}";
+    std::string half = "{" + edge.c_per_um_text + "*" + length + "/" + std::to_string(2 * segments) + "}";
+    for (int segment = 0; segment < segments; ++segment) {
+        std::string near = segment == 0 ? from : "e" + name + "_" + std::to_string(segment);
+        std::string far = segment + 1 == segments ? to : "e" + name + "_" + std::to_string(segment + 1);
+        std::string element = name + "_" + std::to_string(segment);
+        out << "ca" << element << " " << near << " 0 " << half << "\n";
+        if (inductive) {
+            std::string middle = "m" + element;
+            out << "r" << element << " " << near << " " << middle << " " << resistance << "\n";
+            out << "l" << element << " " << middle << " " << far << " " << inductance << "\n";
+        } else {
+            out << "r" << element << " " << near << " " << far << " " << resistance << "\n";
+        }
+        out << "cb" << element << " " << far << " 0 " << half << "\n";
+    }
+    return out.str();
+}
 
 double net_stop_time(const net::Net& net, const liberty::Library& library) {
     if (!net.driver) throw std::invalid_argument(net.name + ": a cell net needs a driver");

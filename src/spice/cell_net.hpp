@@ -2,11 +2,14 @@
 #pragma once
 
 #include "kit/corner.hpp"
+#include "kit/sensitize.hpp"
+#include "kit/verilog.hpp"
 #include "kit/paths.hpp"
 #include "liberty/model.hpp"
 #include "net/net.hpp"
 #include "spice/runner.hpp"
 
+#include <map>
 #include <string>
 #include <vector>
 
@@ -53,6 +56,31 @@ std::vector<std::vector<std::size_t>> net_shards(const std::vector<net::Net>& ne
 // Simulate the nets side by side, a shard a circuit under one .lib, and measure them from the written vectors
 NetRun run_cell_nets(const std::string& name, const std::vector<net::Net>& nets, const liberty::Library& library,
                      const kit::Kit& kit, const kit::Corner& corner, const CellNetSettings& settings);
+
+// What the kit says of a cell: its ports in netlist order, and its arcs with their side states
+struct KitCell {
+    std::vector<std::string> ports;
+    kit::CellView view;
+    std::vector<kit::ArcStates> arcs;
+};
+
+class KitCells {
+public:
+    explicit KitCells(const kit::Kit& kit) : kit_(kit) {}
+
+    const KitCell& get(const std::string& cell);
+
+private:
+    const kit::Kit& kit_;
+    std::map<std::string, KitCell> cells_;
+};
+
+// Liberty transition at an input as the share of a full ramp, in the input's own edge
+double ramp_share(const liberty::Header& header, bool input_rises);
+
+// One edge as pi segments of R, L and C between two nodes, from the values as the net file wrote them
+std::string ladder_text(const net::Edge& edge, const std::string& name, int segments, const std::string& from,
+                        const std::string& to, const std::string& net_name);
 
 // Times and voltages of one net's saved waveforms: columns time, in, pin and a sink each
 struct NetWaveforms {

@@ -2,7 +2,7 @@
 
 KEPT is a net delay calculator for people who write timing engines. It gives the delay and slew of RLC lines and trees from the first two moments of their transfer function, with the two-pole model of "An Analytical Delay Model for RLC Interconnects" (Kahng and Muddu), and drives the nets from sky130_fd_sc_hd cells that it characterises itself in ngspice. Every number that KEPT writes comes from its own ngspice runs, and every figure is held against ngspice and OpenSTA.
 
-This release characterises six sky130_fd_sc_hd cells (inv_1, nor2_2, a22o_1, mux2_4, clkbuf_4 and buf_8) at tt_025C_1v80, with one timing group for each sensitising side state, and writes them as Liberty that Yosys maps a design on. It gives b1, b2, the pole class, the delay and the transition of RLC lines and trees at the library's thresholds, from the exact two-pole response corrected by delay tables that are fitted on half of the project's grid of nets and judged on the other half and on a fixed draw of 200 nets. It drives nets from those cells: a current source built from KEPT's own runs of the driver into lumped loads gives the pin waveform on the net's pi load, and that waveform through each sink's two-pole response gives the wire. It times designs of those cells and writes their SDF, SPEF and Verilog, which OpenSTA and Yosys read, and sets OpenSTA's delay calculators beside KEPT and ngspice. The frozen sample of cell-driven nets, the timed paths and the playback are still open, and `signoff/pending` lists each of them.
+This release characterises six sky130_fd_sc_hd cells (inv_1, nor2_2, a22o_1, mux2_4, clkbuf_4 and buf_8) at tt_025C_1v80, with one timing group for each sensitising side state, and writes them as Liberty that Yosys maps a design on. It gives b1, b2, the pole class, the delay and the transition of RLC lines and trees at the library's thresholds, from the exact two-pole response corrected by delay tables that are fitted on half of the project's grid of nets and judged on the other half and on a fixed draw of 200 nets. It drives nets from those cells: a current source built from KEPT's own runs of the driver into lumped loads gives the pin waveform on the net's pi load, and that waveform through each sink's two-pole response gives the wire. It times designs of those cells and writes their SDF, SPEF and Verilog, which OpenSTA and Yosys read, and sets OpenSTA's delay calculators beside KEPT and ngspice. It times four paths through all six cells in OpenSTA on KEPT's SDF and holds them to ngspice. The frozen sample of cell-driven nets and the playback are still open, and `signoff/pending` lists each of them.
 
 ## What you need
 
@@ -19,11 +19,11 @@ This release characterises six sky130_fd_sc_hd cells (inv_1, nor2_2, a22o_1, mux
 ## Two commands
 
 ```
-make run     # install what is missing, build, characterise, run the paper cases, refit and judge the delay tables, run the driven nets, time the designs and write their SDF, SPEF and Verilog, set OpenSTA's calculators beside KEPT
+make run     # install what is missing, build, characterise, run the paper cases, refit and judge the delay tables, run the driven nets, time the designs and write their SDF, SPEF and Verilog, set OpenSTA's calculators beside KEPT, time the path sample
 make test    # make run, then the generated files, the unit tests, the bench, the Yosys check, the pending list and signoff run signoff/kept_hd.toml
 ```
 
-`make test` is what CI runs (`.ci/run`). Its bench stage prints the time per net into the log and fails only when the bench cannot run. It fails when a unit test fails, when a generated file differs from what its generator writes, when a paper case misses its bound without standing on the pending list, when the refitted delay tables differ from the committed ones or a judged net misses its bound, when a driven net of case R2 misses its bound without standing on the pending list or a listed one passes, when Yosys cannot map the test design on the library or prove the result, when the committed design differs from a fresh draw, breaks a design rule, or has a view that OpenSTA or Yosys does not read cleanly with every arc and net annotated, when the SDF figures of net n51 miss its transistor-level run, when a SPEF is not read clean or misses its capacitance or Elmore check, when OpenSTA's calculators cannot be run on case R2, when a row of `signoff/pending` names an accuracy gate, or when the last line of `signoff` is `SIGNOFF FAIL` or `SIGNOFF ERROR`. `JOBS=N` sets the number of ngspice workers (default: one a core).
+`make test` is what CI runs (`.ci/run`). Its bench stage prints the time per net into the log and fails only when the bench cannot run. It fails when a unit test fails, when a generated file differs from what its generator writes, when a paper case misses its bound without standing on the pending list, when the refitted delay tables differ from the committed ones or a judged net misses its bound, when a driven net of case R2 misses its bound without standing on the pending list or a listed one passes, when Yosys cannot map the test design on the library or prove the result, when the committed design differs from a fresh draw, breaks a design rule, or has a view that OpenSTA or Yosys does not read cleanly with every arc and net annotated, when the SDF figures of net n51 miss its transistor-level run, when a SPEF is not read clean or misses its capacitance or Elmore check, when OpenSTA's calculators cannot be run on case R2, when a timed path misses the path gate or the path sample differs from a fresh draw, when a row of `signoff/pending` names an accuracy gate, or when the last line of `signoff` is `SIGNOFF FAIL` or `SIGNOFF ERROR`. `JOBS=N` sets the number of ngspice workers (default: one a core).
 
 ## One line
 
@@ -352,6 +352,26 @@ Each net becomes a one-stage design under `--work` (default `build/dcalc`): an i
 
 The report gives, for KEPT and for each calculator, the median and the worst error of the stage delay (the driver pin's arrival), the wire delay (the sink's arrival less the driver pin's) and the sink transition, over all nets, per driver and per pole class, and the time a net of each. A calculator that puts a sink's arrival on the driver pin's, as `dmp_ceff_two_pole` does, gives that sink no wire delay, and the sink is counted as none. OpenSTA reads no inductance from SPEF, and its JSON report gives times to four significant digits. `make test` runs it on the 24 nets of case R2 in place of the net sample of step 6c, which is not drawn yet, and `reports/dcalc.md` holds a copy with the run that made it.
 
+## Timed paths
+
+The path sample is four paths in one design, `tests/cases/designs/path_sample.json`, with their pins listed in `tests/cases/paths/path_sample.json`. Both are written by `tools/path_design.py` with the fixed seed 20261222, and `make test` draws them again with `--check`. Together the paths pass through all six cells, a22o_1 in three side states and mux2_4 in four, met1, met3 and met5 nets of 50 um to 1 mm, and a net of three sinks. Every side input is held by a constant input.
+
+```
+build/cmake/kept design tests/cases/designs/path_sample.json --out build/design/path_sample
+build/cmake/kept check paths --design tests/cases/designs/path_sample.json --paths tests/cases/paths/path_sample.json \
+    --views build/design/path_sample --report build/reports/paths.md
+```
+
+`kept check paths` times each path for both edges at its start in three ways.
+
+| Timing | How |
+| --- | --- |
+| ngspice | `spice/path.sp.in`: the whole design at transistor level with the kit's netlists, every net a ladder of 32 pi segments an edge with R, L and C, every output port loaded, the constants on their rails and every path start on the Liberty ramp of its transition; the rising and the falling starts are two circuits that run side by side |
+| OpenSTA on KEPT's SDF | `sta/time_paths.sh`: KEPT's Liberty, Verilog and SDF with `set_case_analysis` on the constants, one `report_checks -format json` a path and edge |
+| dmp_ceff_elmore | the same paths from KEPT's Liberty and SPEF with no SDF, as a baseline |
+
+The path gate holds OpenSTA's path delay on KEPT's SDF within 10% of the ngspice path delay on every path and edge, and a miss fails the command and CI. `reports/paths.md` gives every path's delay in the three timings with their errors, each pin's arrival beside ngspice's so that a miss can be placed on a stage or a net, and KEPT's own delay of the path with every stage in the group that the constants select. The SDF was computed with the largest transition of all groups at each pin, so the difference between the two is the pessimism of that rule.
+
 ## Yosys
 
 `make yosys` maps `tests/cases/yosys/adder_mux.v` (a 4-bit adder with carry and a 4-bit 4-to-1 multiplexer) on the library just written and proves the mapped netlist equal to the RTL.
@@ -376,6 +396,7 @@ The script reads the library with its cell functions, maps the design with `synt
 | `build/reports/fit.md`, `build/reports/truncation.md` | the delay-table gate and the two-pole truncation, from `kept check fit`; `reports/` holds committed copies |
 | `build/design/NAME/NAME.sdf`, `build/design/NAME/NAME.v` | each committed design's SDF and Verilog, from `kept design` |
 | `build/design/adder_mux_net/`, `build/nets/adder_mux_net/` | the driven-net files of net n51 and their transistor-level figures |
+| `build/paths/`, `build/reports/paths.md` | OpenSTA's path list and reports, and the timed paths against ngspice; `reports/` holds a copy |
 | `build/dcalc/`, `build/reports/dcalc.md` | the one-stage designs of case R2, OpenSTA's output, and the calculators beside KEPT; `reports/` holds a copy |
 | `build/signoff/kept_hd/` | signoff's report, decks and logs |
 
