@@ -779,7 +779,7 @@ The path sample (README, Timed paths) was written by ``tools/path_design.py`` an
 
 ``spice/path.sp.in`` holds the whole design, not only the cells of the paths, so every side load and every constant's wire is in the circuit as the design gives it. The rising and the falling starts are two decks that run side by side on two workers. In one circuit holding both copies the eight paths took 342 s of ngspice at 2,000 steps, because ngspice's step then follows the fastest net of either copy, and as two circuits they took 224.6 s. Each crossing is taken at the Liberty threshold in the direction in which the node moves over the run, and a node that does not switch fails the path by name. ``kept check paths`` gives the run a window of twice the longest path on KEPT's SDF, twice the slowest input ramp and 1 ns, so a path that KEPT times far too fast fails as a crossing missing from the run rather than as a short one.
 
-At 8,000 steps (``kept check paths --steps 8000``) and at 2,000 steps, on the working tree that became commit TBD, every ngspice path delay agrees to the four digits of the report, so ``make test`` runs 2,000 steps (``PATH_STEPS``).
+At 8,000 steps (``kept check paths --steps 8000``) and at 2,000 steps, on the working tree that became commit b8b2702, every ngspice path delay agrees to the four digits of the report, so ``make test`` runs 2,000 steps (``PATH_STEPS``).
 
 ``make paths JOBS=2`` on the same tree gave these path delays, and ``reports/paths.md`` holds the arrivals at every pin:
 
