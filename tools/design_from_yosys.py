@@ -226,7 +226,7 @@ def render(item):
     return json.dumps(item, indent=2) + "\n"
 
 
-def broken_nets(arguments, path, netlist):
+def broken_nets(arguments, path, nets):
     command = [str(arguments.kept), "design", str(path), "--liberty", str(arguments.liberty),
                "--drive", str(arguments.drive)]
     result = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
@@ -240,7 +240,7 @@ def broken_nets(arguments, path, netlist):
         match = RULE.match(line)
         if not match:
             raise Refused(f"kept design printed a design rule line that names no net: {line}")
-        if match[1] not in netlist.nets:
+        if match[1] not in nets:
             raise Refused(f"kept design names net {match[1]}, which is not in the design: {line}")
         if match[1] not in broken:
             broken.append(match[1])
@@ -250,6 +250,69 @@ def broken_nets(arguments, path, netlist):
         raise Refused(f"kept design exited with {result.returncode} "
                       f"{'after printing' if broken else 'and printed no'} design rule lines")
     return broken
+
+
+def redraw(name, arguments, path, draw, nets):
+    """Draw until every design rule holds; give the text, the draws of each net and the rounds of redraws."""
+    attempts = {}
+    for round_number in range(1, ROUNDS + 1):
+        text = draw(attempts)
+        path.write_text(text, encoding="utf-8")
+        broken = broken_nets(arguments, path, nets)
+        if not broken:
+            print(f"{name}: round {round_number}: every design rule holds")
+            return text, attempts, round_number - 1
+        if round_number == ROUNDS:
+            raise Refused(f"design rules still break after {ROUNDS} rounds on nets {' '.join(broken)}")
+        print(f"{name}: round {round_number}: design rules break on {count(len(broken), 'net')}, "
+              f"drawing again: {' '.join(broken)}")
+        for net in broken:
+            attempts[net] = attempts.get(net, 0) + 1
+
+
+def tool_arguments(parser, what):
+    parser.add_argument("--kept", type=Path, default=ROOT / "build/cmake/kept")
+    parser.add_argument("--liberty", type=Path, default=ROOT / "build/lib/kept_hd__tt_025C_1v80.lib")
+    parser.add_argument("--drive", type=Path, default=ROOT / "build/drive/kept_hd__tt_025C_1v80.drive")
+    parser.add_argument("--check", action="store_true", help=f"fail if {what} from a fresh draw")
+
+
+def check_files(name, texts):
+    stale = []
+    for path, text in texts.items():
+        try:
+            committed = path.read_text(encoding="utf-8")
+        except OSError as error:
+            sys.exit(f"{name}: cannot read {path}: {error}")
+        if committed == text:
+            print(f"{name}: {path} is up to date")
+            continue
+        diff = list(difflib.unified_diff(committed.splitlines(True), text.splitlines(True),
+                                         f"committed/{path.name}", f"drawn/{path.name}"))
+        sys.stdout.writelines(diff[:DIFF_LINES])
+        stale.append(str(path))
+    if stale:
+        sys.exit(f"{name}: {' and '.join(stale)} {'differ' if len(stale) > 1 else 'differs'} from a fresh draw")
+
+
+def finish(name, arguments, build):
+    """Draw in a temporary folder, then check the committed files or write them."""
+    sys.stdout.reconfigure(line_buffering=True)
+    for tool in ("kept", "liberty", "drive"):
+        setattr(arguments, tool, getattr(arguments, tool).resolve())
+    try:
+        with tempfile.TemporaryDirectory(prefix=f"{name}.") as folder:
+            texts = build(arguments, Path(folder))
+    except Refused as error:
+        sys.exit(f"{name}: {error}")
+
+    if arguments.check:
+        check_files(name, texts)
+        return
+    for path, text in texts.items():
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text, encoding="utf-8")
+        print(f"{name}: wrote {path}")
 
 
 def build(arguments, folder):
@@ -268,22 +331,12 @@ def build(arguments, folder):
 
     # Redraw the nets that break a design rule until every rule holds
     path = folder / arguments.out.name
-    attempts = {}
-    for round_number in range(1, ROUNDS + 1):
-        text = render(design(netlist, arguments.seed, source.name, attempts))
-        path.write_text(text, encoding="utf-8")
-        broken = broken_nets(arguments, path, netlist)
-        if not broken:
-            print(f"{NAME}: round {round_number}: every design rule holds")
-            print(f"{NAME}: {count(sum(attempts.values()), 'net')} drawn again in all "
-                  f"({count(len(attempts), 'different net')}) in {count(round_number - 1, 'round')}")
-            return text
-        if round_number == ROUNDS:
-            raise Refused(f"design rules still break after {ROUNDS} rounds on nets {' '.join(broken)}")
-        print(f"{NAME}: round {round_number}: design rules break on {count(len(broken), 'net')}, "
-              f"drawing again: {' '.join(broken)}")
-        for net in broken:
-            attempts[net] = attempts.get(net, 0) + 1
+    text, attempts, rounds = redraw(NAME, arguments, path,
+                                    lambda attempts: render(design(netlist, arguments.seed, source.name, attempts)),
+                                    netlist.nets)
+    print(f"{NAME}: {count(sum(attempts.values()), 'net')} drawn again in all "
+          f"({count(len(attempts), 'different net')}) in {count(rounds, 'round')}")
+    return {arguments.out: text}
 
 
 def main():
@@ -292,37 +345,8 @@ def main():
     parser.add_argument("--top", required=True, help="the module to read")
     parser.add_argument("--seed", type=int, required=True)
     parser.add_argument("--out", type=Path, required=True, help="the design file")
-    parser.add_argument("--kept", type=Path, default=ROOT / "build/cmake/kept")
-    parser.add_argument("--liberty", type=Path, default=ROOT / "build/lib/kept_hd__tt_025C_1v80.lib")
-    parser.add_argument("--drive", type=Path, default=ROOT / "build/drive/kept_hd__tt_025C_1v80.drive")
-    parser.add_argument("--check", action="store_true", help="fail if --out differs from a fresh draw")
-    arguments = parser.parse_args()
-    sys.stdout.reconfigure(line_buffering=True)
-    for name in ("kept", "liberty", "drive"):
-        setattr(arguments, name, getattr(arguments, name).resolve())
-
-    try:
-        with tempfile.TemporaryDirectory(prefix=f"{NAME}.") as folder:
-            text = build(arguments, Path(folder))
-    except Refused as error:
-        sys.exit(f"{NAME}: {error}")
-
-    if arguments.check:
-        try:
-            committed = arguments.out.read_text(encoding="utf-8")
-        except OSError as error:
-            sys.exit(f"{NAME}: cannot read {arguments.out}: {error}")
-        if committed != text:
-            diff = list(difflib.unified_diff(committed.splitlines(True), text.splitlines(True),
-                                             f"committed/{arguments.out.name}", f"drawn/{arguments.out.name}"))
-            sys.stdout.writelines(diff[:DIFF_LINES])
-            sys.exit(f"{NAME}: {arguments.out} differs from a fresh draw")
-        print(f"{NAME}: {arguments.out} is up to date")
-        return
-
-    arguments.out.parent.mkdir(parents=True, exist_ok=True)
-    arguments.out.write_text(text, encoding="utf-8")
-    print(f"{NAME}: wrote {arguments.out}")
+    tool_arguments(parser, "--out differs")
+    finish(NAME, parser.parse_args(), build)
 
 
 if __name__ == "__main__":

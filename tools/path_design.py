@@ -1,16 +1,11 @@
 #!/usr/bin/env python3
 """Draw the timed-path sample design and its path list."""
 import argparse
-import difflib
-import json
 import random
 import re
-import subprocess
-import sys
-import tempfile
 from pathlib import Path
 
-from design_from_yosys import LAYERS, Refused, count, log_uniform, render
+from design_from_yosys import LAYERS, Refused, count, finish, log_uniform, redraw, render, tool_arguments
 
 ROOT = Path(__file__).resolve().parent.parent
 NAME = "path_design"
@@ -24,9 +19,6 @@ LAYER_ORDER = sorted(LAYERS)
 TRANSITION_PS = (30, 300)
 TIE_PS = 100
 LOAD_FF = (2, 10)
-ROUNDS = 40
-RULE = re.compile(r"design rule: net (\S+): ")
-DIFF_LINES = 40
 BRANCH = "t1"
 
 # Output pin and input pins of each cell
@@ -228,29 +220,6 @@ class Sample:
 
 
 
-def broken_nets(arguments, path, sample):
-    command = [str(arguments.kept), "design", str(path), "--liberty", str(arguments.liberty),
-               "--drive", str(arguments.drive)]
-    result = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-
-    # Read the break lines
-    broken = []
-    for line in result.stdout.splitlines():
-        if not line.startswith("design rule:"):
-            continue
-        match = RULE.match(line)
-        if not match or match[1] not in sample.nets:
-            raise Refused(f"kept design printed a design rule line on no net of the sample: {line}")
-        if match[1] not in broken:
-            broken.append(match[1])
-
-    if (result.returncode == 0) != (not broken):
-        sys.stdout.write(result.stdout)
-        raise Refused(f"kept design exited with {result.returncode} "
-                      f"{'after printing' if broken else 'and printed no'} design rule lines")
-    return broken
-
-
 def summary(sample, document, attempts, rounds):
     nets = {net["net"]: net["edges"] for net in document["nets"]}
     for path, stages in zip(sample.paths, PATHS):
@@ -285,41 +254,15 @@ def build(arguments, folder):
     print(f"{NAME}: every side state is a timing group of {arguments.liberty.name}")
 
     # Redraw the nets that break a design rule until every rule holds
-    path = folder / f"{DESIGN}.json"
-    attempts = {}
-    for round_number in range(1, ROUNDS + 1):
-        document = sample.design(attempts)
-        text = render(document)
-        path.write_text(text, encoding="utf-8")
-        broken = broken_nets(arguments, path, sample)
-        if not broken:
-            print(f"{NAME}: round {round_number}: every design rule holds")
-            summary(sample, document, attempts, round_number - 1)
-            return {arguments.design: text, arguments.paths: render(sample.path_list())}
-        if round_number == ROUNDS:
-            raise Refused(f"design rules still break after {ROUNDS} rounds on nets {' '.join(broken)}")
-        print(f"{NAME}: round {round_number}: design rules break on {count(len(broken), 'net')}, "
-              f"drawing again: {' '.join(broken)}")
-        for net in broken:
-            attempts[net] = attempts.get(net, 0) + 1
+    documents = {}
 
+    def draw(attempts):
+        documents["design"] = sample.design(attempts)
+        return render(documents["design"])
 
-def check(texts):
-    stale = []
-    for path, text in texts.items():
-        try:
-            committed = path.read_text(encoding="utf-8")
-        except OSError as error:
-            sys.exit(f"{NAME}: cannot read {path}: {error}")
-        if committed == text:
-            print(f"{NAME}: {path} is up to date")
-            continue
-        diff = list(difflib.unified_diff(committed.splitlines(True), text.splitlines(True),
-                                         f"committed/{path.name}", f"drawn/{path.name}"))
-        sys.stdout.writelines(diff[:DIFF_LINES])
-        stale.append(str(path))
-    if stale:
-        sys.exit(f"{NAME}: {' and '.join(stale)} {'differ' if len(stale) > 1 else 'differs'} from a fresh draw")
+    text, attempts, rounds = redraw(NAME, arguments, folder / f"{DESIGN}.json", draw, sample.nets)
+    summary(sample, documents["design"], attempts, rounds)
+    return {arguments.design: text, arguments.paths: render(sample.path_list())}
 
 
 def main():
@@ -328,29 +271,8 @@ def main():
                         help="the design file")
     parser.add_argument("--paths", type=Path, default=ROOT / f"tests/cases/paths/{DESIGN}.json",
                         help="the path list")
-    parser.add_argument("--kept", type=Path, default=ROOT / "build/cmake/kept")
-    parser.add_argument("--liberty", type=Path, default=ROOT / "build/lib/kept_hd__tt_025C_1v80.lib")
-    parser.add_argument("--drive", type=Path, default=ROOT / "build/drive/kept_hd__tt_025C_1v80.drive")
-    parser.add_argument("--check", action="store_true", help="fail if either file differs from a fresh draw")
-    arguments = parser.parse_args()
-    sys.stdout.reconfigure(line_buffering=True)
-    for name in ("kept", "liberty", "drive"):
-        setattr(arguments, name, getattr(arguments, name).resolve())
-
-    try:
-        with tempfile.TemporaryDirectory(prefix=f"{NAME}.") as folder:
-            texts = build(arguments, Path(folder))
-    except Refused as error:
-        sys.exit(f"{NAME}: {error}")
-
-    if arguments.check:
-        check(texts)
-        return
-
-    for path, text in texts.items():
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(text, encoding="utf-8")
-        print(f"{NAME}: wrote {path}")
+    tool_arguments(parser, "either file differs")
+    finish(NAME, parser.parse_args(), build)
 
 
 if __name__ == "__main__":

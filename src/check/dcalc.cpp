@@ -210,15 +210,7 @@ CalculatorFigures read_dcalc_output(const std::string& text, const std::string& 
     for (int number = 1; std::getline(in, line); ++number) {
         std::string where = name + ":" + std::to_string(number);
         if (done) throw std::runtime_error(where + ": a line after the last one");
-        std::vector<std::string> fields;
-        std::size_t start = 0;
-        for (int k = 0; k < 4; ++k) {
-            std::size_t tab = line.find('\t', start);
-            if (tab == std::string::npos) break;
-            fields.push_back(line.substr(start, tab - start));
-            start = tab + 1;
-        }
-        fields.push_back(line.substr(start));
+        std::vector<std::string> fields = strings::split_tabs(line, 5);
         if (fields[0] == "done" && fields.size() == 2) {
             if (fields[1] != std::to_string(designs.size()))
                 throw std::runtime_error(where + ": the script timed " + fields[1] + " nets of " +

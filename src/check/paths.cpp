@@ -3,6 +3,7 @@
 
 #include "check/dcalc.hpp"
 #include "common/files.hpp"
+#include "common/strings.hpp"
 
 #include <boost/json.hpp>
 
@@ -111,15 +112,7 @@ std::map<std::string, std::map<std::string, StaPath>> read_time_paths(const std:
     for (int number = 1; std::getline(in, line); ++number) {
         std::string where = name + ":" + std::to_string(number);
         if (done) throw std::runtime_error(where + ": a line after the last one");
-        std::vector<std::string> fields;
-        std::size_t start = 0;
-        for (int k = 0; k < 3; ++k) {
-            std::size_t tab = line.find('\t', start);
-            if (tab == std::string::npos) break;
-            fields.push_back(line.substr(start, tab - start));
-            start = tab + 1;
-        }
-        fields.push_back(line.substr(start));
+        std::vector<std::string> fields = strings::split_tabs(line, 4);
         if (fields.size() == 2 && fields[0] == "done") {
             if (fields[1] != std::to_string(2 * paths.size()))
                 throw std::runtime_error(where + ": the script timed " + fields[1] + " paths and edges of " +

@@ -43,4 +43,17 @@ bool parse_number(const std::string& word, double& value) {
     return used == word.size() && std::isfinite(value);
 }
 
+std::vector<std::string> split_tabs(const std::string& line, std::size_t most) {
+    std::vector<std::string> fields;
+    std::size_t start = 0;
+    while (fields.size() + 1 < most) {
+        std::size_t tab = line.find('\t', start);
+        if (tab == std::string::npos) break;
+        fields.push_back(line.substr(start, tab - start));
+        start = tab + 1;
+    }
+    fields.push_back(line.substr(start));
+    return fields;
+}
+
 }  // namespace kept::strings

@@ -1,6 +1,7 @@
 // Design files
 #include "design/design.hpp"
 
+#include "common/json_fields.hpp"
 #include "common/strings.hpp"
 #include "kit/paths.hpp"
 #include "net/netfile.hpp"
@@ -21,120 +22,13 @@ namespace json = boost::json;
 
 namespace {
 
-struct Context {
-    std::string file;
-    std::string design = "?";
-
-    [[noreturn]] void fail(const std::string& field, const std::string& message) const {
-        std::string where = file + ": design " + design + ": ";
-        if (!field.empty()) where += field + ": ";
-        throw std::runtime_error(where + message);
-    }
-};
-
-std::string text_of(json::string_view text) { return std::string(text.data(), text.size()); }
-
-std::string kind_of(const json::value& value) {
-    if (value.is_null()) return "null";
-    if (value.is_bool()) return "a boolean";
-    if (value.is_number()) return "a number";
-    if (value.is_string()) return "a string";
-    if (value.is_array()) return "an array";
-    return "an object";
-}
-
-std::string element(const std::string& array, std::size_t index) { return array + "[" + std::to_string(index) + "]"; }
-
-// One object of the file, with its place for messages
-class Entry {
-public:
-    Entry(const Context& context, const json::value& value, std::string field)
-        : context_(context), field_(std::move(field)) {
-        if (!value.is_object()) context_.fail(field_, "is " + kind_of(value) + ", where an object is expected");
-        object_ = &value.get_object();
-    }
-
-    std::string field(const std::string& key) const { return field_.empty() ? key : field_ + "." + key; }
-
-    const json::value* find(const char* key) const { return object_->if_contains(key); }
-
-    const json::value& get(const char* key) const {
-        const json::value* value = find(key);
-        if (!value) context_.fail(field(key), "missing");
-        return *value;
-    }
-
-    std::string text(const char* key) const {
-        const json::value& value = get(key);
-        if (!value.is_string()) context_.fail(field(key), "is " + kind_of(value) + ", where a string is expected");
-        std::string text = text_of(value.get_string());
-        if (text.empty()) context_.fail(field(key), "is empty");
-        return text;
-    }
-
-    double number(const char* key) const {
-        const json::value& value = get(key);
-        if (!value.is_number()) context_.fail(field(key), "is " + kind_of(value) + ", where a number is expected");
-        double number = value.to_number<double>();
-        if (!std::isfinite(number)) context_.fail(field(key), "is not a finite number");
-        return number;
-    }
-
-    double positive(const char* key) const {
-        double value = number(key);
-        if (!(value > 0)) context_.fail(field(key), "must be positive, not " + strings::shortest(value));
-        return value;
-    }
-
-    const json::array& array(const char* key) const {
-        const json::value& value = get(key);
-        if (!value.is_array()) context_.fail(field(key), "is " + kind_of(value) + ", where an array is expected");
-        return value.get_array();
-    }
-
-    const json::object& object(const char* key) const {
-        const json::value& value = get(key);
-        if (!value.is_object()) context_.fail(field(key), "is " + kind_of(value) + ", where an object is expected");
-        return value.get_object();
-    }
-
-    void allow(std::initializer_list<const char*> keys) const {
-        for (const auto& item : *object_) {
-            std::string key = text_of(item.key());
-            if (std::find_if(keys.begin(), keys.end(), [&](const char* known) { return key == known; }) != keys.end())
-                continue;
-            std::string list;
-            for (const char* known : keys) list += (list.empty() ? "" : ", ") + std::string(known);
-            context_.fail(field(key), "unknown key (the keys here are " + list + ")");
-        }
-    }
-
-private:
-    const Context& context_;
-    std::string field_;
-    const json::object* object_ = nullptr;
-};
-
-std::string load(const Context& context) {
-    std::error_code error;
-    if (!std::filesystem::is_regular_file(context.file, error)) context.fail("", "cannot open the file");
-    std::ifstream in(context.file, std::ios::binary);
-    std::ostringstream text;
-    text << in.rdbuf();
-    if (!in && !in.eof()) context.fail("", "cannot read the file");
-    return text.str();
-}
-
-json::value parse(const Context& context, const std::string& text) {
-    json::stream_parser parser;
-    json::error_code error;
-    std::size_t offset = parser.write(text.data(), text.size(), error);
-    if (!error) parser.finish(error);
-    if (!error) return parser.release();
-    offset = std::min(offset, text.size());
-    std::size_t line = 1 + static_cast<std::size_t>(std::count(text.begin(), text.begin() + offset, '\n'));
-    context.fail("line " + std::to_string(line), "not valid JSON, " + error.message());
-}
+using json_fields::Context;
+using json_fields::element;
+using json_fields::Entry;
+using json_fields::kind_of;
+using json_fields::load;
+using json_fields::parse;
+using json_fields::text_of;
 
 // Names of ports and instances end up in Verilog and SDF as they are
 void check_name(const Context& context, const std::string& field, const std::string& name, bool port) {
@@ -164,19 +58,19 @@ const liberty::Pin& library_pin(const liberty::Cell& cell, const std::string& pi
 }
 
 Design read_design(const std::string& path, const liberty::Library& library) {
-    Context context{path};
+    Context context{path, "design"};
     std::string text = load(context);
     json::value document = parse(context, text);
     Entry top(context, document, "");
-    context.design = top.text("design");
+    context.name = top.text("design");
     std::string duplicate = net::duplicate_key(text);
     if (!duplicate.empty()) context.fail(duplicate, "given more than once");
     top.allow({"design", "note", "inputs", "constants", "outputs", "instances", "nets"});
-    check_name(context, "design", context.design, false);
+    check_name(context, "design", context.name, false);
 
     Design design;
     design.file = path;
-    design.name = context.design;
+    design.name = context.name;
     if (const json::value* note = top.find("note")) {
         if (!note->is_string()) context.fail("note", "is " + kind_of(*note) + ", where a string is expected");
         design.note = text_of(note->get_string());

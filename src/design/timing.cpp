@@ -29,6 +29,21 @@ struct PinTransition {
     double& at(bool rises) { return rises ? rise : fall; }
 };
 
+// The driver of a net's tree in one timing group
+net::Driver group_driver(const net::Net& tree, const std::string& cell, const std::string& pin, const std::string& when,
+                         bool input_rises, bool output_rises, double transition) {
+    net::Driver driver;
+    driver.node = tree.source.node;
+    driver.cell = cell;
+    driver.pin = pin;
+    driver.when = when;
+    driver.input_rises = input_rises;
+    driver.output_rises = output_rises;
+    driver.transition = transition;
+    driver.transition_text = strings::shortest(transition);
+    return driver;
+}
+
 // The smallest input transition that the cell's tables hold
 double first_index(const liberty::Cell& cell) {
     double first = 0;
@@ -208,16 +223,8 @@ private:
                 figures.input_transition = transitions_.at(instance.name + "/" + arc.related_pin).at(figures.input_rises);
 
                 net::Net tree = edge.tree;
-                net::Driver driver;
-                driver.node = tree.source.node;
-                driver.cell = cell.name;
-                driver.pin = arc.related_pin;
-                driver.when = arc.when;
-                driver.input_rises = figures.input_rises;
-                driver.output_rises = rises;
-                driver.transition = figures.input_transition;
-                driver.transition_text = strings::shortest(driver.transition);
-                tree.driver = driver;
+                tree.driver = group_driver(tree, cell.name, arc.related_pin, arc.when, figures.input_rises, rises,
+                                           figures.input_transition);
                 figures.figures = stage::evaluate_net(library_, tables_, delay_model_, tree, settings_.segments,
                                                       settings_.steps);
                 figures.delay = figures.figures.stage.model.delay;
@@ -231,18 +238,8 @@ private:
 
             // Drive the wire by the worst group's pin waveform
             const GroupEdge& worst = edge.groups[edge.worst];
-            edge.tree.driver = [&] {
-                net::Driver driver;
-                driver.node = edge.tree.source.node;
-                driver.cell = cell.name;
-                driver.pin = worst.related_pin;
-                driver.when = worst.when;
-                driver.input_rises = worst.input_rises;
-                driver.output_rises = rises;
-                driver.transition = worst.input_transition;
-                driver.transition_text = strings::shortest(worst.input_transition);
-                return driver;
-            }();
+            edge.tree.driver = group_driver(edge.tree, cell.name, worst.related_pin, worst.when, worst.input_rises, rises,
+                                            worst.input_transition);
             for (const auto& sink : worst.figures.sinks)
                 edge.sinks.push_back({sink.wire_delay, sink.transition, sink.arrival});
             reach_sinks(net, edge);
@@ -383,16 +380,7 @@ SelectedPath selected_path(const Design& design, const DesignTiming& timing, con
         // Run the stage into its net with this edge's loads, and the wire to the next pin of the path
         const NetTiming& net = *nets.at(instance.pins.at(instance.output));
         net::Net tree = net.edge(output_rises).tree;
-        net::Driver driver;
-        driver.node = tree.source.node;
-        driver.cell = cell.name;
-        driver.pin = pin;
-        driver.when = chosen->when;
-        driver.input_rises = rises;
-        driver.output_rises = output_rises;
-        driver.transition = transition;
-        driver.transition_text = strings::shortest(transition);
-        tree.driver = driver;
+        tree.driver = group_driver(tree, cell.name, pin, chosen->when, rises, output_rises, transition);
         auto figures = stage::evaluate_net(library, tables, delay_model, tree, settings.segments, settings.steps);
         std::size_t next = sink_index(*net.net, k + 2 < through.size() ? through[k + 2] : to);
         result.delay += figures.stage.model.delay + figures.sinks.at(next).wire_delay;

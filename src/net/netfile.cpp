@@ -1,6 +1,7 @@
 // Net files
 #include "net/netfile.hpp"
 
+#include "common/json_fields.hpp"
 #include "common/strings.hpp"
 
 #include "net/units.hpp"
@@ -29,47 +30,14 @@ namespace json = boost::json;
 
 namespace {
 
-// File and net that every message starts with
-struct Context {
-    std::string file;
-    std::string net = "?";
-
-    [[noreturn]] void fail(const std::string& field, const std::string& message) const {
-        std::string where = file + ": net " + net + ": ";
-        if (!field.empty()) where += field + ": ";
-        throw std::runtime_error(where + message);
-    }
-};
-
-std::string member(const std::string& object, const std::string& key) {
-    return object.empty() ? key : object + "." + key;
-}
-
-std::string element(const std::string& array, std::size_t index) {
-    return array + "[" + std::to_string(index) + "]";
-}
-
-std::string text_of(json::string_view text) { return std::string(text.data(), text.size()); }
-
-std::string kind_of(const json::value& value) {
-    switch (value.kind()) {
-        case json::kind::null:
-            return "null";
-        case json::kind::bool_:
-            return "a boolean";
-        case json::kind::int64:
-        case json::kind::uint64:
-        case json::kind::double_:
-            return "a number";
-        case json::kind::string:
-            return "a string";
-        case json::kind::array:
-            return "an array";
-        case json::kind::object:
-            return "an object";
-    }
-    return "an unknown value";
-}
+using json_fields::Context;
+using json_fields::element;
+using json_fields::Entry;
+using json_fields::kind_of;
+using json_fields::load;
+using json_fields::member;
+using json_fields::parse;
+using json_fields::text_of;
 
 bool same_word(const std::string& left, const std::string& right) {
     return strings::lower(left) == strings::lower(right);
@@ -155,60 +123,10 @@ Quantity read_quantity(const Context& context, const json::value& value, const s
     return quantity;
 }
 
-// One object of the file, with its place for messages
-class Entry {
-public:
-    Entry(const Context& context, const json::value& value, std::string field)
-        : context_(context), field_(std::move(field)) {
-        if (!value.is_object()) context_.fail(field_, "is " + kind_of(value) + ", where an object is expected");
-        object_ = &value.get_object();
-    }
-
-    std::string field(const char* key) const { return member(field_, key); }
-
-    const json::value* find(const char* key) const { return object_->if_contains(key); }
-
-    const json::value& get(const char* key) const {
-        const json::value* value = find(key);
-        if (!value) context_.fail(field(key), "missing");
-        return *value;
-    }
-
-    std::string text(const char* key) const {
-        const json::value& value = get(key);
-        if (!value.is_string()) context_.fail(field(key), "is " + kind_of(value) + ", where a string is expected");
-        std::string text = text_of(value.get_string());
-        if (text.empty()) context_.fail(field(key), "is empty");
-        return text;
-    }
-
-    Quantity quantity(const char* key, const Unit& unit, bool positive = false) const {
-        return read_quantity(context_, get(key), field(key), unit, positive);
-    }
-
-    const json::array& array(const char* key) const {
-        const json::value& value = get(key);
-        if (!value.is_array()) context_.fail(field(key), "is " + kind_of(value) + ", where an array is expected");
-        return value.get_array();
-    }
-
-    // Refuse keys outside the list, to catch misspelt names
-    void allow(std::initializer_list<const char*> keys) const {
-        for (const auto& item : *object_) {
-            std::string key = text_of(item.key());
-            if (std::find_if(keys.begin(), keys.end(), [&](const char* known) { return key == known; }) != keys.end())
-                continue;
-            std::string list;
-            for (const char* known : keys) list += (list.empty() ? "" : ", ") + std::string(known);
-            context_.fail(member(field_, key), "unknown key (the keys here are " + list + ")");
-        }
-    }
-
-private:
-    const Context& context_;
-    std::string field_;
-    const json::object* object_ = nullptr;
-};
+// A quantity of an entry in the unit that its key names
+Quantity quantity(const Entry& entry, const char* key, const Unit& unit, bool positive = false) {
+    return read_quantity(entry.context(), entry.get(key), entry.field(key), unit, positive);
+}
 
 // Handler for a second pass that finds keys given twice in one object.
 // Boost.JSON keeps only the last of them, so a second "source" would vanish unseen.
@@ -287,33 +205,6 @@ private:
     std::string key_;
 };
 
-std::string load(const Context& context) {
-    std::error_code error;
-    if (!std::filesystem::is_regular_file(context.file, error)) context.fail("", "cannot open the file");
-    std::ifstream in(context.file, std::ios::binary);
-    if (!in) context.fail("", "cannot open the file");
-    std::ostringstream text;
-    text << in.rdbuf();
-    if (in.bad()) context.fail("", "cannot read the file");
-    return text.str();
-}
-
-json::value parse(const Context& context, const std::string& text) {
-    json::stream_parser parser;
-    json::error_code error;
-    std::size_t offset = parser.write(text.data(), text.size(), error);
-    if (!error) parser.finish(error);
-    if (!error) return parser.release();
-
-    // Turn Boost.JSON's byte offset into a line and column
-    offset = std::min(offset, text.size());
-    std::size_t line = 1 + static_cast<std::size_t>(std::count(text.begin(), text.begin() + offset, '\n'));
-    std::size_t line_start = offset == 0 ? std::string::npos : text.rfind('\n', offset - 1);
-    line_start = line_start == std::string::npos ? 0 : line_start + 1;
-    context.fail("line " + std::to_string(line) + ", column " + std::to_string(offset - line_start + 1),
-                 "not valid JSON, " + error.message() + " (byte " + std::to_string(offset) + ")");
-}
-
 void check_duplicate_keys(const Context& context, const std::string& text) {
     json::basic_parser<KeyCheck> parser{json::parse_options{}};
     json::error_code error;
@@ -340,7 +231,7 @@ Driver read_driver(const Context& context, const json::value& value, const CellL
     std::string edge = entry.text("edge");
     if (edge != "rise" && edge != "fall") context.fail(entry.field("edge"), "'" + edge + "' is neither rise nor fall");
     driver.input_rises = edge == "rise";
-    Quantity transition = entry.quantity("transition_ps", ps);
+    Quantity transition = quantity(entry, "transition_ps", ps);
     driver.transition = transition.si;
     driver.transition_text = transition.spice;
 
@@ -365,14 +256,14 @@ Net read_net(const std::string& path, const PinCapacitance& pin_capacitance) {
 }
 
 Net read_net(const std::string& path, const CellLookup& cells) {
-    Context context{path};
+    Context context{path, "net"};
     std::string text = load(context);
     json::value document = parse(context, text);
     if (!document.is_object())
         context.fail("", "the file holds " + kind_of(document) + ", where one net object is expected");
 
     // Name the net first, so that every later message carries it
-    context.net = Entry(context, document, "").text("net");
+    context.name = Entry(context, document, "").text("net");
     check_duplicate_keys(context, text);
     return read_net_json(path, document, cells);
 }
@@ -386,14 +277,14 @@ std::string duplicate_key(const std::string& text) {
 }
 
 Net read_net_json(const std::string& path, const json::value& document, const CellLookup& cells) {
-    Context context{path};
+    Context context{path, "net"};
     Entry top(context, document, "");
-    context.net = top.text("net");
+    context.name = top.text("net");
     top.allow({"net", "note", "source", "driver", "edges", "sinks"});
 
     Net net;
     net.file = path;
-    net.name = context.net;
+    net.name = context.name;
     if (const json::value* note = top.find("note")) {
         if (!note->is_string()) context.fail("note", "is " + kind_of(*note) + ", where a string is expected");
         net.note = text_of(note->get_string());
@@ -410,13 +301,13 @@ Net read_net_json(const std::string& path, const json::value& document, const Ce
         Entry source(context, source_value, "source");
         source.allow({"node", "r_ohm", "l_ph", "ramp_ps"});
         net.source.node = source.text("node");
-        Quantity rs = source.quantity("r_ohm", ohm);
-        Quantity ls = source.quantity("l_ph", ph);
+        Quantity rs = quantity(source, "r_ohm", ohm);
+        Quantity ls = quantity(source, "l_ph", ph);
         net.source.rs = rs.si;
         net.source.rs_text = rs.spice;
         net.source.ls = ls.si;
         net.source.ls_text = ls.spice;
-        if (source.find("ramp_ps")) net.source.ramp = source.quantity("ramp_ps", ps).si;
+        if (source.find("ramp_ps")) net.source.ramp = quantity(source, "ramp_ps", ps).si;
     } else {
         net.driver = read_driver(context, top.get("driver"), cells);
         net.source.node = net.driver->node;
@@ -436,10 +327,10 @@ Net read_net_json(const std::string& path, const json::value& document, const Ce
         edge.to = entry.text("to");
         if (edge.to == edge.from) context.fail(entry.field("to"), edge.to + " is the same node as from");
 
-        Quantity length = entry.quantity("length_um", um, true);
-        Quantity r = entry.quantity("r_ohm_per_um", ohm_per_um);
-        Quantity l = entry.quantity("l_ph_per_um", ph_per_um);
-        Quantity c = entry.quantity("c_ff_per_um", ff_per_um);
+        Quantity length = quantity(entry, "length_um", um, true);
+        Quantity r = quantity(entry, "r_ohm_per_um", ohm_per_um);
+        Quantity l = quantity(entry, "l_ph_per_um", ph_per_um);
+        Quantity c = quantity(entry, "c_ff_per_um", ff_per_um);
         edge.length = length.si;
         edge.r = r.si * length.si;
         edge.l = l.si * length.si;
@@ -465,7 +356,7 @@ Net read_net_json(const std::string& path, const json::value& document, const Ce
             context.fail(element("sinks", index), "has both c_ff and pin, where exactly one is expected");
         if (!has_load && !has_pin) context.fail(entry.field("c_ff"), "missing, and no pin is given instead");
         if (has_load) {
-            Quantity load = entry.quantity("c_ff", ff);
+            Quantity load = quantity(entry, "c_ff", ff);
             sink.load = load.si;
             sink.load_text = load.spice;
         } else {

@@ -23,11 +23,7 @@ namespace fs = std::filesystem;
 
 namespace {
 
-std::string number(double value) {
-    char text[32];
-    std::snprintf(text, sizeof text, "%.9g", value);
-    return text;
-}
+std::string number(double value) { return spice_number(value); }
 
 // Side state of an input's arc: the one whose when text is given, or the first that sensitises it
 const kit::SideState& side_state(const KitCell& cell, const std::string& cell_name, const std::string& pin,
@@ -228,6 +224,12 @@ void measure_net(const net::Net& net, std::size_t place, const liberty::Header& 
 }
 
 }  // namespace
+
+std::string spice_number(double value) {
+    char text[32];
+    std::snprintf(text, sizeof text, "%.9g", value);
+    return text;
+}
 
 const KitCell& KitCells::get(const std::string& cell) {
     auto found = cells_.find(cell);

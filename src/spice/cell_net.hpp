@@ -75,6 +75,9 @@ private:
     std::map<std::string, KitCell> cells_;
 };
 
+// A value as a deck writes it, to nine digits
+std::string spice_number(double value);
+
 // Liberty transition at an input as the share of a full ramp, in the input's own edge
 double ramp_share(const liberty::Header& header, bool input_rises);
 

@@ -20,11 +20,7 @@ namespace fs = std::filesystem;
 
 namespace {
 
-std::string number(double value) {
-    char text[32];
-    std::snprintf(text, sizeof text, "%.9g", value);
-    return text;
-}
+std::string number(double value) { return spice_number(value); }
 
 // Node of every pin and port of the design in one copy of it
 using NodeMap = std::map<std::string, std::string>;

@@ -8,6 +8,7 @@
 #include "stage/driven.hpp"
 #include "stage/evaluate.hpp"
 #include "stage/pi_load.hpp"
+#include "built_library.hpp"
 #include "support.hpp"
 
 #include <gtest/gtest.h>
@@ -27,23 +28,7 @@ using kept::test::source;
 // The SDF holds 1 fs
 const double sdf_resolution = 0.5e-15 + 1e-18;
 
-struct Library {
-    kept::liberty::Library liberty;
-    std::vector<kept::stage::DriveTable> tables;
-    kept::poles::DelayModel delay_model;
-};
-
-const Library& library() {
-    static const Library loaded = [] {
-        Library item;
-        item.liberty = kept::liberty::read_library_file(source("build/lib/kept_hd__tt_025C_1v80.lib"));
-        std::string drive = source("build/drive/kept_hd__tt_025C_1v80.drive");
-        item.tables = kept::stage::read_drive(read_text(drive), drive);
-        item.delay_model = kept::poles::DelayModel::load(source("models"));
-        return item;
-    }();
-    return loaded;
-}
+const kept::test::BuiltLibrary& library() { return kept::test::built_library(); }
 
 struct Timed {
     kept::design::Design design;

@@ -6,6 +6,7 @@
 #include "spice/cell_net.hpp"
 #include "stage/drive_file.hpp"
 #include "stage/driven.hpp"
+#include "built_library.hpp"
 #include "support.hpp"
 
 #include <gtest/gtest.h>
@@ -26,23 +27,7 @@ using kept::test::source;
 const double pico = 1e-12;
 const char* const r2_net = "r2_buf_8_1000um_rise_85.6ps";
 
-struct Library {
-    kept::liberty::Library liberty;
-    std::vector<kept::stage::DriveTable> tables;
-    kept::poles::DelayModel delay_model;
-};
-
-const Library& library() {
-    static const Library loaded = [] {
-        Library item;
-        item.liberty = kept::liberty::read_library_file(source("build/lib/kept_hd__tt_025C_1v80.lib"));
-        std::string drive = source("build/drive/kept_hd__tt_025C_1v80.drive");
-        item.tables = kept::stage::read_drive(read_text(drive), drive);
-        item.delay_model = kept::poles::DelayModel::load(source("models"));
-        return item;
-    }();
-    return loaded;
-}
+const kept::test::BuiltLibrary& library() { return kept::test::built_library(); }
 
 kept::net::Net r2(const std::string& name) {
     return kept::net::read_net(source("tests/cases/nets/r2/" + name + ".json"), kept::stage::library_cells(library().liberty));
