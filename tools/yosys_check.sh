@@ -23,7 +23,7 @@ if ! yosys -q -e '.*' -l "$work/read.log" -s "$work/read.ys" >/dev/null; then
     exit 1
 fi
 
-# Map with abc on the library
+# Map with abc on the library; the JSON leaves out the source attributes, which hold this machine's paths
 cat >"$work/map.ys" <<SCRIPT
 read_liberty -lib $liberty
 read_verilog $design
@@ -33,6 +33,8 @@ opt_clean -purge
 select -assert-none t:\$* t:\$scopeinfo %d
 tee -o $work/cells.txt stat -liberty $liberty
 write_verilog -noattr -noexpr $work/mapped.v
+attrmap -remove src
+attrmap -modattr -remove src
 write_json $work/mapped.json
 SCRIPT
 if ! yosys -q -e '.*' -l "$work/map.log" -s "$work/map.ys" >/dev/null; then
